@@ -1,0 +1,57 @@
+# whitefloor-sizer build
+
+PYTHON_BASE ?= python3
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+CELLS := icfia_gm
+SIGNOFF_CONFIG := signoff/icfia.toml
+
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+LAYOUTS := $(CELLS:%=build/gds/%.gds)
+EXTRACTED := $(CELLS:%=build/extracted/%.spice)
+
+.PHONY: all setup netlist layout extract gm signoff test clean
+
+all: signoff
+
+# Python environment
+setup: $(VENV)/.installed
+
+$(VENV)/.installed: pyproject.toml
+	$(PYTHON_BASE) -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --upgrade pip
+	$(PYTHON) -m pip install --quiet -e ".[test]"
+	touch $@
+
+# Schematic netlists
+netlist: $(NETLISTS)
+
+build/netlist/%.spice: design/%.yaml whitefloor/templates/%.spice.j2 whitefloor/netlist.py whitefloor/devices.py $(VENV)/.installed
+	$(PYTHON) -m whitefloor.netlist $< $@
+
+# Layouts
+layout: $(LAYOUTS)
+
+build/gds/%.gds: design/%.yaml $(wildcard whitefloor/layout/*.py) whitefloor/devices.py $(VENV)/.installed
+	$(PYTHON) -m whitefloor.layout.$* $< $@
+
+# Extracted netlists for cell tests
+extract: $(EXTRACTED)
+
+build/extracted/%.spice: build/netlist/%.spice build/gds/%.gds
+	signoff extract $(SIGNOFF_CONFIG) $*
+
+# Transconductance of icfia_gm
+gm: build/extracted/icfia_gm.spice
+	$(PYTHON) -m whitefloor.characterise.gm --netlist $< --corner tt --corner ss_hot --out build/characterise/gm
+
+# Sign-off
+signoff: $(NETLISTS) $(LAYOUTS)
+	signoff run $(SIGNOFF_CONFIG)
+
+# Tests
+test: $(EXTRACTED)
+	$(PYTHON) -m pytest -ra
+
+clean:
+	rm -rf build
