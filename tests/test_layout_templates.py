@@ -1,0 +1,89 @@
+"""Transistor row templates."""
+
+import klayout.db as kdb
+import pytest
+
+from whitefloor import devices
+from whitefloor.layout import templates
+from whitefloor.layout.templates import Gate
+
+DEVICES = ("nfet_g5v0d10v5", "pfet_g5v0d10v5")
+
+
+def row_params(device, width_um, length_um):
+    gates = [
+        Gate("D0", "S", side="bottom", tie="right"),
+        Gate("A0", "G", "top", tag=True), Gate("A1", "G", "top", tag=True),
+        Gate("B0", "H", "bottom", tag=True), Gate("B1", "H", "bottom", tag=True),
+        Gate("D1", "S", side="bottom", tie="left"),
+    ]
+    strips = templates.plan_strips(gates, ["S", "DA", "DA", "DB", "DB", "S"], "S")
+    return {"device": device, "width_um": width_um, "length_um": length_um, "gates": gates, "strips": strips, "straps": ["DA", "S", "DB"]}
+
+
+def region(shapes, layer):
+    result = kdb.Region()
+    for (name, purpose), (x0, y0, x1, y1) in shapes.boxes:
+        if (name, purpose) == (layer, "drawing"):
+            result.insert(kdb.Box(x0, y0, x1, y1))
+    return result.merged()
+
+
+def offered():
+    return [(device, w, l) for device in DEVICES for w in devices.FINGER_WIDTHS_UM for l in devices.LENGTHS_UM[device]]
+
+
+@pytest.mark.parametrize("device,width_um,length_um", offered())
+def test_every_offered_geometry_draws_its_gates(device, width_um, length_um):
+    shapes = templates.mos_row_shapes(row_params(device, width_um, length_um))
+    gates = list((region(shapes, "poly") & region(shapes, "diff")).each())
+    print(f"{device} W={width_um} L={length_um}: {len(gates)} gates")
+    assert len(gates) == 6
+    for gate in gates:
+        box = gate.bbox()
+        assert (box.width(), box.height()) == (round(length_um * 1000), round(width_um * 1000))
+    assert set(shapes.pins) == {"strap_DA", "strap_S", "strap_DB", "gate_top", "gate_bottom"}
+    assert not region(shapes, "hvi").is_empty()
+    assert sorted(text for _, _, _, text in shapes.texts) == ["A0", "A1", "B0", "B1"]
+
+
+@pytest.mark.parametrize("width_um,length_um", [(3.0, 1.0), (5.001, 1.0), (4.999, 1.0), (5.0, 0.6), (5.0, 0.499), (5.0, 4.001)])
+def test_geometry_outside_the_tables_is_refused(width_um, length_um):
+    with pytest.raises(ValueError, match="not one of"):
+        templates.mos_row_shapes(row_params("nfet_g5v0d10v5", width_um, length_um))
+
+
+def test_device_without_row_template_is_refused():
+    with pytest.raises(ValueError, match="no 5 V row template"):
+        templates.mos_row_shapes(row_params("nfet_03v3_nvt", 5.0, 0.5))
+    with pytest.raises(KeyError):
+        templates.mos_row_shapes(row_params("nfet_01v8", 5.0, 0.5))
+
+
+def test_neighbours_with_other_drains_are_refused():
+    gates = [Gate(name, "G") for name in ("A0", "B0", "A1")]
+    with pytest.raises(ValueError, match="share a drain"):
+        templates.plan_strips(gates, ["DA", "DA", "DB"], "S")
+    assert templates.plan_strips(gates[:2], ["DA", "DB"], "S") == ["DA", "S", "DB"]
+
+
+def test_gate_sides_need_one_net():
+    params = row_params("pfet_g5v0d10v5", 5.0, 1.0)
+    params["gates"][2] = Gate("A1", "X", "top")
+    with pytest.raises(ValueError, match="more than one net"):
+        templates.mos_row_shapes(params)
+
+
+def test_strip_without_strap_is_refused():
+    params = row_params("nfet_g5v0d10v5", 5.0, 1.0)
+    params["straps"] = ["DA", "S"]
+    with pytest.raises(ValueError, match="no strap"):
+        templates.mos_row_shapes(params)
+
+
+def test_narrow_row_raises_its_top_head():
+    wide = templates.row_frame(row_params("nfet_g5v0d10v5", 5.0, 1.0))
+    narrow = templates.row_frame(row_params("nfet_g5v0d10v5", 1.0, 1.0))
+    assert wide["heads"]["top"] == 5600
+    assert narrow["heads"]["top"] > 1600
+    assert narrow["heads"]["top"] % 200 == 0

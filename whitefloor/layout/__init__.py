@@ -1,0 +1,1 @@
+"""Layout generators for the chopper ICFIA on SKY130."""

@@ -1,0 +1,455 @@
+"""icfia_gm layout generator."""
+
+import argparse
+import pathlib
+import sys
+
+import numpy as np
+import yaml
+import laygo2
+from laygo2.object.physical import Pin
+
+from whitefloor import devices
+from whitefloor.layout import gds, rings, tech, templates
+from whitefloor.layout.templates import Gate, RULES
+
+CELL = "icfia_gm"
+PORTS = ["VDD", "VSS", "INP", "INN", "ONP", "ONN", "OPP", "OPN", "IBP", "VREF"]
+GROUPS = ("nmos_pair", "pmos_pair", "pmos_tail", "pmos_bias", "current_switch", "nmos_mirror")
+
+# Floorplan spacings in nm
+#
+# Magic draws p-well only within 0.13 um of diffusion and bridges gaps under
+# 0.84 um, so every diffusion of an isolated p-well stays within
+# ISLAND_REACH of its tap ring, or the device body is cut off the ring.
+ROW_GAP_X = 600
+ROW_GAP_Y = 215
+ISLAND_REACH = 1100
+WELL_GAP = 1800
+TRACK_PITCH = 1000
+EDGE_MARGIN = 1500
+EXIT_OVERHANG = 400
+
+
+def load_design(path):
+    """Read the parameter file of icfia_gm and check its device groups."""
+    path = pathlib.Path(path)
+    try:
+        design = yaml.safe_load(path.read_text())
+    except (OSError, yaml.YAMLError) as error:
+        raise ValueError(f"{path}: cannot read the parameter file: {error}") from error
+    if not isinstance(design, dict) or not isinstance(design.get("groups"), dict):
+        raise ValueError(f"{path}: the parameter file has no groups")
+    if design.get("cell") != CELL:
+        raise ValueError(f"{path}: cell is {design.get('cell')!r}, not {CELL}")
+    for name in GROUPS:
+        group = design["groups"].get(name)
+        if not isinstance(group, dict):
+            raise ValueError(f"{path}: group {name} is missing")
+        for key in ("device", "width_um", "length_um", "fingers"):
+            if key not in group:
+                raise ValueError(f"{path}: group {name} has no {key}")
+        devices.check_geometry(group["device"], group["width_um"], group["length_um"])
+        if int(group["fingers"]) < 1:
+            raise ValueError(f"{path}: group {name} needs at least one finger")
+    return design
+
+
+# Finger plans
+
+def pair_plan(group, prefix, body, gates_nets, drains_nets):
+    """Return the gates and strip nets of a common-centroid ABBA pair row with a dummy at each end."""
+    fingers = int(group["fingers"])
+    if fingers % 4:
+        raise ValueError(f"{prefix} pair: ABBA rows of two-finger units need fingers per side in fours, not {fingers}")
+    if int(group.get("dummies", 0)) != 2:
+        raise ValueError(f"{prefix} pair: the row has one dummy at each end, so dummies must be 2")
+    units = ["ABBA"[k % 4] for k in range(fingers)]
+    count = {"A": 0, "B": 0}
+    gates = [Gate(f"XM{prefix}D0", body, side="bottom", tie="right")]
+    drains = [body]
+    for unit in units:
+        for _ in range(2):
+            gates.append(Gate(f"XM{prefix}{unit}{count[unit]}", gates_nets[unit], side="top" if unit == "A" else "bottom", tag=True))
+            drains.append(drains_nets[unit])
+            count[unit] += 1
+    gates.append(Gate(f"XM{prefix}D1", body, side="bottom", tie="left"))
+    drains.append(body)
+    return gates, templates.plan_strips(gates, drains, body)
+
+
+def single_plan(names, gate_net, drains, source, side):
+    """Return the gates and strips of a row whose fingers share one gate net."""
+    gates = [Gate(name, gate_net, side=side) for name in names]
+    return gates, templates.plan_strips(gates, drains, source)
+
+
+def mirror_order(count):
+    """Order diode and output fingers of the mirror so that neighbours share drains."""
+    order = ["D"]
+    left = {"D": count - 1, "O": count}
+    kind = "O"
+    while left["D"] or left["O"]:
+        take = min(2, left[kind])
+        order.extend([kind] * take)
+        left[kind] -= take
+        kind = "D" if kind == "O" else "O"
+    return order
+
+
+class Builder:
+    """Places the rows, rings and routes of icfia_gm in one laygo2 design."""
+
+    def __init__(self, design):
+        self.groups = design["groups"]
+        self.dsn = laygo2.object.database.Design(name=CELL, libname="whitefloor")
+        self.grids = tech.grids()
+        self.templates = templates.templates()
+        self.placement = self.grids["placement_basic"]
+        self.route_grid = self.grids["routing_23"]
+        self.free = templates.Shapes()
+
+    # Placement helpers
+
+    def place(self, template, name, origin, params):
+        x, y = origin
+        if x % tech.GRID_PITCH or y % tech.GRID_PITCH:
+            raise ValueError(f"{name} origin {origin} is off the placement grid")
+        inst = self.templates[template].generate(name=name, params=dict(params, cellname=name))
+        self.dsn.place(inst=inst, grid=self.placement, mn=[x // tech.GRID_PITCH, y // tech.GRID_PITCH])
+        return inst
+
+    def pin_box(self, inst, key):
+        pin = inst.pins[key]
+        xy = np.sort(np.asarray(pin.xy), axis=0)
+        return tuple(int(v) for v in (xy[0, 0], xy[0, 1], xy[1, 0], xy[1, 1]))
+
+    def row(self, key, group, gates, strips, straps, origin):
+        params = {
+            "device": group["device"], "width_um": group["width_um"], "length_um": group["length_um"],
+            "gates": gates, "strips": strips, "straps": straps,
+        }
+        inst = self.place("mos_row", key, origin, params)
+        print(f"layout: row {key}: {len(gates)} fingers of {group['device']} W={group['width_um']} L={group['length_um']}")
+        return inst
+
+    @staticmethod
+    def ring_inner(params, origin):
+        """Return the inner box of the tap ring around a row placed at an origin."""
+        x0, y0, x1, y1 = templates.mos_row_bbox(params)
+        x, y = origin
+        tip = RULES["hvntm_enclosure"]
+        return (x + x0 + tip - ROW_GAP_X, y + y0 - ROW_GAP_Y, x + x1 - tip + ROW_GAP_X, y + y1 + ROW_GAP_Y)
+
+    @staticmethod
+    def row_size(group, count):
+        _, _, _, length = templates.row_dimensions(group["device"], group["width_um"], group["length_um"], count)
+        return length, int(round(group["width_um"] * 1000))
+
+    # Routing helpers
+
+    def exit(self, box, x_to):
+        """Extend a met2 strap horizontally to a track and return its centre line y."""
+        x0, y0, x1, y1 = box
+        if x_to > x1:
+            self.free.add("met2", (x1, y0, x_to + EXIT_OVERHANG, y1))
+        else:
+            self.free.add("met2", (x_to - EXIT_OVERHANG, y0, x0, y1))
+        return (y0 + y1) // 2
+
+    def join(self, met2_box, met1_box):
+        """Drop via1 cuts where a met2 shape crosses a vertical met1 ring side."""
+        overlap = (max(met2_box[0], met1_box[0]), max(met2_box[1], met1_box[1]), min(met2_box[2], met1_box[2]), min(met2_box[3], met1_box[3]))
+        templates.via1_fill(self.free, overlap)
+
+    def vertical(self, x, y_from, y_to, vias=(True, True)):
+        """Route a met3 track on the routing grid between two heights, with via2 where asked."""
+        for value in (x, y_from, y_to):
+            if value % tech.GRID_PITCH:
+                raise ValueError(f"track point {value} is off the routing grid")
+        mn = [[x // tech.GRID_PITCH, y_from // tech.GRID_PITCH], [x // tech.GRID_PITCH, y_to // tech.GRID_PITCH]]
+        self.dsn.route(grid=self.route_grid, mn=mn, via_tag=list(vias), direction="vertical")
+
+    def via2(self, x, y):
+        if x % tech.GRID_PITCH or y % tech.GRID_PITCH:
+            raise ValueError(f"via2 at {(x, y)} is off the routing grid")
+        self.dsn.via(grid=self.route_grid, mn=[x // tech.GRID_PITCH, y // tech.GRID_PITCH])
+
+    def horizontal(self, y, x_from, x_to, vias=(True, True)):
+        mn = [[x_from // tech.GRID_PITCH, y // tech.GRID_PITCH], [x_to // tech.GRID_PITCH, y // tech.GRID_PITCH]]
+        self.dsn.route(grid=self.route_grid, mn=mn, via_tag=list(vias), direction="horizontal")
+
+    def port(self, net, x, y, inward=1):
+        """Label a port on the met3 end of a track that runs on from the end in the inward direction."""
+        half = tech.ROUTING_WIDTHS["met3"] // 2
+        y0, y1 = sorted((y - inward * half, y + inward * 3 * half))
+        box = (x - half, y0, x + half, y1)
+        self.dsn.append(Pin(xy=np.array([[box[0], box[1]], [box[2], box[3]]]), layer=["met3", "pin"], netname=net, name=f"port_{net}"))
+
+    # Floorplan
+
+    def build(self):
+        g = self.groups
+        grid = tech.GRID_PITCH
+
+        def up(value):
+            return int(np.ceil(value / grid)) * grid
+
+        # Input pair rows
+        n_gates, n_strips = pair_plan(g["nmos_pair"], "N", "SN", {"A": "INP", "B": "INN"}, {"A": "ONP", "B": "ONN"})
+        p_gates, p_strips = pair_plan(g["pmos_pair"], "P", "SP", {"A": "INP", "B": "INN"}, {"A": "OPP", "B": "OPN"})
+        n_length, n_width = self.row_size(g["nmos_pair"], len(n_gates))
+        p_length, p_width = self.row_size(g["pmos_pair"], len(p_gates))
+        s_count = int(g["current_switch"]["fingers"])
+        s_gates, s_strips = single_plan([f"XMS{i}" for i in range(s_count)], "VREF", ["VM"] * s_count, "SP", "bottom")
+        s_length, s_width = self.row_size(g["current_switch"], len(s_gates))
+        if p_width != n_width:
+            raise ValueError("the NMOS and PMOS pair rows need one finger width to share their gate lines")
+
+        # Island, switch well and input-stage rings, left to right
+        x_n, y_n = 0, 0
+        n_params = {"device": g["nmos_pair"]["device"], "width_um": g["nmos_pair"]["width_um"], "length_um": g["nmos_pair"]["length_um"], "gates": n_gates, "straps": ["ONP", "SN", "ONN"]}
+        n_inner = self.ring_inner(n_params, (x_n, y_n))
+        reach = max(y_n - n_inner[1], n_inner[3] - y_n - n_width, x_n - n_inner[0])
+        if reach > ISLAND_REACH:
+            raise ValueError("the isolated NMOS pair row reaches too far from its p tap ring for one p-well")
+        island = {"inner": n_inner, "body": "SN", "well": "VDD"}
+        island_outer = templates.island_bbox(island)
+        dnwell = templates.island_dnwell(island)
+        well_skirt = RULES["tap_width"] + RULES["nwell_tap_enclosure"]
+        x_p = up(dnwell[2] + RULES["dnwell_nwell_space"] + 200 + well_skirt + ROW_GAP_X)
+        y_p = y_n
+        s_params = {"device": g["current_switch"]["device"], "width_um": g["current_switch"]["width_um"], "length_um": g["current_switch"]["length_um"], "gates": s_gates, "straps": ["VM", "SP"]}
+        p_params = dict(n_params, device=g["pmos_pair"]["device"], gates=p_gates, straps=["OPP", "SP", "OPN"])
+        s_top = templates.mos_row_bbox(s_params)[3]
+        p_bottom = templates.mos_row_bbox(p_params)[1]
+        y_s = y_p - up(s_top - p_bottom + 400)
+        p_inner = self.ring_inner(p_params, (x_p, y_p))
+        s_inner = self.ring_inner(s_params, (x_p, y_s))
+        p_inner = (p_inner[0], s_inner[1], max(p_inner[2], s_inner[2]), p_inner[3])
+        p_well = rings.grow(p_inner, well_skirt)
+        stage = (min(island_outer[0], p_well[0]), min(island_outer[1], p_well[1]), max(island_outer[2], p_well[2]), max(island_outer[3], p_well[3]))
+        vss_inner = rings.grow(stage, WELL_GAP)
+        vss_outer = rings.grow(vss_inner, RULES["tap_width"])
+        outer_enclosure = 495
+        vdd_inner = rings.grow(vss_outer, WELL_GAP + outer_enclosure)
+        vdd_well = rings.grow(vdd_inner, RULES["tap_width"] + outer_enclosure)
+
+        print("layout: input stage, isolated p-well, switch well and guard rings")
+        n_row = self.row("nmos_pair", g["nmos_pair"], n_gates, n_strips, ["ONP", "SN", "ONN"], (x_n, y_n))
+        p_row = self.row("pmos_pair", g["pmos_pair"], p_gates, p_strips, ["OPP", "SP", "OPN"], (x_p, y_p))
+        s_row = self.row("current_switch", g["current_switch"], s_gates, s_strips, ["VM", "SP"], (x_p, y_s))
+        island_inst = self.place("pwell_island", "island_sn", (0, 0), island)
+        sp_ring = self.place("tap_ring", "ring_sp", (0, 0), {"inner": p_inner, "kind": "n", "net": "SP", "well": "fill"})
+        vss_ring = self.place("tap_ring", "ring_vss", (0, 0), {"inner": vss_inner, "kind": "p", "net": "VSS"})
+        vdd_ring = self.place("tap_ring", "ring_vdd", (0, 0), {"inner": vdd_inner, "kind": "n", "net": "VDD", "well": "ring", "well_enclosure": outer_enclosure})
+
+        # Tail, bias and mirror rows above the input stage
+        tail = g["pmos_tail"]
+        bias = g["pmos_bias"]
+        if (tail["device"], tail["width_um"], tail["length_um"]) != (bias["device"], bias["width_um"], bias["length_um"]):
+            raise ValueError("the tail and its bias diode share one row, so they need one device geometry")
+        b_names = [f"XMB{i}" for i in range(int(bias["fingers"]))]
+        t_names = [f"XMT{i}" for i in range(int(tail["fingers"]))]
+        if len(b_names) != 1:
+            raise ValueError("the tail row starts with one bias finger")
+        t_gates, t_strips = single_plan(b_names + t_names, "IBP", ["IBP"] + ["SP"] * len(t_names), "VDD", "bottom")
+        t_length, t_width = self.row_size(tail, len(t_gates))
+        mirror = g["nmos_mirror"]
+        m_count = int(mirror["fingers"])
+        order = mirror_order(m_count)
+        m_names = []
+        index = {"D": 0, "O": 0}
+        for kind in order:
+            m_names.append(f"XMM{kind}{index[kind]}")
+            index[kind] += 1
+        m_gates, m_strips = single_plan(m_names, "VM", ["VM" if k == "D" else "SN" for k in order], "VSS", "bottom")
+        m_length, m_width = self.row_size(mirror, len(m_gates))
+
+        y_h = up(vdd_well[3] + 1000)
+        m_params = {"device": mirror["device"], "width_um": mirror["width_um"], "length_um": mirror["length_um"], "gates": m_gates, "straps": ["VM", "SN", "VSS"]}
+        t_params = {"device": tail["device"], "width_um": tail["width_um"], "length_um": tail["length_um"], "gates": t_gates, "straps": ["IBP", "SP", "VDD"]}
+        keep_bottom = min(templates.mos_row_bbox(m_params)[1], templates.mos_row_bbox(t_params)[1])
+        y_m = up(y_h + 1200 + RULES["tap_width"] + RULES["implant_enclosure"] + ROW_GAP_Y - keep_bottom)
+        x_m = up(vdd_well[0] + ROW_GAP_X + RULES["tap_width"] + RULES["implant_enclosure"])
+        m_inner = self.ring_inner(m_params, (x_m, y_m))
+        m_outer = rings.grow(m_inner, RULES["tap_width"] + RULES["implant_enclosure"])
+        x_vm = up(m_outer[2] + TRACK_PITCH)
+        x_ibp = x_vm + TRACK_PITCH
+        x_t = up(x_ibp + TRACK_PITCH + well_skirt + ROW_GAP_X)
+        t_inner = self.ring_inner(t_params, (x_t, y_m))
+        t_well = rings.grow(t_inner, well_skirt)
+
+        print("layout: tail and bias row, switch mirror row")
+        t_row = self.row("pmos_tail", tail, t_gates, t_strips, ["IBP", "SP", "VDD"], (x_t, y_m))
+        m_row = self.row("nmos_mirror", mirror, m_gates, m_strips, ["VM", "SN", "VSS"], (x_m, y_m))
+        m_ring = self.place("tap_ring", "ring_mirror", (0, 0), {"inner": m_inner, "kind": "p", "net": "VSS"})
+        t_ring = self.place("tap_ring", "ring_tail", (0, 0), {"inner": t_inner, "kind": "n", "net": "VDD", "well": "fill"})
+
+        # Channels
+        left_edge = min(vdd_well[0], m_outer[0])
+        right_edge = max(vdd_well[2], t_well[2])
+        x_left = [up(left_edge - TRACK_PITCH * (k + 1)) - grid for k in range(4)]
+        x_right = [up(right_edge + TRACK_PITCH * (k + 1)) for k in range(6)]
+        left = dict(zip(["SN", "VSS", "ONP", "ONN"], x_left))
+        right = dict(zip(["SP", "VM", "VREF", "OPP", "OPN", "VDD"], x_right))
+        y_bottom = vdd_well[1] - EDGE_MARGIN - grid
+        y_bottom -= y_bottom % grid
+        y_top = up(max(t_well[3], m_outer[3]) + EDGE_MARGIN)
+
+        print("layout: routing straps, channels and ports")
+        box = self.pin_box
+
+        # NMOS pair to the left channel
+        ys = {}
+        for net in ("ONP", "SN", "ONN"):
+            ys[net] = self.exit(box(n_row, f"strap_{net}"), left[net])
+        sn_strap = box(n_row, "strap_SN")
+        self.join((left["SN"], sn_strap[1], sn_strap[0], sn_strap[3]), box(island_inst, "ring_left"))
+        self.vertical(left["ONP"], ys["ONP"], y_bottom, (True, False))
+        self.vertical(left["ONN"], ys["ONN"], y_bottom, (True, False))
+        self.port("ONP", left["ONP"], y_bottom)
+        self.port("ONN", left["ONN"], y_bottom)
+
+        # Island n-well ring and outer ring on VDD
+        n_ring_left = box(island_inst, "ring_left_n")
+        y_vdd = y_n - 1600
+        vdd_stub = (box(vdd_ring, "ring_left")[0], y_vdd - 300, n_ring_left[2], y_vdd + 300)
+        self.free.add("met2", vdd_stub)
+        self.join(vdd_stub, n_ring_left)
+        self.join(vdd_stub, box(vdd_ring, "ring_left"))
+
+        # Input-stage VSS ring to the left channel
+        y_vss = y_n - 3000
+        vss_left = box(vss_ring, "ring_left")
+        vss_stub = (left["VSS"] - EXIT_OVERHANG, y_vss - 300, vss_left[2], y_vss + 300)
+        self.free.add("met2", vss_stub)
+        self.join(vss_stub, vss_left)
+
+        # Input gate lines and their ports
+        for side, net in (("top", "INP"), ("bottom", "INN")):
+            n_line = box(n_row, f"gate_{side}")
+            p_line = box(p_row, f"gate_{side}")
+            self.free.add("met2", (n_line[2] - 10, n_line[1], p_line[0] + 10, n_line[3]))
+        x_mid = (island_outer[2] + p_well[0]) // 2
+        x_inp = x_mid - x_mid % grid - 2 * grid
+        x_inn = x_inp + TRACK_PITCH
+        y_inp = (box(n_row, "gate_top")[1] + box(n_row, "gate_top")[3]) // 2
+        y_inn = (box(n_row, "gate_bottom")[1] + box(n_row, "gate_bottom")[3]) // 2
+        self.vertical(x_inp, y_inp, y_bottom, (True, False))
+        self.vertical(x_inn, y_inn, y_bottom, (True, False))
+        self.port("INP", x_inp, y_bottom)
+        self.port("INN", x_inn, y_bottom)
+
+        # PMOS pair and switch to the right channel
+        for net in ("OPP", "SP", "OPN"):
+            ys[f"p_{net}"] = self.exit(box(p_row, f"strap_{net}"), right[net])
+        for net in ("VM", "SP"):
+            ys[f"s_{net}"] = self.exit(box(s_row, f"strap_{net}"), right[net])
+        ys["VREF"] = self.exit(box(s_row, "gate_bottom"), right["VREF"])
+        for inst in (p_row, s_row):
+            sp_strap = box(inst, "strap_SP")
+            self.join((sp_strap[2], sp_strap[1], right["SP"], sp_strap[3]), box(sp_ring, "ring_right"))
+        self.vertical(right["OPP"], ys["p_OPP"], y_bottom, (True, False))
+        self.vertical(right["OPN"], ys["p_OPN"], y_bottom, (True, False))
+        self.vertical(right["VREF"], ys["VREF"], y_bottom, (True, False))
+        self.port("OPP", right["OPP"], y_bottom)
+        self.port("OPN", right["OPN"], y_bottom)
+        self.port("VREF", right["VREF"], y_bottom)
+
+        # Tail row: SP and VDD to the right channel, IBP to the middle channel
+        y_tail_sp = self.exit(box(t_row, "strap_SP"), right["SP"])
+        y_tail_vdd = self.exit(box(t_row, "strap_VDD"), right["VDD"])
+        tail_vdd = box(t_row, "strap_VDD")
+        self.join((tail_vdd[2], tail_vdd[1], right["VDD"], tail_vdd[3]), box(t_ring, "ring_right"))
+        self.vertical(right["SP"], ys["s_SP"], y_tail_sp, (True, True))
+        self.via2(right["SP"], ys["p_SP"])
+        y_ibp_strap = self.exit(box(t_row, "strap_IBP"), x_ibp)
+        y_ibp_gate = self.exit(box(t_row, "gate_bottom"), x_ibp)
+        self.vertical(x_ibp, min(y_ibp_gate, y_ibp_strap), y_top, (True, False))
+        self.via2(x_ibp, max(y_ibp_gate, y_ibp_strap))
+        self.port("IBP", x_ibp, y_top, inward=-1)
+
+        # Outer VDD ring to the right channel VDD track
+        y_stub = y_s - 2400
+        vdd_right = box(vdd_ring, "ring_right")
+        stub = (vdd_right[0], y_stub - 300, right["VDD"] + EXIT_OVERHANG, y_stub + 300)
+        self.free.add("met2", stub)
+        self.join(stub, vdd_right)
+        self.vertical(right["VDD"], y_tail_vdd, y_bottom, (True, False))
+        self.via2(right["VDD"], y_stub)
+        self.port("VDD", right["VDD"], y_bottom)
+
+        # Mirror row: SN and VSS to the left channel, VM through the middle channel
+        y_m_sn = self.exit(box(m_row, "strap_SN"), left["SN"])
+        y_m_vss = self.exit(box(m_row, "strap_VSS"), left["VSS"])
+        m_vss = box(m_row, "strap_VSS")
+        self.join((left["VSS"], m_vss[1], m_vss[0], m_vss[3]), box(m_ring, "ring_left"))
+        self.vertical(left["SN"], ys["SN"], y_m_sn, (True, True))
+        self.vertical(left["VSS"], y_bottom, y_m_vss, (False, True))
+        self.via2(left["VSS"], y_vss)
+        self.port("VSS", left["VSS"], y_bottom)
+        y_m_vm = self.exit(box(m_row, "strap_VM"), x_vm)
+        y_m_gate = self.exit(box(m_row, "gate_bottom"), x_vm)
+        self.vertical(right["VM"], ys["s_VM"], y_h, (True, True))
+        self.horizontal(y_h, x_vm, right["VM"], (False, False))
+        self.vertical(x_vm, y_h, max(y_m_vm, y_m_gate), (True, True))
+        self.via2(x_vm, min(y_m_vm, y_m_gate))
+
+        # Thick-oxide marker over the whole cell
+        everything = self.extent()
+        self.free.add("hvi", rings.grow(everything, 1000))
+        self.dsn.append(laygo2.object.physical.VirtualInstance(
+            name="routing", libname=templates.LIBNAME, cellname="routing", xy=np.array([0, 0]),
+            native_elements=self.free.native_elements(), shape=None, pitch=None, unit_size=np.array([0, 0]),
+            pins={}, transform="R0",
+        ))
+        return self.dsn
+
+    def extent(self):
+        boxes, _ = gds.flatten(self.dsn)
+        boxes += [(key, box) for key, box in self.free.boxes]
+        wells = [box for key, box in boxes if key[0] in ("nwell", "dnwell", "tap", "diff")]
+        return (min(b[0] for b in wells), min(b[1] for b in wells), max(b[2] for b in wells), max(b[3] for b in wells))
+
+
+def finger_counts(design):
+    """Count the fingers of each device group in a built laygo2 design, from the row instances."""
+    counts = {}
+    prefixes = {
+        "XMNA": "nmos_pair", "XMNB": "nmos_pair", "XMND": "nmos_pair_dummy",
+        "XMPA": "pmos_pair", "XMPB": "pmos_pair", "XMPD": "pmos_pair_dummy",
+        "XMT": "pmos_tail", "XMB": "pmos_bias", "XMS": "current_switch",
+        "XMMD": "nmos_mirror", "XMMO": "nmos_mirror",
+    }
+    for name, inst in design.virtual_instances.items():
+        for gate in (inst.params or {}).get("gates", []):
+            for prefix in sorted(prefixes, key=len, reverse=True):
+                if gate.name.startswith(prefix):
+                    group = prefixes[prefix]
+                    counts[group] = counts.get(group, 0) + 1
+                    break
+    return counts
+
+
+def build(design_path):
+    design = load_design(design_path)
+    return Builder(design).build()
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Generate the icfia_gm layout.")
+    parser.add_argument("design", help="parameter file of icfia_gm")
+    parser.add_argument("output", help="GDS file to write")
+    args = parser.parse_args(argv)
+    print(f"layout: reading {args.design}")
+    dsn = build(args.design)
+    layout, cell = gds.write(dsn, args.output, CELL)
+    bbox = cell.bbox()
+    print(f"layout: {CELL} is {bbox.width() * layout.dbu:.1f} um x {bbox.height() * layout.dbu:.1f} um")
+    print(f"layout: wrote {args.output}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,274 @@
+"""SKY130 technology for laygo2."""
+
+import pathlib
+import re
+import xml.etree.ElementTree as ElementTree
+
+import numpy as np
+from laygo2.object.grid import CircularMapping, CircularMappingArray, OneDimGrid
+from laygo2.object.grid import PlacementGrid, RoutingGrid
+from laygo2.object.physical import Rect, VirtualInstance
+from laygo2.object.template import UserDefinedTemplate
+
+# Units
+#
+# laygo2 coordinates are integers in nanometres, and GDS is written with a
+# database unit of 1 nm. Every vertex lies on the 5 nm manufacturing grid.
+DBU_UM = 0.001
+MANUFACTURING_GRID = 5
+
+# Layer map
+#
+# Names follow the kit's KLayout layer table (name.purpose - layer/datatype),
+# and a test compares every entry with that table.
+LAYERS = {
+    ("nwell", "drawing"): (64, 20),
+    ("dnwell", "drawing"): (64, 18),
+    ("diff", "drawing"): (65, 20),
+    ("tap", "drawing"): (65, 44),
+    ("poly", "drawing"): (66, 20),
+    ("licon1", "drawing"): (66, 44),
+    ("npc", "drawing"): (95, 20),
+    ("nsdm", "drawing"): (93, 44),
+    ("psdm", "drawing"): (94, 20),
+    ("hvi", "drawing"): (75, 20),
+    ("hvntm", "drawing"): (125, 20),
+    ("li1", "drawing"): (67, 20),
+    ("li1", "pin"): (67, 16),
+    ("li1", "label"): (67, 5),
+    ("mcon", "drawing"): (67, 44),
+    ("met1", "drawing"): (68, 20),
+    ("met1", "pin"): (68, 16),
+    ("met1", "label"): (68, 5),
+    ("via", "drawing"): (68, 44),
+    ("met2", "drawing"): (69, 20),
+    ("met2", "pin"): (69, 16),
+    ("met2", "label"): (69, 5),
+    ("via2", "drawing"): (69, 44),
+    ("met3", "drawing"): (70, 20),
+    ("met3", "pin"): (70, 16),
+    ("met3", "label"): (70, 5),
+    ("via3", "drawing"): (70, 44),
+    ("met4", "drawing"): (71, 20),
+    ("met4", "pin"): (71, 16),
+    ("met4", "label"): (71, 5),
+    ("overlap", "drawing"): (90, 20),
+}
+
+KIT_LAYER_FILE = "sky130A/libs.tech/klayout/tech/sky130A.lyp"
+KIT_NAME = re.compile(r"^(\w+)\.(\w+) - (\d+)/(\d+)$")
+
+# Input-pair tags go on a kit layer that no DRC or LVS deck of the kit reads,
+# so a tag can never change a check result.
+TAG_LAYER = ("overlap", "drawing")
+
+METALS = ("li1", "met1", "met2", "met3", "met4")
+
+# Design rules in nm
+#
+# Values are the larger of the kit's KLayout deck and Magic's full rules for
+# 5 V devices, so that one geometry passes both.
+RULES = {
+    "licon": 170,
+    "licon_space": 170,
+    "licon_diff_enclosure": 120,
+    "poly_licon_enclosure": 80,
+    "npc_enclosure": 100,
+    "mcon": 170,
+    "mcon_space": 190,
+    "m1_mcon_enclosure": 60,
+    "li_licon_enclosure": 80,
+    "via1": 150,
+    "via1_space": 170,
+    "m1_via1_enclosure": 70,
+    "m2_via1_enclosure": 85,
+    "via2": 200,
+    "m2_via2_enclosure": 85,
+    "m3_via2_enclosure": 65,
+    "via3": 200,
+    "m3_via3_enclosure": 90,
+    "m4_via3_enclosure": 65,
+    "sd_width": 410,
+    "tap_width": 410,
+    "implant_enclosure": 125,
+    "hvntm_enclosure": 185,
+    "nwell_tap_enclosure": 330,
+    "dnwell_nwell_inside": 1200,
+    "dnwell_nwell_outside": 600,
+    "dnwell_nwell_space": 4500,
+}
+
+# Grids
+#
+# Placement and routing share a 200 nm lattice, so that a template placed on
+# the placement grid has its straps on routing tracks.
+GRID_PITCH = 200
+ROUTING_LAYERS = {
+    "routing_12": ("met2", "met1"),
+    "routing_23": ("met3", "met2"),
+    "routing_34": ("met3", "met4"),
+}
+ROUTING_WIDTHS = {"met1": 290, "met2": 300, "met3": 300, "met4": 300}
+
+
+def read_kit_layers(path):
+    """Read the kit's KLayout layer properties into {(name, purpose): (layer, datatype)}.
+
+    Raises FileNotFoundError for a missing file and ValueError for a file
+    that is not XML, names a layer against its source, or has no layers.
+    """
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise FileNotFoundError(f"no kit layer file {path}")
+    try:
+        root = ElementTree.parse(path).getroot()
+    except ElementTree.ParseError as error:
+        raise ValueError(f"{path}: not a layer properties file: {error}") from error
+    table = {}
+    for properties in root.iter("properties"):
+        name = properties.findtext("name", default="").strip()
+        match = KIT_NAME.match(name)
+        if not match:
+            continue
+        key = (match[1], match[2])
+        numbers = (int(match[3]), int(match[4]))
+        source = properties.findtext("source", default="").strip()
+        if source.split("@")[0] != f"{numbers[0]}/{numbers[1]}":
+            raise ValueError(f"{path}: layer {name} has source {source!r}")
+        table[key] = numbers
+    if not table:
+        raise ValueError(f"{path}: no layer of the form name.purpose - layer/datatype")
+    return table
+
+
+def compare_with_kit(kit, table=None):
+    """Return one line for each entry of our table that the kit's table lacks or numbers otherwise."""
+    differences = []
+    for key, numbers in sorted((table or LAYERS).items()):
+        name = f"{key[0]}.{key[1]}"
+        if key not in kit:
+            differences.append(f"{name}: {numbers[0]}/{numbers[1]} here, not in the kit")
+        elif kit[key] != numbers:
+            differences.append(f"{name}: {numbers[0]}/{numbers[1]} here, {kit[key][0]}/{kit[key][1]} in the kit")
+    return differences
+
+
+def layer(name, purpose="drawing"):
+    """Return the laygo2 layer pair of a layer, raising KeyError if unknown."""
+    key = (name, purpose)
+    if key not in LAYERS:
+        raise KeyError(f"no layer {name}.{purpose} in the technology table")
+    return [name, purpose]
+
+
+def gds_layer(name, purpose="drawing"):
+    """Return the GDS layer and datatype of a layer."""
+    return LAYERS[(name, purpose)]
+
+
+def snap_down(value):
+    """Round a length down to the manufacturing grid."""
+    return int(np.floor(value / MANUFACTURING_GRID)) * MANUFACTURING_GRID
+
+
+def cut_array(start, stop, size, space):
+    """Return the lower edges of the most cuts of a size that fit between two edges, centred."""
+    count = int((stop - start + space) // (size + space))
+    if count < 1:
+        return []
+    span = count * size + (count - 1) * space
+    first = snap_down(start + (stop - start - span) / 2)
+    return [first + i * (size + space) for i in range(count)]
+
+
+# Via templates
+
+VIA_STACKS = {
+    "via1": ("met1", "via", "met2"),
+    "via2": ("met2", "via2", "met3"),
+    "via3": ("met3", "via3", "met4"),
+}
+
+
+def via_shapes(kind):
+    """Return the rectangles of one via, centred at the origin, as (layer, box)."""
+    bottom, cut, top = VIA_STACKS[kind]
+    size = RULES[kind]
+    bottom_enclosure = RULES[{"via1": "m1_via1_enclosure", "via2": "m2_via2_enclosure", "via3": "m3_via3_enclosure"}[kind]]
+    top_enclosure = RULES[{"via1": "m2_via1_enclosure", "via2": "m3_via2_enclosure", "via3": "m4_via3_enclosure"}[kind]]
+    half = size // 2
+    return [
+        (cut, (-half, -half, half, half)),
+        (bottom, (-half - bottom_enclosure, -half - bottom_enclosure, half + bottom_enclosure, half + bottom_enclosure)),
+        (top, (-half - top_enclosure, -half - top_enclosure, half + top_enclosure, half + top_enclosure)),
+    ]
+
+
+def via_template(kind):
+    """Return a laygo2 template that draws one via with its metal pads."""
+    shapes = via_shapes(kind)
+
+    def bbox(params):
+        return np.array([[0, 0], [0, 0]])
+
+    def pins(params):
+        return {}
+
+    def generate(name=None, shape=None, pitch=None, transform="R0", params=None):
+        elements = {}
+        for index, (name_, (x0, y0, x1, y1)) in enumerate(shapes):
+            elements[f"{name_}_{index}"] = Rect(xy=np.array([[x0, y0], [x1, y1]]), layer=layer(name_))
+        return VirtualInstance(
+            name=name, libname="whitefloor_sky130", cellname=kind, xy=np.array([0, 0]),
+            native_elements=elements, shape=shape, pitch=pitch, unit_size=np.array([0, 0]),
+            pins={}, transform=transform, params=params,
+        )
+
+    return UserDefinedTemplate(bbox_func=bbox, pins_func=pins, generate_func=generate, name=kind)
+
+
+# Grid objects
+
+def placement_grid():
+    """Return the placement grid, one point every 200 nm."""
+    return PlacementGrid(
+        name="placement_basic",
+        vgrid=OneDimGrid(name="placement_x", scope=[0, GRID_PITCH], elements=[0]),
+        hgrid=OneDimGrid(name="placement_y", scope=[0, GRID_PITCH], elements=[0]),
+    )
+
+
+def routing_grid(name):
+    """Return a routing grid of routing_12, routing_23 or routing_34."""
+    if name not in ROUTING_LAYERS:
+        raise KeyError(f"no routing grid {name}; the grids are {sorted(ROUTING_LAYERS)}")
+    vertical, horizontal = ROUTING_LAYERS[name]
+    via_kind = {"routing_12": "via1", "routing_23": "via2", "routing_34": "via3"}[name]
+    via = via_template(via_kind)
+    vwidth = ROUTING_WIDTHS[vertical]
+    hwidth = ROUTING_WIDTHS[horizontal]
+    return RoutingGrid(
+        name=name,
+        vgrid=OneDimGrid(name=f"{name}_x", scope=[0, GRID_PITCH], elements=[0]),
+        hgrid=OneDimGrid(name=f"{name}_y", scope=[0, GRID_PITCH], elements=[0]),
+        vwidth=CircularMapping([vwidth]),
+        hwidth=CircularMapping([hwidth]),
+        vextension=CircularMapping([vwidth // 2]),
+        hextension=CircularMapping([hwidth // 2]),
+        vlayer=CircularMapping([layer(vertical)], dtype=object),
+        hlayer=CircularMapping([layer(horizontal)], dtype=object),
+        pin_vlayer=CircularMapping([layer(vertical, "pin")], dtype=object),
+        pin_hlayer=CircularMapping([layer(horizontal, "pin")], dtype=object),
+        viamap=CircularMappingArray(elements=np.array([[via]]), dtype=object),
+        primary_grid="horizontal",
+        xcolor=CircularMapping([None], dtype=object),
+        ycolor=CircularMapping([None], dtype=object),
+    )
+
+
+def grids():
+    """Return the placement grid and every routing grid by name."""
+    library = {"placement_basic": placement_grid()}
+    for name in ROUTING_LAYERS:
+        library[name] = routing_grid(name)
+    return library

@@ -1,0 +1,422 @@
+"""Transistor rows, tap rings and wells for SKY130 5 V devices."""
+
+from dataclasses import dataclass, field
+
+import numpy as np
+from laygo2.object.physical import Pin, Rect, Text, VirtualInstance
+from laygo2.object.template import UserDefinedTemplate
+
+from whitefloor import devices
+from whitefloor.layout import rings, tech
+from whitefloor.layout.tech import RULES, cut_array
+
+LIBNAME = "whitefloor_sky130"
+
+# Gate head band
+#
+# Poly contacts sit 600 nm beyond the diffusion edge on both sides, so that
+# the gate lines above them lie on the 200 nm routing lattice.
+HEAD_CENTER = 600
+LINE_HALF = 145
+STRAP_SPACE = 400
+STRAP_MIN_PITCH = 800
+
+
+@dataclass
+class Shapes:
+    """Rectangles and texts of one template, in template coordinates."""
+
+    boxes: list = field(default_factory=list)
+    texts: list = field(default_factory=list)
+    pins: dict = field(default_factory=dict)
+
+    def add(self, name, box, purpose="drawing"):
+        x0, y0, x1, y1 = (int(v) for v in box)
+        if x1 <= x0 or y1 <= y0:
+            raise ValueError(f"empty {name} box {box}")
+        for value in (x0, y0, x1, y1):
+            if value % tech.MANUFACTURING_GRID:
+                raise ValueError(f"{name} box {box} is off the 5 nm grid")
+        tech.layer(name, purpose)
+        self.boxes.append(((name, purpose), (x0, y0, x1, y1)))
+
+    def text(self, name, x, y, string, purpose="drawing"):
+        tech.layer(name, purpose)
+        self.texts.append(((name, purpose), int(x), int(y), string))
+
+    def pin(self, key, name, box, net):
+        self.pins[key] = (name, tuple(int(v) for v in box), net)
+
+    def extend(self, other):
+        self.boxes.extend(other.boxes)
+        self.texts.extend(other.texts)
+        self.pins.update(other.pins)
+
+    def native_elements(self):
+        elements = {}
+        for index, ((name, purpose), (x0, y0, x1, y1)) in enumerate(self.boxes):
+            elements[f"r{index:05d}"] = Rect(xy=np.array([[x0, y0], [x1, y1]]), layer=[name, purpose])
+        for index, ((name, purpose), x, y, string) in enumerate(self.texts):
+            elements[f"t{index:05d}"] = Text(xy=np.array([x, y]), layer=[name, purpose], text=string)
+        return elements
+
+    def laygo_pins(self):
+        return {
+            key: Pin(xy=np.array([[x0, y0], [x1, y1]]), layer=[name, "pin"], netname=net)
+            for key, (name, (x0, y0, x1, y1), net) in self.pins.items()
+        }
+
+
+def cut_grid(shapes, cut, box, size, space):
+    """Fill a box with the most cuts of a size and spacing, centred."""
+    x0, y0, x1, y1 = box
+    for x in cut_array(x0, x1, size, space):
+        for y in cut_array(y0, y1, size, space):
+            shapes.add(cut, (x, y, x + size, y + size))
+
+
+def via1_fill(shapes, box):
+    """Fill the crossing of a vertical met1 and a horizontal met2 shape with via1 cuts.
+
+    The box is the crossing, so met1 sets its sides and met2 its top and
+    bottom, and each metal runs on past the other two edges.
+    """
+    x0, y0, x1, y1 = box
+    side, end = RULES["m1_via1_enclosure"], RULES["m2_via1_enclosure"]
+    inner = (x0 + side, y0 + end, x1 - side, y1 - end)
+    if inner[2] - inner[0] < RULES["via1"] or inner[3] - inner[1] < RULES["via1"]:
+        raise ValueError(f"met1 and met2 overlap {box} is too small for a via1")
+    cut_grid(shapes, "via", inner, RULES["via1"], RULES["via1_space"])
+
+
+# Transistor row
+
+@dataclass
+class Gate:
+    """One finger of a row: instance name, gate net, contacted side and an optional tie."""
+
+    name: str
+    net: str
+    side: str = "top"
+    tie: str = None
+    tag: bool = False
+
+
+def row_dimensions(device, width_um, length_um, gate_count):
+    """Return (width, length, pitch, diffusion length) in nm of a row, checking the geometry."""
+    devices.check_geometry(device, width_um, length_um)
+    if device not in ("nfet_g5v0d10v5", "pfet_g5v0d10v5"):
+        raise ValueError(f"no 5 V row template for {device}")
+    width = int(round(width_um * 1000))
+    length = int(round(length_um * 1000))
+    pitch = length + RULES["sd_width"]
+    return width, length, pitch, gate_count * pitch + RULES["sd_width"]
+
+
+def plan_strips(gates, drains, source):
+    """Return the diffusion strip nets of a row where each finger sits between the source and its drain.
+
+    Strips alternate drain and source from the left, so two neighbouring
+    fingers that share a drain strip must have the same drain net.
+    """
+    if len(gates) != len(drains):
+        raise ValueError("every gate needs a drain net")
+    strips = [drains[0]]
+    for index, drain in enumerate(drains):
+        if index % 2 == 0:
+            if strips[index] != drain:
+                raise ValueError(
+                    f"fingers {gates[index - 1].name} and {gates[index].name} share a drain strip "
+                    f"but have drains {strips[index]} and {drain}"
+                )
+            strips.append(source)
+        else:
+            strips.append(drain)
+    return strips
+
+
+def row_frame(params):
+    """Return the heights of a row: contacts, strip metal, straps and the two gate head bands.
+
+    Straps share the strip metal over the diffusion where it is tall enough.
+    A narrow row runs its strip metal on above the diffusion instead, and its
+    top head band moves up with it.
+    """
+    width, length, pitch, diff_length = row_dimensions(params["device"], params["width_um"], params["length_um"], len(params["gates"]))
+    straps = params["straps"]
+    licons = cut_array(RULES["licon_diff_enclosure"], width - RULES["licon_diff_enclosure"], RULES["licon"], RULES["licon_space"])
+    li_low = licons[0] - RULES["li_licon_enclosure"]
+    li_high = licons[-1] + RULES["licon"] + RULES["li_licon_enclosure"]
+    mcons = cut_array(li_low, li_high, RULES["mcon"], RULES["mcon_space"])
+    m1_low = mcons[0] - RULES["m1_mcon_enclosure"]
+    m1_high = mcons[-1] + RULES["mcon"] + RULES["m1_mcon_enclosure"]
+    count = len(straps)
+    grid = tech.GRID_PITCH
+    share = (m1_high - m1_low) / count
+    boxes = {}
+    if share >= STRAP_SPACE + grid + 400:
+        height = int((share - STRAP_SPACE - grid) // 10) * 10
+        for k, net in enumerate(straps):
+            centre = int(round((m1_low + share * (k + 0.5)) / grid)) * grid
+            boxes[net] = (0, centre - height // 2, diff_length, centre + height // 2)
+    else:
+        first = int(np.ceil((m1_low + STRAP_MIN_PITCH / 2) / grid)) * grid
+        half = (STRAP_MIN_PITCH - STRAP_SPACE) // 2
+        for k, net in enumerate(straps):
+            centre = first + k * STRAP_MIN_PITCH
+            boxes[net] = (0, centre - half, diff_length, centre + half)
+        m1_high = max(m1_high, max(box[3] for box in boxes.values()))
+    top = max(width + HEAD_CENTER, int(np.ceil((m1_high + LINE_HALF + 140) / grid)) * grid)
+    bottom = -HEAD_CENTER
+    return {
+        "width": width, "length": length, "pitch": pitch, "diff_length": diff_length,
+        "licons": licons, "li": (li_low, li_high), "mcons": mcons, "m1": (m1_low, m1_high),
+        "straps": boxes, "heads": {"top": top, "bottom": bottom},
+        "poly": (bottom - 85 - RULES["poly_licon_enclosure"], top + 85 + RULES["poly_licon_enclosure"]),
+        "keepout": (bottom - 85 - RULES["npc_enclosure"], top + 85 + RULES["npc_enclosure"]),
+    }
+
+
+def mos_row_shapes(params):
+    """Draw a row of 5 V fingers with shared diffusion; the origin is the lower left of the diffusion."""
+    device = params["device"]
+    gates = params["gates"]
+    strips = params["strips"]
+    straps = params["straps"]
+    frame = row_frame(params)
+    width, length, pitch, diff_length = frame["width"], frame["length"], frame["pitch"], frame["diff_length"]
+    if len(strips) != len(gates) + 1:
+        raise ValueError(f"a row of {len(gates)} fingers needs {len(gates) + 1} strip nets, not {len(strips)}")
+    for net in set(strips):
+        if net not in straps:
+            raise ValueError(f"strip net {net} has no strap in {straps}")
+    sd = RULES["sd_width"]
+    shapes = Shapes()
+    nmos = device.startswith("nfet")
+
+    # Diffusion, implants and thick-oxide marker
+    shapes.add("diff", (0, 0, diff_length, width))
+    implant = RULES["implant_enclosure"]
+    shapes.add("nsdm" if nmos else "psdm", (-implant, -implant, diff_length + implant, width + implant))
+    tip = RULES["hvntm_enclosure"]
+    if nmos:
+        shapes.add("hvntm", (-tip, -tip, diff_length + tip, width + tip))
+    keep_low, keep_high = frame["keepout"]
+    shapes.add("hvi", (-tip, keep_low, diff_length + tip, keep_high))
+
+    # Strip contacts up to met1
+    licons = frame["licons"]
+    li_low, li_high = frame["li"]
+    m1_low, m1_high = frame["m1"]
+    centres = [j * pitch + sd // 2 for j in range(len(strips))]
+    strip_li = {}
+    for j, centre in enumerate(centres):
+        for y in licons:
+            shapes.add("licon1", (centre - 85, y, centre + 85, y + RULES["licon"]))
+        strip_li[j] = [centre - 85, li_low, centre + 85, li_high]
+        for y in frame["mcons"]:
+            shapes.add("mcon", (centre - 85, y, centre + 85, y + RULES["mcon"]))
+        shapes.add("met1", (centre - 145, m1_low, centre + 145, m1_high))
+
+    # Straps on met2 across the strips
+    strap_boxes = frame["straps"]
+    for net, box in strap_boxes.items():
+        shapes.add("met2", box)
+        shapes.pin(f"strap_{net}", "met2", box, net)
+    for j, net in enumerate(strips):
+        x0, x1 = centres[j] - 145, centres[j] + 145
+        _, y0, _, y1 = strap_boxes[net]
+        via1_fill(shapes, (x0, y0, x1, y1))
+
+    # Gates and their heads
+    sides = frame["heads"]
+    contacted = {"top": {}, "bottom": {}}
+    for i, gate in enumerate(gates):
+        if gate.side not in sides:
+            raise ValueError(f"gate {gate.name}: side {gate.side} is not top or bottom")
+        x0 = sd + i * pitch
+        shapes.add("poly", (x0, frame["poly"][0], x0 + length, frame["poly"][1]))
+        centre = sides[gate.side]
+        pcs = cut_array(x0 + RULES["poly_licon_enclosure"], x0 + length - RULES["poly_licon_enclosure"], RULES["licon"], RULES["licon_space"])
+        for x in pcs:
+            shapes.add("licon1", (x, centre - 85, x + RULES["licon"], centre + 85))
+        if gate.tie is None:
+            contacted[gate.side].setdefault(gate.net, []).append((i, x0, pcs))
+        else:
+            strip = i if gate.tie == "left" else i + 1
+            if strips[strip] != gate.net:
+                raise ValueError(f"gate {gate.name} is tied to strip {strip} on {strips[strip]}, not {gate.net}")
+            band_low, band_high = centre - 165, centre + 165
+            left = min(pcs[0] - RULES["li_licon_enclosure"], strip_li[strip][0])
+            right = max(pcs[-1] + RULES["licon"] + RULES["li_licon_enclosure"], strip_li[strip][2])
+            shapes.add("li1", (left, band_low, right, band_high))
+            li = strip_li[strip]
+            li[1] = min(li[1], band_low)
+            li[3] = max(li[3], band_high)
+        if gate.tag:
+            tag_name, tag_purpose = tech.TAG_LAYER
+            shapes.text(tag_name, x0 + length // 2, width // 2, gate.name, purpose=tag_purpose)
+    for j in strip_li:
+        shapes.add("li1", strip_li[j])
+
+    # Gate straps from li up to a met2 line
+    for side, nets in contacted.items():
+        if not nets and not any(g.side == side and g.tie for g in gates):
+            continue
+        centre = sides[side]
+        shapes.add("npc", (0, centre - 185, diff_length, centre + 185))
+        if len(nets) > 1:
+            raise ValueError(f"gates on the {side} side have more than one net: {sorted(nets)}")
+        for net, fingers in nets.items():
+            enclosure = RULES["li_licon_enclosure"]
+            li_left = fingers[0][2][0] - enclosure
+            li_right = fingers[-1][2][-1] + RULES["licon"] + enclosure
+            shapes.add("li1", (li_left, centre - 165, li_right, centre + 165))
+            left, right = fingers[0][1], fingers[-1][1] + length
+            shapes.add("met1", (left, centre - LINE_HALF, right, centre + LINE_HALF))
+            via_margin = RULES["m2_via1_enclosure"]
+            for i, x0, pcs in fingers:
+                for x in cut_array(pcs[0], pcs[-1] + RULES["licon"], RULES["mcon"], RULES["mcon_space"]):
+                    shapes.add("mcon", (x, centre - 85, x + RULES["mcon"], centre + 85))
+                for x in cut_array(x0 + via_margin, x0 + length - via_margin, RULES["via1"], RULES["via1_space"]):
+                    shapes.add("via", (x, centre - 75, x + RULES["via1"], centre + 75))
+            line = (0, centre - LINE_HALF, diff_length, centre + LINE_HALF)
+            shapes.add("met2", line)
+            shapes.pin(f"gate_{side}", "met2", line, net)
+    return shapes
+
+
+def mos_row_bbox(params):
+    """Return the keep-out box of a row: diffusion, gate heads and implants."""
+    frame = row_frame(params)
+    tip = RULES["hvntm_enclosure"]
+    return (-tip, frame["keepout"][0], frame["diff_length"] + tip, frame["keepout"][1])
+
+
+# Tap rings and wells
+
+def tap_ring_shapes(params):
+    """Draw a closed tap ring of a width around an inner box, with li and met1 on top.
+
+    params: inner box, kind "p" or "n", net, and well: None, "ring" or "fill".
+    """
+    inner = tuple(params["inner"])
+    kind = params["kind"]
+    tap = RULES["tap_width"]
+    shapes = Shapes()
+    sides = rings.ring_boxes(inner, tap)
+    rings.check_closed(sides, inner, what=f"{params['net']} tap ring")
+    for box in sides:
+        shapes.add("tap", box)
+
+    # Implant over the tap
+    implant = RULES["implant_enclosure"]
+    for box in rings.ring_boxes(rings.grow(inner, -implant), tap + 2 * implant):
+        shapes.add("psdm" if kind == "p" else "nsdm", box)
+
+    # Contacts, li and met1 along each side
+    x0, y0, x1, y1 = inner
+    for box in rings.ring_boxes(rings.grow(inner, 60), tap - 120):
+        shapes.add("li1", box)
+        shapes.add("met1", box)
+    # Keep the corner contacts 80 nm inside the li ring's outer corner.
+    margin = RULES["licon_diff_enclosure"]
+    corner = 60 + RULES["li_licon_enclosure"]
+    bottom = (x0 - tap + corner, y0 - tap + margin, x1 + tap - corner, y0 - margin)
+    top = (x0 - tap + corner, y1 + margin, x1 + tap - corner, y1 + tap - margin)
+    left = (x0 - tap + margin, y0 + margin, x0 - margin, y1 - margin)
+    right = (x1 + margin, y0 + margin, x1 + tap - margin, y1 - margin)
+    for box in (bottom, top, left, right):
+        cut_grid(shapes, "licon1", box, RULES["licon"], RULES["licon_space"])
+    for box in (bottom, top, left, right):
+        cut_grid(shapes, "mcon", box, RULES["mcon"], RULES["mcon_space"])
+
+    # N-well under an n tap ring
+    well = params.get("well")
+    if kind == "n":
+        enclosure = params.get("well_enclosure", RULES["nwell_tap_enclosure"])
+        if well == "ring":
+            for box in rings.ring_boxes(rings.grow(inner, -enclosure), tap + 2 * enclosure):
+                shapes.add("nwell", box)
+        elif well == "fill":
+            shapes.add("nwell", rings.grow(inner, tap + enclosure))
+        else:
+            raise ValueError(f"an n tap ring needs well 'ring' or 'fill', not {well!r}")
+    met1 = rings.ring_boxes(rings.grow(inner, 60), tap - 120)
+    for name, box in zip(("bottom", "top", "left", "right"), met1):
+        shapes.pin(f"ring_{name}", "met1", box, params["net"])
+    return shapes
+
+
+def tap_ring_bbox(params):
+    """Return the outer edge of a tap ring, its well or its implant."""
+    grow = RULES["tap_width"]
+    if params["kind"] == "n":
+        grow += params.get("well_enclosure", RULES["nwell_tap_enclosure"])
+    else:
+        grow += RULES["implant_enclosure"]
+    return rings.grow(tuple(params["inner"]), grow)
+
+
+def island_shapes(params):
+    """Draw an isolated p-well: p tap ring on the body net inside an n-well ring over deep n-well.
+
+    params: inner box of the p tap ring, body net, well net.
+    """
+    inner = tuple(params["inner"])
+    shapes = tap_ring_shapes({"inner": inner, "kind": "p", "net": params["body"]})
+    ptap_outer = rings.grow(inner, RULES["tap_width"])
+    well_inner = rings.grow(ptap_outer, 400)
+    well_width = RULES["dnwell_nwell_inside"] + RULES["dnwell_nwell_outside"]
+    tap_offset = (well_width - RULES["tap_width"]) // 2
+    ntap_inner = rings.grow(well_inner, tap_offset)
+    nring = tap_ring_shapes({"inner": ntap_inner, "kind": "n", "net": params["well"], "well": "ring", "well_enclosure": tap_offset})
+    nring.pins = {f"{key}_n": value for key, value in nring.pins.items()}
+    shapes.extend(nring)
+    dnwell = rings.grow(well_inner, RULES["dnwell_nwell_inside"])
+    shapes.add("dnwell", dnwell)
+    return shapes
+
+
+def island_bbox(params):
+    """Return the outer edge of the n-well ring of an island."""
+    inner = tuple(params["inner"])
+    well_inner = rings.grow(inner, RULES["tap_width"] + 400)
+    return rings.grow(well_inner, RULES["dnwell_nwell_inside"] + RULES["dnwell_nwell_outside"])
+
+
+def island_dnwell(params):
+    """Return the deep n-well box of an island."""
+    inner = tuple(params["inner"])
+    return rings.grow(inner, RULES["tap_width"] + 400 + RULES["dnwell_nwell_inside"])
+
+
+# laygo2 templates
+
+def _template(name, shapes_func, bbox_func):
+    def bbox(params):
+        x0, y0, x1, y1 = bbox_func(params)
+        return np.array([[x0, y0], [x1, y1]])
+
+    def pins(params):
+        return shapes_func(params).laygo_pins()
+
+    def generate(name=None, shape=None, pitch=None, transform="R0", params=None):
+        shapes = shapes_func(params)
+        return VirtualInstance(
+            name=name, libname=LIBNAME, cellname=params.get("cellname", name), xy=np.array([0, 0]),
+            native_elements=shapes.native_elements(), shape=shape, pitch=pitch,
+            unit_size=bbox(params)[1] - bbox(params)[0], pins=shapes.laygo_pins(),
+            transform=transform, params=params,
+        )
+
+    return UserDefinedTemplate(bbox_func=bbox, pins_func=pins, generate_func=generate, name=name)
+
+
+def templates():
+    """Return the template library of the technology by name."""
+    return {
+        "mos_row": _template("mos_row", mos_row_shapes, mos_row_bbox),
+        "tap_ring": _template("tap_ring", tap_ring_shapes, tap_ring_bbox),
+        "pwell_island": _template("pwell_island", island_shapes, island_bbox),
+    }
