@@ -5,6 +5,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 CELLS := icfia_gm
 SIGNOFF_CONFIG := signoff/icfia.toml
+GM_CORNERS := tt ss_hot ff_cold sf fs
 
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
@@ -43,7 +44,7 @@ build/extracted/%.spice: build/netlist/%.spice build/gds/%.gds
 
 # Transconductance of icfia_gm
 gm: build/extracted/icfia_gm.spice
-	$(PYTHON) -m whitefloor.characterise.gm --netlist $< --corner tt --corner ss_hot --out build/characterise/gm
+	$(PYTHON) -m whitefloor.characterise.gm --netlist $< $(GM_CORNERS:%=--corner %) --hand tt --hand ss_hot --out build/characterise/gm
 
 # Sign-off
 signoff: $(NETLISTS) $(LAYOUTS)

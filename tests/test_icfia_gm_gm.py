@@ -1,0 +1,46 @@
+"""icfia_gm transconductance on the extracted netlist"""
+
+import pathlib
+
+import pytest
+
+from whitefloor.characterise import gm
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+EXTRACTED = ROOT / "build" / "extracted" / "icfia_gm.spice"
+OUT = ROOT / "build" / "characterise" / "gm"
+RUN = ROOT / "build" / "run" / "gm" / "test"
+CORNERS = ("tt", "ss_hot")
+
+
+@pytest.fixture(scope="module")
+def characterised():
+    if not EXTRACTED.is_file():
+        pytest.fail(
+            f"{EXTRACTED.relative_to(ROOT)} is missing, "
+            "write it with `signoff extract signoff/icfia.toml icfia_gm` (make extract)"
+        )
+    design, all_figures, _ = gm.characterise(
+        EXTRACTED, list(CORNERS), OUT, run_dir=RUN, plot_path=OUT / "icfia_gm_gm.png"
+    )
+    return design, {item.corner: item for item in all_figures}
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_gm_at_mid_supply_matches_hand_calculation(characterised, corner):
+    design, all_figures = characterised
+    simulated = all_figures[corner].gm_mid * 1e6
+    hand = gm.hand_gm_us(design, corner)
+    print(f"{corner}: Gm at {gm.MID_VCM} V {simulated:.3f} uS, hand {hand:.3f} uS, "
+          f"{gm.hand_error(simulated, hand) * 100:+.2f} %")
+    assert gm.hand_passes(simulated, hand)
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_dc_gm_matches_ac_gm(characterised, corner):
+    _, all_figures = characterised
+    checks = all_figures[corner].ac_checks
+    assert [vcm for vcm, _, _ in checks] == [0.5, 3.0]
+    for vcm, dc, ac in checks:
+        print(f"{corner}: {vcm} V dc {dc * 1e6:.3f} uS, ac {ac * 1e6:.3f} uS, {(dc / ac - 1) * 100:+.3f} %")
+        assert gm.ac_passes(dc, ac)

@@ -1,0 +1,1 @@
+"""Cell characterisation on extracted netlists."""

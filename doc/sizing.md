@@ -24,13 +24,13 @@ All devices are 5 V thick-oxide devices, drawn as single fingers with nf = 1.
 | Group | Device | Finger W x L (um) | Fingers | Current per finger |
 | --- | --- | --- | --- | --- |
 | NMOS pair | nfet_g5v0d10v5 | 5 x 1 | 8 per side, 2 dummies | 0.56 uA |
-| PMOS pair | pfet_g5v0d10v5 | 5 x 1 | 8 per side, 2 dummies | 0.56 uA |
+| PMOS pair | pfet_g5v0d10v5 | 5 x 1 | 12 per side, 2 dummies | 0.38 uA |
 | PMOS tail | pfet_g5v0d10v5 | 5 x 4 | 9 | 1 uA |
 | Bias diode | pfet_g5v0d10v5 | 5 x 4 | 1 | 1 uA |
 | Current switch | pfet_g5v0d10v5 | 5 x 1 | 4 | 2.25 uA when on |
 | Switch mirror | nfet_g5v0d10v5 | 5 x 4 | 3 diode, 3 output | 3 uA |
 
-The pair length of 1 um keeps the gate capacitance small, because the chopper removes the flicker noise and offset that a longer gate would reduce. The tail and the mirror use 4 um so that their output conductance moves the tail current, and with it Gm, as little as possible when the common mode moves by 0.33 V. The cell test prints that change.
+The PMOS pair has 12 fingers per side against the NMOS pair's 8, because the PMOS device has the lower gm/ID at the same current in the kit's models. The extra width brings the two pairs' Gm together at tt and halves the step of Gm across the pair handover. The pair length of 1 um keeps the gate capacitance small, because the chopper removes the flicker noise and offset that a longer gate would reduce. The tail and the mirror use 4 um so that their output conductance moves the tail current, and with it Gm, as little as possible when the common mode moves by 0.33 V. The cell test prints that change.
 
 ## Hand calculation of Gm
 
@@ -47,14 +47,30 @@ The slope factor comes from the body-effect coefficient, n = 1 + gamma / (2 sqrt
 | 2 phiF (V) | 0.861 | 0.861 | 0.794 | 0.794 |
 | n | 1.48 | 1.30 | 1.50 | 1.31 |
 | mu Cox (uA/V^2) | 111 | 88 | 85 | 67 |
-| W/L per side | 40 | 40 | 40 | 40 |
-| Ispec (uA) | 9.0 | 6.1 | 9.7 | 6.7 |
-| IC | 0.51 | 0.74 | 0.46 | 0.67 |
-| gm/ID (1/V) | 19.1 | 19.9 | 16.1 | 16.9 |
-| gm at 4.5 uA (uS) | 85.9 | 89.6 | 72.5 | 76.1 |
+| W/L per side | 40 | 60 | 40 | 60 |
+| Ispec (uA) | 8.8 | 9.2 | 9.7 | 10.1 |
+| IC | 0.51 | 0.49 | 0.46 | 0.45 |
+| gm/ID (1/V) | 19.1 | 21.8 | 16.1 | 18.5 |
+| gm at 4.5 uA (uS) | 85.9 | 98.3 | 72.5 | 83.2 |
 
-At 1.65 V common mode the current switch is handing the tail from one pair to the other, so both pairs carry part of it. The hand value there is the mean of the two pairs' gm, 87.7 uS at tt and 74.3 uS at ss_hot. The parameter file holds these two values, and the cell test compares the extracted netlist against them within 15%.
+At 1.65 V common mode the current switch is handing the tail from one pair to the other, so both pairs carry part of it. The hand value there is the mean of the two pairs' gm, 92.1 uS at tt and 77.9 uS at ss_hot. The parameter file holds these two values, and the cell test compares the extracted netlist against them within 15%.
 
 ## Operating range
 
 The PMOS pair works while its source, one |VGS| above the input, stays at least the tail's saturation voltage below VDD, which holds up to about 2.0 V of common mode. The NMOS pair works from about 1.1 V, where its source is high enough for the mirror to stay saturated. The switch reference of 1.65 V places the handover inside that overlap, so one pair always carries the full tail. The cell draws the tail and the bias current, about 10 uA, from VDD.
+
+## Results
+
+`make gm` simulates the netlist that `signoff extract` writes from the layout, at all five corners of the specification, and writes doc/icfia_gm_gm.png. The figures below come from that run. The hand calculation covers tt and ss_hot only. A rail change is the change of Gm when the common mode moves from the inner point to the rail, and the handover step is the largest change of Gm over one 10 mV step of common mode between 0 V and 3.3 V.
+
+| Corner | Gm at 1.65 V (uS) | Hand (uS) | 3.0 V to 3.3 V | 2.97 V to 3.3 V | 0.33 V to 0 V | Handover step |
+| --- | --- | --- | --- | --- | --- | --- |
+| tt | 81.1 | 92.1 | +0.15% | +0.17% | +0.39% | 0.21% at 1.70 V |
+| ss_hot | 69.6 | 77.9 | +0.06% | +0.08% | +0.33% | 0.16% at 1.86 V |
+| ff_cold | 99.7 | none | +0.25% | +0.28% | +0.48% | 0.50% at 1.69 V |
+| sf | 80.6 | none | +0.09% | +0.11% | +0.44% | 0.22% at 1.70 V |
+| fs | 81.6 | none | +0.19% | +0.21% | +0.33% | 0.20% at 1.70 V |
+
+The simulated Gm at 1.65 V lies 11.9% below the hand value at tt and 10.7% below at ss_hot, inside the 15% that the cell test allows. The hand calculation reads high, most likely because it leaves out mobility degradation. A .ac run at 0.5 V and 3.0 V gives the same Gm as the .dc central difference within 0.01% at every corner.
+
+The widening of the PMOS pair from 8 to 12 fingers per side cut the handover step at tt from 0.43% to 0.21% and at ff_cold from 0.80% to 0.50%. It raised the bottom-rail change at tt from 0.19% to 0.39%, most likely because the wider PMOS pair needs less gate drive and so has less drain-source voltage at 0 V common mode, with its drains held at 0.4 V by the testbench. Both pairs of figures come from the same characterisation of the extracted netlist, run before and after the change. The bottom-rail change matters only where the ports sit far apart at the rail, which happens at gain 5.
