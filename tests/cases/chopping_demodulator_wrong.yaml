@@ -1,0 +1,6 @@
+# Demodulator switched every two states while the ports swap every state
+states:
+  - {a: [input, +1], b: [feedback, +1], demodulator: +1}
+  - {a: [feedback, +1], b: [input, +1], demodulator: +1}
+  - {a: [input, +1], b: [feedback, +1], demodulator: -1}
+  - {a: [feedback, +1], b: [input, +1], demodulator: -1}

@@ -1,0 +1,6 @@
+# Polarity zero on B in state 2
+states:
+  - {a: [input, +1], b: [feedback, +1], demodulator: +1}
+  - {a: [feedback, +1], b: [input, 0], demodulator: -1}
+  - {a: [input, +1], b: [feedback, +1], demodulator: +1}
+  - {a: [feedback, +1], b: [input, +1], demodulator: -1}

@@ -1,0 +1,6 @@
+# A holds the input for three states, polarities chop the offsets
+states:
+  - {a: [input, +1], b: [feedback, +1], demodulator: +1}
+  - {a: [input, +1], b: [feedback, +1], demodulator: +1}
+  - {a: [input, -1], b: [feedback, -1], demodulator: -1}
+  - {a: [feedback, +1], b: [input, +1], demodulator: -1}
