@@ -27,13 +27,13 @@ $(VENV)/.installed: pyproject.toml
 # Schematic netlists
 netlist: $(NETLISTS)
 
-build/netlist/%.spice: design/%.yaml whitefloor/templates/%.spice.j2 whitefloor/netlist.py whitefloor/devices.py $(VENV)/.installed
+build/netlist/%.spice: design/%.yaml whitefloor/templates/%.spice.j2 whitefloor/netlist.py whitefloor/design.py whitefloor/devices.py $(VENV)/.installed
 	$(PYTHON) -m whitefloor.netlist $< $@
 
 # Layouts
 layout: $(LAYOUTS)
 
-build/gds/%.gds: design/%.yaml $(wildcard whitefloor/layout/*.py) whitefloor/devices.py $(VENV)/.installed
+build/gds/%.gds: design/%.yaml $(wildcard whitefloor/layout/*.py) whitefloor/design.py whitefloor/devices.py $(VENV)/.installed
 	$(PYTHON) -m whitefloor.layout.$* $< $@
 
 # Extracted netlists for cell tests

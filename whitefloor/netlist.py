@@ -5,29 +5,17 @@ import pathlib
 import sys
 
 import jinja2
-import yaml
 
+from whitefloor import design as parameters
 from whitefloor import devices
 
 TEMPLATES = pathlib.Path(__file__).parent / "templates"
 
 
 def load_design(path):
-    """Read a cell's parameter file and check every device group."""
-    path = pathlib.Path(path)
-    try:
-        design = yaml.safe_load(path.read_text())
-    except (OSError, yaml.YAMLError) as error:
-        raise ValueError(f"{path}: cannot read the parameter file: {error}") from error
-    if not isinstance(design, dict) or "cell" not in design or "groups" not in design:
-        raise ValueError(f"{path}: a parameter file needs 'cell' and 'groups'")
-    for name, group in design["groups"].items():
-        for key in ("device", "width_um", "length_um", "fingers"):
-            if key not in group:
-                raise ValueError(f"{path}: group {name} has no {key}")
-        devices.check_geometry(group["device"], group["width_um"], group["length_um"])
-        if int(group["fingers"]) < 1:
-            raise ValueError(f"{path}: group {name} needs at least one finger")
+    """Read a cell's parameter file and add the kit model of each device group."""
+    design = parameters.read(path)
+    for group in design["groups"].values():
         group["model"] = devices.model_name(group["device"])
         group.setdefault("dummies", 0)
     return design

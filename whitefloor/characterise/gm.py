@@ -14,7 +14,8 @@ import time
 import tomllib
 
 import jinja2
-import yaml
+
+from whitefloor import design as parameters
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 BENCH = ROOT / "benches" / "icfia_gm_gm.spice.j2"
@@ -131,13 +132,10 @@ def load_corners(path, names):
 
 
 def load_design(path):
-    path = pathlib.Path(path)
     try:
-        design = yaml.safe_load(path.read_text())
-    except (OSError, yaml.YAMLError) as error:
-        raise GmError(f"{path}: cannot read the parameter file: {error}") from error
-    if not isinstance(design, dict):
-        raise GmError(f"{path}: not a parameter file")
+        design = parameters.read(path)
+    except (KeyError, ValueError) as error:
+        raise GmError(str(error)) from error
     for key in ("switch_reference_v", "bias_current_ua"):
         if not isinstance(design.get(key), (int, float)):
             raise GmError(f"{path}: no number under {key}")

@@ -1,15 +1,13 @@
 """icfia_gm layout generator."""
 
 import argparse
-import pathlib
 import sys
 
 import numpy as np
-import yaml
 import laygo2
 from laygo2.object.physical import Pin
 
-from whitefloor import devices
+from whitefloor import design as parameters
 from whitefloor.layout import gds, rings, tech, templates
 from whitefloor.layout.templates import Gate, RULES
 
@@ -32,26 +30,13 @@ EXIT_OVERHANG = 400
 
 
 def load_design(path):
-    """Read the parameter file of icfia_gm and check its device groups."""
-    path = pathlib.Path(path)
-    try:
-        design = yaml.safe_load(path.read_text())
-    except (OSError, yaml.YAMLError) as error:
-        raise ValueError(f"{path}: cannot read the parameter file: {error}") from error
-    if not isinstance(design, dict) or not isinstance(design.get("groups"), dict):
-        raise ValueError(f"{path}: the parameter file has no groups")
-    if design.get("cell") != CELL:
-        raise ValueError(f"{path}: cell is {design.get('cell')!r}, not {CELL}")
+    """Read the parameter file of icfia_gm and check that it has every device group."""
+    design = parameters.read(path)
+    if design["cell"] != CELL:
+        raise ValueError(f"{path}: cell is {design['cell']!r}, not {CELL}")
     for name in GROUPS:
-        group = design["groups"].get(name)
-        if not isinstance(group, dict):
+        if name not in design["groups"]:
             raise ValueError(f"{path}: group {name} is missing")
-        for key in ("device", "width_um", "length_um", "fingers"):
-            if key not in group:
-                raise ValueError(f"{path}: group {name} has no {key}")
-        devices.check_geometry(group["device"], group["width_um"], group["length_um"])
-        if int(group["fingers"]) < 1:
-            raise ValueError(f"{path}: group {name} needs at least one finger")
     return design
 
 

@@ -1,0 +1,30 @@
+"""Cell parameter files."""
+
+import pathlib
+
+import yaml
+
+from whitefloor import devices
+
+GROUP_KEYS = ("device", "width_um", "length_um", "fingers")
+
+
+def read(path):
+    """Read a cell's parameter file and check every device group."""
+    path = pathlib.Path(path)
+    try:
+        design = yaml.safe_load(path.read_text())
+    except (OSError, yaml.YAMLError) as error:
+        raise ValueError(f"{path}: cannot read the parameter file: {error}") from error
+    if not isinstance(design, dict) or "cell" not in design or not isinstance(design.get("groups"), dict):
+        raise ValueError(f"{path}: a parameter file needs 'cell' and 'groups'")
+    for name, group in design["groups"].items():
+        if not isinstance(group, dict):
+            raise ValueError(f"{path}: group {name} is not a mapping")
+        for key in GROUP_KEYS:
+            if key not in group:
+                raise ValueError(f"{path}: group {name} has no {key}")
+        devices.check_geometry(group["device"], group["width_um"], group["length_um"])
+        if int(group["fingers"]) < 1:
+            raise ValueError(f"{path}: group {name} needs at least one finger")
+    return design
