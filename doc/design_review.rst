@@ -24,7 +24,7 @@ First review of the plan
      - With the input pairs' bodies at the rails, a common-mode gap between the ports changes their Gm through the body effect, which port swapping cannot remove.
      - high
      - Both input pairs of icfia_gm have their bodies tied to their common source, the NMOS pair in an isolated p-well over deep n-well. The plan's primary fix of a 50 mV gap cannot hold at gain 5 (case S2 below).
-     - The cell test tests/test_icfia_gm_gm.py prints the change of Gm between 3.0 V and 3.3 V on the extracted netlist, 0.15% at tt and 0.06% at ss_hot in `make gm`. The gain bench at the rails is not built yet.
+     - The sign-off rows gm_rail_gap_top and gm_rail_gap_bottom hold the Gm change of icfia_gm for a 50 mV gap at either rail below 0.1% at every corner, and the last `signoff run` read at most 0.06% (bottom rail, ff_cold). The cell test tests/test_icfia_gm_gm.py prints the change between 3.0 V and 3.3 V, 0.15% at tt and 0.06% at ss_hot in `make gm`. The gain bench at the rails is not built yet.
    * - R3
      - Noise closed at 27 C fails at ss_hot, and the tails that fix it break the supply at ff_cold.
      - high
@@ -84,12 +84,12 @@ These cases came from reading the plan. Each was run as the shortest simulation 
      - At gain 5 and 3.3 V common mode, the feedback tap reaches only 2.97 V with the centre tap pulled to VDD, a gap of 330 mV that no injector can close.
      - high
      - Source-tied bodies for both input pairs of icfia_gm, with 4 um tail and mirror devices. The noise and supply budgets for this option close in the sizing tool.
-     - tests/test_probe_divider.py shows the tap at 2.970 V at gain 5 and 3.2835 V at gain 100. `make gm` gives a Gm change from 2.97 V to 3.3 V of 0.17% at tt and at most 0.28% over the five corners (ff_cold).
+     - tests/test_probe_divider.py shows the tap at 2.970 V at gain 5 and 3.2835 V at gain 100. The stretch rows gm_gain5_gap_top and gm_gain5_gap_bottom print the Gm change of icfia_gm for that gap, at most 0.28% at the top rail and 0.48% at the bottom rail, both at ff_cold in the last `signoff run`.
    * - S3
      - Near the pair handover, a 10 mV gap between the port common modes changes Gm by up to 0.7%, between the common modes that the gain row tests.
      - high
      - The PMOS pair of icfia_gm was widened from 8 to 12 fingers per side, which cut the largest Gm change per 10 mV from 0.43% to 0.21% at tt and from 0.80% to 0.50% at ff_cold. The gain bench must sweep 0.275 V either side of each set point in 10 mV steps with the CMDA offset at plus and minus three sigma and print the worst error.
-     - `make gm` prints the largest 10 mV step at every corner. Still open, because 0.50% at ff_cold leaves no margin and the gain bench is not built yet.
+     - The stretch row gm_handover_step and `make gm` print the largest 10 mV step at every corner. Still open, because 0.50% at ff_cold leaves no margin and the gain bench is not built yet.
    * - S4
      - No bench sees an unstable loop at gain 5, where the crossover moves up about 20 times, and the output load is not stated.
      - high

@@ -74,3 +74,5 @@ The PMOS pair works while its source, one |VGS| above the input, stays at least 
 The simulated Gm at 1.65 V lies 11.9% below the hand value at tt and 10.7% below at ss_hot, inside the 15% that the cell test allows. The hand calculation reads high, most likely because it leaves out mobility degradation. A .ac run at 0.5 V and 3.0 V gives the same Gm as the .dc central difference within 0.01% at every corner.
 
 The widening of the PMOS pair from 8 to 12 fingers per side cut the handover step at tt from 0.43% to 0.21% and at ff_cold from 0.80% to 0.50%. It raised the bottom-rail change at tt from 0.19% to 0.39%, most likely because the wider PMOS pair needs less gate drive and so has less drain-source voltage at 0 V common mode, with its drains held at 0.4 V by the testbench. Both pairs of figures come from the same characterisation of the extracted netlist, run before and after the change. The bottom-rail change matters only where the ports sit far apart at the rail, which happens at gain 5.
+
+Sign-off runs the bench benches/icfia_gm_ports.sp on the same extracted netlist at every corner. Its rows gm_rail_gap_top and gm_rail_gap_bottom hold the Gm change for a 50 mV gap between the port common modes at either rail below the 0.1% that the gain budget gives that term. Its stretch rows print the change for the 0.33 V gap of gain 5 and the largest 10 mV step, and they agree with `make gm`.
