@@ -6,6 +6,7 @@ import stat
 
 import pytest
 
+from whitefloor import spice
 from whitefloor.characterise import gm
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -216,4 +217,4 @@ def test_good_run_is_read(tmp_path, monkeypatch):
     fake_ngspice(tmp_path, monkeypatch, f"cat {CASES / 'gm_good.out'}\necho ' Reference value :  1.1e-01' >&2\n")
     results = gm.run_corners([CORNER], CASES / "gm_ports.spice", DESIGN, tmp_path / "run", PLAN)
     assert gm.gm_at(results["tt"].sweeps["coarse"], 1.1) == pytest.approx(80.1e-6, rel=1e-5)
-    assert (tmp_path / "run" / "tt" / ".spiceinit").read_text() == gm.SPICEINIT
+    assert (tmp_path / "run" / "tt" / ".spiceinit").read_text() == spice.SPICEINIT

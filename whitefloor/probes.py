@@ -8,6 +8,8 @@ import re
 import subprocess
 import sys
 
+from whitefloor import spice
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
 RUN_DIR = ROOT / "build" / "run" / "probes"
@@ -54,8 +56,7 @@ def run_bench(name, run_dir=RUN_DIR):
         text = expand_deck(bench.read_text())
     except OSError as error:
         raise ProbeError(f"cannot read bench {bench}: {error}") from error
-    run_dir = pathlib.Path(run_dir)
-    run_dir.mkdir(parents=True, exist_ok=True)
+    run_dir = spice.prepare_folder(run_dir)
     deck = run_dir / name
     deck.write_text(text)
     print(f"probe: ngspice -b {deck}")
@@ -66,6 +67,7 @@ def run_bench(name, run_dir=RUN_DIR):
             capture_output=True,
             text=True,
             stdin=subprocess.DEVNULL,
+            env=spice.environment(),
         )
     except FileNotFoundError as error:
         raise ProbeError("ngspice is not on the PATH") from error

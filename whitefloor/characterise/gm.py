@@ -16,6 +16,7 @@ import tomllib
 import jinja2
 
 from whitefloor import design as parameters
+from whitefloor import spice
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 BENCH = ROOT / "benches" / "icfia_gm_gm.spice.j2"
@@ -47,9 +48,6 @@ RAIL_STEPS = (
 # Limits
 HAND_TOLERANCE = 0.15
 AC_TOLERANCE = 0.02
-
-# Load the kit the way its own ngspice init file does, and keep one thread.
-SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 
 # ngspice carries on after most errors, so its log is searched for them.
 LOG_FAULTS = re.compile(
@@ -222,15 +220,13 @@ def run_corners(corners, netlist, design, run_dir=RUN, plan=PLAN, environ=None):
         raise GmError("ngspice is not on the PATH")
     models = models_path(environ)
     check_netlist(netlist)
-    environment = dict(os.environ if environ is None else environ, OMP_NUM_THREADS="1")
+    environment = spice.environment(environ)
 
     # Start every corner
     runs = []
     try:
         for corner in corners:
-            folder = pathlib.Path(run_dir) / corner["name"]
-            folder.mkdir(parents=True, exist_ok=True)
-            (folder / ".spiceinit").write_text(SPICEINIT)
+            folder = spice.prepare_folder(pathlib.Path(run_dir) / corner["name"])
             (folder / "gm.spice").write_text(render_bench(corner, models, netlist, design, plan))
             # Keep stderr apart, because its unbuffered progress lines would land inside records.
             log = folder / "gm.log"
