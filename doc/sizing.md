@@ -53,7 +53,7 @@ The slope factor comes from the body-effect coefficient, n = 1 + gamma / (2 sqrt
 | gm/ID (1/V) | 19.1 | 21.8 | 16.1 | 18.5 |
 | gm at 4.5 uA (uS) | 85.9 | 98.3 | 72.5 | 83.2 |
 
-At 1.65 V common mode the current switch is handing the tail from one pair to the other, so both pairs carry part of it. The hand value there is the mean of the two pairs' gm, 92.1 uS at tt and 77.9 uS at ss_hot. The parameter file holds these two values, and the cell test compares the extracted netlist against them within 15%.
+At 1.65 V common mode the current switch is handing the tail from one pair to the other, so both pairs carry part of it. The hand value there is the mean of the two pairs' gm, 92.1 uS at tt and 77.9 uS at ss_hot. `python3 -m whitefloor.hand design/icfia_gm.yaml` prints this table from the parameter file. The parameter file holds the two results, a test keeps them equal to what whitefloor.hand computes, and the cell test compares the extracted netlist against them within 15%.
 
 ## Operating range
 
