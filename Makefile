@@ -8,10 +8,11 @@ SIGNOFF_CONFIG := signoff/icfia.toml
 GM_CORNERS := tt ss_hot ff_cold sf fs
 
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
+BENCHES := build/benches/icfia_gm_ports.sp
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 
-.PHONY: all setup netlist layout extract gm signoff test clean
+.PHONY: all setup netlist benches layout extract gm signoff test clean
 
 all: signoff
 
@@ -27,8 +28,14 @@ $(VENV)/.installed: pyproject.toml
 # Schematic netlists
 netlist: $(NETLISTS)
 
-build/netlist/%.spice: design/%.yaml whitefloor/templates/%.spice.j2 whitefloor/netlist.py whitefloor/design.py whitefloor/devices.py $(VENV)/.installed
+build/netlist/%.spice: design/%.yaml whitefloor/templates/%.spice.j2 whitefloor/netlist.py whitefloor/templating.py whitefloor/design.py whitefloor/devices.py $(VENV)/.installed
 	$(PYTHON) -m whitefloor.netlist $< $@
+
+# Sign-off testbenches
+benches: $(BENCHES)
+
+build/benches/icfia_gm_%.sp: benches/icfia_gm_%.sp.j2 design/icfia_gm.yaml whitefloor/bench.py whitefloor/templating.py whitefloor/design.py $(VENV)/.installed
+	$(PYTHON) -m whitefloor.bench $< design/icfia_gm.yaml $@
 
 # Layouts
 layout: $(LAYOUTS)
@@ -47,7 +54,7 @@ gm: build/extracted/icfia_gm.spice
 	$(PYTHON) -m whitefloor.characterise.gm --netlist $< $(GM_CORNERS:%=--corner %) --hand tt --hand ss_hot --out build/characterise/gm
 
 # Sign-off
-signoff: $(NETLISTS) $(LAYOUTS)
+signoff: $(NETLISTS) $(LAYOUTS) $(BENCHES)
 	signoff run $(SIGNOFF_CONFIG)
 
 # Tests

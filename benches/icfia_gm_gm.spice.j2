@@ -3,6 +3,7 @@
 .lib {{ models }} {{ process }}
 .include {{ netlist }}
 .temp {{ temp }}
+{% set bench = design.bench %}
 
 * Tolerances
 * Keep reltol at 1e-4. Tighter settings let single sweep points converge
@@ -12,21 +13,21 @@
 * Supply, bias and switch reference
 VDD vdd 0 {{ vdd }}
 VSS vss 0 0
-IBIAS ibp vss {{ bias_a }}
-VREF vref vss {{ vref }}
+IBIAS ibp vss {{ "%.6e" | format(design.bias_current_ua * 1e-6) }}
+VREF vref vss {{ design.switch_reference_v }}
 
 * Folding nodes of the summing stage
-VONP onp vss {{ n_drain_v }}
-VONN onn vss {{ n_drain_v }}
-VOPP opp vss {{ p_drain_v }}
-VOPN opn vss {{ p_drain_v }}
+VONP onp vss {{ bench.folding_n_v }}
+VONN onn vss {{ bench.folding_n_v }}
+VOPP opp vss {{ bench.folding_p_v }}
+VOPN opn vss {{ bench.folding_p_v }}
 
 * Input common mode and differential input
 VCM cm vss 0
 VINP inp cm dc 0 ac 0.5
 VINN inn cm dc 0 ac -0.5
 
-XDUT vdd vss inp inn onp onn opp opn ibp vref icfia_gm
+XDUT {{ dut }} {{ design.cell }}
 
 .control
 echo gm_bench begin {{ corner }} {{ process }} {{ temp }}

@@ -7,7 +7,7 @@ import stat
 import pytest
 
 from whitefloor import spice
-from whitefloor.characterise import gm
+from whitefloor.characterise import corners, gm
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -18,12 +18,19 @@ PLAN = gm.Plan(
     ac_points=(3.0,),
 )
 CORNER = {"name": "tt", "process": "tt", "temp": 27, "vdd": 3.3}
-DESIGN = {"switch_reference_v": 1.65, "bias_current_ua": 1.0}
+DESIGN = {
+    "cell": "icfia_gm",
+    "ports": ["VDD", "VSS", "INP", "INN", "ONP", "ONN", "OPP", "OPN", "IBP", "VREF"],
+    "switch_reference_v": 1.65,
+    "bias_current_ua": 1.0,
+    "bench": {"folding_n_v": 2.9, "folding_p_v": 0.4, "differential_mv": 0.5},
+}
+DIFFERENTIAL = 0.5e-3
 
 
 def parse(name, corner="tt"):
     print(f"parsing {name}")
-    return gm.parse_log((CASES / name).read_text(), PLAN, corner, source=name)
+    return gm.parse_log((CASES / name).read_text(), PLAN, corner, DIFFERENTIAL, source=name)
 
 
 # Parser
@@ -44,19 +51,29 @@ def test_good_output_gives_gm_per_common_mode():
         ("gm_truncated.out", "truncated"),
         ("gm_garbled.out", "unparsed line"),
         ("gm_nan.out", "not a finite number"),
-        ("gm_missing_point.out", "fine_neg has 3 points, expected 4"),
+        ("gm_missing_point.out", "printed 16 points, expected 17"),
         ("gm_error.out", "ngspice reported: Error: no such vector"),
-        ("gm_negative.out", "not positive"),
     ],
 )
-def test_bad_output_fails(name, message):
-    with pytest.raises(gm.GmError, match=message):
+def test_unreadable_output_fails(name, message):
+    with pytest.raises(spice.SpiceError, match=message):
         parse(name)
 
 
+def test_negative_gm_fails():
+    with pytest.raises(gm.GmError, match="not positive"):
+        parse("gm_negative.out")
+
+
+def test_point_in_the_wrong_sweep_fails():
+    text = (CASES / "gm_good.out").read_text().replace("fine_neg 3 ", "fine_pos 3 ", 1)
+    with pytest.raises(gm.GmError, match="fine_pos has 5 points, expected 4"):
+        gm.parse_log(text, PLAN, "tt", DIFFERENTIAL)
+
+
 def test_empty_output_fails():
-    with pytest.raises(gm.GmError, match="begin line missing"):
-        gm.parse_log("", PLAN, "tt")
+    with pytest.raises(spice.SpiceError, match="begin line missing"):
+        gm.parse_log("", PLAN, "tt", DIFFERENTIAL)
 
 
 def test_output_of_another_corner_fails():
@@ -64,25 +81,19 @@ def test_output_of_another_corner_fails():
         parse("gm_good.out", corner="ss_hot")
 
 
-def test_fault_on_the_error_stream_fails():
-    gm.check_faults(" Reference value :  1.10000e-01\nWarning: Dynamic gmin stepping failed\n", "gm.err")
-    with pytest.raises(gm.GmError, match="could not find a valid modelname"):
-        gm.check_faults("Error: could not find a valid modelname\n", "gm.err")
-
-
 # Corners and hand values
 
 def test_corners_come_from_the_limits_file():
-    corners = gm.load_corners(gm.LIMITS, ["ss_hot", "tt"])
-    print(f"corners: {corners}")
-    assert [(c["name"], c["process"], c["temp"]) for c in corners] == [("ss_hot", "ss", 85), ("tt", "tt", 27)]
+    found = corners.load_corners(gm.LIMITS, ["ss_hot", "tt"])
+    print(f"corners: {found}")
+    assert [(c["name"], c["process"], c["temp"]) for c in found] == [("ss_hot", "ss", 85), ("tt", "tt", 27)]
 
 
 def test_missing_corner_fails():
-    with pytest.raises(gm.GmError, match="no corner 'ss_hot'"):
-        gm.load_corners(CASES / "gm_limits_tt_only.toml", ["tt", "ss_hot"])
-    with pytest.raises(gm.GmError, match="cannot read"):
-        gm.load_corners(CASES / "missing.toml", ["tt"])
+    with pytest.raises(corners.CharacterisationError, match="no corner 'ss_hot'"):
+        corners.load_corners(CASES / "gm_limits_tt_only.toml", ["tt", "ss_hot"])
+    with pytest.raises(corners.CharacterisationError, match="cannot read"):
+        corners.load_corners(CASES / "missing.toml", ["tt"])
 
 
 def test_missing_hand_value_fails():
@@ -96,13 +107,13 @@ def test_missing_hand_value_fails():
 def test_hand_comparison_takes_only_the_named_corners():
     figures = [gm.Figures("tt", 80e-6, [], (), []), gm.Figures("ff_cold", 100e-6, [], (), [])]
     design = {"hand": {"gm_us": {"tt": 85.0}}}
-    rows = gm.check_hand(figures, design, corners=["tt"])
+    rows = gm.check_hand(figures, design, hand_corners=["tt"])
     print(f"rows: {rows}")
     assert [row[0] for row in rows] == ["tt"]
     with pytest.raises(gm.GmError, match="no hand-calculated Gm for corner ff_cold"):
         gm.check_hand(figures, design)
     with pytest.raises(gm.GmError, match="corner ss_hot, which was not simulated"):
-        gm.check_hand(figures, design, corners=["tt", "ss_hot"])
+        gm.check_hand(figures, design, hand_corners=["tt", "ss_hot"])
 
 
 @pytest.mark.parametrize(
@@ -163,28 +174,31 @@ def test_sweep_grids_reach_both_rails():
 
 
 def test_bench_renders_the_corner():
-    corner = gm.load_corners(gm.LIMITS, ["ss_hot"])[0]
-    text = gm.render_bench(corner, "kit/sky130.lib.spice", CASES / "gm_ports.spice", DESIGN)
+    corner = corners.load_corners(gm.LIMITS, ["ss_hot"])[0]
+    text = corners.render(gm.BENCH, corner, "kit/sky130.lib.spice", CASES / "gm_ports.spice", **gm.bench_context(DESIGN))
     assert ".lib kit/sky130.lib.spice ss" in text
     assert ".temp 85" in text
     assert "alter vinp dc = 2.500000e-04" in text
     assert "alter vinp dc = -2.500000e-04" in text
     assert "dc vcm 0.0 3.3 0.01" in text
+    assert "XDUT vdd vss inp inn onp onn opp opn ibp vref icfia_gm" in text
+    assert "VONP onp vss 2.9" in text and "VOPN opn vss 0.4" in text
 
 
-def test_missing_kit_fails(tmp_path):
-    with pytest.raises(gm.GmError, match="PDK_ROOT is not set"):
-        gm.models_path({})
-    with pytest.raises(gm.GmError, match="no sky130A model library"):
-        gm.models_path({"PDK_ROOT": str(tmp_path / "nokit")})
+def test_bench_operating_point_is_required(tmp_path):
+    text = (ROOT / "design" / "icfia_gm.yaml").read_text().replace("  differential_mv: 0.5\n", "")
+    path = tmp_path / "icfia_gm.yaml"
+    path.write_text(text)
+    with pytest.raises(gm.GmError, match="no number under bench: differential_mv"):
+        gm.load_design(path)
 
 
 def test_netlist_ports_are_checked():
-    gm.check_netlist(CASES / "gm_ports.spice")
+    gm.check_netlist(CASES / "gm_ports.spice", DESIGN["ports"])
     with pytest.raises(gm.GmError, match="expected VDD VSS INP INN ONP ONN"):
-        gm.check_netlist(CASES / "gm_swapped_ports.spice")
+        gm.check_netlist(CASES / "gm_swapped_ports.spice", DESIGN["ports"])
     with pytest.raises(gm.GmError, match="netlist not found"):
-        gm.check_netlist(CASES / "missing.spice")
+        gm.check_netlist(CASES / "missing.spice", DESIGN["ports"])
 
 
 def fake_ngspice(tmp_path, monkeypatch, script):
@@ -195,7 +209,7 @@ def fake_ngspice(tmp_path, monkeypatch, script):
     program.write_text("#!/bin/sh\n" + script)
     program.chmod(program.stat().st_mode | stat.S_IEXEC)
     monkeypatch.setenv("PATH", f"{bin_dir}{os.pathsep}{os.environ['PATH']}")
-    models = tmp_path / "pdk" / gm.MODELS
+    models = tmp_path / "pdk" / spice.MODELS
     models.parent.mkdir(parents=True)
     models.write_text("* stand-in\n")
     monkeypatch.setenv("PDK_ROOT", str(tmp_path / "pdk"))
@@ -203,13 +217,13 @@ def fake_ngspice(tmp_path, monkeypatch, script):
 
 def test_non_zero_exit_fails(tmp_path, monkeypatch):
     fake_ngspice(tmp_path, monkeypatch, f"cat {CASES / 'gm_good.out'}\nexit 1\n")
-    with pytest.raises(gm.GmError, match="exited with code 1"):
+    with pytest.raises(spice.SpiceError, match="exited with code 1"):
         gm.run_corners([CORNER], CASES / "gm_ports.spice", DESIGN, tmp_path / "run", PLAN)
 
 
 def test_truncated_run_fails(tmp_path, monkeypatch):
     fake_ngspice(tmp_path, monkeypatch, f"cat {CASES / 'gm_truncated.out'}\n")
-    with pytest.raises(gm.GmError, match="truncated"):
+    with pytest.raises(spice.SpiceError, match="truncated"):
         gm.run_corners([CORNER], CASES / "gm_ports.spice", DESIGN, tmp_path / "run", PLAN)
 
 

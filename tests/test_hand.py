@@ -1,17 +1,14 @@
-"""Hand calculation of Gm and the sign-off deck's operating point"""
+"""Hand calculation of Gm"""
 
 import pathlib
-import re
 
 import pytest
 
 from whitefloor import design as parameters
 from whitefloor import hand
-from whitefloor.characterise import gm
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 DESIGN = ROOT / "design" / "icfia_gm.yaml"
-PORTS_DECK = ROOT / "benches" / "icfia_gm_ports.sp"
 CARD = hand.CARDS["nfet_g5v0d10v5"]
 
 
@@ -47,29 +44,3 @@ def test_hotter_device_has_lower_gm_over_id():
     hot = hand.device_gm(CARD, 40.0, 4.5e-6, 85.0)["gm_over_id"]
     print(f"gm/ID {cold:.2f} 1/V at 27 C, {hot:.2f} 1/V at 85 C")
     assert hot < cold
-
-
-def source_values(text):
-    values = {}
-    for line in text.splitlines():
-        fields = line.split()
-        if len(fields) == 4 and re.fullmatch(r"[VI][A-Z]+", fields[0]):
-            values[fields[0]] = fields[3]
-    return values
-
-
-def spice_number(text):
-    scale = {"m": 1e-3, "u": 1e-6}
-    return float(text[:-1]) * scale[text[-1]] if text[-1] in scale else float(text)
-
-
-def test_sign_off_deck_uses_the_characterisation_operating_point():
-    design = parameters.read(DESIGN)
-    values = source_values(PORTS_DECK.read_text())
-    print(f"sources of {PORTS_DECK.name}: {values}")
-    assert spice_number(values["VONP"]) == spice_number(values["VONN"]) == gm.N_DRAIN_V
-    assert spice_number(values["VOPP"]) == spice_number(values["VOPN"]) == gm.P_DRAIN_V
-    assert spice_number(values["IBIAS"]) == pytest.approx(design["bias_current_ua"] * 1e-6)
-    assert spice_number(values["VREF"]) == design["switch_reference_v"]
-    differential = spice_number(values["VINP"]) - spice_number(values["VINN"])
-    assert differential == pytest.approx(gm.DIFFERENTIAL_V)

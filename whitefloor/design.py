@@ -18,6 +18,11 @@ def read(path):
         raise ValueError(f"{path}: cannot read the parameter file: {error}") from error
     if not isinstance(design, dict) or "cell" not in design or not isinstance(design.get("groups"), dict):
         raise ValueError(f"{path}: a parameter file needs 'cell' and 'groups'")
+    ports = design.get("ports")
+    if not isinstance(ports, list) or not ports or not all(isinstance(port, str) for port in ports):
+        raise ValueError(f"{path}: a parameter file needs a list of port names under 'ports'")
+    if len(set(ports)) != len(ports):
+        raise ValueError(f"{path}: a port is named twice in {ports}")
     for name, group in design["groups"].items():
         if not isinstance(group, dict):
             raise ValueError(f"{path}: group {name} is not a mapping")

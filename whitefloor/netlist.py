@@ -4,10 +4,8 @@ import argparse
 import pathlib
 import sys
 
-import jinja2
-
 from whitefloor import design as parameters
-from whitefloor import devices
+from whitefloor import devices, templating
 
 TEMPLATES = pathlib.Path(__file__).parent / "templates"
 
@@ -24,14 +22,8 @@ def load_design(path):
 def render(design_path):
     """Render the schematic netlist of the cell that a parameter file describes."""
     design = load_design(design_path)
-    environment = jinja2.Environment(
-        loader=jinja2.FileSystemLoader(TEMPLATES),
-        undefined=jinja2.StrictUndefined,
-        trim_blocks=True,
-        lstrip_blocks=True,
-    )
-    template = environment.get_template(f"{design['cell']}.spice.j2")
-    return template.render(source=pathlib.Path(design_path).as_posix(), **design)
+    template = TEMPLATES / f"{design['cell']}.spice.j2"
+    return templating.render(template, source=pathlib.Path(design_path).as_posix(), **design)
 
 
 def main(argv=None):
@@ -39,11 +31,7 @@ def main(argv=None):
     parser.add_argument("design", help="parameter file of the cell")
     parser.add_argument("output", help="netlist to write")
     args = parser.parse_args(argv)
-    text = render(args.design)
-    output = pathlib.Path(args.output)
-    output.parent.mkdir(parents=True, exist_ok=True)
-    output.write_text(text)
-    print(f"netlist: wrote {output}")
+    templating.write(args.output, render(args.design))
     return 0
 
 

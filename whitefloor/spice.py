@@ -1,10 +1,67 @@
-"""ngspice run folders."""
+"""ngspice runs"""
 
+import concurrent.futures
+import dataclasses
+import math
 import os
 import pathlib
+import re
+import shutil
+import subprocess
+import time
 
 # Load the kit the way its own ngspice init file does, and keep one thread.
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+
+MODELS = pathlib.Path("sky130A") / "libs.tech" / "combined" / "sky130.lib.spice"
+
+# ngspice carries on after most errors and often exits with code 0, so every
+# line that is not a record, on either stream, is searched for these words.
+FAULTS = re.compile(
+    r"error|fatal|abort|no such|not found|can't|cannot|singular|too small|iteration limit|checkvalid"
+    r"|not available|zero length",
+    re.IGNORECASE,
+)
+
+
+class SpiceError(Exception):
+    """An ngspice run that cannot start, fails, or prints what cannot be read."""
+
+
+@dataclasses.dataclass(frozen=True)
+class Job:
+    """One deck to run: its name in the logs, the bench name it echoes, record kinds and exact point count."""
+
+    name: str
+    bench: str
+    deck: str
+    folder: pathlib.Path
+    kinds: tuple
+    points: int
+
+
+@dataclasses.dataclass
+class Output:
+    """What one run printed between its begin and end lines."""
+
+    name: str
+    header: list
+    records: dict
+    log: pathlib.Path = None
+
+
+# Kit and run folders
+
+def models_path(environ=None):
+    """Return the kit's combined model library under PDK_ROOT."""
+    environ = os.environ if environ is None else environ
+    root = environ.get("PDK_ROOT")
+    if not root:
+        raise SpiceError("PDK_ROOT is not set")
+    path = pathlib.Path(root) / MODELS
+    if not path.is_file():
+        raise SpiceError(f"no sky130A model library at {path}")
+    return path
 
 
 def prepare_folder(folder):
@@ -18,3 +75,168 @@ def prepare_folder(folder):
 def environment(environ=None):
     """Return the environment of one ngspice run, limited to one thread."""
     return dict(os.environ if environ is None else environ, OMP_NUM_THREADS="1")
+
+
+# Output reader
+
+class Reader:
+    """Reads a run's output line by line, so that a run can be stopped at its point count."""
+
+    def __init__(self, name, kinds, points, source):
+        self.name = name
+        self.kinds = set(kinds)
+        self.points = points
+        self.source = source
+        self.header = None
+        self.ended = False
+        self.count = 0
+        self.records = {kind: [] for kind in kinds}
+        self.number = 0
+
+    def fail(self, message):
+        raise SpiceError(f"{self.source}:{self.number}: {message}")
+
+    def feed(self, line):
+        self.number += 1
+        fields = line.split()
+        if not fields:
+            return
+        if fields[0] == self.name and fields[1:2] in (["begin"], ["end"]):
+            self.marker(fields, line)
+            return
+        if fields[0] not in self.kinds:
+            if FAULTS.search(line):
+                self.fail(f"ngspice reported: {line.strip()}")
+            return
+        if self.header is None or self.ended:
+            self.fail(f"record outside the bench's output: {line.strip()}")
+        try:
+            values = tuple(float(field) for field in fields[1:])
+        except ValueError:
+            self.fail(f"unparsed line: {line.strip()}")
+        if not values:
+            self.fail(f"unparsed line: {line.strip()}")
+        if not all(math.isfinite(value) for value in values):
+            self.fail(f"not a finite number: {line.strip()}")
+        self.count += 1
+        if self.count > self.points:
+            self.fail(f"the run exceeds its point count of {self.points}")
+        self.records[fields[0]].append(values)
+
+    def marker(self, fields, line):
+        if fields[1] == "begin":
+            if self.header is not None:
+                self.fail(f"second begin line: {line.strip()}")
+            self.header = fields[2:]
+        else:
+            if self.header is None or self.ended:
+                self.fail(f"end line out of place: {line.strip()}")
+            self.ended = True
+
+    def finish(self):
+        if self.header is None:
+            raise SpiceError(f"{self.source}: no output of {self.name} (begin line missing)")
+        if not self.ended:
+            raise SpiceError(f"{self.source}: output of {self.name} is truncated (end line missing)")
+        if self.count != self.points:
+            raise SpiceError(f"{self.source}: {self.name} printed {self.count} points, expected {self.points}")
+        return Output(self.name, self.header, self.records)
+
+
+def read_output(text, name, kinds, points, source="ngspice output"):
+    """Read a whole output text, as a run does while it streams."""
+    reader = Reader(name, kinds, points, source)
+    for line in text.splitlines():
+        reader.feed(line)
+    return reader.finish()
+
+
+def check_errors(text, source):
+    """Fail on any line of ngspice's error stream that reports a fault."""
+    for number, line in enumerate(text.splitlines(), 1):
+        if FAULTS.search(line):
+            raise SpiceError(f"{source}:{number}: ngspice reported: {line.strip()}")
+
+
+# Runs
+
+def relative(path):
+    path = pathlib.Path(path).resolve()
+    try:
+        return path.relative_to(pathlib.Path.cwd()).as_posix()
+    except ValueError:
+        return path.as_posix()
+
+
+def run(job, environ=None):
+    """Run one deck in batch mode and return its records.
+
+    The deck must echo 'BENCH begin', then one line 'KIND value ...' per point,
+    then 'BENCH end'. The run is stopped as soon as it prints more points than
+    the job allows.
+    """
+    ngspice = shutil.which("ngspice", path=(environ or os.environ).get("PATH"))
+    if ngspice is None:
+        raise SpiceError("ngspice is not on the PATH")
+    folder = prepare_folder(job.folder)
+    deck = folder / f"{job.bench}.spice"
+    deck.write_text(job.deck)
+    log = deck.with_suffix(".log")
+    errors = deck.with_suffix(".err")
+    reader = Reader(job.bench, job.kinds, job.points, relative(log))
+    start = time.monotonic()
+    print(f"{job.name}: ngspice started in {relative(folder)}", flush=True)
+
+    # Keep stderr apart, because its unbuffered progress lines would land inside records.
+    with open(log, "w") as stream, open(errors, "w") as error_stream:
+        process = subprocess.Popen(
+            [ngspice, "-b", deck.name],
+            cwd=folder,
+            stdin=subprocess.DEVNULL,
+            stdout=subprocess.PIPE,
+            stderr=error_stream,
+            env=environment(environ),
+            text=True,
+        )
+        try:
+            for line in process.stdout:
+                stream.write(line)
+                reader.feed(line)
+            code = process.wait()
+        finally:
+            if process.poll() is None:
+                process.kill()
+                process.wait()
+            process.stdout.close()
+    seconds = time.monotonic() - start
+    print(f"{job.name}: ngspice finished with exit code {code} after {seconds:.1f} s, {reader.count} points", flush=True)
+    if code != 0:
+        raise SpiceError(f"{job.name}: ngspice exited with code {code}, see {relative(log)}")
+    check_errors(errors.read_text(), relative(errors))
+    output = reader.finish()
+    output.log = log
+    return output
+
+
+def run_all(jobs, workers=None, environ=None):
+    """Run several decks side by side, one ngspice process each, and return their outputs by name.
+
+    Every run goes to its end, and then the first failure is raised.
+    """
+    jobs = list(jobs)
+    names = [job.name for job in jobs]
+    if len(set(names)) != len(names):
+        raise SpiceError(f"two runs share a name: {names}")
+    workers = workers or min(len(jobs), os.cpu_count() or 1)
+    outputs = {}
+    failures = []
+    with concurrent.futures.ThreadPoolExecutor(max_workers=max(workers, 1)) as pool:
+        futures = {pool.submit(run, job, environ): job.name for job in jobs}
+        for future in concurrent.futures.as_completed(futures):
+            try:
+                outputs[futures[future]] = future.result()
+            except SpiceError as error:
+                failures.append(str(error))
+    if failures:
+        raise SpiceError("; ".join(sorted(failures)))
+    return {name: outputs[name] for name in names}

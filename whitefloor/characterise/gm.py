@@ -1,40 +1,25 @@
 """Transconductance of icfia_gm"""
 
 import argparse
-import csv
 import dataclasses
-import math
-import os
 import pathlib
-import re
-import shutil
-import subprocess
 import sys
-import time
-import tomllib
-
-import jinja2
 
 from whitefloor import design as parameters
 from whitefloor import spice
+from whitefloor.characterise import corners
+from whitefloor.characterise.corners import CharacterisationError as GmError
 
-ROOT = pathlib.Path(__file__).resolve().parents[2]
+ROOT = corners.ROOT
 BENCH = ROOT / "benches" / "icfia_gm_gm.spice.j2"
-LIMITS = ROOT / "signoff" / "icfia.limits.toml"
+BENCH_NAME = "gm_bench"
+LIMITS = corners.LIMITS
 DESIGN = ROOT / "design" / "icfia_gm.yaml"
 RUN = ROOT / "build" / "run" / "gm"
 PLOT = ROOT / "doc" / "icfia_gm_gm.png"
 
 CELL = "icfia_gm"
-PORTS = ("VDD", "VSS", "INP", "INN", "ONP", "ONN", "OPP", "OPN", "IBP", "VREF")
-MODELS = pathlib.Path("sky130A") / "libs.tech" / "combined" / "sky130.lib.spice"
 
-# Bench operating point
-N_DRAIN_V = 2.9
-P_DRAIN_V = 0.4
-
-# Each sweep runs once at +Vd and once at -Vd, and Gm is their central difference.
-DIFFERENTIAL_V = 0.5e-3
 AC_FREQUENCY_HZ = 1.0
 
 # Common modes of the figures
@@ -49,16 +34,7 @@ RAIL_STEPS = (
 HAND_TOLERANCE = 0.15
 AC_TOLERANCE = 0.02
 
-# ngspice carries on after most errors, so its log is searched for them.
-LOG_FAULTS = re.compile(
-    r"error|fatal|abort|no such|not found|can't|cannot|singular|too small|iteration limit|checkvalid",
-    re.IGNORECASE,
-)
 VCM_TOLERANCE = 1e-6
-
-
-class GmError(Exception):
-    """A characterisation that cannot run or whose output cannot be read."""
 
 
 @dataclasses.dataclass(frozen=True)
@@ -77,6 +53,12 @@ class Sweep:
 class Plan:
     sweeps: tuple
     ac_points: tuple
+
+    def kinds(self):
+        return tuple(f"{sweep.name}_{sign}" for sweep in self.sweeps for sign in ("pos", "neg")) + ("ac",)
+
+    def point_count(self):
+        return 2 * sum(len(sweep.points()) for sweep in self.sweeps) + len(self.ac_points)
 
 
 PLAN = Plan(
@@ -105,31 +87,8 @@ class Figures:
 
 # Inputs
 
-def load_corners(path, names):
-    """Return the named corners of a limits file, in the order asked."""
-    path = pathlib.Path(path)
-    try:
-        limits = tomllib.loads(path.read_text())
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise GmError(f"{path}: cannot read the limits file: {error}") from error
-    defined = {corner.get("name"): corner for corner in limits.get("corner", [])}
-    if not names:
-        raise GmError("no corner asked for")
-    if len(set(names)) != len(names):
-        raise GmError(f"a corner is asked for twice: {names}")
-    corners = []
-    for name in names:
-        if name not in defined:
-            raise GmError(f"{path}: no corner {name!r}, it defines {sorted(defined)}")
-        corner = defined[name]
-        for key in ("process", "temp", "vdd"):
-            if key not in corner:
-                raise GmError(f"{path}: corner {name} has no {key}")
-        corners.append(corner)
-    return corners
-
-
 def load_design(path):
+    """Read the parameter file and check the bench operating point."""
     try:
         design = parameters.read(path)
     except (KeyError, ValueError) as error:
@@ -137,7 +96,16 @@ def load_design(path):
     for key in ("switch_reference_v", "bias_current_ua"):
         if not isinstance(design.get(key), (int, float)):
             raise GmError(f"{path}: no number under {key}")
+    bench = design.get("bench")
+    for key in ("folding_n_v", "folding_p_v", "differential_mv"):
+        if not isinstance(bench, dict) or not isinstance(bench.get(key), (int, float)):
+            raise GmError(f"{path}: no number under bench: {key}")
     return design
+
+
+def differential_v(design):
+    """Return the differential input of each sweep sign in volts."""
+    return design["bench"]["differential_mv"] * 1e-3
 
 
 def hand_gm_us(design, corner, path=DESIGN):
@@ -153,18 +121,7 @@ def hand_gm_us(design, corner, path=DESIGN):
     return float(value)
 
 
-def models_path(environ=None):
-    environ = os.environ if environ is None else environ
-    root = environ.get("PDK_ROOT")
-    if not root:
-        raise GmError("PDK_ROOT is not set")
-    path = pathlib.Path(root) / MODELS
-    if not path.is_file():
-        raise GmError(f"no sky130A model library at {path}")
-    return path
-
-
-def check_netlist(path):
+def check_netlist(path, ports):
     """Fail unless the netlist defines icfia_gm with the schematic's ports."""
     path = pathlib.Path(path)
     if not path.is_file():
@@ -178,143 +135,58 @@ def check_netlist(path):
     for line in lines:
         fields = line.split()
         if len(fields) >= 2 and fields[0].lower() == ".subckt" and fields[1].lower() == CELL:
-            ports = tuple(field.upper() for field in fields[2:] if "=" not in field)
-            if ports != PORTS:
-                raise GmError(f"{path}: {CELL} has ports {' '.join(ports)}, expected {' '.join(PORTS)}")
+            found = tuple(field.upper() for field in fields[2:] if "=" not in field)
+            if found != tuple(ports):
+                raise GmError(f"{path}: {CELL} has ports {' '.join(found)}, expected {' '.join(ports)}")
             return
     raise GmError(f"{path}: no .subckt {CELL}")
 
 
 # Bench
 
-def render_bench(corner, models, netlist, design, plan=PLAN):
-    environment = jinja2.Environment(
-        loader=jinja2.FileSystemLoader(BENCH.parent),
-        undefined=jinja2.StrictUndefined,
-        trim_blocks=True,
-        lstrip_blocks=True,
+def bench_context(design, plan=PLAN):
+    return {
+        "design": design,
+        "dut": " ".join(port.lower() for port in design["ports"]),
+        "differential_v": differential_v(design),
+        "sweeps": plan.sweeps,
+        "ac_points": plan.ac_points,
+        "ac_frequency": AC_FREQUENCY_HZ,
+    }
+
+
+def run_corners(corner_list, netlist, design, run_dir=RUN, plan=PLAN, environ=None):
+    """Run the Gm bench at every corner, side by side, and return Gm per corner."""
+    check_netlist(netlist, design["ports"])
+    outputs = corners.run(
+        BENCH, corner_list, netlist, run_dir, BENCH_NAME, plan.kinds(), plan.point_count(),
+        bench_context(design, plan), environ,
     )
-    template = environment.get_template(BENCH.name)
-    return template.render(
-        corner=corner["name"],
-        process=corner["process"],
-        temp=corner["temp"],
-        vdd=corner["vdd"],
-        models=pathlib.Path(models).as_posix(),
-        netlist=pathlib.Path(netlist).resolve().as_posix(),
-        bias_a=f"{design['bias_current_ua'] * 1e-6:.6e}",
-        vref=design["switch_reference_v"],
-        n_drain_v=N_DRAIN_V,
-        p_drain_v=P_DRAIN_V,
-        differential_v=DIFFERENTIAL_V,
-        sweeps=plan.sweeps,
-        ac_points=plan.ac_points,
-        ac_frequency=AC_FREQUENCY_HZ,
-    )
-
-
-def run_corners(corners, netlist, design, run_dir=RUN, plan=PLAN, environ=None):
-    """Run one ngspice process per corner, side by side, and parse each log."""
-    ngspice = shutil.which("ngspice")
-    if ngspice is None:
-        raise GmError("ngspice is not on the PATH")
-    models = models_path(environ)
-    check_netlist(netlist)
-    environment = spice.environment(environ)
-
-    # Start every corner
-    runs = []
-    try:
-        for corner in corners:
-            folder = spice.prepare_folder(pathlib.Path(run_dir) / corner["name"])
-            (folder / "gm.spice").write_text(render_bench(corner, models, netlist, design, plan))
-            # Keep stderr apart, because its unbuffered progress lines would land inside records.
-            log = folder / "gm.log"
-            with open(log, "w") as stream, open(log.with_suffix(".err"), "w") as errors:
-                process = subprocess.Popen(
-                    [ngspice, "-b", "gm.spice"],
-                    cwd=folder,
-                    stdin=subprocess.DEVNULL,
-                    stdout=stream,
-                    stderr=errors,
-                    env=environment,
-                )
-            runs.append((corner["name"], process, log, time.monotonic()))
-            print(f"{corner['name']}: ngspice started in {relative(folder)}", flush=True)
-
-        # Wait for all of them
-        failures = []
-        for name, process, log, start in runs:
-            code = process.wait()
-            print(f"{name}: ngspice finished with exit code {code} after {time.monotonic() - start:.1f} s", flush=True)
-            if code != 0:
-                failures.append(f"{name}: ngspice exited with code {code}, see {relative(log)}")
-    finally:
-        for _, process, _, _ in runs:
-            if process.poll() is None:
-                process.kill()
-                process.wait()
-    if failures:
-        raise GmError("; ".join(failures))
-
-    # Parse every log
     results = {}
-    for name, _, log, _ in runs:
-        errors = log.with_suffix(".err")
-        check_faults(errors.read_text(), relative(errors))
-        results[name] = parse_log(log.read_text(), plan, name, source=relative(log))
+    for name, output in outputs.items():
+        source = corners.relative(output.log)
+        results[name] = gm_from_output(output, plan, name, differential_v(design), source)
         print(f"{name}: read {sum(len(points) for points in results[name].sweeps.values())} sweep points "
               f"and {len(results[name].ac)} ac points", flush=True)
     return results
 
 
-# Output parser
+# Output
 
-def check_faults(text, source):
-    """Fail on any line of ngspice's error stream that reports a fault."""
-    for number, line in enumerate(text.splitlines(), 1):
-        if LOG_FAULTS.search(line):
-            raise GmError(f"{source}:{number}: ngspice reported: {line.strip()}")
+def parse_log(text, plan, corner, differential, source="ngspice output"):
+    """Read the whole output of one run and return Gm per common mode."""
+    output = spice.read_output(text, BENCH_NAME, plan.kinds(), plan.point_count(), source)
+    return gm_from_output(output, plan, corner, differential, source)
 
 
-def parse_log(text, plan=PLAN, corner=None, source="ngspice output"):
-    """Read the differential currents that the bench echoes and return Gm per common mode."""
-    kinds = {f"{sweep.name}_{sign}" for sweep in plan.sweeps for sign in ("pos", "neg")} | {"ac"}
-    records = {kind: [] for kind in kinds}
-    begun = ended = False
-    for number, line in enumerate(text.splitlines(), 1):
-        fields = line.split()
-        if not fields:
-            continue
-        if fields[0] not in kinds and LOG_FAULTS.search(line):
-            raise GmError(f"{source}:{number}: ngspice reported: {line.strip()}")
-        if fields[0] == "gm_bench":
-            if fields[1:2] == ["begin"]:
-                if corner is not None and fields[2:3] != [corner]:
-                    raise GmError(f"{source}:{number}: output of corner {' '.join(fields[2:3])}, expected {corner}")
-                begun = True
-            elif fields[1:] == ["end"]:
-                ended = True
-            else:
-                raise GmError(f"{source}:{number}: unparsed line: {line.strip()}")
-            continue
-        if fields[0] not in kinds:
-            continue
-        if not begun or ended:
-            raise GmError(f"{source}:{number}: record outside the bench's output: {line.strip()}")
-        try:
-            if len(fields) != 3:
-                raise ValueError
-            vcm, value = float(fields[1]), float(fields[2])
-        except ValueError:
-            raise GmError(f"{source}:{number}: unparsed line: {line.strip()}") from None
-        if not (math.isfinite(vcm) and math.isfinite(value)):
-            raise GmError(f"{source}:{number}: not a finite number: {line.strip()}")
-        records[fields[0]].append((vcm, value))
-    if not begun:
-        raise GmError(f"{source}: no bench output (begin line missing)")
-    if not ended:
-        raise GmError(f"{source}: output is truncated (end line missing)")
+def gm_from_output(output, plan, corner, differential, source):
+    """Turn the echoed differential currents of one run into Gm per common mode."""
+    if corner is not None and output.header[:1] != [corner]:
+        raise GmError(f"{source}: output of corner {' '.join(output.header[:1])}, expected {corner}")
+    for kind, points in output.records.items():
+        for values in points:
+            if len(values) != 2:
+                raise GmError(f"{source}: {kind} record {values} needs a common mode and a current")
 
     # Central difference per sweep
     sweeps = {}
@@ -323,19 +195,19 @@ def parse_log(text, plan=PLAN, corner=None, source="ngspice output"):
         currents = {}
         for sign in ("pos", "neg"):
             kind = f"{sweep.name}_{sign}"
-            points = records[kind]
+            points = output.records[kind]
             if len(points) != len(grid):
                 raise GmError(f"{source}: {kind} has {len(points)} points, expected {len(grid)}")
             for (vcm, _), expected in zip(points, grid):
                 if abs(vcm - expected) > VCM_TOLERANCE:
                     raise GmError(f"{source}: {kind} has a point at {vcm} V where {expected} V was expected")
             currents[sign] = [current for _, current in points]
-        gm = [(pos - neg) / (2 * DIFFERENTIAL_V) for pos, neg in zip(currents["pos"], currents["neg"])]
+        gm = [(pos - neg) / (2 * differential) for pos, neg in zip(currents["pos"], currents["neg"])]
         sweeps[sweep.name] = list(zip(grid, gm))
 
     # Small-signal points
     ac = {}
-    for vcm, value in records["ac"]:
+    for vcm, value in output.records["ac"]:
         match = [point for point in plan.ac_points if abs(point - vcm) <= VCM_TOLERANCE]
         if not match or match[0] in ac:
             raise GmError(f"{source}: unexpected or repeated ac point at {vcm} V")
@@ -414,14 +286,6 @@ def figures(result):
 
 # Reports
 
-def relative(path):
-    path = pathlib.Path(path).resolve()
-    try:
-        return path.relative_to(ROOT).as_posix()
-    except ValueError:
-        return path.as_posix()
-
-
 def print_table(results, sweep="coarse"):
     names = list(results)
     print(f"\nGm against input common mode ({sweep} sweep), uS")
@@ -433,58 +297,41 @@ def print_table(results, sweep="coarse"):
 
 def write_csv(results, all_figures, out):
     out = pathlib.Path(out)
-    out.mkdir(parents=True, exist_ok=True)
     names = list(results)
     for sweep in results[names[0]].sweeps:
+        rows = [
+            [f"{vcm:.3f}"] + [f"{results[name].sweeps[sweep][index][1] * 1e6:.5f}" for name in names]
+            for index, (vcm, _) in enumerate(results[names[0]].sweeps[sweep])
+        ]
         path = out / ("gm.csv" if sweep == "coarse" else f"gm_{sweep}.csv")
-        with open(path, "w", newline="") as stream:
-            writer = csv.writer(stream)
-            writer.writerow(["vcm_v"] + [f"gm_us_{name}" for name in names])
-            for index, (vcm, _) in enumerate(results[names[0]].sweeps[sweep]):
-                writer.writerow([f"{vcm:.3f}"] + [f"{results[name].sweeps[sweep][index][1] * 1e6:.5f}" for name in names])
-        print(f"wrote {relative(path)}")
-    path = out / "gm_figures.csv"
-    with open(path, "w", newline="") as stream:
-        writer = csv.writer(stream)
-        writer.writerow(["corner", "figure", "value", "unit"])
-        for item in all_figures:
-            writer.writerow([item.corner, f"gm_at_{MID_VCM:.2f}v", f"{item.gm_mid * 1e6:.4f}", "uS"])
-            for _, inner, rail, change in item.rail_changes:
-                writer.writerow([item.corner, f"change_{inner:.2f}v_to_{rail:.2f}v", f"{change:.4f}", "%"])
-            step, low, high = item.worst_step
-            writer.writerow([item.corner, f"worst_10mv_step_{low:.2f}v_{high:.2f}v", f"{step:.4f}", "%"])
-            for vcm, dc, ac in item.ac_checks:
-                writer.writerow([item.corner, f"dc_over_ac_{vcm:.2f}v", f"{(dc / ac - 1) * 100:.4f}", "%"])
-    print(f"wrote {relative(path)}")
+        corners.write_table(path, ["vcm_v"] + [f"gm_us_{name}" for name in names], rows)
+    rows = []
+    for item in all_figures:
+        rows.append([item.corner, f"gm_at_{MID_VCM:.2f}v", f"{item.gm_mid * 1e6:.4f}", "uS"])
+        for _, inner, rail, change in item.rail_changes:
+            rows.append([item.corner, f"change_{inner:.2f}v_to_{rail:.2f}v", f"{change:.4f}", "%"])
+        step, low, high = item.worst_step
+        rows.append([item.corner, f"worst_10mv_step_{low:.2f}v_{high:.2f}v", f"{step:.4f}", "%"])
+        for vcm, dc, ac in item.ac_checks:
+            rows.append([item.corner, f"dc_over_ac_{vcm:.2f}v", f"{(dc / ac - 1) * 100:.4f}", "%"])
+    corners.write_table(out / "gm_figures.csv", ["corner", "figure", "value", "unit"], rows)
 
 
 def plot(results, path, netlist):
-    import matplotlib
-
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-
-    path = pathlib.Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(7, 6), height_ratios=(2, 1))
+    """Plot Gm against common mode and its 10 mV steps at every corner."""
+    curves = []
+    steps = []
     for name, result in results.items():
         fine = result.sweeps["fine"]
         coarse = result.sweeps["coarse"]
-        line, = top.plot([v for v, _ in fine], [g * 1e6 for _, g in fine], label=name)
-        top.plot([v for v, _ in coarse], [g * 1e6 for _, g in coarse], "o", markersize=3, color=line.get_color())
-        steps = [(low + 0.005, step_pct(first, second)) for (low, first), (_, second) in zip(fine, fine[1:])]
-        bottom.plot([v for v, _ in steps], [s for _, s in steps], color=line.get_color())
-    top.set_ylabel("Gm (uS)")
-    top.set_title(f"icfia_gm transconductance against input common mode\n{relative(netlist)}", fontsize=10)
-    top.grid(True, alpha=0.3)
-    top.legend()
-    bottom.set_ylabel("10 mV step (%)")
-    bottom.set_xlabel("input common mode (V)")
-    bottom.grid(True, alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(path, dpi=120)
-    plt.close(figure)
-    print(f"wrote {relative(path)}")
+        curves.append(corners.Series(name, [v for v, _ in fine], [g * 1e6 for _, g in fine]))
+        curves.append(corners.Series(name, [v for v, _ in coarse], [g * 1e6 for _, g in coarse], markers=True))
+        pairs = list(zip(fine, fine[1:]))
+        steps.append(corners.Series(
+            name, [low + 0.005 for (low, _), _ in pairs], [step_pct(first, second) for (_, first), (_, second) in pairs]
+        ))
+    title = f"icfia_gm transconductance against input common mode\n{corners.relative(netlist)}"
+    corners.plot(path, title, "input common mode (V)", [("Gm (uS)", curves), ("10 mV step (%)", steps)], heights=(2, 1))
 
 
 def print_figures(all_figures):
@@ -509,18 +356,18 @@ def print_figures(all_figures):
     return passed
 
 
-def check_hand(all_figures, design, design_path=DESIGN, corners=None):
+def check_hand(all_figures, design, design_path=DESIGN, hand_corners=None):
     """Print Gm at mid-supply against the hand calculation and return whether every corner passes."""
     print(f"\nGm at {MID_VCM} V against the hand calculation, limit {HAND_TOLERANCE * 100:.0f} %")
     simulated_corners = [item.corner for item in all_figures]
-    for corner in corners or ():
+    for corner in hand_corners or ():
         if corner not in simulated_corners:
             raise GmError(f"hand comparison asked for corner {corner}, which was not simulated")
     rows = []
     for item in all_figures:
-        if corners and item.corner not in corners:
+        if hand_corners and item.corner not in hand_corners:
             continue
-        hand = hand_gm_us(design, item.corner, relative(design_path))
+        hand = hand_gm_us(design, item.corner, corners.relative(design_path))
         simulated = item.gm_mid * 1e6
         ok = hand_passes(simulated, hand)
         rows.append((item.corner, simulated, hand, ok))
@@ -531,10 +378,10 @@ def check_hand(all_figures, design, design_path=DESIGN, corners=None):
 
 def characterise(netlist, corner_names, out, limits=LIMITS, design_path=DESIGN, run_dir=RUN, plot_path=PLOT):
     """Simulate every corner, print and write the table and figures, and return the figures."""
-    corners = load_corners(limits, corner_names)
+    corner_list = corners.load_corners(limits, corner_names)
     design = load_design(design_path)
-    print(f"characterising {relative(netlist)} at {', '.join(corner_names)}", flush=True)
-    results = run_corners(corners, netlist, design, run_dir)
+    print(f"characterising {corners.relative(netlist)} at {', '.join(corner_names)}", flush=True)
+    results = run_corners(corner_list, netlist, design, run_dir)
     print_table(results)
     all_figures = [figures(result) for result in results.values()]
     write_csv(results, all_figures, out)
@@ -559,7 +406,7 @@ def main(argv=None):
             args.netlist, args.corner, args.out, args.limits, args.design, args.run, args.plot
         )
         rows = check_hand(all_figures, design, args.design, args.hand)
-    except GmError as error:
+    except (GmError, spice.SpiceError, ValueError) as error:
         print(f"gm: error: {error}", file=sys.stderr)
         return 2
     passed = ac_ok and all(ok for *_, ok in rows)

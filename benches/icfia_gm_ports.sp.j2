@@ -1,4 +1,8 @@
 icfia_gm Gm change for a port common-mode gap
+* Rendered by whitefloor.bench from {{ source }}. Do not edit.
+{% set bench = design.bench %}
+{% set half = "%.6e" | format(bench.differential_mv * 0.5e-3) %}
+
 * Tolerances
 * Keep reltol at 1e-4. Tighter settings let single sweep points converge
 * short, and those show up as steps of 0.3% to 1% in Gm.
@@ -6,31 +10,32 @@ icfia_gm Gm change for a port common-mode gap
 
 * Supply, bias and switch reference
 VDD vdd 0 {vdd}
-IBIAS ibp 0 1u
-VREF vref 0 1.65
+VSS vss 0 0
+IBIAS ibp vss {{ "%.6e" | format(design.bias_current_ua * 1e-6) }}
+VREF vref vss {{ design.switch_reference_v }}
 
 * Folding nodes of the summing stage
-VONP onp 0 2.9
-VONN onn 0 2.9
-VOPP opp 0 0.4
-VOPN opn 0 0.4
+VONP onp vss {{ bench.folding_n_v }}
+VONN onn vss {{ bench.folding_n_v }}
+VOPP opp vss {{ bench.folding_p_v }}
+VOPN opn vss {{ bench.folding_p_v }}
 
 * Input common mode and differential input
-VCM cm 0 0
-VINP inp cm 0.25m
-VINN inn cm -0.25m
+VCM cm vss 0
+VINP inp cm {{ half }}
+VINN inn cm -{{ half }}
 
-XDUT vdd 0 inp inn onp onn opp opn ibp vref icfia_gm
+XDUT {{ dut }} {{ design.cell }}
 
 .control
 * Sweep the common mode in 10 mV steps at each sign of the input
 dc vcm 0 3.3 0.01
 let ipos = -i(vonp) + i(vonn) + i(vopn) - i(vopp)
-alter vinp dc = -0.25m
-alter vinn dc = 0.25m
+alter vinp dc = -{{ half }}
+alter vinn dc = {{ half }}
 dc vcm 0 3.3 0.01
 let ineg = -i(vonp) + i(vonn) + i(vopn) - i(vopp)
-let gm = (dc1.ipos - ineg) / 1m
+let gm = (dc1.ipos - ineg) / {{ "%.6e" | format(bench.differential_mv * 2e-3) }}
 
 * Fail the run unless the sweep has every point
 if length(gm) ne 331

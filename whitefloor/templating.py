@@ -1,0 +1,35 @@
+"""jinja2 templates of netlists and testbenches"""
+
+import pathlib
+
+import jinja2
+
+
+class TemplateError(ValueError):
+    """A template that cannot be found or rendered."""
+
+
+def render(template, **context):
+    """Render a jinja2 template, failing on any name that the context lacks."""
+    template = pathlib.Path(template)
+    environment = jinja2.Environment(
+        loader=jinja2.FileSystemLoader(template.parent),
+        undefined=jinja2.StrictUndefined,
+        trim_blocks=True,
+        lstrip_blocks=True,
+        keep_trailing_newline=True,
+    )
+    try:
+        return environment.get_template(template.name).render(**context)
+    except jinja2.TemplateNotFound as error:
+        raise TemplateError(f"template not found: {template}") from error
+    except (jinja2.UndefinedError, jinja2.TemplateSyntaxError) as error:
+        raise TemplateError(f"{template}: {error}") from error
+
+
+def write(path, text):
+    """Write a rendered file, making its folder, and say so."""
+    path = pathlib.Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+    print(f"wrote {path}", flush=True)

@@ -2,7 +2,7 @@
 
 This repository holds a chopper-stabilised indirect current feedback instrumentation amplifier (ICFIA) for SKY130 at 3.3 V, and whitefloor, the Python tool that sizes it. The amplifier amplifies a bridge or thermopile signal by 100 or 5 with a rail-to-rail input. The tool turns gm/ID tables and mismatch constants into device sizes, renders the netlists from jinja2 templates, draws the layout with laygo2 on its own SKY130 technology, and hands the result to sign-off.
 
-The first cell built is icfia_gm, one rail-to-rail transconductor with its current switch. doc/sizing.md describes its circuit and hand sizing.
+The first cell built is icfia_gm, one rail-to-rail transconductor with its current switch. The note Sizing of icfia_gm describes its circuit and hand sizing, and the project's Design review table follows every finding of the reviews into the design.
 
 ## Getting started
 
@@ -45,6 +45,7 @@ The machine image provides these, and the build does not install them.
 | Target | Output |
 | --- | --- |
 | `netlist` | build/netlist/CELL.spice from design/CELL.yaml and whitefloor/templates |
+| `benches` | build/benches/*.sp, the sign-off testbenches rendered from benches/*.sp.j2 and the cell's parameter file |
 | `layout` | build/gds/CELL.gds from design/CELL.yaml |
 | `extract` | build/extracted/CELL.spice, the netlist that `signoff extract` writes |
 | `gm` | transconductance of icfia_gm against common mode, with its plot in doc/ |
@@ -56,10 +57,12 @@ The machine image provides these, and the build does not install them.
 | Folder | Contents |
 | --- | --- |
 | design | parameter files of the cells |
-| whitefloor | the tool: netlists, layout technology and generators, characterisation |
+| whitefloor | the tool: netlists, the ngspice runner, layout technology and generators, characterisation |
+| benches | templates of the characterisation and sign-off testbenches |
 | signoff | sign-off configuration, the locked limits and the pending list |
 | doc | sizing notes, the design review table and plots |
-| tests | tests, with our own inputs in tests/cases and faults in tests/faults |
+| studies | one-off studies that settled a design question, run with `build/venv/bin/python studies/NAME.py` |
+| tests | tests, with our own inputs in tests/cases |
 
 ## Sign-off status
 
