@@ -22,26 +22,26 @@ def failing_rules(sequence):
     return {rule for rule, states in chopping.check_rules(sequence).items() if states}
 
 
-# Reviewer's sequence
+# Sequence of case S1
 
-def test_reviewer_sequence_meets_rules_one_to_four():
-    rules = chopping.check_rules(load("chopping_reviewer.yaml"))
-    print(f"reviewer: {rules}")
+def test_case_s1_sequence_meets_rules_one_to_four():
+    rules = chopping.check_rules(load("chopping_case_s1.yaml"))
+    print(f"case S1: {rules}")
     assert all(rules[rule] == () for rule in (1, 2, 3, 4))
 
 
-def test_reviewer_sequence_has_positive_feedback_in_states_two_and_four():
-    sequence = load("chopping_reviewer.yaml")
+def test_case_s1_sequence_has_positive_feedback_in_states_two_and_four():
+    sequence = load("chopping_case_s1.yaml")
     assert chopping.check_negative_feedback(sequence) == (2, 4)
     assert chopping.loop_coefficients(sequence[1]) == (1, 1)
     assert chopping.loop_coefficients(sequence[3]) == (1, 1)
 
 
 @pytest.mark.parametrize("vin, rail", [(VIN, 3.3), (-VIN, -3.3)])
-def test_reviewer_sequence_runs_to_a_rail(vin, rail):
-    trace = chopping.simulate_loop(load("chopping_reviewer.yaml"), vin)
+def test_case_s1_sequence_runs_to_a_rail(vin, rail):
+    trace = chopping.simulate_loop(load("chopping_case_s1.yaml"), vin)
     outcome, value = chopping.loop_outcome(trace)
-    print(f"reviewer at vin = {vin}: {outcome} {value}")
+    print(f"case S1 at vin = {vin}: {outcome} {value}")
     assert outcome == "rail"
     assert value == rail
 
@@ -70,7 +70,7 @@ def test_fixed_polarity_settles_to_the_gain(name, vin, offsets):
     "name, failing",
     [
         ("chopping_input_polarity_change.yaml", {3: (1, 3)}),
-        ("chopping_reviewer.yaml", {5: (2, 4)}),
+        ("chopping_case_s1.yaml", {5: (2, 4)}),
         ("chopping_port_imbalance.yaml", {1: (1, 2, 3, 4), 3: (3, 4)}),
         ("chopping_offset_kept.yaml", {2: (1, 2, 3, 4), 3: (2, 3)}),
         ("chopping_demodulator_wrong.yaml", {4: (2, 3), 5: (2, 3)}),

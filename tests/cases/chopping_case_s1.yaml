@@ -1,4 +1,4 @@
-# Input chopping with port swapping, as proposed for the input matrix
+# Sequence of case S1: only the transconductor on the feedback port reverses
 states:
   - {a: [input, +1], b: [feedback, +1], demodulator: +1}
   - {a: [feedback, -1], b: [input, +1], demodulator: -1}

@@ -59,6 +59,18 @@ At 1.65 V common mode the current switch is handing the tail from one pair to th
 
 The PMOS pair works while its source, one |VGS| above the input, stays at least the tail's saturation voltage below VDD, which holds up to about 2.0 V of common mode. The NMOS pair works from about 1.1 V, where its source is high enough for the mirror to stay saturated. The switch reference of 1.65 V places the handover inside that overlap, so one pair always carries the full tail. The cell draws the tail and the bias current, about 10 uA, from VDD.
 
+## Cell bench
+
+The characterisation bench and the sign-off bench of icfia_gm hold the cell at one operating point, written once under `bench` in design/icfia_gm.yaml. Both decks are rendered from it and from the port list of the same file.
+
+| Node | Held at | Stands for |
+| --- | --- | --- |
+| ONP, ONN | 2.9 V | the PMOS folding nodes of the summing stage |
+| OPP, OPN | 0.4 V | the NMOS folding nodes of the summing stage |
+| IBP | 1 uA drawn out of the pin | the bias block |
+| VREF | 1.65 V | the switch reference |
+| INP, INN | common mode plus and minus 0.25 mV | a 0.5 mV differential step either side of zero |
+
 ## Results
 
 `make gm` simulates the netlist that `signoff extract` writes from the layout, at all five corners of the specification, and writes doc/icfia_gm_gm.png. The figures below come from that run. The hand calculation covers tt and ss_hot only. A rail change is the change of Gm when the common mode moves from the inner point to the rail, and the handover step is the largest change of Gm over one 10 mV step of common mode between 0 V and 3.3 V.
@@ -75,4 +87,4 @@ The simulated Gm at 1.65 V lies 11.9% below the hand value at tt and 10.7% below
 
 The widening of the PMOS pair from 8 to 12 fingers per side cut the handover step at tt from 0.43% to 0.21% and at ff_cold from 0.80% to 0.50%. It raised the bottom-rail change at tt from 0.19% to 0.39%, most likely because the wider PMOS pair needs less gate drive and so has less drain-source voltage at 0 V common mode, with its drains held at 0.4 V by the testbench. Both pairs of figures come from the same characterisation of the extracted netlist, run before and after the change. The bottom-rail change matters only where the ports sit far apart at the rail, which happens at gain 5.
 
-Sign-off runs the bench benches/icfia_gm_ports.sp on the same extracted netlist at every corner. Its rows gm_rail_gap_top and gm_rail_gap_bottom hold the Gm change for a 50 mV gap between the port common modes at either rail below the 0.1% that the gain budget gives that term. Its stretch rows print the change for the 0.33 V gap of gain 5 and the largest 10 mV step, and they agree with `make gm`.
+Sign-off runs the bench that make renders from benches/icfia_gm_ports.sp.j2 on the same extracted netlist at every corner. Its rows gm_rail_gap_top and gm_rail_gap_bottom hold the Gm change for a 50 mV gap between the port common modes at either rail below the 0.1% that the gain budget gives that term. Its stretch rows print the change for the 0.33 V gap of gain 5 and the largest 10 mV step, and they agree with `make gm`.
