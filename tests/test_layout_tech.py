@@ -48,6 +48,35 @@ def test_garbled_kit_file_fails(case):
         tech.read_kit_layers(CASES / case)
 
 
+def kit_decks():
+    return [kit_root() / "sky130A" / "libs.tech" / deck for deck in tech.KIT_DECKS]
+
+
+def test_rules_carry_kit_names_and_kit_values():
+    names, minimums = tech.read_kit_rules(kit_decks())
+    print(f"comparing {len(tech.RULES)} rules with {len(names)} rule names of the kit")
+    assert tech.compare_rules_with_kit(names, minimums) == []
+
+
+def test_rule_below_kit_is_reported():
+    names, minimums = {"m1.2"}, {"m1.2": 140}
+    print("m1.2 at 135 nm against 140 nm")
+    assert tech.compare_rules_with_kit(names, minimums, {"m1.2": 135}) == ["m1.2: 135 nm here, the kit asks 140 nm"]
+    assert tech.compare_rules_with_kit(names, minimums, {"m1.2": 140}) == []
+
+
+def test_rule_name_missing_from_kit_is_reported():
+    assert tech.compare_rules_with_kit({"m1.2"}, {}, {"nokit.2": 140}) == ["nokit.2: not a rule name of the kit"]
+
+
+def test_missing_or_garbled_deck_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        tech.read_kit_rules([tmp_path / "nokit.drc"])
+    print("reading layout_no_rules.drc")
+    with pytest.raises(ValueError, match="names no design rule"):
+        tech.read_kit_rules([CASES / "layout_no_rules.drc"])
+
+
 def deck_layers():
     """Return the GDS layers that the kit's KLayout decks and Magic's GDS input read."""
     libs = kit_root() / "sky130A" / "libs.tech"

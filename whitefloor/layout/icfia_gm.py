@@ -123,7 +123,7 @@ class Builder:
         """Return the inner box of the tap ring around a row placed at an origin."""
         x0, y0, x1, y1 = templates.mos_row_bbox(params)
         x, y = origin
-        tip = RULES["hvntm_enclosure"]
+        tip = templates.HVNTM_TIP
         return (x + x0 + tip - ROW_GAP_X, y + y0 - ROW_GAP_Y, x + x1 - tip + ROW_GAP_X, y + y1 + ROW_GAP_Y)
 
     @staticmethod
@@ -201,8 +201,8 @@ class Builder:
         island = {"inner": n_inner, "body": "SN", "well": "VDD"}
         island_outer = templates.island_bbox(island)
         dnwell = templates.island_dnwell(island)
-        well_skirt = RULES["tap_width"] + RULES["nwell_tap_enclosure"]
-        x_p = up(dnwell[2] + RULES["dnwell_nwell_space"] + 200 + well_skirt + ROW_GAP_X)
+        well_skirt = templates.TAP_WIDTH + RULES["hvdifftap.19"]
+        x_p = up(dnwell[2] + RULES["nwell.7"] + 200 + well_skirt + ROW_GAP_X)
         y_p = y_n
         s_params = {"device": g["current_switch"]["device"], "width_um": g["current_switch"]["width_um"], "length_um": g["current_switch"]["length_um"], "gates": s_gates, "straps": ["VM", "SP"]}
         p_params = dict(n_params, device=g["pmos_pair"]["device"], gates=p_gates, straps=["OPP", "SP", "OPN"])
@@ -215,10 +215,10 @@ class Builder:
         p_well = rings.grow(p_inner, well_skirt)
         stage = (min(island_outer[0], p_well[0]), min(island_outer[1], p_well[1]), max(island_outer[2], p_well[2]), max(island_outer[3], p_well[3]))
         vss_inner = rings.grow(stage, WELL_GAP)
-        vss_outer = rings.grow(vss_inner, RULES["tap_width"])
+        vss_outer = rings.grow(vss_inner, templates.TAP_WIDTH)
         outer_enclosure = 495
         vdd_inner = rings.grow(vss_outer, WELL_GAP + outer_enclosure)
-        vdd_well = rings.grow(vdd_inner, RULES["tap_width"] + outer_enclosure)
+        vdd_well = rings.grow(vdd_inner, templates.TAP_WIDTH + outer_enclosure)
 
         print("layout: input stage, isolated p-well, switch well and guard rings")
         n_row = self.row("nmos_pair", g["nmos_pair"], n_gates, n_strips, ["ONP", "SN", "ONN"], (x_n, y_n))
@@ -255,10 +255,11 @@ class Builder:
         m_params = {"device": mirror["device"], "width_um": mirror["width_um"], "length_um": mirror["length_um"], "gates": m_gates, "straps": ["VM", "SN", "VSS"]}
         t_params = {"device": tail["device"], "width_um": tail["width_um"], "length_um": tail["length_um"], "gates": t_gates, "straps": ["IBP", "SP", "VDD"]}
         keep_bottom = min(templates.mos_row_bbox(m_params)[1], templates.mos_row_bbox(t_params)[1])
-        y_m = up(y_h + 1200 + RULES["tap_width"] + RULES["implant_enclosure"] + ROW_GAP_Y - keep_bottom)
-        x_m = up(vdd_well[0] + ROW_GAP_X + RULES["tap_width"] + RULES["implant_enclosure"])
+        ring_skirt = templates.TAP_WIDTH + templates.IMPLANT_TAP["p"]
+        y_m = up(y_h + 1200 + ring_skirt + ROW_GAP_Y - keep_bottom)
+        x_m = up(vdd_well[0] + ROW_GAP_X + ring_skirt)
         m_inner = self.ring_inner(m_params, (x_m, y_m))
-        m_outer = rings.grow(m_inner, RULES["tap_width"] + RULES["implant_enclosure"])
+        m_outer = rings.grow(m_inner, ring_skirt)
         x_vm = up(m_outer[2] + TRACK_PITCH)
         x_ibp = x_vm + TRACK_PITCH
         x_t = up(x_ibp + TRACK_PITCH + well_skirt + ROW_GAP_X)

@@ -66,37 +66,59 @@ METALS = ("li1", "met1", "met2", "met3", "met4")
 
 # Design rules in nm
 #
-# Values are the larger of the kit's KLayout deck and Magic's full rules for
-# 5 V devices, so that one geometry passes both.
+# Keys are the kit's rule names, as its KLayout decks or Magic's technology
+# print them. Values are the larger of KLayout's deck and Magic's full rules
+# for 5 V devices, so that one geometry passes both. Two of them are larger
+# than either deck asks, on purpose: licon.5c keeps the tap's 120 nm (the
+# kit asks 60) so that a source or drain strip is as wide as a tap, and the
+# island's n-well ring overlaps its deep n-well by 1200 nm inside (nwell.6,
+# 1030) and 600 nm outside (nwell.5, 400).
 RULES = {
-    "licon": 170,
-    "licon_space": 170,
-    "licon_diff_enclosure": 120,
-    "poly_licon_enclosure": 80,
-    "npc_enclosure": 100,
-    "mcon": 170,
-    "mcon_space": 190,
-    "m1_mcon_enclosure": 60,
-    "li_licon_enclosure": 80,
-    "via1": 150,
-    "via1_space": 170,
-    "m1_via1_enclosure": 70,
-    "m2_via1_enclosure": 85,
-    "via2": 200,
-    "m2_via2_enclosure": 85,
-    "m3_via2_enclosure": 65,
-    "via3": 200,
-    "m3_via3_enclosure": 90,
-    "m4_via3_enclosure": 65,
-    "sd_width": 410,
-    "tap_width": 410,
-    "implant_enclosure": 125,
-    "hvntm_enclosure": 185,
-    "nwell_tap_enclosure": 330,
-    "dnwell_nwell_inside": 1200,
-    "dnwell_nwell_outside": 600,
-    "dnwell_nwell_space": 4500,
+    # Wells and implants
+    "nwell.5": 600,
+    "nwell.6": 1200,
+    "nwell.7": 4500,
+    "hvdifftap.19": 330,
+    "hvntm.3": 185,
+    "nsd.5a": 125,
+    "psd.5a": 125,
+    "nsd.5b": 125,
+    "psd.5b": 125,
+
+    # Contacts to li1
+    "licon.1": 170,
+    "licon.2": 170,
+    "licon.5c": 120,
+    "licon.7": 120,
+    "licon.8a": 80,
+    "licon.15": 100,
+    "li.5": 80,
+
+    # Contacts to met1; the manual's ct rules are Magic's mcon rules
+    "ct.1": 170,
+    "ct.2": 190,
+    "m1.2": 140,
+    "m1.5": 60,
+
+    # Vias
+    "via.1a": 150,
+    "via.2": 170,
+    "via.4a": 55,
+    "via.5a": 85,
+    "m2.5": 85,
+    "via2.1a": 200,
+    "via2.5": 85,
+    "m3.4": 65,
+    "via3.1": 200,
+    "via3.5": 90,
+    "m4.3": 65,
 }
+
+KIT_DECKS = ("klayout/drc/sky130A_mr.drc", "klayout/drc/sky130A.lydrc", "magic/sky130A.tech")
+KLAYOUT_RULE = re.compile(r'output\(\s*"([^"]+)",\s*"([^"]*)"\)')
+KLAYOUT_VALUE = re.compile(r":\s*([0-9.]+)\s*um\s*$")
+MAGIC_RULE = re.compile(r'\(([^()"]*)\)"')
+RULE_NAME = re.compile(r"[a-z][a-z0-9/]*\.[0-9][a-z0-9]*")
 
 # Grids
 #
@@ -153,6 +175,44 @@ def compare_with_kit(kit, table=None):
     return differences
 
 
+def read_kit_rules(paths):
+    """Read rule names and the KLayout decks' values in nm from the kit's DRC decks.
+
+    Returns (names, minimums). Raises FileNotFoundError for a missing deck
+    and ValueError for a deck that names no rule.
+    """
+    names = set()
+    minimums = {}
+    for path in (pathlib.Path(p) for p in paths):
+        if not path.is_file():
+            raise FileNotFoundError(f"no kit DRC deck {path}")
+        text = path.read_text(errors="replace")
+        found = set()
+        for name, message in KLAYOUT_RULE.findall(text):
+            found.add(name)
+            value = KLAYOUT_VALUE.search(message)
+            if value:
+                nm = int(round(float(value[1]) * 1000))
+                minimums[name] = max(minimums.get(name, 0), nm)
+        for group in MAGIC_RULE.findall(text):
+            found |= set(RULE_NAME.findall(group))
+        if not found:
+            raise ValueError(f"{path}: names no design rule")
+        names |= found
+    return names, minimums
+
+
+def compare_rules_with_kit(names, minimums, rules=None):
+    """Return one line for each rule that the kit does not name or whose value is below the kit's."""
+    differences = []
+    for name, value in sorted((rules or RULES).items()):
+        if name not in names:
+            differences.append(f"{name}: not a rule name of the kit")
+        elif value < minimums.get(name, 0):
+            differences.append(f"{name}: {value} nm here, the kit asks {minimums[name]} nm")
+    return differences
+
+
 def layer(name, purpose="drawing"):
     """Return the laygo2 layer pair of a layer, raising KeyError if unknown."""
     key = (name, purpose)
@@ -188,14 +248,20 @@ VIA_STACKS = {
     "via2": ("met2", "via2", "met3"),
     "via3": ("met3", "via3", "met4"),
 }
+VIA_RULES = {
+    "via1": ("via.1a", "via.5a", "m2.5"),
+    "via2": ("via2.1a", "via2.5", "m3.4"),
+    "via3": ("via3.1", "via3.5", "m4.3"),
+}
 
 
 def via_shapes(kind):
     """Return the rectangles of one via, centred at the origin, as (layer, box)."""
     bottom, cut, top = VIA_STACKS[kind]
-    size = RULES[kind]
-    bottom_enclosure = RULES[{"via1": "m1_via1_enclosure", "via2": "m2_via2_enclosure", "via3": "m3_via3_enclosure"}[kind]]
-    top_enclosure = RULES[{"via1": "m2_via1_enclosure", "via2": "m3_via2_enclosure", "via3": "m4_via3_enclosure"}[kind]]
+    size_rule, bottom_rule, top_rule = VIA_RULES[kind]
+    size = RULES[size_rule]
+    bottom_enclosure = RULES[bottom_rule]
+    top_enclosure = RULES[top_rule]
     half = size // 2
     return [
         (cut, (-half, -half, half, half)),

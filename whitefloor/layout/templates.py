@@ -12,14 +12,41 @@ from whitefloor.layout.tech import RULES, cut_array
 
 LIBNAME = "whitefloor_sky130"
 
+# Contact and line sizes from the rules
+STRIP_WIDTH = RULES["licon.1"] + 2 * RULES["licon.5c"]
+TAP_WIDTH = RULES["licon.1"] + 2 * RULES["licon.7"]
+LICON_HALF = RULES["licon.1"] // 2
+MCON_HALF = RULES["ct.1"] // 2
+VIA1_HALF = RULES["via.1a"] // 2
+METAL1_HALF = MCON_HALF + RULES["m1.5"]
+LI_BAND_HALF = LICON_HALF + RULES["li.5"]
+NPC_BAND_HALF = LICON_HALF + RULES["licon.15"]
+HEAD_POLY_HALF = LICON_HALF + RULES["licon.8a"]
+IMPLANT_DIFF = {"n": RULES["nsd.5a"], "p": RULES["psd.5a"]}
+IMPLANT_TAP = {"n": RULES["nsd.5b"], "p": RULES["psd.5b"]}
+HVNTM_TIP = RULES["hvntm.3"]
+
+# Tap rings carry li and met1 inset from the tap edges so that met1 keeps
+# m1.5 around the mcons, which sit licon.7 inside the tap.
+RING_METAL_INSET = RULES["licon.7"] - RULES["m1.5"]
+
 # Gate head band
 #
 # Poly contacts sit 600 nm beyond the diffusion edge on both sides, so that
 # the gate lines above them lie on the 200 nm routing lattice.
 HEAD_CENTER = 600
-LINE_HALF = 145
+LINE_HALF = METAL1_HALF
+
+# Straps
+#
+# The gap between straps and the strap pitch of a narrow row are the
+# template's own choices. A narrow strap, the pitch less the gap, still holds
+# one via1 with m2.5 above and below it.
 STRAP_SPACE = 400
 STRAP_MIN_PITCH = 800
+
+# Gap from the island's p tap ring to its n-well ring
+ISLAND_TAP_GAP = 400
 
 
 @dataclass
@@ -82,11 +109,11 @@ def via1_fill(shapes, box):
     bottom, and each metal runs on past the other two edges.
     """
     x0, y0, x1, y1 = box
-    side, end = RULES["m1_via1_enclosure"], RULES["m2_via1_enclosure"]
+    side, end = RULES["via.4a"], RULES["m2.5"]
     inner = (x0 + side, y0 + end, x1 - side, y1 - end)
-    if inner[2] - inner[0] < RULES["via1"] or inner[3] - inner[1] < RULES["via1"]:
+    if inner[2] - inner[0] < RULES["via.1a"] or inner[3] - inner[1] < RULES["via.1a"]:
         raise ValueError(f"met1 and met2 overlap {box} is too small for a via1")
-    cut_grid(shapes, "via", inner, RULES["via1"], RULES["via1_space"])
+    cut_grid(shapes, "via", inner, RULES["via.1a"], RULES["via.2"])
 
 
 # Transistor row
@@ -109,8 +136,8 @@ def row_dimensions(device, width_um, length_um, gate_count):
         raise ValueError(f"no 5 V row template for {device}")
     width = int(round(width_um * 1000))
     length = int(round(length_um * 1000))
-    pitch = length + RULES["sd_width"]
-    return width, length, pitch, gate_count * pitch + RULES["sd_width"]
+    pitch = length + STRIP_WIDTH
+    return width, length, pitch, gate_count * pitch + STRIP_WIDTH
 
 
 def plan_strips(gates, drains, source):
@@ -144,18 +171,19 @@ def row_frame(params):
     """
     width, length, pitch, diff_length = row_dimensions(params["device"], params["width_um"], params["length_um"], len(params["gates"]))
     straps = params["straps"]
-    licons = cut_array(RULES["licon_diff_enclosure"], width - RULES["licon_diff_enclosure"], RULES["licon"], RULES["licon_space"])
-    li_low = licons[0] - RULES["li_licon_enclosure"]
-    li_high = licons[-1] + RULES["licon"] + RULES["li_licon_enclosure"]
-    mcons = cut_array(li_low, li_high, RULES["mcon"], RULES["mcon_space"])
-    m1_low = mcons[0] - RULES["m1_mcon_enclosure"]
-    m1_high = mcons[-1] + RULES["mcon"] + RULES["m1_mcon_enclosure"]
+    licons = cut_array(RULES["licon.5c"], width - RULES["licon.5c"], RULES["licon.1"], RULES["licon.2"])
+    li_low = licons[0] - RULES["li.5"]
+    li_high = licons[-1] + RULES["licon.1"] + RULES["li.5"]
+    mcons = cut_array(li_low, li_high, RULES["ct.1"], RULES["ct.2"])
+    m1_low = mcons[0] - RULES["m1.5"]
+    m1_high = mcons[-1] + RULES["ct.1"] + RULES["m1.5"]
     count = len(straps)
     grid = tech.GRID_PITCH
     share = (m1_high - m1_low) / count
     boxes = {}
-    if share >= STRAP_SPACE + grid + 400:
-        height = int((share - STRAP_SPACE - grid) // 10) * 10
+    if share >= STRAP_MIN_PITCH + grid:
+        step = 2 * tech.MANUFACTURING_GRID
+        height = int((share - STRAP_SPACE - grid) // step) * step
         for k, net in enumerate(straps):
             centre = int(round((m1_low + share * (k + 0.5)) / grid)) * grid
             boxes[net] = (0, centre - height // 2, diff_length, centre + height // 2)
@@ -166,14 +194,14 @@ def row_frame(params):
             centre = first + k * STRAP_MIN_PITCH
             boxes[net] = (0, centre - half, diff_length, centre + half)
         m1_high = max(m1_high, max(box[3] for box in boxes.values()))
-    top = max(width + HEAD_CENTER, int(np.ceil((m1_high + LINE_HALF + 140) / grid)) * grid)
+    top = max(width + HEAD_CENTER, int(np.ceil((m1_high + METAL1_HALF + RULES["m1.2"]) / grid)) * grid)
     bottom = -HEAD_CENTER
     return {
         "width": width, "length": length, "pitch": pitch, "diff_length": diff_length,
         "licons": licons, "li": (li_low, li_high), "mcons": mcons, "m1": (m1_low, m1_high),
         "straps": boxes, "heads": {"top": top, "bottom": bottom},
-        "poly": (bottom - 85 - RULES["poly_licon_enclosure"], top + 85 + RULES["poly_licon_enclosure"]),
-        "keepout": (bottom - 85 - RULES["npc_enclosure"], top + 85 + RULES["npc_enclosure"]),
+        "poly": (bottom - HEAD_POLY_HALF, top + HEAD_POLY_HALF),
+        "keepout": (bottom - NPC_BAND_HALF, top + NPC_BAND_HALF),
     }
 
 
@@ -190,15 +218,15 @@ def mos_row_shapes(params):
     for net in set(strips):
         if net not in straps:
             raise ValueError(f"strip net {net} has no strap in {straps}")
-    sd = RULES["sd_width"]
+    sd = STRIP_WIDTH
     shapes = Shapes()
     nmos = device.startswith("nfet")
 
     # Diffusion, implants and thick-oxide marker
     shapes.add("diff", (0, 0, diff_length, width))
-    implant = RULES["implant_enclosure"]
+    implant = IMPLANT_DIFF["n" if nmos else "p"]
     shapes.add("nsdm" if nmos else "psdm", (-implant, -implant, diff_length + implant, width + implant))
-    tip = RULES["hvntm_enclosure"]
+    tip = HVNTM_TIP
     if nmos:
         shapes.add("hvntm", (-tip, -tip, diff_length + tip, width + tip))
     keep_low, keep_high = frame["keepout"]
@@ -212,11 +240,11 @@ def mos_row_shapes(params):
     strip_li = {}
     for j, centre in enumerate(centres):
         for y in licons:
-            shapes.add("licon1", (centre - 85, y, centre + 85, y + RULES["licon"]))
-        strip_li[j] = [centre - 85, li_low, centre + 85, li_high]
+            shapes.add("licon1", (centre - LICON_HALF, y, centre + LICON_HALF, y + RULES["licon.1"]))
+        strip_li[j] = [centre - LICON_HALF, li_low, centre + LICON_HALF, li_high]
         for y in frame["mcons"]:
-            shapes.add("mcon", (centre - 85, y, centre + 85, y + RULES["mcon"]))
-        shapes.add("met1", (centre - 145, m1_low, centre + 145, m1_high))
+            shapes.add("mcon", (centre - MCON_HALF, y, centre + MCON_HALF, y + RULES["ct.1"]))
+        shapes.add("met1", (centre - METAL1_HALF, m1_low, centre + METAL1_HALF, m1_high))
 
     # Straps on met2 across the strips
     strap_boxes = frame["straps"]
@@ -224,7 +252,7 @@ def mos_row_shapes(params):
         shapes.add("met2", box)
         shapes.pin(f"strap_{net}", "met2", box, net)
     for j, net in enumerate(strips):
-        x0, x1 = centres[j] - 145, centres[j] + 145
+        x0, x1 = centres[j] - METAL1_HALF, centres[j] + METAL1_HALF
         _, y0, _, y1 = strap_boxes[net]
         via1_fill(shapes, (x0, y0, x1, y1))
 
@@ -237,18 +265,18 @@ def mos_row_shapes(params):
         x0 = sd + i * pitch
         shapes.add("poly", (x0, frame["poly"][0], x0 + length, frame["poly"][1]))
         centre = sides[gate.side]
-        pcs = cut_array(x0 + RULES["poly_licon_enclosure"], x0 + length - RULES["poly_licon_enclosure"], RULES["licon"], RULES["licon_space"])
+        pcs = cut_array(x0 + RULES["licon.8a"], x0 + length - RULES["licon.8a"], RULES["licon.1"], RULES["licon.2"])
         for x in pcs:
-            shapes.add("licon1", (x, centre - 85, x + RULES["licon"], centre + 85))
+            shapes.add("licon1", (x, centre - LICON_HALF, x + RULES["licon.1"], centre + LICON_HALF))
         if gate.tie is None:
             contacted[gate.side].setdefault(gate.net, []).append((i, x0, pcs))
         else:
             strip = i if gate.tie == "left" else i + 1
             if strips[strip] != gate.net:
                 raise ValueError(f"gate {gate.name} is tied to strip {strip} on {strips[strip]}, not {gate.net}")
-            band_low, band_high = centre - 165, centre + 165
-            left = min(pcs[0] - RULES["li_licon_enclosure"], strip_li[strip][0])
-            right = max(pcs[-1] + RULES["licon"] + RULES["li_licon_enclosure"], strip_li[strip][2])
+            band_low, band_high = centre - LI_BAND_HALF, centre + LI_BAND_HALF
+            left = min(pcs[0] - RULES["li.5"], strip_li[strip][0])
+            right = max(pcs[-1] + RULES["licon.1"] + RULES["li.5"], strip_li[strip][2])
             shapes.add("li1", (left, band_low, right, band_high))
             li = strip_li[strip]
             li[1] = min(li[1], band_low)
@@ -264,22 +292,21 @@ def mos_row_shapes(params):
         if not nets and not any(g.side == side and g.tie for g in gates):
             continue
         centre = sides[side]
-        shapes.add("npc", (0, centre - 185, diff_length, centre + 185))
+        shapes.add("npc", (0, centre - NPC_BAND_HALF, diff_length, centre + NPC_BAND_HALF))
         if len(nets) > 1:
             raise ValueError(f"gates on the {side} side have more than one net: {sorted(nets)}")
         for net, fingers in nets.items():
-            enclosure = RULES["li_licon_enclosure"]
-            li_left = fingers[0][2][0] - enclosure
-            li_right = fingers[-1][2][-1] + RULES["licon"] + enclosure
-            shapes.add("li1", (li_left, centre - 165, li_right, centre + 165))
+            li_left = fingers[0][2][0] - RULES["li.5"]
+            li_right = fingers[-1][2][-1] + RULES["licon.1"] + RULES["li.5"]
+            shapes.add("li1", (li_left, centre - LI_BAND_HALF, li_right, centre + LI_BAND_HALF))
             left, right = fingers[0][1], fingers[-1][1] + length
-            shapes.add("met1", (left, centre - LINE_HALF, right, centre + LINE_HALF))
-            via_margin = RULES["m2_via1_enclosure"]
+            shapes.add("met1", (left, centre - METAL1_HALF, right, centre + METAL1_HALF))
+            via_margin = RULES["m2.5"]
             for i, x0, pcs in fingers:
-                for x in cut_array(pcs[0], pcs[-1] + RULES["licon"], RULES["mcon"], RULES["mcon_space"]):
-                    shapes.add("mcon", (x, centre - 85, x + RULES["mcon"], centre + 85))
-                for x in cut_array(x0 + via_margin, x0 + length - via_margin, RULES["via1"], RULES["via1_space"]):
-                    shapes.add("via", (x, centre - 75, x + RULES["via1"], centre + 75))
+                for x in cut_array(pcs[0], pcs[-1] + RULES["licon.1"], RULES["ct.1"], RULES["ct.2"]):
+                    shapes.add("mcon", (x, centre - MCON_HALF, x + RULES["ct.1"], centre + MCON_HALF))
+                for x in cut_array(x0 + via_margin, x0 + length - via_margin, RULES["via.1a"], RULES["via.2"]):
+                    shapes.add("via", (x, centre - VIA1_HALF, x + RULES["via.1a"], centre + VIA1_HALF))
             line = (0, centre - LINE_HALF, diff_length, centre + LINE_HALF)
             shapes.add("met2", line)
             shapes.pin(f"gate_{side}", "met2", line, net)
@@ -289,7 +316,7 @@ def mos_row_shapes(params):
 def mos_row_bbox(params):
     """Return the keep-out box of a row: diffusion, gate heads and implants."""
     frame = row_frame(params)
-    tip = RULES["hvntm_enclosure"]
+    tip = HVNTM_TIP
     return (-tip, frame["keepout"][0], frame["diff_length"] + tip, frame["keepout"][1])
 
 
@@ -302,7 +329,7 @@ def tap_ring_shapes(params):
     """
     inner = tuple(params["inner"])
     kind = params["kind"]
-    tap = RULES["tap_width"]
+    tap = TAP_WIDTH
     shapes = Shapes()
     sides = rings.ring_boxes(inner, tap)
     rings.check_closed(sides, inner, what=f"{params['net']} tap ring")
@@ -310,31 +337,32 @@ def tap_ring_shapes(params):
         shapes.add("tap", box)
 
     # Implant over the tap
-    implant = RULES["implant_enclosure"]
+    implant = IMPLANT_TAP[kind]
     for box in rings.ring_boxes(rings.grow(inner, -implant), tap + 2 * implant):
         shapes.add("psdm" if kind == "p" else "nsdm", box)
 
     # Contacts, li and met1 along each side
     x0, y0, x1, y1 = inner
-    for box in rings.ring_boxes(rings.grow(inner, 60), tap - 120):
+    inset = RING_METAL_INSET
+    for box in rings.ring_boxes(rings.grow(inner, inset), tap - 2 * inset):
         shapes.add("li1", box)
         shapes.add("met1", box)
-    # Keep the corner contacts 80 nm inside the li ring's outer corner.
-    margin = RULES["licon_diff_enclosure"]
-    corner = 60 + RULES["li_licon_enclosure"]
+    # Keep the corner contacts li.5 inside the li ring's outer corner.
+    margin = RULES["licon.7"]
+    corner = inset + RULES["li.5"]
     bottom = (x0 - tap + corner, y0 - tap + margin, x1 + tap - corner, y0 - margin)
     top = (x0 - tap + corner, y1 + margin, x1 + tap - corner, y1 + tap - margin)
     left = (x0 - tap + margin, y0 + margin, x0 - margin, y1 - margin)
     right = (x1 + margin, y0 + margin, x1 + tap - margin, y1 - margin)
     for box in (bottom, top, left, right):
-        cut_grid(shapes, "licon1", box, RULES["licon"], RULES["licon_space"])
+        cut_grid(shapes, "licon1", box, RULES["licon.1"], RULES["licon.2"])
     for box in (bottom, top, left, right):
-        cut_grid(shapes, "mcon", box, RULES["mcon"], RULES["mcon_space"])
+        cut_grid(shapes, "mcon", box, RULES["ct.1"], RULES["ct.2"])
 
     # N-well under an n tap ring
     well = params.get("well")
     if kind == "n":
-        enclosure = params.get("well_enclosure", RULES["nwell_tap_enclosure"])
+        enclosure = params.get("well_enclosure", RULES["hvdifftap.19"])
         if well == "ring":
             for box in rings.ring_boxes(rings.grow(inner, -enclosure), tap + 2 * enclosure):
                 shapes.add("nwell", box)
@@ -342,7 +370,7 @@ def tap_ring_shapes(params):
             shapes.add("nwell", rings.grow(inner, tap + enclosure))
         else:
             raise ValueError(f"an n tap ring needs well 'ring' or 'fill', not {well!r}")
-    met1 = rings.ring_boxes(rings.grow(inner, 60), tap - 120)
+    met1 = rings.ring_boxes(rings.grow(inner, inset), tap - 2 * inset)
     for name, box in zip(("bottom", "top", "left", "right"), met1):
         shapes.pin(f"ring_{name}", "met1", box, params["net"])
     return shapes
@@ -350,11 +378,11 @@ def tap_ring_shapes(params):
 
 def tap_ring_bbox(params):
     """Return the outer edge of a tap ring, its well or its implant."""
-    grow = RULES["tap_width"]
+    grow = TAP_WIDTH
     if params["kind"] == "n":
-        grow += params.get("well_enclosure", RULES["nwell_tap_enclosure"])
+        grow += params.get("well_enclosure", RULES["hvdifftap.19"])
     else:
-        grow += RULES["implant_enclosure"]
+        grow += IMPLANT_TAP["p"]
     return rings.grow(tuple(params["inner"]), grow)
 
 
@@ -365,15 +393,15 @@ def island_shapes(params):
     """
     inner = tuple(params["inner"])
     shapes = tap_ring_shapes({"inner": inner, "kind": "p", "net": params["body"]})
-    ptap_outer = rings.grow(inner, RULES["tap_width"])
-    well_inner = rings.grow(ptap_outer, 400)
-    well_width = RULES["dnwell_nwell_inside"] + RULES["dnwell_nwell_outside"]
-    tap_offset = (well_width - RULES["tap_width"]) // 2
+    ptap_outer = rings.grow(inner, TAP_WIDTH)
+    well_inner = rings.grow(ptap_outer, ISLAND_TAP_GAP)
+    well_width = RULES["nwell.6"] + RULES["nwell.5"]
+    tap_offset = (well_width - TAP_WIDTH) // 2
     ntap_inner = rings.grow(well_inner, tap_offset)
     nring = tap_ring_shapes({"inner": ntap_inner, "kind": "n", "net": params["well"], "well": "ring", "well_enclosure": tap_offset})
     nring.pins = {f"{key}_n": value for key, value in nring.pins.items()}
     shapes.extend(nring)
-    dnwell = rings.grow(well_inner, RULES["dnwell_nwell_inside"])
+    dnwell = rings.grow(well_inner, RULES["nwell.6"])
     shapes.add("dnwell", dnwell)
     return shapes
 
@@ -381,14 +409,14 @@ def island_shapes(params):
 def island_bbox(params):
     """Return the outer edge of the n-well ring of an island."""
     inner = tuple(params["inner"])
-    well_inner = rings.grow(inner, RULES["tap_width"] + 400)
-    return rings.grow(well_inner, RULES["dnwell_nwell_inside"] + RULES["dnwell_nwell_outside"])
+    well_inner = rings.grow(inner, TAP_WIDTH + ISLAND_TAP_GAP)
+    return rings.grow(well_inner, RULES["nwell.6"] + RULES["nwell.5"])
 
 
 def island_dnwell(params):
     """Return the deep n-well box of an island."""
     inner = tuple(params["inner"])
-    return rings.grow(inner, RULES["tap_width"] + 400 + RULES["dnwell_nwell_inside"])
+    return rings.grow(inner, TAP_WIDTH + ISLAND_TAP_GAP + RULES["nwell.6"])
 
 
 # laygo2 templates
