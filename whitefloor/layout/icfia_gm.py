@@ -3,30 +3,44 @@
 import argparse
 import sys
 
-import numpy as np
-import laygo2
-from laygo2.object.physical import Pin
-
 from whitefloor import design as parameters
-from whitefloor.layout import gds, rings, tech, templates
+from whitefloor.layout import floorplan, gds, rings, templates
+from whitefloor.layout.floorplan import ROW_GAP_X, ROW_GAP_Y
 from whitefloor.layout.templates import Gate, RULES
 
 CELL = "icfia_gm"
 PORTS = ["VDD", "VSS", "INP", "INN", "ONP", "ONN", "OPP", "OPN", "IBP", "VREF"]
 GROUPS = ("nmos_pair", "pmos_pair", "pmos_tail", "pmos_bias", "current_switch", "nmos_mirror")
 
+# Isolated p-well
+#
+# Magic reads p-well as the diffusion and tap outside n-well grown by 130 nm,
+# and closes gaps under 840 nm (the pwell layer of sky130A.tech's GDS
+# input). Keep every diffusion of the island within ISLAND_REACH of its p
+# tap ring, or Magic cuts the device body off the ring.
+MAGIC_PWELL_GROW = 130
+MAGIC_PWELL_BRIDGE = 840
+ISLAND_REACH = 2 * MAGIC_PWELL_GROW + MAGIC_PWELL_BRIDGE
+
 # Floorplan spacings in nm
 #
-# Magic draws p-well only within 0.13 um of diffusion and bridges gaps under
-# 0.84 um, so every diffusion of an isolated p-well stays within
-# ISLAND_REACH of its tap ring, or the device body is cut off the ring.
-ROW_GAP_X = 600
-ROW_GAP_Y = 215
-ISLAND_REACH = 1100
+# These are the floorplan's own choices. WELL_GAP keeps each n-well from the
+# VSS tap ring, above hvdifftap.20. The outer VDD ring's n-well reaches
+# OUTER_WELL_ENCLOSURE past its tap, above hvdifftap.19.
 WELL_GAP = 1800
+OUTER_WELL_ENCLOSURE = 495
+DNWELL_MARGIN = 200
+STACK_GAP = 400
 TRACK_PITCH = 1000
 EDGE_MARGIN = 1500
-EXIT_OVERHANG = 400
+ROUTE_GAP = 1000
+RING_ROUTE_GAP = 1200
+
+# Supply stubs on met2, by their drop below the row they serve
+SUPPLY_STUB_WIDTH = 600
+VDD_STUB_DROP = 1600
+VSS_STUB_DROP = 3000
+SWITCH_STUB_DROP = 2400
 
 
 def load_design(path):
@@ -82,103 +96,21 @@ def mirror_order(count):
     return order
 
 
-class Builder:
-    """Places the rows, rings and routes of icfia_gm in one laygo2 design."""
+class Builder(floorplan.Floorplan):
+    """Places the rows, rings and routes of icfia_gm."""
 
     def __init__(self, design):
+        super().__init__(CELL)
         self.groups = design["groups"]
-        self.dsn = laygo2.object.database.Design(name=CELL, libname="whitefloor")
-        self.grids = tech.grids()
-        self.templates = templates.templates()
-        self.placement = self.grids["placement_basic"]
-        self.route_grid = self.grids["routing_23"]
-        self.free = templates.Shapes()
-
-    # Placement helpers
-
-    def place(self, template, name, origin, params):
-        x, y = origin
-        if x % tech.GRID_PITCH or y % tech.GRID_PITCH:
-            raise ValueError(f"{name} origin {origin} is off the placement grid")
-        inst = self.templates[template].generate(name=name, params=dict(params, cellname=name))
-        self.dsn.place(inst=inst, grid=self.placement, mn=[x // tech.GRID_PITCH, y // tech.GRID_PITCH])
-        return inst
-
-    def pin_box(self, inst, key):
-        pin = inst.pins[key]
-        xy = np.sort(np.asarray(pin.xy), axis=0)
-        return tuple(int(v) for v in (xy[0, 0], xy[0, 1], xy[1, 0], xy[1, 1]))
-
-    def row(self, key, group, gates, strips, straps, origin):
-        params = {
-            "device": group["device"], "width_um": group["width_um"], "length_um": group["length_um"],
-            "gates": gates, "strips": strips, "straps": straps,
-        }
-        inst = self.place("mos_row", key, origin, params)
-        print(f"layout: row {key}: {len(gates)} fingers of {group['device']} W={group['width_um']} L={group['length_um']}")
-        return inst
-
-    @staticmethod
-    def ring_inner(params, origin):
-        """Return the inner box of the tap ring around a row placed at an origin."""
-        x0, y0, x1, y1 = templates.mos_row_bbox(params)
-        x, y = origin
-        tip = templates.HVNTM_TIP
-        return (x + x0 + tip - ROW_GAP_X, y + y0 - ROW_GAP_Y, x + x1 - tip + ROW_GAP_X, y + y1 + ROW_GAP_Y)
-
-    @staticmethod
-    def row_size(group, count):
-        _, _, _, length = templates.row_dimensions(group["device"], group["width_um"], group["length_um"], count)
-        return length, int(round(group["width_um"] * 1000))
-
-    # Routing helpers
-
-    def exit(self, box, x_to):
-        """Extend a met2 strap horizontally to a track and return its centre line y."""
-        x0, y0, x1, y1 = box
-        if x_to > x1:
-            self.free.add("met2", (x1, y0, x_to + EXIT_OVERHANG, y1))
-        else:
-            self.free.add("met2", (x_to - EXIT_OVERHANG, y0, x0, y1))
-        return (y0 + y1) // 2
-
-    def join(self, met2_box, met1_box):
-        """Drop via1 cuts where a met2 shape crosses a vertical met1 ring side."""
-        overlap = (max(met2_box[0], met1_box[0]), max(met2_box[1], met1_box[1]), min(met2_box[2], met1_box[2]), min(met2_box[3], met1_box[3]))
-        templates.via1_fill(self.free, overlap)
-
-    def vertical(self, x, y_from, y_to, vias=(True, True)):
-        """Route a met3 track on the routing grid between two heights, with via2 where asked."""
-        for value in (x, y_from, y_to):
-            if value % tech.GRID_PITCH:
-                raise ValueError(f"track point {value} is off the routing grid")
-        mn = [[x // tech.GRID_PITCH, y_from // tech.GRID_PITCH], [x // tech.GRID_PITCH, y_to // tech.GRID_PITCH]]
-        self.dsn.route(grid=self.route_grid, mn=mn, via_tag=list(vias), direction="vertical")
-
-    def via2(self, x, y):
-        if x % tech.GRID_PITCH or y % tech.GRID_PITCH:
-            raise ValueError(f"via2 at {(x, y)} is off the routing grid")
-        self.dsn.via(grid=self.route_grid, mn=[x // tech.GRID_PITCH, y // tech.GRID_PITCH])
-
-    def horizontal(self, y, x_from, x_to, vias=(True, True)):
-        mn = [[x_from // tech.GRID_PITCH, y // tech.GRID_PITCH], [x_to // tech.GRID_PITCH, y // tech.GRID_PITCH]]
-        self.dsn.route(grid=self.route_grid, mn=mn, via_tag=list(vias), direction="horizontal")
-
-    def port(self, net, x, y, inward=1):
-        """Label a port on the met3 end of a track that runs on from the end in the inward direction."""
-        half = tech.ROUTING_WIDTHS["met3"] // 2
-        y0, y1 = sorted((y - inward * half, y + inward * 3 * half))
-        box = (x - half, y0, x + half, y1)
-        self.dsn.append(Pin(xy=np.array([[box[0], box[1]], [box[2], box[3]]]), layer=["met3", "pin"], netname=net, name=f"port_{net}"))
 
     # Floorplan
 
     def build(self):
         g = self.groups
-        grid = tech.GRID_PITCH
+        grid = self.place_pitch[0]
 
         def up(value):
-            return int(np.ceil(value / grid)) * grid
+            return floorplan.ceil_to(value, grid)
 
         # Input pair rows
         n_gates, n_strips = pair_plan(g["nmos_pair"], "N", "SN", {"A": "INP", "B": "INN"}, {"A": "ONP", "B": "ONN"})
@@ -202,13 +134,13 @@ class Builder:
         island_outer = templates.island_bbox(island)
         dnwell = templates.island_dnwell(island)
         well_skirt = templates.TAP_WIDTH + RULES["hvdifftap.19"]
-        x_p = up(dnwell[2] + RULES["nwell.7"] + 200 + well_skirt + ROW_GAP_X)
+        x_p = up(dnwell[2] + RULES["nwell.7"] + DNWELL_MARGIN + well_skirt + ROW_GAP_X)
         y_p = y_n
         s_params = {"device": g["current_switch"]["device"], "width_um": g["current_switch"]["width_um"], "length_um": g["current_switch"]["length_um"], "gates": s_gates, "straps": ["VM", "SP"]}
         p_params = dict(n_params, device=g["pmos_pair"]["device"], gates=p_gates, straps=["OPP", "SP", "OPN"])
         s_top = templates.mos_row_bbox(s_params)[3]
         p_bottom = templates.mos_row_bbox(p_params)[1]
-        y_s = y_p - up(s_top - p_bottom + 400)
+        y_s = y_p - up(s_top - p_bottom + STACK_GAP)
         p_inner = self.ring_inner(p_params, (x_p, y_p))
         s_inner = self.ring_inner(s_params, (x_p, y_s))
         p_inner = (p_inner[0], s_inner[1], max(p_inner[2], s_inner[2]), p_inner[3])
@@ -216,9 +148,8 @@ class Builder:
         stage = (min(island_outer[0], p_well[0]), min(island_outer[1], p_well[1]), max(island_outer[2], p_well[2]), max(island_outer[3], p_well[3]))
         vss_inner = rings.grow(stage, WELL_GAP)
         vss_outer = rings.grow(vss_inner, templates.TAP_WIDTH)
-        outer_enclosure = 495
-        vdd_inner = rings.grow(vss_outer, WELL_GAP + outer_enclosure)
-        vdd_well = rings.grow(vdd_inner, templates.TAP_WIDTH + outer_enclosure)
+        vdd_inner = rings.grow(vss_outer, WELL_GAP + OUTER_WELL_ENCLOSURE)
+        vdd_well = rings.grow(vdd_inner, templates.TAP_WIDTH + OUTER_WELL_ENCLOSURE)
 
         print("layout: input stage, isolated p-well, switch well and guard rings")
         n_row = self.row("nmos_pair", g["nmos_pair"], n_gates, n_strips, ["ONP", "SN", "ONN"], (x_n, y_n))
@@ -227,7 +158,7 @@ class Builder:
         island_inst = self.place("pwell_island", "island_sn", (0, 0), island)
         sp_ring = self.place("tap_ring", "ring_sp", (0, 0), {"inner": p_inner, "kind": "n", "net": "SP", "well": "fill"})
         vss_ring = self.place("tap_ring", "ring_vss", (0, 0), {"inner": vss_inner, "kind": "p", "net": "VSS"})
-        vdd_ring = self.place("tap_ring", "ring_vdd", (0, 0), {"inner": vdd_inner, "kind": "n", "net": "VDD", "well": "ring", "well_enclosure": outer_enclosure})
+        vdd_ring = self.place("tap_ring", "ring_vdd", (0, 0), {"inner": vdd_inner, "kind": "n", "net": "VDD", "well": "ring", "well_enclosure": OUTER_WELL_ENCLOSURE})
 
         # Tail, bias and mirror rows above the input stage
         tail = g["pmos_tail"]
@@ -251,12 +182,12 @@ class Builder:
         m_gates, m_strips = single_plan(m_names, "VM", ["VM" if k == "D" else "SN" for k in order], "VSS", "bottom")
         m_length, m_width = self.row_size(mirror, len(m_gates))
 
-        y_h = up(vdd_well[3] + 1000)
+        y_h = up(vdd_well[3] + ROUTE_GAP)
         m_params = {"device": mirror["device"], "width_um": mirror["width_um"], "length_um": mirror["length_um"], "gates": m_gates, "straps": ["VM", "SN", "VSS"]}
         t_params = {"device": tail["device"], "width_um": tail["width_um"], "length_um": tail["length_um"], "gates": t_gates, "straps": ["IBP", "SP", "VDD"]}
         keep_bottom = min(templates.mos_row_bbox(m_params)[1], templates.mos_row_bbox(t_params)[1])
         ring_skirt = templates.TAP_WIDTH + templates.IMPLANT_TAP["p"]
-        y_m = up(y_h + 1200 + ring_skirt + ROW_GAP_Y - keep_bottom)
+        y_m = up(y_h + RING_ROUTE_GAP + ring_skirt + ROW_GAP_Y - keep_bottom)
         x_m = up(vdd_well[0] + ROW_GAP_X + ring_skirt)
         m_inner = self.ring_inner(m_params, (x_m, y_m))
         m_outer = rings.grow(m_inner, ring_skirt)
@@ -299,16 +230,17 @@ class Builder:
 
         # Island n-well ring and outer ring on VDD
         n_ring_left = box(island_inst, "ring_left_n")
-        y_vdd = y_n - 1600
-        vdd_stub = (box(vdd_ring, "ring_left")[0], y_vdd - 300, n_ring_left[2], y_vdd + 300)
+        y_vdd = y_n - VDD_STUB_DROP
+        half = SUPPLY_STUB_WIDTH // 2
+        vdd_stub = (box(vdd_ring, "ring_left")[0], y_vdd - half, n_ring_left[2], y_vdd + half)
         self.free.add("met2", vdd_stub)
         self.join(vdd_stub, n_ring_left)
         self.join(vdd_stub, box(vdd_ring, "ring_left"))
 
         # Input-stage VSS ring to the left channel
-        y_vss = y_n - 3000
+        y_vss = y_n - VSS_STUB_DROP
         vss_left = box(vss_ring, "ring_left")
-        vss_stub = (left["VSS"] - EXIT_OVERHANG, y_vss - 300, vss_left[2], y_vss + 300)
+        vss_stub = (left["VSS"] - floorplan.EXIT_OVERHANG, y_vss - half, vss_left[2], y_vss + half)
         self.free.add("met2", vss_stub)
         self.join(vss_stub, vss_left)
 
@@ -316,7 +248,7 @@ class Builder:
         for side, net in (("top", "INP"), ("bottom", "INN")):
             n_line = box(n_row, f"gate_{side}")
             p_line = box(p_row, f"gate_{side}")
-            self.free.add("met2", (n_line[2] - 10, n_line[1], p_line[0] + 10, n_line[3]))
+            self.free.add("met2", (n_line[2], n_line[1], p_line[0], n_line[3]))
         x_mid = (island_outer[2] + p_well[0]) // 2
         x_inp = x_mid - x_mid % grid - 2 * grid
         x_inn = x_inp + TRACK_PITCH
@@ -349,21 +281,21 @@ class Builder:
         tail_vdd = box(t_row, "strap_VDD")
         self.join((tail_vdd[2], tail_vdd[1], right["VDD"], tail_vdd[3]), box(t_ring, "ring_right"))
         self.vertical(right["SP"], ys["s_SP"], y_tail_sp, (True, True))
-        self.via2(right["SP"], ys["p_SP"])
+        self.via(right["SP"], ys["p_SP"])
         y_ibp_strap = self.exit(box(t_row, "strap_IBP"), x_ibp)
         y_ibp_gate = self.exit(box(t_row, "gate_bottom"), x_ibp)
         self.vertical(x_ibp, min(y_ibp_gate, y_ibp_strap), y_top, (True, False))
-        self.via2(x_ibp, max(y_ibp_gate, y_ibp_strap))
+        self.via(x_ibp, max(y_ibp_gate, y_ibp_strap))
         self.port("IBP", x_ibp, y_top, inward=-1)
 
         # Outer VDD ring to the right channel VDD track
-        y_stub = y_s - 2400
+        y_stub = y_s - SWITCH_STUB_DROP
         vdd_right = box(vdd_ring, "ring_right")
-        stub = (vdd_right[0], y_stub - 300, right["VDD"] + EXIT_OVERHANG, y_stub + 300)
+        stub = (vdd_right[0], y_stub - half, right["VDD"] + floorplan.EXIT_OVERHANG, y_stub + half)
         self.free.add("met2", stub)
         self.join(stub, vdd_right)
         self.vertical(right["VDD"], y_tail_vdd, y_bottom, (True, False))
-        self.via2(right["VDD"], y_stub)
+        self.via(right["VDD"], y_stub)
         self.port("VDD", right["VDD"], y_bottom)
 
         # Mirror row: SN and VSS to the left channel, VM through the middle channel
@@ -373,30 +305,16 @@ class Builder:
         self.join((left["VSS"], m_vss[1], m_vss[0], m_vss[3]), box(m_ring, "ring_left"))
         self.vertical(left["SN"], ys["SN"], y_m_sn, (True, True))
         self.vertical(left["VSS"], y_bottom, y_m_vss, (False, True))
-        self.via2(left["VSS"], y_vss)
+        self.via(left["VSS"], y_vss)
         self.port("VSS", left["VSS"], y_bottom)
         y_m_vm = self.exit(box(m_row, "strap_VM"), x_vm)
         y_m_gate = self.exit(box(m_row, "gate_bottom"), x_vm)
         self.vertical(right["VM"], ys["s_VM"], y_h, (True, True))
         self.horizontal(y_h, x_vm, right["VM"], (False, False))
         self.vertical(x_vm, y_h, max(y_m_vm, y_m_gate), (True, True))
-        self.via2(x_vm, min(y_m_vm, y_m_gate))
+        self.via(x_vm, min(y_m_vm, y_m_gate))
 
-        # Thick-oxide marker over the whole cell
-        everything = self.extent()
-        self.free.add("hvi", rings.grow(everything, 1000))
-        self.dsn.append(laygo2.object.physical.VirtualInstance(
-            name="routing", libname=templates.LIBNAME, cellname="routing", xy=np.array([0, 0]),
-            native_elements=self.free.native_elements(), shape=None, pitch=None, unit_size=np.array([0, 0]),
-            pins={}, transform="R0",
-        ))
-        return self.dsn
-
-    def extent(self):
-        boxes, _ = gds.flatten(self.dsn)
-        boxes += [(key, box) for key, box in self.free.boxes]
-        wells = [box for key, box in boxes if key[0] in ("nwell", "dnwell", "tap", "diff")]
-        return (min(b[0] for b in wells), min(b[1] for b in wells), max(b[2] for b in wells), max(b[3] for b in wells))
+        return self.finish(PORTS)
 
 
 def finger_counts(design):
