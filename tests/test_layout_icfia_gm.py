@@ -7,6 +7,7 @@ import pytest
 import yaml
 
 from whitefloor.layout import icfia_gm, tech
+from whitefloor.layout.floorplan import FloorplanError
 
 ROOT = pathlib.Path(__file__).parent.parent
 DESIGN = ROOT / "design" / "icfia_gm.yaml"
@@ -72,10 +73,12 @@ def test_input_pair_fingers_are_tagged(built):
     assert tags == names
 
 
-def test_every_port_is_labelled_once_on_metal(built):
+def test_every_port_of_the_design_file_is_labelled_once_on_metal(built):
     _, layout, cell = built
     labels = layer_texts(layout, cell, ("met3", "pin"))
-    assert sorted(labels) == sorted(icfia_gm.PORTS)
+    ports = yaml.safe_load(DESIGN.read_text())["ports"]
+    print(f"labels {labels} against ports {ports} of {DESIGN.name}")
+    assert sorted(labels) == sorted(ports)
     pins = layer_region(layout, cell, ("met3", "pin"))
     metal = layer_region(layout, cell, ("met3", "drawing"))
     assert (pins - metal).is_empty()
@@ -104,6 +107,27 @@ def test_same_input_gives_same_bytes(built, tmp_path):
 def test_unsupported_or_garbled_design_is_refused(case, message):
     print(f"building {case}")
     with pytest.raises(ValueError, match=message):
+        icfia_gm.build(CASES / case)
+
+
+@pytest.mark.parametrize("case,message", [
+    ("layout_no_ports.yaml", "ports must be a list"),
+    ("layout_garbled_ports.yaml", "ports must be a list"),
+    ("layout_repeated_port.yaml", r"ports \['VDD'\] are listed twice"),
+])
+def test_missing_or_garbled_port_list_is_refused(case, message):
+    print(f"reading {case}")
+    with pytest.raises(ValueError, match=message):
+        icfia_gm.load_design(CASES / case)
+
+
+@pytest.mark.parametrize("case,message", [
+    ("layout_extra_port.yaml", r"ports \['VBIAS'\] have no label"),
+    ("layout_missing_port.yaml", r"labels \['VREF'\] are no port"),
+])
+def test_port_list_that_the_layout_does_not_draw_is_refused(case, message):
+    print(f"building {case}")
+    with pytest.raises(FloorplanError, match=message):
         icfia_gm.build(CASES / case)
 
 

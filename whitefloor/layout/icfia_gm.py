@@ -9,7 +9,6 @@ from whitefloor.layout.floorplan import ROW_GAP_X, ROW_GAP_Y
 from whitefloor.layout.templates import Gate, RULES
 
 CELL = "icfia_gm"
-PORTS = ["VDD", "VSS", "INP", "INN", "ONP", "ONN", "OPP", "OPN", "IBP", "VREF"]
 GROUPS = ("nmos_pair", "pmos_pair", "pmos_tail", "pmos_bias", "current_switch", "nmos_mirror")
 
 # Isolated p-well
@@ -44,13 +43,18 @@ SWITCH_STUB_DROP = 2400
 
 
 def load_design(path):
-    """Read the parameter file of icfia_gm and check that it has every device group."""
+    """Read the parameter file of icfia_gm and check that it has every device group and a port list."""
     design = parameters.read(path)
     if design["cell"] != CELL:
         raise ValueError(f"{path}: cell is {design['cell']!r}, not {CELL}")
     for name in GROUPS:
         if name not in design["groups"]:
             raise ValueError(f"{path}: group {name} is missing")
+    ports = design.get("ports")
+    if not isinstance(ports, list) or not ports or not all(isinstance(net, str) for net in ports):
+        raise ValueError(f"{path}: ports must be a list of net names, not {ports!r}")
+    if len(set(ports)) != len(ports):
+        raise ValueError(f"{path}: ports {sorted({net for net in ports if ports.count(net) > 1})} are listed twice")
     return design
 
 
@@ -102,6 +106,7 @@ class Builder(floorplan.Floorplan):
     def __init__(self, design):
         super().__init__(CELL)
         self.groups = design["groups"]
+        self.ports = design["ports"]
 
     # Floorplan
 
@@ -314,7 +319,7 @@ class Builder(floorplan.Floorplan):
         self.vertical(x_vm, y_h, max(y_m_vm, y_m_gate), (True, True))
         self.via(x_vm, min(y_m_vm, y_m_gate))
 
-        return self.finish(PORTS)
+        return self.finish(self.ports)
 
 
 def finger_counts(design):
