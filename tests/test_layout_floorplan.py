@@ -15,12 +15,6 @@ def row_params():
     return {"device": "nfet_g5v0d10v5", "width_um": 5.0, "length_um": 1.0, "gates": gates, "strips": strips, "straps": ["D", "S"]}
 
 
-def test_rounding_to_a_pitch():
-    assert floorplan.ceil_to(401, 200) == 600
-    assert floorplan.ceil_to(-401, 200) == -400
-    assert floorplan.floor_to(-401, 200) == -600
-
-
 def test_template_on_the_placement_grid_is_placed():
     plan = Floorplan("test")
     x, y = plan.place_pitch

@@ -4,9 +4,11 @@ import os
 import pathlib
 import re
 
+import klayout.db as kdb
 import pytest
 
-from whitefloor.layout import tech
+from whitefloor.layout import gds, tech
+from whitefloor.layout.floorplan import Floorplan
 
 CASES = pathlib.Path(__file__).parent / "cases"
 
@@ -97,6 +99,13 @@ def test_tag_layer_is_read_by_no_deck():
     assert numbers not in deck_layers()
 
 
+def test_rounding_to_a_pitch():
+    assert tech.ceil_to(401, 200) == 600
+    assert tech.ceil_to(400.5, 5) == 405
+    assert tech.ceil_to(-401, 200) == -400
+    assert tech.floor_to(-401, 200) == -600
+
+
 def test_unknown_layer_raises():
     with pytest.raises(KeyError):
         tech.layer("met9")
@@ -110,7 +119,107 @@ def test_routing_grids_cover_met1_to_met4():
         layers.add(grid.vlayer[0][0])
         layers.add(grid.hlayer[0][0])
     assert layers == {"met1", "met2", "met3", "met4"}
-    assert list(grids["placement_basic"].mn([400, 600])) == [2, 3]
+    x, y = tech.PLACEMENT_PITCH
+    assert list(grids["placement_basic"].mn([2 * x, 3 * y])) == [2, 3]
+
+
+@pytest.mark.parametrize("metal", sorted(tech.ROUTING_METALS))
+def test_track_pitch_is_wire_width_plus_spacing(metal):
+    track = tech.TRACKS[metal]
+    width_rule, space_rule = tech.ROUTING_METALS[metal]
+    pads = [tech.via_pad(kind, metal)[0] for kind, (bottom, _, top) in tech.VIA_STACKS.items() if metal in (bottom, top)]
+    print(f"{metal}: width {track.width}, spacing {track.space}, pitch {track.pitch}, via pads across {pads}")
+    assert track.pitch == track.width + tech.RULES[space_rule]
+    assert track.width >= tech.RULES[width_rule]
+    assert track.width >= max(pads)
+    assert track.width - max(max(pads), tech.RULES[width_rule]) < 2 * tech.MANUFACTURING_GRID
+
+
+@pytest.mark.parametrize("name", sorted(tech.ROUTING_LAYERS))
+def test_routing_grids_use_the_tracks(name):
+    grid = tech.routing_grid(name)
+    vertical, horizontal = tech.ROUTING_LAYERS[name]
+    print(f"{name}: {vertical} every {int(grid.vgrid.width)} nm, {horizontal} every {int(grid.hgrid.width)} nm")
+    assert (int(grid.vgrid.width), int(grid.hgrid.width)) == (tech.TRACKS[vertical].pitch, tech.TRACKS[horizontal].pitch)
+    assert (int(grid.vwidth[0]), int(grid.hwidth[0])) == (tech.TRACKS[vertical].width, tech.TRACKS[horizontal].width)
+
+
+def route_boxes(name, direction, offset):
+    """Return the shapes of one route with a via at each end, on the track offset tracks over."""
+    plan = Floorplan("tracks", route_grid=name)
+    x, y = plan.track_pitch
+    if direction == "vertical":
+        plan.vertical(offset * x, offset * y, (offset + 4) * y)
+    else:
+        plan.horizontal(offset * y, offset * x, (offset + 4) * x)
+    boxes, _ = gds.flatten(plan.dsn)
+    return boxes
+
+
+def layer_regions(boxes, shift=(0, 0)):
+    regions = {}
+    for (name, _), (x0, y0, x1, y1) in boxes:
+        regions.setdefault(name, kdb.Region()).insert(kdb.Box(x0 + shift[0], y0 + shift[1], x1 + shift[0], y1 + shift[1]))
+    return regions
+
+
+def route_violations(name, direction, closer=0):
+    """Check two routes on neighbouring tracks, the second moved closer by some nm, and return what fails.
+
+    The second route starts one crossing further on, so that no two vias
+    share a track.
+    """
+    first = layer_regions(route_boxes(name, direction, 0))
+    shift = (-closer, 0) if direction == "vertical" else (0, -closer)
+    second = layer_regions(route_boxes(name, direction, 1), shift)
+    failures = []
+    for metal, track in tech.TRACKS.items():
+        if metal not in first:
+            continue
+        merged = (first[metal] + second[metal]).merged()
+        width_rule, space_rule = tech.ROUTING_METALS[metal]
+        spaces = merged.space_check(tech.RULES[space_rule]).count()
+        widths = merged.width_check(tech.RULES[width_rule]).count()
+        if spaces or widths:
+            failures.append(f"{metal}: {spaces} spacing and {widths} width errors")
+    for kind, (bottom, cut, top) in tech.VIA_STACKS.items():
+        if cut not in first:
+            continue
+        cuts = first[cut] + second[cut]
+        for metal in (bottom, top):
+            across = tech.via_pad(kind, metal)[0] - tech.RULES[tech.VIA_RULES[kind][0]]
+            metal_region = (first[metal] + second[metal]).merged()
+            if metal_region.enclosing_check(cuts, across // 2).count():
+                failures.append(f"{kind} on {metal}: enclosure below {across // 2} nm")
+    return failures
+
+
+@pytest.mark.parametrize("name", sorted(tech.ROUTING_LAYERS))
+@pytest.mark.parametrize("direction", ["vertical", "horizontal"])
+def test_routes_on_neighbouring_tracks_are_clean(name, direction):
+    failures = route_violations(name, direction)
+    print(f"{name}, {direction} routes one track apart: {failures or 'clean'}")
+    assert failures == []
+
+
+@pytest.mark.parametrize("name", sorted(tech.ROUTING_LAYERS))
+@pytest.mark.parametrize("direction", ["vertical", "horizontal"])
+def test_routes_one_grid_step_closer_fail(name, direction):
+    failures = route_violations(name, direction, closer=tech.MANUFACTURING_GRID)
+    print(f"{name}, {direction} routes {tech.MANUFACTURING_GRID} nm closer: {failures}")
+    assert any("spacing" in failure for failure in failures)
+
+
+def test_channel_tracks_with_vias_in_one_row_are_clean():
+    plan = Floorplan("channel")
+    x, y = plan.track_pitch
+    for k in range(3):
+        plan.vertical(k * x, 0, 4 * y)
+    merged = layer_regions(gds.flatten(plan.dsn)[0])
+    for metal in ("met2", "met3"):
+        count = merged[metal].merged().space_check(tech.TRACKS[metal].space).count()
+        print(f"{metal}: {count} spacing errors between three channel tracks")
+        assert count == 0
 
 
 def test_route_draws_track_and_vias():

@@ -4,7 +4,7 @@ import klayout.db as kdb
 import pytest
 
 from whitefloor import devices
-from whitefloor.layout import templates
+from whitefloor.layout import tech, templates
 from whitefloor.layout.templates import Gate
 
 DEVICES = ("nfet_g5v0d10v5", "pfet_g5v0d10v5")
@@ -81,9 +81,22 @@ def test_strip_without_strap_is_refused():
         templates.mos_row_shapes(params)
 
 
-def test_narrow_row_raises_its_top_head():
-    wide = templates.row_frame(row_params("nfet_g5v0d10v5", 5.0, 1.0))
+def test_gate_heads_and_straps_sit_on_met2_tracks():
+    track = tech.PLACEMENT_PITCH[1]
+    for width_um in devices.FINGER_WIDTHS_UM:
+        frame = templates.row_frame(row_params("nfet_g5v0d10v5", width_um, 1.0))
+        centres = {net: (y0 + y1) // 2 for net, (_, y0, _, y1) in frame["straps"].items()}
+        print(f"W={width_um}: heads {frame['heads']}, strap centres {centres}, track pitch {track}")
+        assert all(y % track == 0 for y in frame["heads"].values())
+        assert all(y % track == 0 for y in centres.values())
+        assert -frame["heads"]["bottom"] >= templates.HEAD_REACH
+        assert frame["heads"]["top"] - frame["width"] >= templates.HEAD_REACH
+
+
+def test_narrow_row_raises_its_top_head_above_its_straps():
     narrow = templates.row_frame(row_params("nfet_g5v0d10v5", 1.0, 1.0))
-    assert wide["heads"]["top"] == 5600
-    assert narrow["heads"]["top"] > 1600
-    assert narrow["heads"]["top"] % 200 == 0
+    strap_top = max(box[3] for box in narrow["straps"].values())
+    print(f"narrow row: straps end at {strap_top}, top head at {narrow['heads']['top']}")
+    assert strap_top > narrow["width"]
+    assert narrow["heads"]["top"] - templates.GATE_LINE_HALF - strap_top >= tech.RULES["m2.2"]
+    assert all(y1 - y0 >= templates.STRAP_MIN_HEIGHT for _, y0, _, y1 in narrow["straps"].values())

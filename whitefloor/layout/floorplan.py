@@ -14,23 +14,12 @@ from whitefloor.layout import gds, rings, tech, templates
 ROW_GAP_X = 600
 ROW_GAP_Y = 215
 
-# Routing
-EXIT_OVERHANG = 400
+# Thick-oxide marker past the outermost well, tap or diffusion
 HVI_MARGIN = 1000
 
 
 class FloorplanError(ValueError):
     """A floorplan that puts something off its grid or asks for what is not there."""
-
-
-def ceil_to(value, pitch):
-    """Round a length up to a multiple of a pitch."""
-    return int(np.ceil(value / pitch)) * pitch
-
-
-def floor_to(value, pitch):
-    """Round a length down to a multiple of a pitch."""
-    return int(np.floor(value / pitch)) * pitch
 
 
 def grid_pitch(grid):
@@ -50,10 +39,28 @@ class Floorplan:
         self.route_grid = self.grids[route_grid]
         self.place_pitch = grid_pitch(self.placement)
         self.track_pitch = grid_pitch(self.route_grid)
+        vertical, horizontal = tech.ROUTING_LAYERS[route_grid]
+        self.exit_overhang = tech.via_pad(tech.ROUTING_VIAS[route_grid], horizontal)[1] // 2
         self.free = templates.Shapes()
         self.labels = []
 
     # Grid points
+
+    def up_x(self, x):
+        """Round x up to a vertical track."""
+        return tech.ceil_to(x, self.track_pitch[0])
+
+    def down_x(self, x):
+        """Round x down to a vertical track."""
+        return tech.floor_to(x, self.track_pitch[0])
+
+    def up_y(self, y):
+        """Round y up to a horizontal track."""
+        return tech.ceil_to(y, self.track_pitch[1])
+
+    def down_y(self, y):
+        """Round y down to a horizontal track."""
+        return tech.floor_to(y, self.track_pitch[1])
 
     def place_index(self, what, point):
         return self._index(what, point, self.place_pitch, "placement grid")
@@ -113,12 +120,16 @@ class Floorplan:
     # Routing
 
     def exit(self, box, x_to):
-        """Extend a met2 strap horizontally to a track and return its centre line y."""
+        """Extend a met2 strap horizontally to a track and return its centre line y.
+
+        The extension runs on past the track by half a via pad, so that a
+        via on the track lands inside it.
+        """
         x0, y0, x1, y1 = box
         if x_to > x1:
-            self.free.add("met2", (x1, y0, x_to + EXIT_OVERHANG, y1))
+            self.free.add("met2", (x1, y0, x_to + self.exit_overhang, y1))
         else:
-            self.free.add("met2", (x_to - EXIT_OVERHANG, y0, x0, y1))
+            self.free.add("met2", (x_to - self.exit_overhang, y0, x0, y1))
         return (y0 + y1) // 2
 
     def join(self, met2_box, met1_box):

@@ -23,17 +23,15 @@ ISLAND_REACH = 2 * MAGIC_PWELL_GROW + MAGIC_PWELL_BRIDGE
 
 # Floorplan spacings in nm
 #
-# These are the floorplan's own choices. WELL_GAP keeps each n-well from the
-# VSS tap ring, above hvdifftap.20. The outer VDD ring's n-well reaches
-# OUTER_WELL_ENCLOSURE past its tap, above hvdifftap.19.
-WELL_GAP = 1800
-OUTER_WELL_ENCLOSURE = 495
-DNWELL_MARGIN = 200
-STACK_GAP = 400
-TRACK_PITCH = 1000
-EDGE_MARGIN = 1500
-ROUTE_GAP = 1000
-RING_ROUTE_GAP = 1200
+# These are the floorplan's own choices, each above the rule that bounds it.
+WELL_GAP = 1800             # n-well to the VSS tap ring, above hvdifftap.20
+OUTER_WELL_ENCLOSURE = 495  # n-well past the outer VDD ring's tap, above hvdifftap.19
+DNWELL_MARGIN = 200         # island deep n-well to the switch well, past nwell.7
+STACK_GAP = 400             # switch row keep-out to PMOS pair keep-out, above npc.2
+CHANNEL_GAP = 1000          # outer well or ring implant to the first channel track
+EDGE_MARGIN = 1500          # outer well to the port ends of the channel tracks
+ROUTE_GAP = 1000            # input stage's VDD n-well to the VM route above it
+RING_ROUTE_GAP = 1200       # VM route to the mirror ring's implant
 
 # Supply stubs on met2, by their drop below the row they serve
 SUPPLY_STUB_WIDTH = 600
@@ -112,10 +110,7 @@ class Builder(floorplan.Floorplan):
 
     def build(self):
         g = self.groups
-        grid = self.place_pitch[0]
-
-        def up(value):
-            return floorplan.ceil_to(value, grid)
+        track = self.track_pitch[0]
 
         # Input pair rows
         n_gates, n_strips = pair_plan(g["nmos_pair"], "N", "SN", {"A": "INP", "B": "INN"}, {"A": "ONP", "B": "ONN"})
@@ -139,13 +134,13 @@ class Builder(floorplan.Floorplan):
         island_outer = templates.island_bbox(island)
         dnwell = templates.island_dnwell(island)
         well_skirt = templates.TAP_WIDTH + RULES["hvdifftap.19"]
-        x_p = up(dnwell[2] + RULES["nwell.7"] + DNWELL_MARGIN + well_skirt + ROW_GAP_X)
+        x_p = self.up_x(dnwell[2] + RULES["nwell.7"] + DNWELL_MARGIN + well_skirt + ROW_GAP_X)
         y_p = y_n
         s_params = {"device": g["current_switch"]["device"], "width_um": g["current_switch"]["width_um"], "length_um": g["current_switch"]["length_um"], "gates": s_gates, "straps": ["VM", "SP"]}
         p_params = dict(n_params, device=g["pmos_pair"]["device"], gates=p_gates, straps=["OPP", "SP", "OPN"])
         s_top = templates.mos_row_bbox(s_params)[3]
         p_bottom = templates.mos_row_bbox(p_params)[1]
-        y_s = y_p - up(s_top - p_bottom + STACK_GAP)
+        y_s = y_p - self.up_y(s_top - p_bottom + STACK_GAP)
         p_inner = self.ring_inner(p_params, (x_p, y_p))
         s_inner = self.ring_inner(s_params, (x_p, y_s))
         p_inner = (p_inner[0], s_inner[1], max(p_inner[2], s_inner[2]), p_inner[3])
@@ -187,18 +182,18 @@ class Builder(floorplan.Floorplan):
         m_gates, m_strips = single_plan(m_names, "VM", ["VM" if k == "D" else "SN" for k in order], "VSS", "bottom")
         m_length, m_width = self.row_size(mirror, len(m_gates))
 
-        y_h = up(vdd_well[3] + ROUTE_GAP)
+        y_h = self.up_y(vdd_well[3] + ROUTE_GAP)
         m_params = {"device": mirror["device"], "width_um": mirror["width_um"], "length_um": mirror["length_um"], "gates": m_gates, "straps": ["VM", "SN", "VSS"]}
         t_params = {"device": tail["device"], "width_um": tail["width_um"], "length_um": tail["length_um"], "gates": t_gates, "straps": ["IBP", "SP", "VDD"]}
         keep_bottom = min(templates.mos_row_bbox(m_params)[1], templates.mos_row_bbox(t_params)[1])
         ring_skirt = templates.TAP_WIDTH + templates.IMPLANT_TAP["p"]
-        y_m = up(y_h + RING_ROUTE_GAP + ring_skirt + ROW_GAP_Y - keep_bottom)
-        x_m = up(vdd_well[0] + ROW_GAP_X + ring_skirt)
+        y_m = self.up_y(y_h + RING_ROUTE_GAP + ring_skirt + ROW_GAP_Y - keep_bottom)
+        x_m = self.up_x(vdd_well[0] + ROW_GAP_X + ring_skirt)
         m_inner = self.ring_inner(m_params, (x_m, y_m))
         m_outer = rings.grow(m_inner, ring_skirt)
-        x_vm = up(m_outer[2] + TRACK_PITCH)
-        x_ibp = x_vm + TRACK_PITCH
-        x_t = up(x_ibp + TRACK_PITCH + well_skirt + ROW_GAP_X)
+        x_vm = self.up_x(m_outer[2] + CHANNEL_GAP)
+        x_ibp = x_vm + track
+        x_t = self.up_x(x_ibp + CHANNEL_GAP + well_skirt + ROW_GAP_X)
         t_inner = self.ring_inner(t_params, (x_t, y_m))
         t_well = rings.grow(t_inner, well_skirt)
 
@@ -211,13 +206,12 @@ class Builder(floorplan.Floorplan):
         # Channels
         left_edge = min(vdd_well[0], m_outer[0])
         right_edge = max(vdd_well[2], t_well[2])
-        x_left = [up(left_edge - TRACK_PITCH * (k + 1)) - grid for k in range(4)]
-        x_right = [up(right_edge + TRACK_PITCH * (k + 1)) for k in range(6)]
+        x_left = [self.down_x(left_edge - CHANNEL_GAP) - k * track for k in range(4)]
+        x_right = [self.up_x(right_edge + CHANNEL_GAP) + k * track for k in range(6)]
         left = dict(zip(["SN", "VSS", "ONP", "ONN"], x_left))
         right = dict(zip(["SP", "VM", "VREF", "OPP", "OPN", "VDD"], x_right))
-        y_bottom = vdd_well[1] - EDGE_MARGIN - grid
-        y_bottom -= y_bottom % grid
-        y_top = up(max(t_well[3], m_outer[3]) + EDGE_MARGIN)
+        y_bottom = self.down_y(vdd_well[1] - EDGE_MARGIN)
+        y_top = self.up_y(max(t_well[3], m_outer[3]) + EDGE_MARGIN)
 
         print("layout: routing straps, channels and ports")
         box = self.pin_box
@@ -235,7 +229,7 @@ class Builder(floorplan.Floorplan):
 
         # Island n-well ring and outer ring on VDD
         n_ring_left = box(island_inst, "ring_left_n")
-        y_vdd = y_n - VDD_STUB_DROP
+        y_vdd = self.down_y(y_n - VDD_STUB_DROP)
         half = SUPPLY_STUB_WIDTH // 2
         vdd_stub = (box(vdd_ring, "ring_left")[0], y_vdd - half, n_ring_left[2], y_vdd + half)
         self.free.add("met2", vdd_stub)
@@ -243,9 +237,9 @@ class Builder(floorplan.Floorplan):
         self.join(vdd_stub, box(vdd_ring, "ring_left"))
 
         # Input-stage VSS ring to the left channel
-        y_vss = y_n - VSS_STUB_DROP
+        y_vss = self.down_y(y_n - VSS_STUB_DROP)
         vss_left = box(vss_ring, "ring_left")
-        vss_stub = (left["VSS"] - floorplan.EXIT_OVERHANG, y_vss - half, vss_left[2], y_vss + half)
+        vss_stub = (left["VSS"] - self.exit_overhang, y_vss - half, vss_left[2], y_vss + half)
         self.free.add("met2", vss_stub)
         self.join(vss_stub, vss_left)
 
@@ -255,8 +249,8 @@ class Builder(floorplan.Floorplan):
             p_line = box(p_row, f"gate_{side}")
             self.free.add("met2", (n_line[2], n_line[1], p_line[0], n_line[3]))
         x_mid = (island_outer[2] + p_well[0]) // 2
-        x_inp = x_mid - x_mid % grid - 2 * grid
-        x_inn = x_inp + TRACK_PITCH
+        x_inp = self.down_x(x_mid)
+        x_inn = x_inp + track
         y_inp = (box(n_row, "gate_top")[1] + box(n_row, "gate_top")[3]) // 2
         y_inn = (box(n_row, "gate_bottom")[1] + box(n_row, "gate_bottom")[3]) // 2
         self.vertical(x_inp, y_inp, y_bottom, (True, False))
@@ -294,9 +288,9 @@ class Builder(floorplan.Floorplan):
         self.port("IBP", x_ibp, y_top, inward=-1)
 
         # Outer VDD ring to the right channel VDD track
-        y_stub = y_s - SWITCH_STUB_DROP
+        y_stub = self.down_y(y_s - SWITCH_STUB_DROP)
         vdd_right = box(vdd_ring, "ring_right")
-        stub = (vdd_right[0], y_stub - half, right["VDD"] + floorplan.EXIT_OVERHANG, y_stub + half)
+        stub = (vdd_right[0], y_stub - half, right["VDD"] + self.exit_overhang, y_stub + half)
         self.free.add("met2", stub)
         self.join(stub, vdd_right)
         self.vertical(right["VDD"], y_tail_vdd, y_bottom, (True, False))

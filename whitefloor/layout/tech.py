@@ -3,6 +3,7 @@
 import pathlib
 import re
 import xml.etree.ElementTree as ElementTree
+from dataclasses import dataclass
 
 import numpy as np
 from laygo2.object.grid import CircularMapping, CircularMappingArray, OneDimGrid
@@ -91,27 +92,42 @@ RULES = {
     "licon.5c": 120,
     "licon.7": 120,
     "licon.8a": 80,
+    "licon.9": 110,
+    "licon.14": 190,
     "licon.15": 100,
+    "li.3": 170,
     "li.5": 80,
 
     # Contacts to met1; the manual's ct rules are Magic's mcon rules
     "ct.1": 170,
     "ct.2": 190,
+
+    # Metals
+    "m1.1": 140,
     "m1.2": 140,
     "m1.5": 60,
+    "m2.1": 140,
+    "m2.2": 140,
+    "m2.4": 55,
+    "m2.5": 85,
+    "m3.1": 300,
+    "m3.2": 300,
+    "m3.4": 65,
+    "m4.1": 300,
+    "m4.2": 300,
+    "m4.3": 65,
 
     # Vias
     "via.1a": 150,
     "via.2": 170,
     "via.4a": 55,
     "via.5a": 85,
-    "m2.5": 85,
     "via2.1a": 200,
+    "via2.4": 40,
     "via2.5": 85,
-    "m3.4": 65,
     "via3.1": 200,
+    "via3.4": 60,
     "via3.5": 90,
-    "m4.3": 65,
 }
 
 KIT_DECKS = ("klayout/drc/sky130A_mr.drc", "klayout/drc/sky130A.lydrc", "magic/sky130A.tech")
@@ -120,17 +136,77 @@ KLAYOUT_VALUE = re.compile(r":\s*([0-9.]+)\s*um\s*$")
 MAGIC_RULE = re.compile(r'\(([^()"]*)\)"')
 RULE_NAME = re.compile(r"[a-z][a-z0-9/]*\.[0-9][a-z0-9]*")
 
-# Grids
+# Routing tracks
 #
-# Placement and routing share a 200 nm lattice, so that a template placed on
-# the placement grid has its straps on routing tracks.
-GRID_PITCH = 200
+# A via pad keeps the smaller enclosure of its cut across the wire and the
+# one-sided enclosure along it. Each metal's wire is as wide as the widest
+# pad across it, so no pad reaches past its wire towards the next track, and
+# two tracks one pitch apart keep the metal's spacing rule with their vias.
+# Vias on one track at neighbouring crossings can still break the rule, as
+# wire ends there would, so a floorplan leaves a crossing free between them.
+ROUTING_METALS = {
+    "met1": ("m1.1", "m1.2"),
+    "met2": ("m2.1", "m2.2"),
+    "met3": ("m3.1", "m3.2"),
+    "met4": ("m4.1", "m4.2"),
+}
+VIA_STACKS = {
+    "via1": ("met1", "via", "met2"),
+    "via2": ("met2", "via2", "met3"),
+    "via3": ("met3", "via3", "met4"),
+}
+VIA_RULES = {
+    "via1": ("via.1a", ("via.4a", "via.5a"), ("m2.4", "m2.5")),
+    "via2": ("via2.1a", ("via2.4", "via2.5"), ("m3.4", "m3.4")),
+    "via3": ("via3.1", ("via3.4", "via3.5"), ("m4.3", "m4.3")),
+}
 ROUTING_LAYERS = {
     "routing_12": ("met2", "met1"),
     "routing_23": ("met3", "met2"),
     "routing_34": ("met3", "met4"),
 }
-ROUTING_WIDTHS = {"met1": 290, "met2": 300, "met3": 300, "met4": 300}
+ROUTING_VIAS = {"routing_12": "via1", "routing_23": "via2", "routing_34": "via3"}
+
+# Cells route on routing_23: met2 straps and gate lines run along the rows
+# and met3 tracks between them. Templates go on its track crossings and
+# centre their straps and gate lines on met2 tracks from their origin.
+PLACEMENT_ROUTING = "routing_23"
+
+
+@dataclass(frozen=True)
+class Track:
+    """Wire width and spacing of one routing metal."""
+
+    metal: str
+    width: int
+    space: int
+
+    @property
+    def pitch(self):
+        return self.width + self.space
+
+
+def via_pad(kind, metal):
+    """Return the (across, along) size of a via's pad on one of its metals."""
+    bottom, _, top = VIA_STACKS[kind]
+    size_rule, bottom_rules, top_rules = VIA_RULES[kind]
+    if metal not in (bottom, top):
+        raise KeyError(f"{kind} does not land on {metal}")
+    across, along = bottom_rules if metal == bottom else top_rules
+    return RULES[size_rule] + 2 * RULES[across], RULES[size_rule] + 2 * RULES[along]
+
+
+def make_track(metal):
+    """Return the track of a metal: the widest via pad across it, at least the metal's width rule."""
+    width_rule, space_rule = ROUTING_METALS[metal]
+    pads = [via_pad(kind, metal)[0] for kind, (bottom, _, top) in VIA_STACKS.items() if metal in (bottom, top)]
+    step = 2 * MANUFACTURING_GRID
+    width = -(-max([RULES[width_rule]] + pads) // step) * step
+    return Track(metal, width, RULES[space_rule])
+
+
+TRACKS = {metal: make_track(metal) for metal in ROUTING_METALS}
+PLACEMENT_PITCH = tuple(TRACKS[metal].pitch for metal in ROUTING_LAYERS[PLACEMENT_ROUTING])
 
 
 def read_kit_layers(path):
@@ -226,6 +302,16 @@ def gds_layer(name, purpose="drawing"):
     return LAYERS[(name, purpose)]
 
 
+def ceil_to(value, pitch):
+    """Round a length up to a multiple of a pitch."""
+    return int(-(-value // pitch) * pitch)
+
+
+def floor_to(value, pitch):
+    """Round a length down to a multiple of a pitch."""
+    return int(value // pitch * pitch)
+
+
 def snap_down(value):
     """Round a length down to the manufacturing grid."""
     return int(np.floor(value / MANUFACTURING_GRID)) * MANUFACTURING_GRID
@@ -243,36 +329,25 @@ def cut_array(start, stop, size, space):
 
 # Via templates
 
-VIA_STACKS = {
-    "via1": ("met1", "via", "met2"),
-    "via2": ("met2", "via2", "met3"),
-    "via3": ("met3", "via3", "met4"),
-}
-VIA_RULES = {
-    "via1": ("via.1a", "via.5a", "m2.5"),
-    "via2": ("via2.1a", "via2.5", "m3.4"),
-    "via3": ("via3.1", "via3.5", "m4.3"),
-}
+def via_shapes(kind, vertical):
+    """Return the rectangles of one via, centred at the origin, as (layer, box).
 
-
-def via_shapes(kind):
-    """Return the rectangles of one via, centred at the origin, as (layer, box)."""
+    Each pad runs along its metal's wires: in y on the vertical metal of
+    the routing grid, in x on the other.
+    """
     bottom, cut, top = VIA_STACKS[kind]
-    size_rule, bottom_rule, top_rule = VIA_RULES[kind]
-    size = RULES[size_rule]
-    bottom_enclosure = RULES[bottom_rule]
-    top_enclosure = RULES[top_rule]
-    half = size // 2
-    return [
-        (cut, (-half, -half, half, half)),
-        (bottom, (-half - bottom_enclosure, -half - bottom_enclosure, half + bottom_enclosure, half + bottom_enclosure)),
-        (top, (-half - top_enclosure, -half - top_enclosure, half + top_enclosure, half + top_enclosure)),
-    ]
+    half = RULES[VIA_RULES[kind][0]] // 2
+    shapes = [(cut, (-half, -half, half, half))]
+    for metal in (bottom, top):
+        across, along = (size // 2 for size in via_pad(kind, metal))
+        x, y = (across, along) if metal == vertical else (along, across)
+        shapes.append((metal, (-x, -y, x, y)))
+    return shapes
 
 
-def via_template(kind):
+def via_template(kind, vertical):
     """Return a laygo2 template that draws one via with its metal pads."""
-    shapes = via_shapes(kind)
+    shapes = via_shapes(kind, vertical)
 
     def bbox(params):
         return np.array([[0, 0], [0, 0]])
@@ -296,11 +371,12 @@ def via_template(kind):
 # Grid objects
 
 def placement_grid():
-    """Return the placement grid, one point every 200 nm."""
+    """Return the placement grid on the track crossings of PLACEMENT_ROUTING."""
+    x, y = PLACEMENT_PITCH
     return PlacementGrid(
         name="placement_basic",
-        vgrid=OneDimGrid(name="placement_x", scope=[0, GRID_PITCH], elements=[0]),
-        hgrid=OneDimGrid(name="placement_y", scope=[0, GRID_PITCH], elements=[0]),
+        vgrid=OneDimGrid(name="placement_x", scope=[0, x], elements=[0]),
+        hgrid=OneDimGrid(name="placement_y", scope=[0, y], elements=[0]),
     )
 
 
@@ -309,18 +385,17 @@ def routing_grid(name):
     if name not in ROUTING_LAYERS:
         raise KeyError(f"no routing grid {name}; the grids are {sorted(ROUTING_LAYERS)}")
     vertical, horizontal = ROUTING_LAYERS[name]
-    via_kind = {"routing_12": "via1", "routing_23": "via2", "routing_34": "via3"}[name]
-    via = via_template(via_kind)
-    vwidth = ROUTING_WIDTHS[vertical]
-    hwidth = ROUTING_WIDTHS[horizontal]
+    via = via_template(ROUTING_VIAS[name], vertical)
+    vtrack = TRACKS[vertical]
+    htrack = TRACKS[horizontal]
     return RoutingGrid(
         name=name,
-        vgrid=OneDimGrid(name=f"{name}_x", scope=[0, GRID_PITCH], elements=[0]),
-        hgrid=OneDimGrid(name=f"{name}_y", scope=[0, GRID_PITCH], elements=[0]),
-        vwidth=CircularMapping([vwidth]),
-        hwidth=CircularMapping([hwidth]),
-        vextension=CircularMapping([vwidth // 2]),
-        hextension=CircularMapping([hwidth // 2]),
+        vgrid=OneDimGrid(name=f"{name}_x", scope=[0, vtrack.pitch], elements=[0]),
+        hgrid=OneDimGrid(name=f"{name}_y", scope=[0, htrack.pitch], elements=[0]),
+        vwidth=CircularMapping([vtrack.width]),
+        hwidth=CircularMapping([htrack.width]),
+        vextension=CircularMapping([vtrack.width // 2]),
+        hextension=CircularMapping([htrack.width // 2]),
         vlayer=CircularMapping([layer(vertical)], dtype=object),
         hlayer=CircularMapping([layer(horizontal)], dtype=object),
         pin_vlayer=CircularMapping([layer(vertical, "pin")], dtype=object),

@@ -8,7 +8,7 @@ from laygo2.object.template import UserDefinedTemplate
 
 from whitefloor import devices
 from whitefloor.layout import rings, tech
-from whitefloor.layout.tech import RULES, cut_array
+from whitefloor.layout.tech import RULES, ceil_to, cut_array
 
 LIBNAME = "whitefloor_sky130"
 
@@ -30,20 +30,20 @@ HVNTM_TIP = RULES["hvntm.3"]
 # m1.5 around the mcons, which sit licon.7 inside the tap.
 RING_METAL_INSET = RULES["licon.7"] - RULES["m1.5"]
 
-# Gate head band
+# Gate heads
 #
-# Poly contacts sit 600 nm beyond the diffusion edge on both sides, so that
-# the gate lines above them lie on the 200 nm routing lattice.
-HEAD_CENTER = 600
-LINE_HALF = METAL1_HALF
+# Poly contacts in a gate head keep licon.14 from the diffusion and licon.9
+# from the p implant, which reaches psd.5a past the diffusion. The met2 gate
+# lines above them are met2 tracks.
+HEAD_REACH = LICON_HALF + max(RULES["licon.14"], RULES["licon.9"] + RULES["psd.5a"])
+GATE_LINE_HALF = tech.TRACKS["met2"].width // 2
 
 # Straps
 #
-# The gap between straps and the strap pitch of a narrow row are the
-# template's own choices. A narrow strap, the pitch less the gap, still holds
-# one via1 with m2.5 above and below it.
+# The gap between straps is the template's own choice, wider than m2.2. A
+# strap holds at least one via1 with m2.5 above and below it.
 STRAP_SPACE = 400
-STRAP_MIN_PITCH = 800
+STRAP_MIN_HEIGHT = RULES["via.1a"] + 2 * RULES["m2.5"]
 
 # Gap from the island's p tap ring to its n-well ring
 ISLAND_TAP_GAP = 400
@@ -177,25 +177,29 @@ def row_frame(params):
     mcons = cut_array(li_low, li_high, RULES["ct.1"], RULES["ct.2"])
     m1_low = mcons[0] - RULES["m1.5"]
     m1_high = mcons[-1] + RULES["ct.1"] + RULES["m1.5"]
-    count = len(straps)
-    grid = tech.GRID_PITCH
-    share = (m1_high - m1_low) / count
-    boxes = {}
-    if share >= STRAP_MIN_PITCH + grid:
-        step = 2 * tech.MANUFACTURING_GRID
-        height = int((share - STRAP_SPACE - grid) // step) * step
-        for k, net in enumerate(straps):
-            centre = int(round((m1_low + share * (k + 0.5)) / grid)) * grid
-            boxes[net] = (0, centre - height // 2, diff_length, centre + height // 2)
-    else:
-        first = int(np.ceil((m1_low + STRAP_MIN_PITCH / 2) / grid)) * grid
-        half = (STRAP_MIN_PITCH - STRAP_SPACE) // 2
-        for k, net in enumerate(straps):
-            centre = first + k * STRAP_MIN_PITCH
-            boxes[net] = (0, centre - half, diff_length, centre + half)
+    boxes = wide_straps(straps, m1_low, m1_high, diff_length)
+    if boxes is None:
+        boxes = narrow_straps(straps, m1_low, diff_length)
         m1_high = max(m1_high, max(box[3] for box in boxes.values()))
-    top = max(width + HEAD_CENTER, int(np.ceil((m1_high + METAL1_HALF + RULES["m1.2"]) / grid)) * grid)
-    bottom = -HEAD_CENTER
+    strap_low = min(box[1] for box in boxes.values())
+    strap_high = max(box[3] for box in boxes.values())
+    track = tech.PLACEMENT_PITCH[1]
+
+    # Clear the strip contacts, strip metal and straps with each gate head
+    below = max(
+        HEAD_REACH,
+        LI_BAND_HALF + RULES["li.3"] - li_low,
+        METAL1_HALF + RULES["m1.2"] - m1_low,
+        GATE_LINE_HALF + RULES["m2.2"] - strap_low,
+    )
+    above = max(
+        width + HEAD_REACH,
+        li_high + LI_BAND_HALF + RULES["li.3"],
+        m1_high + METAL1_HALF + RULES["m1.2"],
+        strap_high + GATE_LINE_HALF + RULES["m2.2"],
+    )
+    bottom = -ceil_to(below, track)
+    top = ceil_to(above, track)
     return {
         "width": width, "length": length, "pitch": pitch, "diff_length": diff_length,
         "licons": licons, "li": (li_low, li_high), "mcons": mcons, "m1": (m1_low, m1_high),
@@ -203,6 +207,33 @@ def row_frame(params):
         "poly": (bottom - HEAD_POLY_HALF, top + HEAD_POLY_HALF),
         "keepout": (bottom - NPC_BAND_HALF, top + NPC_BAND_HALF),
     }
+
+
+def wide_straps(nets, low, high, length):
+    """Share the strip metal between low and high among the straps, centred on met2 tracks.
+
+    Returns None where the strip metal is too short for straps of
+    STRAP_MIN_HEIGHT.
+    """
+    track = tech.PLACEMENT_PITCH[1]
+    share = (high - low) / len(nets)
+    centres = [int(round((low + share * (k + 0.5)) / track)) * track for k in range(len(nets))]
+    room = [2 * (centres[0] - low), 2 * (high - centres[-1])]
+    room += [b - a - STRAP_SPACE for a, b in zip(centres, centres[1:])]
+    step = 2 * tech.MANUFACTURING_GRID
+    height = min(room) // step * step
+    if height < STRAP_MIN_HEIGHT:
+        return None
+    return {net: (0, centre - height // 2, length, centre + height // 2) for net, centre in zip(nets, centres)}
+
+
+def narrow_straps(nets, low, length):
+    """Stack straps on met2 tracks from the strip metal's lower end upwards, STRAP_SPACE apart."""
+    track = tech.PLACEMENT_PITCH[1]
+    pitch = ceil_to(STRAP_MIN_HEIGHT + STRAP_SPACE, track)
+    half = tech.floor_to((pitch - STRAP_SPACE) // 2, tech.MANUFACTURING_GRID)
+    first = ceil_to(low + half, track)
+    return {net: (0, first + k * pitch - half, length, first + k * pitch + half) for k, net in enumerate(nets)}
 
 
 def mos_row_shapes(params):
@@ -307,7 +338,7 @@ def mos_row_shapes(params):
                     shapes.add("mcon", (x, centre - MCON_HALF, x + RULES["ct.1"], centre + MCON_HALF))
                 for x in cut_array(x0 + via_margin, x0 + length - via_margin, RULES["via.1a"], RULES["via.2"]):
                     shapes.add("via", (x, centre - VIA1_HALF, x + RULES["via.1a"], centre + VIA1_HALF))
-            line = (0, centre - LINE_HALF, diff_length, centre + LINE_HALF)
+            line = (0, centre - GATE_LINE_HALF, diff_length, centre + GATE_LINE_HALF)
             shapes.add("met2", line)
             shapes.pin(f"gate_{side}", "met2", line, net)
     return shapes
