@@ -1,8 +1,9 @@
 """Guard ring builder."""
 
+import klayout.db as kdb
 import pytest
 
-from whitefloor.layout import rings, templates
+from whitefloor.layout import rings, tech, templates
 
 INNER = (0, 0, 10000, 4000)
 
@@ -55,3 +56,21 @@ def test_tap_ring_metal_is_closed():
 def test_n_ring_without_well_is_refused():
     with pytest.raises(ValueError, match="well"):
         templates.tap_ring_shapes({"inner": INNER, "kind": "n", "net": "VDD"})
+
+
+def shape_region(shapes, layer):
+    region = kdb.Region()
+    for (name, _), (x0, y0, x1, y1) in shapes.boxes:
+        if name == layer:
+            region.insert(kdb.Box(x0, y0, x1, y1))
+    return region.merged()
+
+
+def test_island_p_tap_keeps_hvdifftap_20_from_its_n_well():
+    shapes = templates.island_shapes({"inner": INNER, "body": "SN", "well": "VDD"})
+    nwell = shape_region(shapes, "nwell")
+    p_tap = shape_region(shapes, "tap") - nwell
+    rule = tech.RULES["hvdifftap.20"]
+    print(f"p tap to n-well ring, checked at {rule} nm and {rule + tech.MANUFACTURING_GRID} nm")
+    assert p_tap.separation_check(nwell, rule).is_empty()
+    assert not p_tap.separation_check(nwell, rule + tech.MANUFACTURING_GRID).is_empty()

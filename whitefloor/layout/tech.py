@@ -68,18 +68,19 @@ METALS = ("li1", "met1", "met2", "met3", "met4")
 # Design rules in nm
 #
 # Keys are the kit's rule names, as its KLayout decks or Magic's technology
-# print them. Values are the larger of KLayout's deck and Magic's full rules
-# for 5 V devices, so that one geometry passes both. Two of them are larger
-# than either deck asks, on purpose: licon.5c keeps the tap's 120 nm (the
-# kit asks 60) so that a source or drain strip is as wide as a tap, and the
-# island's n-well ring overlaps its deep n-well by 1200 nm inside (nwell.6,
-# 1030) and 600 nm outside (nwell.5, 400).
+# print them. Values are the largest of the two KLayout decks and Magic's
+# full rules for 5 V devices, so that one geometry passes all three. Three
+# values are larger than any deck asks, on purpose: licon.5c keeps the tap's
+# 120 nm (60 in the kit) so that a source or drain strip is as wide as a
+# tap, and the island's n-well ring overlaps its deep n-well by 1200 nm
+# inside (nwell.6, 1030) and 600 nm outside (nwell.5, 400).
 RULES = {
     # Wells and implants
     "nwell.5": 600,
     "nwell.6": 1200,
     "nwell.7": 4500,
     "hvdifftap.19": 330,
+    "hvdifftap.20": 430,
     "hvntm.3": 185,
     "nsd.5a": 125,
     "psd.5a": 125,

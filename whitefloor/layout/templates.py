@@ -45,8 +45,8 @@ GATE_LINE_HALF = tech.TRACKS["met2"].width // 2
 STRAP_SPACE = 400
 STRAP_MIN_HEIGHT = RULES["via.1a"] + 2 * RULES["m2.5"]
 
-# Gap from the island's p tap ring to its n-well ring
-ISLAND_TAP_GAP = 400
+# The island's p tap ring keeps hvdifftap.20 from its n-well ring.
+ISLAND_TAP_GAP = RULES["hvdifftap.20"]
 
 
 @dataclass
