@@ -24,14 +24,12 @@ ISLAND_REACH = 2 * MAGIC_PWELL_GROW + MAGIC_PWELL_BRIDGE
 # Floorplan spacings in nm
 #
 # These are the floorplan's own choices, each above the rule that bounds it.
-WELL_GAP = 1800             # n-well to the VSS tap ring, above hvdifftap.20
-OUTER_WELL_ENCLOSURE = 495  # n-well past the outer VDD ring's tap, above hvdifftap.19
-DNWELL_MARGIN = 200         # island deep n-well to the switch well, past nwell.7
-STACK_GAP = 400             # switch row keep-out to PMOS pair keep-out, above npc.2
-CHANNEL_GAP = 1000          # outer well or ring implant to the first channel track
-EDGE_MARGIN = 1500          # outer well to the port ends of the channel tracks
-ROUTE_GAP = 1000            # input stage's VDD n-well to the VM route above it
-RING_ROUTE_GAP = 1200       # VM route to the mirror ring's implant
+WELL_GAP = 1800        # n-well to the VSS tap ring, above hvdifftap.20
+STACK_GAP = 400        # switch row keep-out to PMOS pair keep-out, above npc.2
+CHANNEL_GAP = 1000     # outer well or ring implant to the first channel track
+EDGE_MARGIN = 1500     # outer well to the port ends of the channel tracks
+ROUTE_GAP = 1000       # input stage's VDD n-well to the VM route above it
+RING_ROUTE_GAP = 1200  # VM route to the mirror ring's implant
 
 # Supply stubs on met2, by their drop below the row they serve
 SUPPLY_STUB_WIDTH = 600
@@ -134,7 +132,7 @@ class Builder(floorplan.Floorplan):
         island_outer = templates.island_bbox(island)
         dnwell = templates.island_dnwell(island)
         well_skirt = templates.TAP_WIDTH + RULES["hvdifftap.19"]
-        x_p = self.up_x(dnwell[2] + RULES["nwell.7"] + DNWELL_MARGIN + well_skirt + ROW_GAP_X)
+        x_p = self.up_x(dnwell[2] + RULES["nwell.7"] + well_skirt + ROW_GAP_X)
         y_p = y_n
         s_params = {"device": g["current_switch"]["device"], "width_um": g["current_switch"]["width_um"], "length_um": g["current_switch"]["length_um"], "gates": s_gates, "straps": ["VM", "SP"]}
         p_params = dict(n_params, device=g["pmos_pair"]["device"], gates=p_gates, straps=["OPP", "SP", "OPN"])
@@ -148,8 +146,8 @@ class Builder(floorplan.Floorplan):
         stage = (min(island_outer[0], p_well[0]), min(island_outer[1], p_well[1]), max(island_outer[2], p_well[2]), max(island_outer[3], p_well[3]))
         vss_inner = rings.grow(stage, WELL_GAP)
         vss_outer = rings.grow(vss_inner, templates.TAP_WIDTH)
-        vdd_inner = rings.grow(vss_outer, WELL_GAP + OUTER_WELL_ENCLOSURE)
-        vdd_well = rings.grow(vdd_inner, templates.TAP_WIDTH + OUTER_WELL_ENCLOSURE)
+        vdd_inner = rings.grow(vss_outer, WELL_GAP + RULES["hvdifftap.19"])
+        vdd_well = rings.grow(vdd_inner, well_skirt)
 
         print("layout: input stage, isolated p-well, switch well and guard rings")
         n_row = self.row("nmos_pair", g["nmos_pair"], n_gates, n_strips, ["ONP", "SN", "ONN"], (x_n, y_n))
@@ -158,7 +156,7 @@ class Builder(floorplan.Floorplan):
         island_inst = self.place("pwell_island", "island_sn", (0, 0), island)
         sp_ring = self.place("tap_ring", "ring_sp", (0, 0), {"inner": p_inner, "kind": "n", "net": "SP", "well": "fill"})
         vss_ring = self.place("tap_ring", "ring_vss", (0, 0), {"inner": vss_inner, "kind": "p", "net": "VSS"})
-        vdd_ring = self.place("tap_ring", "ring_vdd", (0, 0), {"inner": vdd_inner, "kind": "n", "net": "VDD", "well": "ring", "well_enclosure": OUTER_WELL_ENCLOSURE})
+        vdd_ring = self.place("tap_ring", "ring_vdd", (0, 0), {"inner": vdd_inner, "kind": "n", "net": "VDD", "well": "ring"})
 
         # Tail, bias and mirror rows above the input stage
         tail = g["pmos_tail"]
