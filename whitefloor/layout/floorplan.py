@@ -8,9 +8,9 @@ from whitefloor.layout import gds, rings, tech, templates
 
 # Tap rings around rows
 #
-# A tap ring's inner edge keeps ROW_GAP_X from the ends of a row's diffusion
-# and ROW_GAP_Y from the row's gate-head keep-out. Both are floorplan
-# choices, above hvdifftap.15b and the implant and npc spacings they cover.
+# A tap ring's inner edge keeps ROW_GAP_X from the ends of a row's diffusion,
+# above hvdifftap.15b, and ROW_GAP_Y from the row's gate-head keep-out, above
+# licon.13 to the ring's contacts. Both are floorplan choices.
 ROW_GAP_X = 600
 ROW_GAP_Y = 215
 
@@ -115,7 +115,7 @@ class Floorplan:
     def row_size(group, count):
         """Return the diffusion length and width in nm of a row of a device group."""
         _, _, _, length = templates.row_dimensions(group["device"], group["width_um"], group["length_um"], count)
-        return length, int(round(group["width_um"] * 1000))
+        return length, int(round(group["width_um"] * tech.NM_PER_UM))
 
     # Routing
 

@@ -9,6 +9,8 @@ import laygo2
 from whitefloor.layout import tech
 
 CUT_LAYERS = {("licon1", "drawing"), ("mcon", "drawing"), ("via", "drawing"), ("via2", "drawing"), ("via3", "drawing")}
+
+# Text height of the labels, which only sets how large a viewer draws them
 LABEL_SIZE_NM = 200
 
 TRANSFORMS = {

@@ -16,6 +16,7 @@ from laygo2.object.template import UserDefinedTemplate
 # laygo2 coordinates are integers in nanometres, and GDS is written with a
 # database unit of 1 nm. Every vertex lies on the 5 nm manufacturing grid.
 DBU_UM = 0.001
+NM_PER_UM = 1000
 MANUFACTURING_GRID = 5
 
 # Layer map
@@ -269,7 +270,7 @@ def read_kit_rules(paths):
             found.add(name)
             value = KLAYOUT_VALUE.search(message)
             if value:
-                nm = int(round(float(value[1]) * 1000))
+                nm = int(round(float(value[1]) * NM_PER_UM))
                 minimums[name] = max(minimums.get(name, 0), nm)
         for group in MAGIC_RULE.findall(text):
             found |= set(RULE_NAME.findall(group))

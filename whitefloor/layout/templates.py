@@ -134,8 +134,8 @@ def row_dimensions(device, width_um, length_um, gate_count):
     devices.check_geometry(device, width_um, length_um)
     if device not in ("nfet_g5v0d10v5", "pfet_g5v0d10v5"):
         raise ValueError(f"no 5 V row template for {device}")
-    width = int(round(width_um * 1000))
-    length = int(round(length_um * 1000))
+    width = int(round(width_um * tech.NM_PER_UM))
+    length = int(round(length_um * tech.NM_PER_UM))
     pitch = length + STRIP_WIDTH
     return width, length, pitch, gate_count * pitch + STRIP_WIDTH
 
