@@ -19,6 +19,17 @@ DBU_UM = 0.001
 NM_PER_UM = 1000
 MANUFACTURING_GRID = 5
 
+
+def ceil_to(value, pitch):
+    """Round a length up to a multiple of a pitch."""
+    return int(-(-value // pitch) * pitch)
+
+
+def floor_to(value, pitch):
+    """Round a length down to a multiple of a pitch."""
+    return int(value // pitch * pitch)
+
+
 # Layer map
 #
 # Names follow the kit's KLayout layer table (name.purpose - layer/datatype),
@@ -132,6 +143,7 @@ RULES = {
     "via3.5": 90,
 }
 
+# Rule names and values in the kit's decks
 KIT_DECKS = ("klayout/drc/sky130A_mr.drc", "klayout/drc/sky130A.lydrc", "magic/sky130A.tech")
 KLAYOUT_RULE = re.compile(r'output\(\s*"([^"]+)",\s*"([^"]*)"\)')
 KLAYOUT_VALUE = re.compile(r":\s*([0-9.]+)\s*um\s*$")
@@ -202,8 +214,7 @@ def make_track(metal):
     """Return the track of a metal: the widest via pad across it, at least the metal's width rule."""
     width_rule, space_rule = ROUTING_METALS[metal]
     pads = [via_pad(kind, metal)[0] for kind, (bottom, _, top) in VIA_STACKS.items() if metal in (bottom, top)]
-    step = 2 * MANUFACTURING_GRID
-    width = -(-max([RULES[width_rule]] + pads) // step) * step
+    width = ceil_to(max([RULES[width_rule]] + pads), 2 * MANUFACTURING_GRID)
     return Track(metal, width, RULES[space_rule])
 
 
@@ -302,16 +313,6 @@ def layer(name, purpose="drawing"):
 def gds_layer(name, purpose="drawing"):
     """Return the GDS layer and datatype of a layer."""
     return LAYERS[(name, purpose)]
-
-
-def ceil_to(value, pitch):
-    """Round a length up to a multiple of a pitch."""
-    return int(-(-value // pitch) * pitch)
-
-
-def floor_to(value, pitch):
-    """Round a length down to a multiple of a pitch."""
-    return int(value // pitch * pitch)
 
 
 def snap_down(value):
