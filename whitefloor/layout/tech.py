@@ -93,6 +93,7 @@ RULES = {
     "nwell.7": 4500,
     "hvdifftap.19": 330,
     "hvdifftap.20": 430,
+    "hvdifftap.22": 180,
     "hvntm.3": 185,
     "nsd.5a": 125,
     "psd.5a": 125,

@@ -261,7 +261,8 @@ def mos_row_shapes(params):
     if nmos:
         shapes.add("hvntm", (-tip, -tip, diff_length + tip, width + tip))
     keep_low, keep_high = frame["keepout"]
-    shapes.add("hvi", (-tip, keep_low, diff_length + tip, keep_high))
+    margin = RULES["hvdifftap.22"]
+    shapes.add("hvi", (-margin, keep_low, diff_length + margin, keep_high))
 
     # Strip contacts up to met1
     licons = frame["licons"]
