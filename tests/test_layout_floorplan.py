@@ -26,11 +26,13 @@ def test_template_on_the_placement_grid_is_placed():
 def test_origin_off_the_placement_grid_is_refused():
     plan = Floorplan("test")
     x, _ = plan.place_pitch
+    print(f"placing a tap ring at ({x + 5}, 0)")
     with pytest.raises(FloorplanError, match="ring origin at .* is off the placement grid"):
         plan.place("tap_ring", "ring", (x + 5, 0), {"inner": INNER, "kind": "p", "net": "VSS"})
 
 
 def test_unknown_template_is_refused():
+    print("placing the template nokit_row")
     with pytest.raises(FloorplanError, match="no template nokit_row"):
         Floorplan("test").place("nokit_row", "row", (0, 0), {})
 
@@ -39,6 +41,7 @@ def test_missing_pin_is_named_with_the_pins_there_are():
     plan = Floorplan("test")
     inst = plan.place("tap_ring", "ring", (0, 0), {"inner": INNER, "kind": "p", "net": "VSS"})
     inset = templates.RING_METAL_INSET
+    print(f"pins of the ring: {sorted(inst.pins)}")
     assert plan.pin_box(inst, "ring_left") == (-templates.TAP_WIDTH + inset, -inset, -inset, INNER[3] + inset)
     with pytest.raises(FloorplanError, match=r"ring has no pin ring_middle; its pins are \['ring_bottom'"):
         plan.pin_box(inst, "ring_middle")
@@ -84,6 +87,7 @@ def test_ports_labelled_once_pass():
     x, y = plan.track_pitch
     for k, net in enumerate(("A", "B")):
         plan.port(net, k * x, y)
+    print(f"labels {plan.labels} against ports ['A', 'B']")
     plan.check_ports(["A", "B"])
 
 
@@ -105,10 +109,18 @@ def test_port_labelled_twice_is_refused():
     plan = Floorplan("test")
     x, y = plan.track_pitch
     plan.port("A", 0, y)
+    print("labelling port A a second time")
     with pytest.raises(FloorplanError, match="port A is labelled twice"):
         plan.port("A", x, y)
 
 
+def test_unknown_routing_grid_is_refused():
+    print("opening a floorplan on routing_45")
+    with pytest.raises(FloorplanError, match="no routing grid routing_45"):
+        Floorplan("test", route_grid="routing_45")
+
+
 def test_extent_of_an_empty_floorplan_is_refused():
+    print("measuring a floorplan with nothing placed")
     with pytest.raises(FloorplanError, match="no well, tap or diffusion"):
         Floorplan("test").extent()

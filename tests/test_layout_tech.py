@@ -68,6 +68,7 @@ def test_rule_below_kit_is_reported():
 
 
 def test_rule_name_missing_from_kit_is_reported():
+    print("looking up the rule nokit.2")
     assert tech.compare_rules_with_kit({"m1.2"}, {}, {"nokit.2": 140}) == ["nokit.2: not a rule name of the kit"]
 
 
@@ -100,6 +101,7 @@ def test_tag_layer_is_read_by_no_deck():
 
 
 def test_rounding_to_a_pitch():
+    print("rounding 401 nm and -401 nm to a 200 nm pitch")
     assert tech.ceil_to(401, 200) == 600
     assert tech.ceil_to(400.5, 5) == 405
     assert tech.ceil_to(-401, 200) == -400
@@ -173,7 +175,7 @@ def route_violations(name, direction, closer=0):
     shift = (-closer, 0) if direction == "vertical" else (0, -closer)
     second = layer_regions(route_boxes(name, direction, 1), shift)
     failures = []
-    for metal, track in tech.TRACKS.items():
+    for metal in tech.TRACKS:
         if metal not in first:
             continue
         merged = (first[metal] + second[metal]).merged()

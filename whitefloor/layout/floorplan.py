@@ -34,12 +34,14 @@ class Floorplan:
         self.cell = cell
         self.dsn = laygo2.object.database.Design(name=cell, libname="whitefloor")
         self.grids = tech.grids()
+        if route_grid not in tech.ROUTING_LAYERS:
+            raise FloorplanError(f"no routing grid {route_grid}; the grids are {sorted(tech.ROUTING_LAYERS)}")
         self.templates = templates.templates()
         self.placement = self.grids["placement_basic"]
         self.route_grid = self.grids[route_grid]
         self.place_pitch = grid_pitch(self.placement)
         self.track_pitch = grid_pitch(self.route_grid)
-        vertical, horizontal = tech.ROUTING_LAYERS[route_grid]
+        _, horizontal = tech.ROUTING_LAYERS[route_grid]
         self.exit_overhang = tech.via_pad(tech.ROUTING_VIAS[route_grid], horizontal)[1] // 2
         self.free = templates.Shapes()
         self.labels = []
