@@ -3,6 +3,7 @@
 import pathlib
 import re
 import xml.etree.ElementTree as ElementTree
+from dataclasses import dataclass
 
 import numpy as np
 from laygo2.object.grid import CircularMapping, CircularMappingArray, OneDimGrid
@@ -15,7 +16,19 @@ from laygo2.object.template import UserDefinedTemplate
 # laygo2 coordinates are integers in nanometres, and GDS is written with a
 # database unit of 1 nm. Every vertex lies on the 5 nm manufacturing grid.
 DBU_UM = 0.001
+NM_PER_UM = 1000
 MANUFACTURING_GRID = 5
+
+
+def ceil_to(value, pitch):
+    """Round a length up to a multiple of a pitch."""
+    return int(-(-value // pitch) * pitch)
+
+
+def floor_to(value, pitch):
+    """Round a length down to a multiple of a pitch."""
+    return int(value // pitch * pitch)
+
 
 # Layer map
 #
@@ -66,49 +79,148 @@ METALS = ("li1", "met1", "met2", "met3", "met4")
 
 # Design rules in nm
 #
-# Values are the larger of the kit's KLayout deck and Magic's full rules for
-# 5 V devices, so that one geometry passes both.
+# Keys are the kit's rule names, as its KLayout decks or Magic's technology
+# print them. Values are the largest of the two KLayout decks and Magic's
+# full rules for 5 V devices, so that one geometry passes all three. Three
+# values are larger than any deck asks, on purpose: licon.5c keeps the tap's
+# 120 nm (60 in the kit) so that a source or drain strip is as wide as a
+# tap, and the island's n-well ring overlaps its deep n-well by 1200 nm
+# inside (nwell.6, 1030) and 600 nm outside (nwell.5, 400).
 RULES = {
-    "licon": 170,
-    "licon_space": 170,
-    "licon_diff_enclosure": 120,
-    "poly_licon_enclosure": 80,
-    "npc_enclosure": 100,
-    "mcon": 170,
-    "mcon_space": 190,
-    "m1_mcon_enclosure": 60,
-    "li_licon_enclosure": 80,
-    "via1": 150,
-    "via1_space": 170,
-    "m1_via1_enclosure": 70,
-    "m2_via1_enclosure": 85,
-    "via2": 200,
-    "m2_via2_enclosure": 85,
-    "m3_via2_enclosure": 65,
-    "via3": 200,
-    "m3_via3_enclosure": 90,
-    "m4_via3_enclosure": 65,
-    "sd_width": 410,
-    "tap_width": 410,
-    "implant_enclosure": 125,
-    "hvntm_enclosure": 185,
-    "nwell_tap_enclosure": 330,
-    "dnwell_nwell_inside": 1200,
-    "dnwell_nwell_outside": 600,
-    "dnwell_nwell_space": 4500,
+    # Wells and implants
+    "nwell.5": 600,
+    "nwell.6": 1200,
+    "nwell.7": 4500,
+    "hvdifftap.19": 330,
+    "hvdifftap.20": 430,
+    "hvdifftap.22": 180,
+    "hvntm.3": 185,
+    "nsd.5a": 125,
+    "psd.5a": 125,
+    "nsd.5b": 125,
+    "psd.5b": 125,
+
+    # Contacts to li1
+    "licon.1": 170,
+    "licon.2": 170,
+    "licon.5c": 120,
+    "licon.7": 120,
+    "licon.8a": 80,
+    "licon.9": 110,
+    "licon.14": 190,
+    "licon.15": 100,
+    "li.3": 170,
+    "li.5": 80,
+
+    # Contacts to met1; the manual's ct rules are Magic's mcon rules
+    "ct.1": 170,
+    "ct.2": 190,
+
+    # Metals
+    "m1.1": 140,
+    "m1.2": 140,
+    "m1.5": 60,
+    "m2.1": 140,
+    "m2.2": 140,
+    "m2.4": 55,
+    "m2.5": 85,
+    "m3.1": 300,
+    "m3.2": 300,
+    "m3.4": 65,
+    "m4.1": 300,
+    "m4.2": 300,
+    "m4.3": 65,
+
+    # Vias
+    "via.1a": 150,
+    "via.2": 170,
+    "via.4a": 55,
+    "via.5a": 85,
+    "via2.1a": 200,
+    "via2.4": 40,
+    "via2.5": 85,
+    "via3.1": 200,
+    "via3.4": 60,
+    "via3.5": 90,
 }
 
-# Grids
+# Rule names and values in the kit's decks
+KIT_DECKS = ("klayout/drc/sky130A_mr.drc", "klayout/drc/sky130A.lydrc", "magic/sky130A.tech")
+KLAYOUT_RULE = re.compile(r'output\(\s*"([^"]+)",\s*"([^"]*)"\)')
+KLAYOUT_VALUE = re.compile(r":\s*([0-9.]+)\s*um\s*$")
+MAGIC_RULE = re.compile(r'\(([^()"]*)\)"')
+RULE_NAME = re.compile(r"[a-z][a-z0-9/]*\.[0-9][a-z0-9]*")
+
+# Routing tracks
 #
-# Placement and routing share a 200 nm lattice, so that a template placed on
-# the placement grid has its straps on routing tracks.
-GRID_PITCH = 200
+# A via pad keeps the smaller enclosure of its cut across the wire and the
+# one-sided enclosure along it. Each metal's wire is as wide as the widest
+# pad across it, so no pad reaches past its wire towards the next track, and
+# two tracks one pitch apart keep the metal's spacing rule with their vias.
+# Vias on one track at neighbouring crossings can still break the rule, as
+# wire ends there would, so a floorplan leaves a crossing free between them.
+ROUTING_METALS = {
+    "met1": ("m1.1", "m1.2"),
+    "met2": ("m2.1", "m2.2"),
+    "met3": ("m3.1", "m3.2"),
+    "met4": ("m4.1", "m4.2"),
+}
+VIA_STACKS = {
+    "via1": ("met1", "via", "met2"),
+    "via2": ("met2", "via2", "met3"),
+    "via3": ("met3", "via3", "met4"),
+}
+VIA_RULES = {
+    "via1": ("via.1a", ("via.4a", "via.5a"), ("m2.4", "m2.5")),
+    "via2": ("via2.1a", ("via2.4", "via2.5"), ("m3.4", "m3.4")),
+    "via3": ("via3.1", ("via3.4", "via3.5"), ("m4.3", "m4.3")),
+}
 ROUTING_LAYERS = {
     "routing_12": ("met2", "met1"),
     "routing_23": ("met3", "met2"),
     "routing_34": ("met3", "met4"),
 }
-ROUTING_WIDTHS = {"met1": 290, "met2": 300, "met3": 300, "met4": 300}
+ROUTING_VIAS = {"routing_12": "via1", "routing_23": "via2", "routing_34": "via3"}
+
+# Cells route on routing_23: met2 straps and gate lines run along the rows
+# and met3 tracks between them. Templates go on its track crossings and
+# centre their straps and gate lines on met2 tracks from their origin.
+PLACEMENT_ROUTING = "routing_23"
+
+
+@dataclass(frozen=True)
+class Track:
+    """Wire width and spacing of one routing metal."""
+
+    metal: str
+    width: int
+    space: int
+
+    @property
+    def pitch(self):
+        return self.width + self.space
+
+
+def via_pad(kind, metal):
+    """Return the (across, along) size of a via's pad on one of its metals."""
+    bottom, _, top = VIA_STACKS[kind]
+    size_rule, bottom_rules, top_rules = VIA_RULES[kind]
+    if metal not in (bottom, top):
+        raise KeyError(f"{kind} does not land on {metal}")
+    across, along = bottom_rules if metal == bottom else top_rules
+    return RULES[size_rule] + 2 * RULES[across], RULES[size_rule] + 2 * RULES[along]
+
+
+def make_track(metal):
+    """Return the track of a metal: the widest via pad across it, at least the metal's width rule."""
+    width_rule, space_rule = ROUTING_METALS[metal]
+    pads = [via_pad(kind, metal)[0] for kind, (bottom, _, top) in VIA_STACKS.items() if metal in (bottom, top)]
+    width = ceil_to(max([RULES[width_rule]] + pads), 2 * MANUFACTURING_GRID)
+    return Track(metal, width, RULES[space_rule])
+
+
+TRACKS = {metal: make_track(metal) for metal in ROUTING_METALS}
+PLACEMENT_PITCH = tuple(TRACKS[metal].pitch for metal in ROUTING_LAYERS[PLACEMENT_ROUTING])
 
 
 def read_kit_layers(path):
@@ -153,6 +265,44 @@ def compare_with_kit(kit, table=None):
     return differences
 
 
+def read_kit_rules(paths):
+    """Read rule names and the KLayout decks' values in nm from the kit's DRC decks.
+
+    Returns (names, minimums). Raises FileNotFoundError for a missing deck
+    and ValueError for a deck that names no rule.
+    """
+    names = set()
+    minimums = {}
+    for path in (pathlib.Path(p) for p in paths):
+        if not path.is_file():
+            raise FileNotFoundError(f"no kit DRC deck {path}")
+        text = path.read_text(errors="replace")
+        found = set()
+        for name, message in KLAYOUT_RULE.findall(text):
+            found.add(name)
+            value = KLAYOUT_VALUE.search(message)
+            if value:
+                nm = int(round(float(value[1]) * NM_PER_UM))
+                minimums[name] = max(minimums.get(name, 0), nm)
+        for group in MAGIC_RULE.findall(text):
+            found |= set(RULE_NAME.findall(group))
+        if not found:
+            raise ValueError(f"{path}: names no design rule")
+        names |= found
+    return names, minimums
+
+
+def compare_rules_with_kit(names, minimums, rules=None):
+    """Return one line for each rule that the kit does not name or whose value is below the kit's."""
+    differences = []
+    for name, value in sorted((rules or RULES).items()):
+        if name not in names:
+            differences.append(f"{name}: not a rule name of the kit")
+        elif value < minimums.get(name, 0):
+            differences.append(f"{name}: {value} nm here, the kit asks {minimums[name]} nm")
+    return differences
+
+
 def layer(name, purpose="drawing"):
     """Return the laygo2 layer pair of a layer, raising KeyError if unknown."""
     key = (name, purpose)
@@ -183,30 +333,25 @@ def cut_array(start, stop, size, space):
 
 # Via templates
 
-VIA_STACKS = {
-    "via1": ("met1", "via", "met2"),
-    "via2": ("met2", "via2", "met3"),
-    "via3": ("met3", "via3", "met4"),
-}
+def via_shapes(kind, vertical):
+    """Return the rectangles of one via, centred at the origin, as (layer, box).
 
-
-def via_shapes(kind):
-    """Return the rectangles of one via, centred at the origin, as (layer, box)."""
+    Each pad runs along its metal's wires: in y on the vertical metal of
+    the routing grid, in x on the other.
+    """
     bottom, cut, top = VIA_STACKS[kind]
-    size = RULES[kind]
-    bottom_enclosure = RULES[{"via1": "m1_via1_enclosure", "via2": "m2_via2_enclosure", "via3": "m3_via3_enclosure"}[kind]]
-    top_enclosure = RULES[{"via1": "m2_via1_enclosure", "via2": "m3_via2_enclosure", "via3": "m4_via3_enclosure"}[kind]]
-    half = size // 2
-    return [
-        (cut, (-half, -half, half, half)),
-        (bottom, (-half - bottom_enclosure, -half - bottom_enclosure, half + bottom_enclosure, half + bottom_enclosure)),
-        (top, (-half - top_enclosure, -half - top_enclosure, half + top_enclosure, half + top_enclosure)),
-    ]
+    half = RULES[VIA_RULES[kind][0]] // 2
+    shapes = [(cut, (-half, -half, half, half))]
+    for metal in (bottom, top):
+        across, along = (size // 2 for size in via_pad(kind, metal))
+        x, y = (across, along) if metal == vertical else (along, across)
+        shapes.append((metal, (-x, -y, x, y)))
+    return shapes
 
 
-def via_template(kind):
+def via_template(kind, vertical):
     """Return a laygo2 template that draws one via with its metal pads."""
-    shapes = via_shapes(kind)
+    shapes = via_shapes(kind, vertical)
 
     def bbox(params):
         return np.array([[0, 0], [0, 0]])
@@ -230,11 +375,12 @@ def via_template(kind):
 # Grid objects
 
 def placement_grid():
-    """Return the placement grid, one point every 200 nm."""
+    """Return the placement grid on the track crossings of PLACEMENT_ROUTING."""
+    x, y = PLACEMENT_PITCH
     return PlacementGrid(
         name="placement_basic",
-        vgrid=OneDimGrid(name="placement_x", scope=[0, GRID_PITCH], elements=[0]),
-        hgrid=OneDimGrid(name="placement_y", scope=[0, GRID_PITCH], elements=[0]),
+        vgrid=OneDimGrid(name="placement_x", scope=[0, x], elements=[0]),
+        hgrid=OneDimGrid(name="placement_y", scope=[0, y], elements=[0]),
     )
 
 
@@ -243,18 +389,17 @@ def routing_grid(name):
     if name not in ROUTING_LAYERS:
         raise KeyError(f"no routing grid {name}; the grids are {sorted(ROUTING_LAYERS)}")
     vertical, horizontal = ROUTING_LAYERS[name]
-    via_kind = {"routing_12": "via1", "routing_23": "via2", "routing_34": "via3"}[name]
-    via = via_template(via_kind)
-    vwidth = ROUTING_WIDTHS[vertical]
-    hwidth = ROUTING_WIDTHS[horizontal]
+    via = via_template(ROUTING_VIAS[name], vertical)
+    vtrack = TRACKS[vertical]
+    htrack = TRACKS[horizontal]
     return RoutingGrid(
         name=name,
-        vgrid=OneDimGrid(name=f"{name}_x", scope=[0, GRID_PITCH], elements=[0]),
-        hgrid=OneDimGrid(name=f"{name}_y", scope=[0, GRID_PITCH], elements=[0]),
-        vwidth=CircularMapping([vwidth]),
-        hwidth=CircularMapping([hwidth]),
-        vextension=CircularMapping([vwidth // 2]),
-        hextension=CircularMapping([hwidth // 2]),
+        vgrid=OneDimGrid(name=f"{name}_x", scope=[0, vtrack.pitch], elements=[0]),
+        hgrid=OneDimGrid(name=f"{name}_y", scope=[0, htrack.pitch], elements=[0]),
+        vwidth=CircularMapping([vtrack.width]),
+        hwidth=CircularMapping([htrack.width]),
+        vextension=CircularMapping([vtrack.width // 2]),
+        hextension=CircularMapping([htrack.width // 2]),
         vlayer=CircularMapping([layer(vertical)], dtype=object),
         hlayer=CircularMapping([layer(horizontal)], dtype=object),
         pin_vlayer=CircularMapping([layer(vertical, "pin")], dtype=object),
