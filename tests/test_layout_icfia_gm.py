@@ -111,8 +111,8 @@ def test_unsupported_or_garbled_design_is_refused(case, message):
 
 
 @pytest.mark.parametrize("case,message", [
-    ("layout_no_ports.yaml", "ports must be a list"),
-    ("layout_garbled_ports.yaml", "ports must be a list"),
+    ("layout_no_ports.yaml", "list of port names under 'ports'"),
+    ("layout_garbled_ports.yaml", "list of port names under 'ports'"),
     ("layout_repeated_port.yaml", r"ports \['VDD'\] are listed twice"),
 ])
 def test_missing_or_garbled_port_list_is_refused(case, message):

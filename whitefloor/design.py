@@ -22,7 +22,7 @@ def read(path):
     if not isinstance(ports, list) or not ports or not all(isinstance(port, str) for port in ports):
         raise ValueError(f"{path}: a parameter file needs a list of port names under 'ports'")
     if len(set(ports)) != len(ports):
-        raise ValueError(f"{path}: a port is named twice in {ports}")
+        raise ValueError(f"{path}: ports {sorted({port for port in ports if ports.count(port) > 1})} are listed twice")
     for name, group in design["groups"].items():
         if not isinstance(group, dict):
             raise ValueError(f"{path}: group {name} is not a mapping")

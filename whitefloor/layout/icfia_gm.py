@@ -39,18 +39,13 @@ SWITCH_STUB_DROP = 2400
 
 
 def load_design(path):
-    """Read the parameter file of icfia_gm and check that it has every device group and a port list."""
+    """Read the parameter file of icfia_gm and check that it has every device group."""
     design = parameters.read(path)
     if design["cell"] != CELL:
         raise ValueError(f"{path}: cell is {design['cell']!r}, not {CELL}")
     for name in GROUPS:
         if name not in design["groups"]:
             raise ValueError(f"{path}: group {name} is missing")
-    ports = design.get("ports")
-    if not isinstance(ports, list) or not ports or not all(isinstance(net, str) for net in ports):
-        raise ValueError(f"{path}: ports must be a list of net names, not {ports!r}")
-    if len(set(ports)) != len(ports):
-        raise ValueError(f"{path}: ports {sorted({net for net in ports if ports.count(net) > 1})} are listed twice")
     return design
 
 
