@@ -1,7 +1,35 @@
 Design review
 =============
 
-This table follows each finding of the design review of the plan and each case of the second review into the project. For each one it gives the failing case, the severity, the fix or the reason for none, and the test or run that covers it. Where that test is not built yet, the row says so, and the matching row of signoff/pending stays until it is.
+These tables follow each finding of the three reviews into the project: the first review of the plan, the second review of the plan and the review after the first cell. For each finding a row gives the failing case, the severity, the fix or the reason for none, and the test or run that covers it. Where that test is not built yet, the row says so, and the matching row of signoff/pending stays until it is.
+
+The failing cases quote the figures of the review that found them. The two reviews of the plan worked by reading and hand calculation, and the first-cell review ran decks of its own, which the project does not hold. Every figure that a run of this project made names its command and the commit it ran at. The runs named here are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 10 45
+
+   * - Command
+     - Commit
+     - What it prints
+   * - ``make signoff``, which runs ``signoff run signoff/icfia.toml``
+     - 7aad59a
+     - DRC, LVS and pex of icfia_gm and the rows of its cell bench at every corner
+   * - ``make gm``
+     - 7aad59a
+     - Gm of the extracted icfia_gm against common mode at every corner
+   * - ``make gm`` with the PMOS pair at 8 fingers per side in design/icfia_gm.yaml
+     - 7aad59a
+     - the same for the PMOS pair before case S3 widened it
+   * - ``build/venv/bin/python -m whitefloor.chopping tests/cases/chopping_case_s1.yaml tests/cases/chopping_fixed_polarity.yaml``
+     - 7aad59a
+     - the five chopping rules and the loop model for both sequences
+   * - ``build/venv/bin/python studies/switch_noise.py``
+     - 7aad59a
+     - the switch noise study, whose output is given under Studies
+   * - ``build/venv/bin/python studies/divider_taps.py``
+     - 7aad59a
+     - the divider tap study, whose output is given under Studies
 
 First review of the plan
 ------------------------
@@ -24,11 +52,11 @@ First review of the plan
      - With the input pairs' bodies at the rails, a common-mode gap between the ports changes their Gm through the body effect, which port swapping cannot remove.
      - high
      - Both input pairs of icfia_gm have their bodies tied to their common source, the NMOS pair in an isolated p-well over deep n-well. The plan's primary fix of a 50 mV gap cannot hold at gain 5 (case S2 below).
-     - The sign-off rows gm_rail_gap_top and gm_rail_gap_bottom hold the Gm change of icfia_gm for a 50 mV gap at either rail below 0.1% at every corner, and the last `signoff run` read at most 0.06% (bottom rail, ff_cold). The cell test tests/test_icfia_gm_gm.py prints the change between 3.0 V and 3.3 V, 0.15% at tt and 0.06% at ss_hot in `make gm`. The gain bench at the rails is not built yet.
+     - The sign-off rows gm_rail_gap_top and gm_rail_gap_bottom hold the Gm change of icfia_gm for a 50 mV gap at either rail below 0.1% at every corner. ``make signoff`` at 7aad59a read at most 0.034% at the top rail and 0.058% at the bottom rail, both at ff_cold. ``make gm`` at 7aad59a puts the change between 3.0 V and 3.3 V at 0.15% at tt and 0.06% at ss_hot. The gain bench at the rails is not built yet.
    * - R3
      - Noise closed at 27 C fails at ss_hot, and the tails that fix it break the supply at ff_cold.
      - high
-     - Noise is budgeted at ss_hot and supply at ff_cold, and both close in one optimisation of the sizing tool. The source-tied bodies of R2 raise the noise estimate to about 38 nV/rtHz against the 40 nV/rtHz limit.
+     - Noise is budgeted at ss_hot and supply at ff_cold, and both must close in one optimisation of the sizing tool. The source-tied bodies of R2 raise the noise estimate, and the first-cell review (Q2 below) put the amplifier as sized at 38.7 to 40.6 nV/rtHz against the 40 nV/rtHz limit.
      - Not built yet. The sizing tool and the noise and supply benches come later.
    * - R4
      - A coarse VSB grid puts 15% to 18% of weak-inversion current error into lookups, and devices without DC current have no defined comparison.
@@ -79,17 +107,17 @@ These cases came from reading the plan. Each was run as the shortest simulation 
      - With GmA and GmB summed at fixed opposite signs, a sequence that reverses only the transconductor on the feedback port meets the four chopping rules, yet states 2 and 4 demodulate to Vin + Vfb and the output runs to a rail.
      - high
      - whitefloor.chopping adds a fifth rule, negative feedback in every state. Of all 65,536 four-state sequences, the 12 that meet all five rules keep both input polarities fixed and equal, so the input matrix needs no crossed input switches. The matrix and sequencer, when built, must use such a sequence.
-     - tests/test_chopping.py runs the reviewer's sequence (rules 1 to 4 pass, rule 5 fails in states 2 and 4, the loop model reaches the rail after 167 states) and the fixed sequence (all rules pass, the loop settles to 100 times the input). The matrix and sequencer are not built yet.
+     - tests/test_chopping.py runs the sequence of case S1 and the sequence with fixed polarities, and enumerates all 65,536 sequences. In ``python -m whitefloor.chopping`` at 7aad59a, the sequence of case S1 passes rules 1 to 4, fails rule 5 in states 2 and 4 and ends at the 3.3 V rail for a 10 mV input. The fixed sequence passes all five rules and settles at 1.000000 V, 100 times the input. The matrix and sequencer are not built yet.
    * - S2
      - At gain 5 and 3.3 V common mode, the feedback tap reaches only 2.97 V with the centre tap pulled to VDD, a gap of 330 mV that no injector can close.
      - high
-     - Source-tied bodies for both input pairs of icfia_gm, with 4 um tail and mirror devices. The noise and supply budgets for this option close in the sizing tool.
-     - tests/test_probe_divider.py shows the tap at 2.970 V at gain 5 and 3.2835 V at gain 100. The stretch rows gm_gain5_gap_top and gm_gain5_gap_bottom print the Gm change of icfia_gm for that gap, at most 0.28% at the top rail and 0.48% at the bottom rail, both at ff_cold in the last `signoff run`.
+     - Source-tied bodies for both input pairs of icfia_gm, with 4 um tail and mirror devices. The noise and supply budgets for this option must close in the sizing tool, which is not built yet.
+     - The divider tap study under Studies puts the tap at 2.970 V at gain 5 and 3.2835 V at gain 100 with the centre tap at VDD. The stretch rows gm_gain5_gap_top and gm_gain5_gap_bottom print the Gm change of icfia_gm for that gap. ``make signoff`` at 7aad59a read at most 0.28% at the top rail and 0.48% at the bottom rail, both at ff_cold.
    * - S3
-     - Near the pair handover, a 10 mV gap between the port common modes changes Gm by up to 0.7%, between the common modes that the gain row tests.
+     - Near the pair handover, a 10 mV gap between the port common modes changes Gm by up to 0.80% at ff_cold with the PMOS pair at 8 fingers per side, between the common modes that the gain row tests.
      - high
-     - The PMOS pair of icfia_gm was widened from 8 to 12 fingers per side, which cut the largest Gm change per 10 mV from 0.43% to 0.21% at tt and from 0.80% to 0.50% at ff_cold. The gain bench must sweep 0.275 V either side of each set point in 10 mV steps with the CMDA offset at plus and minus three sigma and print the worst error.
-     - The stretch row gm_handover_step and `make gm` print the largest 10 mV step at every corner. Still open, because 0.50% at ff_cold leaves no margin and the gain bench is not built yet.
+     - The PMOS pair of icfia_gm was widened from 8 to 12 fingers per side. ``make gm`` at 7aad59a puts the largest Gm change per 10 mV at 0.43% at tt and 0.80% at ff_cold with 8 fingers, and at 0.21% at tt and 0.50% at ff_cold with 12. The gain bench must sweep 0.275 V either side of each set point in 10 mV steps with the CMDA offset at plus and minus three sigma and print the worst error.
+     - The stretch row gm_handover_step and ``make gm`` print the largest 10 mV step at every corner. Still open, because 0.50% at ff_cold leaves no margin and the gain bench is not built yet.
    * - S4
      - No bench sees an unstable loop at gain 5, where the crossover moves up about 20 times, and the output load is not stated.
      - high
@@ -98,5 +126,153 @@ These cases came from reading the plan. Each was run as the shortest simulation 
    * - S5
      - In the static noise bench, fully-on NMOS switches report negative thermal noise, so the floor reads low and can pass above the limit.
      - high
-     - Before summing noise.floor_nv, the bench replaces the thermal contribution of each fully-on switch by 4kT times its on-resistance from the operating point, referred to the input.
-     - tests/test_probe_switch_noise.py runs one nfet_g5v0d10v5 finger fully on at ss and 85 C. It reports -7.2e-18 V^2/Hz where 4kT Ron is +1.0e-17 V^2/Hz. The sign changes between 2.4 V and 2.7 V of gate voltage, not near 2 V as the plan says. The noise bench is not built yet.
+     - Before summing noise.floor_nv, the bench gives every switch that conducts near VDS = 0 the thermal noise 4kT x gds of its operating point, referred to the input, in place of the kit's figure. Finding Q9 widened the rule from fully-on switches to every conducting switch.
+     - The switch noise study under Studies runs one nfet_g5v0d10v5 finger at ss and 85 C. Fully on, it reports -7.21e-18 V^2/Hz where 4kT Ron is +1.01e-17 V^2/Hz. The reported noise falls through zero at about 2.7 V of gate-source voltage. tests/test_study_switch_noise.py runs the study in CI. The noise bench is not built yet.
+
+Review after the first cell
+---------------------------
+
+The first-cell review measured the extracted icfia_gm with decks of its own, read its GDS and extraction, and mutated its code in a copy. Findings Q1 to Q8 and P1 to P5 concern the circuit and are answered by the resizing of icfia_gm, which is not built yet. Findings Q9 to Q12 concern the code, the documents and the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 30 32
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Q1
+     - At ss_hot and 3.3 V common mode, the NMOS pair has its 1/f corner at 199 kHz (248 kHz at tt), so two cells chopped at 25 kHz leave about 83 nV/rtHz in the baseband. The static noise row leaves flicker out and cannot see it.
+     - high
+     - f_chop = 50 kHz with a port swap in every state, every device before the demodulator with its 1/f corner below f_chop/10 = 5 kHz, and a binding row of the project's own on noise.chopped_nv.
+     - Not built yet. The resized cell gets rows on white noise and 1/f corner, and the noise bench comes later.
+   * - Q2
+     - One transconductor gives 533 nV^2/Hz at ss_hot and 3.3 V against the 460 budgeted. The source-tied NMOS device stays at a gm/ID of 15.1 /V to 15.4 /V from W/L = 40/1 to 3200/8, so the noise table adds to 38.7 to 40.6 nV/rtHz, and tails alone would need about 76 uA to close it.
+     - high
+     - The sizing tool closes the noise table with the levers of the plan (bodies at VSS, lower R1' with the output common mode moved, tails, degeneration) with 10% margin inside the supply budget, or shows with analysis and three recorded attempts that no point does.
+     - Not built yet.
+   * - Q3
+     - At ss_hot and 3.3 V common mode, Gm falls 1% once the NMOS-pair drains go below 2.72 V, which limits the degeneration of the folding sources.
+     - medium
+     - The pairs grow in L rather than W, and the cell bench prints both headroom limits at every corner for the summing stage to be sized against.
+     - Not built yet.
+   * - Q4
+     - The offset of one cell before chopping is 1.7 mV to 2.3 mV one sigma (60 samples, tt), which gives a triangle ripple of about 150 mV peak to peak one sigma at the OTA1 output with 40 pF at 25 kHz.
+     - high
+     - Pairs sized to at most 0.5 mV one sigma. The ripple formula uses sigma(Vos_A - Vos_B) with the folding sources, and the datasheet reports the ripple of the worst sample.
+     - Not built yet. A cell row of the project's own holds the offset over 20 samples.
+   * - Q5
+     - Gm is 1% low at 9 mV to 14 mV of differential input, 5% to 11% low at 29 mV and 50% low at 75 mV to 116 mV, so the gain-5 input range and the loop gain at full scale were undefined.
+     - medium
+     - The port table states +/-25 mV at gain 100 and +/-100 mV at gain 5, the gain benches sweep the whole range, and the cell bench prints Gm at both ends.
+     - Not built yet.
+   * - Q6
+     - The source of the idle pair floats, and single .dc points with tight tolerances converge to wrong solutions that show as Gm steps of 0.4% to 20% (extracted, tt, 1.09 V). A loose reltol hides them.
+     - medium
+     - Gm from .ac at each common mode, with default tolerances.
+     - Not built yet. The cell bench still takes Gm from a .dc central difference at reltol = 1e-4, and ``make gm`` at 7aad59a compares it with .ac only at 0.5 V and 3.0 V, where the two agree within 0.001%.
+   * - Q7
+     - The hand Gm leaves out the bin terms of the PMOS model and reads the PMOS pair 18% to 20% high. The mean of both pairs passes the 15% bar only because the NMOS error is 4%.
+     - medium
+     - Each pair is compared alone, with bin terms from the library that ngspice loads.
+     - Not built yet. ``make gm`` at 7aad59a puts the simulated Gm at 1.65 V 11.9% below the mean hand value at tt and 10.7% below at ss_hot.
+   * - Q8
+     - INP carries 45.5 fF of wiring capacitance against 40.1 fF on INN, 13% more, and the A fingers take both row ends next to the dummies.
+     - medium
+     - A and B each take one row end, INP and INN and the drain pairs are routed as mirror images, and a measurement of the project's own holds their extracted capacitances within 2%.
+     - Not built yet. The routing tracks of Q12 moved wires but did not change the order of the pair rows.
+   * - Q9
+     - The switch noise study reads the kit's channel noise at 0.72, 0.63, 0.48 and 0.27 of 4kT x gds at 1.5, 1.8, 2.1 and 2.4 V of gate-source voltage, yet the rule for the noise bench replaced only fully-on switches. An input switch near mid-rail would be counted about 30% low.
+     - high
+     - The rule now gives every switch that conducts near VDS = 0 the thermal noise 4kT x gds of its operating point (case S5 and its pending row), and the study asserts the band that it claims.
+     - ``build/venv/bin/python studies/switch_noise.py`` at 7aad59a reads 0.721, 0.627, 0.478 and 0.268 at 1.5, 1.8, 2.1 and 2.4 V, -0.003 at 2.7 V, -0.333 at 3.0 V and -0.717 at 3.3 V. tests/test_study_switch_noise.py runs the study and fails when any ratio leaves 0.03 of the claimed value, with cases just inside and just outside that band.
+   * - Q10
+     - One-off studies lived in the product package (whitefloor/probes.py with benches/probe_*.sp). The divider probe simulated ideal resistors, and its test checked the tap voltages against the numbers that built the deck. The probes had a third ngspice runner, which detected faults more loosely than the characterisation runner.
+     - medium
+     - The studies moved to studies/, with their commands and outputs recorded under Studies. The divider test was dropped, because it could only repeat the formula. whitefloor.spice is the one ngspice runner, with one set of fault words, and the characterisation, the studies and the tests all use it. Every run echoes a begin line, its points and an end line, and is stopped as soon as it prints more points than it declared.
+     - tests/test_spice.py fails a missing ngspice, a deck that errors, a truncated output, an endless run at its point count, and a fault on the error stream, each with its own message. No Python module outside whitefloor/spice.py starts ngspice.
+   * - Q11
+     - signoff/pending named no row for icfia_cmda or icfia_bias, and the reason of the noise row said that the budget closes in a sizing tool that does not exist. The README said that faults live in tests/faults, which does not exist.
+     - medium
+     - One plan:cells row for each cell not built yet and one plan:faults row for each fault not built yet, each with a reason that is true at this commit. The README names only folders that exist.
+     - ``make signoff`` checks the list against the locked one, and .ci/run prints it at the end of every run.
+   * - Q12
+     - Design rules stood as bare numbers in the layout generators, the routing grids were 200 nm lattices carrying 300 nm wires, and generic placement helpers lived in the icfia_gm floorplan.
+     - medium
+     - Every rule value is in the technology under the kit's rule name, and the sizes derived from rules are computed from them. Each routing grid is a set of tracks whose pitch is the wire width plus the spacing (met1 400 nm, met2 420 nm, met3 and met4 630 nm), each wire as wide as the widest via pad across it, and templates are placed on the routing_23 crossings. The generic helpers are in whitefloor/layout/floorplan.py. Two margins that no rule asked for were dropped, and the p tap ring of the isolated p-well now keeps the 430 nm of hvdifftap.20 from its n-well ring.
+     - tests/test_layout_tech.py checks every rule name and value against the kit's KLayout decks and Magic technology, and that two routes on neighbouring tracks with vias pass a spacing check that fails 5 nm closer. tests/test_layout_floorplan.py covers the shared helpers. ``make signoff`` at 7aad59a passes DRC, LVS and pex of icfia_gm, whose area is now 3910 um^2.
+   * - P1
+     - The white-noise closure of Q2.
+     - high
+     - As Q2.
+     - Not built yet.
+   * - P2
+     - A pair 80 times wider lowers VGS by 118 mV and moves the headroom limit of Q3 to about 2.84 V, which leaves about 0.34 V of degeneration, so the folding line is at least 209 to 249 nV^2/Hz rather than 200.
+     - medium
+     - As Q3.
+     - Not built yet.
+   * - P3
+     - Each gain-5 feedback tap sees about 93 kOhm. With 6.6 pF of pair gate, 80 times the first pair at ff_cold, the tap pole sits near 260 kHz against an 83 kHz crossover and costs about 18 degrees.
+     - medium
+     - Pairs grown in L to about 16 times the area at f_chop = 50 kHz give about 1.3 pF and about 4 degrees, and the tool's loop model carries the tap pole.
+     - Not built yet. The loop bench at gain 5 with 10 pF loads covers it.
+   * - P4
+     - Every finger is its own instance, and each added instance costs about 0.15 s of every chopped run. Pairs of 80 times the area would add about 100 s to each of the 75 chopped runs, about 127 minutes of CI on two cores.
+     - medium
+     - The smaller area that f_chop = 50 kHz allows, wider template fingers where the model bins allow, and a re-timed chopped line whenever the instance count grows.
+     - Not built yet. The two-core timing of R5 covers it.
+   * - P5
+     - The ripple of Q4.
+     - medium
+     - As Q4.
+     - Not built yet.
+
+Studies
+-------
+
+A study is a one-off simulation that settled a question of the reviews. It lives in studies/, runs through the project's ngspice runner and writes its run folder under build/run/studies. You run one from the root of a clone after ``make setup``. The outputs below are from commit 7aad59a.
+
+Switch noise
+~~~~~~~~~~~~
+
+One nfet_g5v0d10v5 finger, 5 um by 0.5 um, with its drain on a 1 MOhm load and an AC test current, at ss and 85 C. The study steps the gate down from 3.3 V and compares the thermal PSD that the kit reports with 4kT/gds of the operating point. It answers cases S5 and Q9.
+
+.. code-block:: text
+
+   $ build/venv/bin/python studies/switch_noise.py
+   switch_noise: ngspice started in build/run/studies/switch_noise
+   switch_noise: ngspice finished with exit code 0 after 16.0 s, 10 points
+   VDS -3.378e-15 V, gds 1.9657e-03 S, Ron 508.73 ohm
+   4kT Ron at 85 C: 1.0062e-17 V^2/Hz
+   drain impedance 534.28 ohm, 4kT Re(Z) 1.0568e-17 V^2/Hz
+   reported PSDs at VGS 3.3 V: thermal -7.2136e-18, flicker 1.9632e-43, load 5.6461e-21, total -6.9489e-18 V^2/Hz
+    VGS (V)  thermal / (4kT/gds)  claimed
+       3.30               -0.717    -0.72
+       3.00               -0.333    -0.33
+       2.70               -0.003     0.00
+       2.40                0.268     0.27
+       2.10                0.478     0.48
+       1.80                0.627     0.63
+       1.50                0.721     0.72
+   switch_noise: claim holds
+
+Divider taps
+~~~~~~~~~~~~
+
+The divider string of the plan in ideal resistors, both outputs at 1.65 V and the centre tap held at each rail. The study checks the tap arithmetic of case S2, not the kit's resistor.
+
+.. code-block:: text
+
+   $ build/venv/bin/python studies/divider_taps.py
+   divider_taps: ngspice started in build/run/studies/divider_taps
+   divider_taps: ngspice finished with exit code 0 after 0.0 s, 2 points
+   centre (V)  gain  tap P (V)  tap N (V) formula (V)  gap (mV)
+         3.30     5    2.97000    2.97000     2.97000    330.00
+         3.30   100    3.28350    3.28350     3.28350     16.50
+         3.30 centre-tap current 6.600 uA
+         0.00     5    0.33000    0.33000     0.33000    330.00
+         0.00   100    0.01650    0.01650     0.01650     16.50
+         0.00 centre-tap current -6.600 uA
+   divider_taps: 0 taps off the formula by more than 1 mV

@@ -73,7 +73,7 @@ The characterisation bench and the sign-off bench of icfia_gm hold the cell at o
 
 ## Results
 
-`make gm` simulates the netlist that `signoff extract` writes from the layout, at all five corners of the specification, and writes doc/icfia_gm_gm.png. The figures below come from that run. The hand calculation covers tt and ss_hot only. A rail change is the change of Gm when the common mode moves from the inner point to the rail, and the handover step is the largest change of Gm over one 10 mV step of common mode between 0 V and 3.3 V.
+`make gm` simulates the netlist that `signoff extract` writes from the layout, at all five corners of the specification, and writes doc/icfia_gm_gm.png. The figures below and the plot come from `make gm` at commit 7aad59a. The hand calculation covers tt and ss_hot only. A rail change is the change of Gm when the common mode moves from the inner point to the rail, and the handover step is the largest change of Gm over one 10 mV step of common mode between 0 V and 3.3 V.
 
 | Corner | Gm at 1.65 V (uS) | Hand (uS) | 3.0 V to 3.3 V | 2.97 V to 3.3 V | 0.33 V to 0 V | Handover step |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -83,8 +83,8 @@ The characterisation bench and the sign-off bench of icfia_gm hold the cell at o
 | sf | 80.6 | none | +0.09% | +0.11% | +0.44% | 0.22% at 1.70 V |
 | fs | 81.6 | none | +0.19% | +0.21% | +0.33% | 0.20% at 1.70 V |
 
-The simulated Gm at 1.65 V lies 11.9% below the hand value at tt and 10.7% below at ss_hot, inside the 15% that the cell test allows. The hand calculation reads high, most likely because it leaves out mobility degradation. A .ac run at 0.5 V and 3.0 V gives the same Gm as the .dc central difference within 0.01% at every corner.
+The simulated Gm at 1.65 V lies 11.9% below the hand value at tt and 10.7% below at ss_hot, inside the 15% that the cell test allows. The hand calculation reads high, most likely because it leaves out mobility degradation. A .ac run at 0.5 V and 3.0 V gives the same Gm as the .dc central difference within 0.001% at every corner.
 
-The widening of the PMOS pair from 8 to 12 fingers per side cut the handover step at tt from 0.43% to 0.21% and at ff_cold from 0.80% to 0.50%. It raised the bottom-rail change at tt from 0.19% to 0.39%, most likely because the wider PMOS pair needs less gate drive and so has less drain-source voltage at 0 V common mode, with its drains held at 0.4 V by the testbench. Both pairs of figures come from the same characterisation of the extracted netlist, run before and after the change. The bottom-rail change matters only where the ports sit far apart at the rail, which happens at gain 5.
+The widening of the PMOS pair from 8 to 12 fingers per side cut the handover step at tt from 0.43% to 0.21% and at ff_cold from 0.80% to 0.50%. It raised the bottom-rail change at tt from 0.19% to 0.39%, most likely because the wider PMOS pair needs less gate drive and so has less drain-source voltage at 0 V common mode, with its drains held at 0.4 V by the testbench. The 8-finger figures come from `make gm` at the same commit with the PMOS pair set to 8 fingers per side in the parameter file. The bottom-rail change matters only where the ports sit far apart at the rail, which happens at gain 5.
 
-Sign-off runs the bench that make renders from benches/icfia_gm_ports.sp.j2 on the same extracted netlist at every corner. Its rows gm_rail_gap_top and gm_rail_gap_bottom hold the Gm change for a 50 mV gap between the port common modes at either rail below the 0.1% that the gain budget gives that term. Its stretch rows print the change for the 0.33 V gap of gain 5 and the largest 10 mV step, and they agree with `make gm`.
+Sign-off runs the bench that make renders from benches/icfia_gm_ports.sp.j2 on the same extracted netlist at every corner. Its rows gm_rail_gap_top and gm_rail_gap_bottom hold the Gm change for a 50 mV gap between the port common modes at either rail below the 0.1% that the gain budget gives that term. Its stretch rows print the change for the 0.33 V gap of gain 5 and the largest 10 mV step, and they agree with `make gm`. `make signoff` at commit 7aad59a read at most 0.034% at the top rail and 0.058% at the bottom rail, both at ff_cold.
