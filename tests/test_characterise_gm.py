@@ -1,8 +1,6 @@
 """Gm characterisation parser and figures"""
 
-import os
 import pathlib
-import stat
 
 import pytest
 
@@ -201,34 +199,20 @@ def test_netlist_ports_are_checked():
         gm.check_netlist(CASES / "missing.spice", DESIGN["ports"])
 
 
-def fake_ngspice(tmp_path, monkeypatch, script):
-    """Put a stand-in ngspice on the PATH and a stand-in kit under PDK_ROOT."""
-    bin_dir = tmp_path / "bin"
-    bin_dir.mkdir()
-    program = bin_dir / "ngspice"
-    program.write_text("#!/bin/sh\n" + script)
-    program.chmod(program.stat().st_mode | stat.S_IEXEC)
-    monkeypatch.setenv("PATH", f"{bin_dir}{os.pathsep}{os.environ['PATH']}")
-    models = tmp_path / "pdk" / spice.MODELS
-    models.parent.mkdir(parents=True)
-    models.write_text("* stand-in\n")
-    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "pdk"))
-
-
-def test_non_zero_exit_fails(tmp_path, monkeypatch):
-    fake_ngspice(tmp_path, monkeypatch, f"cat {CASES / 'gm_good.out'}\nexit 1\n")
+def test_non_zero_exit_fails(tmp_path, fake_ngspice):
+    fake_ngspice(f"cat {CASES / 'gm_good.out'}\nexit 1\n")
     with pytest.raises(spice.SpiceError, match="exited with code 1"):
         gm.run_corners([CORNER], CASES / "gm_ports.spice", DESIGN, tmp_path / "run", PLAN)
 
 
-def test_truncated_run_fails(tmp_path, monkeypatch):
-    fake_ngspice(tmp_path, monkeypatch, f"cat {CASES / 'gm_truncated.out'}\n")
+def test_truncated_run_fails(tmp_path, fake_ngspice):
+    fake_ngspice(f"cat {CASES / 'gm_truncated.out'}\n")
     with pytest.raises(spice.SpiceError, match="truncated"):
         gm.run_corners([CORNER], CASES / "gm_ports.spice", DESIGN, tmp_path / "run", PLAN)
 
 
-def test_good_run_is_read(tmp_path, monkeypatch):
-    fake_ngspice(tmp_path, monkeypatch, f"cat {CASES / 'gm_good.out'}\necho ' Reference value :  1.1e-01' >&2\n")
+def test_good_run_is_read(tmp_path, fake_ngspice):
+    fake_ngspice(f"cat {CASES / 'gm_good.out'}\necho ' Reference value :  1.1e-01' >&2\n")
     results = gm.run_corners([CORNER], CASES / "gm_ports.spice", DESIGN, tmp_path / "run", PLAN)
     assert gm.gm_at(results["tt"].sweeps["coarse"], 1.1) == pytest.approx(80.1e-6, rel=1e-5)
     assert (tmp_path / "run" / "tt" / ".spiceinit").read_text() == spice.SPICEINIT

@@ -1,8 +1,6 @@
 """ngspice runner"""
 
-import os
 import pathlib
-import stat
 
 import pytest
 
@@ -35,16 +33,6 @@ echo divider end
 
 def job(tmp_path, deck=DIVIDER, points=2, name="divider", bench="divider"):
     return spice.Job(name=name, bench=bench, deck=deck, folder=tmp_path / name, kinds=KINDS, points=points)
-
-
-def fake_ngspice(tmp_path, monkeypatch, script):
-    """Put a stand-in ngspice on the PATH."""
-    bin_dir = tmp_path / "bin"
-    bin_dir.mkdir(exist_ok=True)
-    program = bin_dir / "ngspice"
-    program.write_text("#!/bin/sh\n" + script)
-    program.chmod(program.stat().st_mode | stat.S_IEXEC)
-    monkeypatch.setenv("PATH", f"{bin_dir}{os.pathsep}{os.environ['PATH']}")
 
 
 # Real runs
@@ -92,34 +80,34 @@ def test_missing_simulator_fails(tmp_path, monkeypatch):
         spice.run(job(tmp_path))
 
 
-def test_truncated_output_fails(tmp_path, monkeypatch):
-    fake_ngspice(tmp_path, monkeypatch, "echo 'divider begin tt'\necho 'tap 1 0.75'\necho 'tap 2 1.5'\n")
+def test_truncated_output_fails(tmp_path, fake_ngspice):
+    fake_ngspice("echo 'divider begin tt'\necho 'tap 1 0.75'\necho 'tap 2 1.5'\n")
     with pytest.raises(spice.SpiceError, match="truncated"):
         spice.run(job(tmp_path))
 
 
-def test_endless_run_is_stopped_at_its_point_count(tmp_path, monkeypatch):
-    fake_ngspice(tmp_path, monkeypatch, "echo 'divider begin tt'\nwhile true; do echo 'tap 1 0.75'; done\n")
+def test_endless_run_is_stopped_at_its_point_count(tmp_path, fake_ngspice):
+    fake_ngspice("echo 'divider begin tt'\nwhile true; do echo 'tap 1 0.75'; done\n")
     with pytest.raises(spice.SpiceError, match="exceeds its point count of 2"):
         spice.run(job(tmp_path))
 
 
-def test_fault_on_the_error_stream_fails(tmp_path, monkeypatch):
+def test_fault_on_the_error_stream_fails(tmp_path, fake_ngspice):
     script = "echo 'divider begin tt'\necho 'tap 1 0.75'\necho 'tap 2 1.5'\necho 'divider end'\n"
-    fake_ngspice(tmp_path, monkeypatch, script + "echo 'Error: could not find a valid modelname' >&2\n")
+    fake_ngspice(script + "echo 'Error: could not find a valid modelname' >&2\n")
     with pytest.raises(spice.SpiceError, match="could not find a valid modelname"):
         spice.run(job(tmp_path))
 
 
-def test_progress_on_the_error_stream_passes(tmp_path, monkeypatch):
+def test_progress_on_the_error_stream_passes(tmp_path, fake_ngspice):
     script = "echo 'divider begin tt'\necho 'tap 1 0.75'\necho 'tap 2 1.5'\necho 'divider end'\n"
-    fake_ngspice(tmp_path, monkeypatch, script + "echo ' Reference value :  1.1e-01' >&2\necho 'Warning: Dynamic gmin stepping failed' >&2\n")
+    fake_ngspice(script + "echo ' Reference value :  1.1e-01' >&2\necho 'Warning: Dynamic gmin stepping failed' >&2\n")
     assert spice.run(job(tmp_path)).records["tap"] == [(1.0, 0.75), (2.0, 1.5)]
 
 
-def test_parallel_runs_keep_their_names_and_raise_after_all(tmp_path, monkeypatch):
+def test_parallel_runs_keep_their_names_and_raise_after_all(tmp_path, fake_ngspice):
     script = 'case "$PWD" in *bad*) exit 3;; esac\necho \'divider begin tt\'\necho \'tap 1 0.75\'\necho \'tap 2 1.5\'\necho \'divider end\'\n'
-    fake_ngspice(tmp_path, monkeypatch, script)
+    fake_ngspice(script)
     outputs = spice.run_all([job(tmp_path, name="first"), job(tmp_path, name="second")], workers=2)
     assert list(outputs) == ["first", "second"]
     with pytest.raises(spice.SpiceError, match="bad: ngspice exited with code 3"):

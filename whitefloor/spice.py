@@ -13,6 +13,7 @@ import time
 # Load the kit the way its own ngspice init file does, and keep one thread.
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 
+ROOT = pathlib.Path(__file__).resolve().parents[1]
 MODELS = pathlib.Path("sky130A") / "libs.tech" / "combined" / "sky130.lib.spice"
 
 # ngspice carries on after most errors and often exits with code 0, so every
@@ -161,9 +162,10 @@ def check_errors(text, source):
 # Runs
 
 def relative(path):
+    """Return a path relative to the project's root where it lies inside it."""
     path = pathlib.Path(path).resolve()
     try:
-        return path.relative_to(pathlib.Path.cwd()).as_posix()
+        return path.relative_to(ROOT).as_posix()
     except ValueError:
         return path.as_posix()
 

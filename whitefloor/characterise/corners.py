@@ -7,7 +7,7 @@ import tomllib
 
 from whitefloor import spice, templating
 
-ROOT = pathlib.Path(__file__).resolve().parents[2]
+ROOT = spice.ROOT
 LIMITS = ROOT / "signoff" / "icfia.limits.toml"
 
 
@@ -90,14 +90,6 @@ def run(template, corners, netlist, run_dir, bench, kinds, points, context, envi
 
 # Reports
 
-def relative(path):
-    path = pathlib.Path(path).resolve()
-    try:
-        return path.relative_to(ROOT).as_posix()
-    except ValueError:
-        return path.as_posix()
-
-
 def write_table(path, header, rows):
     """Write one CSV table and say so."""
     path = pathlib.Path(path)
@@ -106,7 +98,7 @@ def write_table(path, header, rows):
         writer = csv.writer(stream)
         writer.writerow(header)
         writer.writerows(rows)
-    print(f"wrote {relative(path)}", flush=True)
+    print(f"wrote {spice.relative(path)}", flush=True)
 
 
 def plot(path, title, xlabel, panels, heights=None):
@@ -138,4 +130,4 @@ def plot(path, title, xlabel, panels, heights=None):
     figure.tight_layout()
     figure.savefig(path, dpi=120)
     plt.close(figure)
-    print(f"wrote {relative(path)}", flush=True)
+    print(f"wrote {spice.relative(path)}", flush=True)

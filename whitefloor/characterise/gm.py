@@ -6,7 +6,7 @@ import pathlib
 import sys
 
 from whitefloor import design as parameters
-from whitefloor import spice
+from whitefloor import bench, spice
 from whitefloor.characterise import corners
 from whitefloor.characterise.corners import CharacterisationError as GmError
 
@@ -147,7 +147,7 @@ def check_netlist(path, ports):
 def bench_context(design, plan=PLAN):
     return {
         "design": design,
-        "dut": " ".join(port.lower() for port in design["ports"]),
+        "dut": bench.dut_nets(design),
         "differential_v": differential_v(design),
         "sweeps": plan.sweeps,
         "ac_points": plan.ac_points,
@@ -164,7 +164,7 @@ def run_corners(corner_list, netlist, design, run_dir=RUN, plan=PLAN, environ=No
     )
     results = {}
     for name, output in outputs.items():
-        source = corners.relative(output.log)
+        source = spice.relative(output.log)
         results[name] = gm_from_output(output, plan, name, differential_v(design), source)
         print(f"{name}: read {sum(len(points) for points in results[name].sweeps.values())} sweep points "
               f"and {len(results[name].ac)} ac points", flush=True)
@@ -330,7 +330,7 @@ def plot(results, path, netlist):
         steps.append(corners.Series(
             name, [low + 0.005 for (low, _), _ in pairs], [step_pct(first, second) for (_, first), (_, second) in pairs]
         ))
-    title = f"icfia_gm transconductance against input common mode\n{corners.relative(netlist)}"
+    title = f"icfia_gm transconductance against input common mode\n{spice.relative(netlist)}"
     corners.plot(path, title, "input common mode (V)", [("Gm (uS)", curves), ("10 mV step (%)", steps)], heights=(2, 1))
 
 
@@ -367,7 +367,7 @@ def check_hand(all_figures, design, design_path=DESIGN, hand_corners=None):
     for item in all_figures:
         if hand_corners and item.corner not in hand_corners:
             continue
-        hand = hand_gm_us(design, item.corner, corners.relative(design_path))
+        hand = hand_gm_us(design, item.corner, spice.relative(design_path))
         simulated = item.gm_mid * 1e6
         ok = hand_passes(simulated, hand)
         rows.append((item.corner, simulated, hand, ok))
@@ -380,7 +380,7 @@ def characterise(netlist, corner_names, out, limits=LIMITS, design_path=DESIGN, 
     """Simulate every corner, print and write the table and figures, and return the figures."""
     corner_list = corners.load_corners(limits, corner_names)
     design = load_design(design_path)
-    print(f"characterising {corners.relative(netlist)} at {', '.join(corner_names)}", flush=True)
+    print(f"characterising {spice.relative(netlist)} at {', '.join(corner_names)}", flush=True)
     results = run_corners(corner_list, netlist, design, run_dir)
     print_table(results)
     all_figures = [figures(result) for result in results.values()]
