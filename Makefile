@@ -12,9 +12,11 @@ BENCHES := build/benches/icfia_gm_ports.sp
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 
-.PHONY: all setup netlist benches layout extract gm signoff test clean
+TABLES := build/tables/index.json
 
-all: signoff
+.PHONY: all setup tables benchmark netlist benches layout extract gm signoff test clean
+
+all: tables signoff
 
 # Python environment
 setup: $(VENV)/.installed
@@ -24,6 +26,16 @@ $(VENV)/.installed: pyproject.toml
 	$(PYTHON) -m pip install --quiet --upgrade pip
 	$(PYTHON) -m pip install --quiet -e ".[test]"
 	touch $@
+
+# gm/ID tables, one ngspice run per corner
+tables: $(TABLES)
+
+$(TABLES): benches/gmid_tables.spice.j2 whitefloor/tables/build.py whitefloor/tables/grid.py whitefloor/spice.py whitefloor/devices.py whitefloor/characterise/corners.py signoff/icfia.limits.toml $(VENV)/.installed
+	$(PYTHON) -m whitefloor.tables.build --out build/tables
+
+# Build time of one corner's tables against one model load per device
+benchmark: $(VENV)/.installed
+	$(PYTHON) -m whitefloor.tables.benchmark --corner tt --out build/benchmark
 
 # Schematic netlists
 netlist: $(NETLISTS)
@@ -58,7 +70,7 @@ signoff: $(NETLISTS) $(LAYOUTS) $(BENCHES)
 	signoff run $(SIGNOFF_CONFIG)
 
 # Tests
-test: $(EXTRACTED)
+test: $(EXTRACTED) $(TABLES)
 	$(PYTHON) -m pytest -ra
 
 clean:

@@ -2,6 +2,7 @@
 
 import pathlib
 
+import numpy as np
 import pytest
 
 from whitefloor import spice
@@ -165,5 +166,95 @@ def test_other_lines_are_passed_over():
 def test_missing_kit_fails(tmp_path):
     with pytest.raises(spice.SpiceError, match="PDK_ROOT is not set"):
         spice.models_path({})
-    with pytest.raises(spice.SpiceError, match="no sky130A model library"):
+    with pytest.raises(spice.SpiceError, match="kit sky130A is not installed"):
         spice.models_path({"PDK_ROOT": str(tmp_path / "nokit")})
+    (tmp_path / "sky130A").mkdir()
+    with pytest.raises(spice.SpiceError, match="no sky130A model library"):
+        spice.models_path({"PDK_ROOT": str(tmp_path)})
+    with pytest.raises(spice.SpiceError, match="kit nokit is not installed"):
+        spice.models_path({"PDK_ROOT": str(tmp_path)}, kit="nokit")
+
+
+# Raw files
+
+SWEEP = """* sweep
+v1 top 0 1
+r1 top mid 1k
+r2 mid 0 3k
+.control
+echo sweep begin tt
+dc v1 0 2 0.5
+write sweep.raw
+echo written 1
+echo sweep end
+.endc
+.end
+"""
+
+
+def test_raw_file_of_a_real_sweep_is_read(tmp_path):
+    output = spice.run(spice.Job("sweep", "sweep", SWEEP, tmp_path, ("written",), 1))
+    vectors = spice.read_raw(tmp_path / "sweep.raw")
+    print(sorted(vectors))
+    assert list(vectors["v(v-sweep)"]) == [0.0, 0.5, 1.0, 1.5, 2.0]
+    assert list(vectors["v(mid)"]) == pytest.approx([0.0, 0.375, 0.75, 1.125, 1.5])
+    assert output.records["written"] == [(1.0,)]
+
+
+def raw_file(path, values, flags="real", names=("v(a)", "v(b)")):
+    header = (
+        f"Title: test\nPlotname: DC\nFlags: {flags}\nNo. Variables: {len(names)}\nNo. Points: {len(values)}\nVariables:\n"
+        + "".join(f"\t{index}\t{name}\tvoltage\n" for index, name in enumerate(names))
+        + "Binary:\n"
+    )
+    path.write_bytes(header.encode() + np.asarray(values, dtype="<f8").tobytes())
+    return path
+
+
+def test_raw_file_written_here_is_read(tmp_path):
+    vectors = spice.read_raw(raw_file(tmp_path / "a.raw", [[1.0, 2.0], [3.0, 4.0]]))
+    assert list(vectors["v(a)"]) == [1.0, 3.0]
+    assert list(vectors["v(b)"]) == [2.0, 4.0]
+
+
+@pytest.mark.parametrize("damage, message", [
+    (lambda data: data[:-3], "expected 32"),
+    (lambda data: data + b"\0" * 8, "expected 32"),
+    (lambda data: data.replace(b"Binary:", b"Values:"), "no Binary: line"),
+    (lambda data: data.replace(b"No. Points: 2", b"No. Points: two"), "garbled raw file header"),
+    (lambda data: data.replace(b"Variables:\n", b"Vars:\n"), "no variable list"),
+    (lambda data: data.replace(b"Flags: real", b"Flags: complex"), "only real raw files"),
+])
+def test_damaged_raw_file_fails(tmp_path, damage, message):
+    path = raw_file(tmp_path / "a.raw", [[1.0, 2.0], [3.0, 4.0]])
+    path.write_bytes(damage(path.read_bytes()))
+    with pytest.raises(spice.SpiceError, match=message):
+        spice.read_raw(path)
+
+
+def test_missing_raw_file_fails(tmp_path):
+    with pytest.raises(spice.SpiceError, match="cannot read the raw file"):
+        spice.read_raw(tmp_path / "none.raw")
+
+
+def test_values_that_are_not_finite_fail_unless_allowed(tmp_path):
+    path = raw_file(tmp_path / "a.raw", [[1.0, float("nan")], [3.0, 4.0]])
+    with pytest.raises(spice.SpiceError, match="not finite"):
+        spice.read_raw(path)
+    assert spice.read_raw(path, finite=False)["v(a)"][1] == 3.0
+
+
+def test_vector_named_twice_fails(tmp_path):
+    path = raw_file(tmp_path / "a.raw", [[1.0, 2.0]], names=("v(a)", "v(a)"))
+    with pytest.raises(spice.SpiceError, match="names a vector twice"):
+        spice.read_raw(path)
+
+
+# Progress
+
+def test_progress_sees_every_record(tmp_path):
+    seen = []
+    base = job(tmp_path)
+    spice.run(spice.Job(base.name, base.bench, base.deck, base.folder, base.kinds, base.points, progress=lambda kind, values: seen.append((kind, values))))
+    assert [kind for kind, _ in seen] == ["tap", "tap"]
+    assert seen[1][1] == (2.0, pytest.approx(1.5))

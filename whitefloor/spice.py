@@ -10,11 +10,15 @@ import shutil
 import subprocess
 import time
 
+import numpy as np
+
 # Load the kit the way its own ngspice init file does, and keep one thread.
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-MODELS = pathlib.Path("sky130A") / "libs.tech" / "combined" / "sky130.lib.spice"
+KIT = "sky130A"
+LIBRARY = pathlib.Path("libs.tech") / "combined" / "sky130.lib.spice"
+MODELS = pathlib.Path(KIT) / LIBRARY
 
 # ngspice carries on after most errors and often exits with code 0, so every
 # line that is not a record, on either stream, is searched for these words.
@@ -31,7 +35,10 @@ class SpiceError(Exception):
 
 @dataclasses.dataclass(frozen=True)
 class Job:
-    """One deck to run: its name in the logs, the bench name it echoes, record kinds and exact point count."""
+    """One deck to run: its name in the logs, the bench name it echoes, record kinds and exact point count.
+
+    A progress function, if given, is called with the kind and values of each record as it arrives.
+    """
 
     name: str
     bench: str
@@ -39,6 +46,7 @@ class Job:
     folder: pathlib.Path
     kinds: tuple
     points: int
+    progress: object = None
 
 
 @dataclasses.dataclass
@@ -49,19 +57,22 @@ class Output:
     header: list
     records: dict
     log: pathlib.Path = None
+    seconds: float = None
 
 
 # Kit and run folders
 
-def models_path(environ=None):
+def models_path(environ=None, kit=KIT):
     """Return the kit's combined model library under PDK_ROOT."""
     environ = os.environ if environ is None else environ
     root = environ.get("PDK_ROOT")
     if not root:
         raise SpiceError("PDK_ROOT is not set")
-    path = pathlib.Path(root) / MODELS
+    if not (pathlib.Path(root) / kit).is_dir():
+        raise SpiceError(f"kit {kit} is not installed under PDK_ROOT {root}")
+    path = pathlib.Path(root) / kit / LIBRARY
     if not path.is_file():
-        raise SpiceError(f"no sky130A model library at {path}")
+        raise SpiceError(f"no {kit} model library at {path}")
     return path
 
 
@@ -83,8 +94,9 @@ def environment(environ=None):
 class Reader:
     """Reads a run's output line by line, so that a run can be stopped at its point count."""
 
-    def __init__(self, name, kinds, points, source):
+    def __init__(self, name, kinds, points, source, progress=None):
         self.name = name
+        self.progress = progress
         self.kinds = set(kinds)
         self.points = points
         self.source = source
@@ -123,6 +135,8 @@ class Reader:
         if self.count > self.points:
             self.fail(f"the run exceeds its point count of {self.points}")
         self.records[fields[0]].append(values)
+        if self.progress is not None:
+            self.progress(fields[0], values)
 
     def marker(self, fields, line):
         if fields[1] == "begin":
@@ -159,6 +173,56 @@ def check_errors(text, source):
             raise SpiceError(f"{source}:{number}: ngspice reported: {line.strip()}")
 
 
+# Binary raw files
+
+def read_raw(path, finite=True):
+    """Return the vectors of a real binary raw file that ngspice's write command made, by name.
+
+    Values that are not finite fail the read unless finite is False.
+    """
+    path = pathlib.Path(path)
+    try:
+        data = path.read_bytes()
+    except OSError as error:
+        raise SpiceError(f"{relative(path)}: cannot read the raw file: {error}") from error
+    marker = data.find(b"Binary:\n")
+    if marker < 0:
+        raise SpiceError(f"{relative(path)}: not a binary raw file (no Binary: line)")
+    try:
+        lines = data[:marker].decode("ascii").splitlines()
+    except UnicodeDecodeError as error:
+        raise SpiceError(f"{relative(path)}: garbled raw file header") from error
+    fields = {}
+    for number, line in enumerate(lines):
+        if line == "Variables:":
+            variables = lines[number + 1:]
+            break
+        key, _, value = line.partition(":")
+        fields[key.strip()] = value.strip()
+    else:
+        raise SpiceError(f"{relative(path)}: raw file header has no variable list")
+    if fields.get("Flags") != "real":
+        raise SpiceError(f"{relative(path)}: only real raw files are read, this one is {fields.get('Flags')!r}")
+    try:
+        count = int(fields["No. Variables"])
+        points = int(fields["No. Points"])
+        names = [variables[index].split("\t")[2] for index in range(count)]
+    except (KeyError, ValueError, IndexError) as error:
+        raise SpiceError(f"{relative(path)}: garbled raw file header") from error
+    body = data[marker + len(b"Binary:\n"):]
+    if len(body) != 8 * count * points:
+        raise SpiceError(
+            f"{relative(path)}: raw file holds {len(body)} bytes of data, expected {8 * count * points}"
+            f" for {points} points of {count} vectors"
+        )
+    values = np.frombuffer(body, dtype="<f8").reshape(points, count)
+    if finite and not np.all(np.isfinite(values)):
+        raise SpiceError(f"{relative(path)}: raw file holds values that are not finite")
+    if len(set(names)) != len(names):
+        raise SpiceError(f"{relative(path)}: raw file names a vector twice")
+    return {name: values[:, index].copy() for index, name in enumerate(names)}
+
+
 # Runs
 
 def relative(path):
@@ -185,7 +249,7 @@ def run(job, environ=None):
     deck.write_text(job.deck)
     log = deck.with_suffix(".log")
     errors = deck.with_suffix(".err")
-    reader = Reader(job.bench, job.kinds, job.points, relative(log))
+    reader = Reader(job.bench, job.kinds, job.points, relative(log), job.progress)
     start = time.monotonic()
     print(f"{job.name}: ngspice started in {relative(folder)}", flush=True)
 
@@ -217,7 +281,16 @@ def run(job, environ=None):
     check_errors(errors.read_text(), relative(errors))
     output = reader.finish()
     output.log = log
+    output.seconds = seconds
     return output
+
+
+def cores():
+    """Return the cores this process may run on, which taskset can limit below the machine's count."""
+    try:
+        return len(os.sched_getaffinity(0))
+    except AttributeError:
+        return os.cpu_count() or 1
 
 
 def run_all(jobs, workers=None, environ=None):
@@ -229,7 +302,7 @@ def run_all(jobs, workers=None, environ=None):
     names = [job.name for job in jobs]
     if len(set(names)) != len(names):
         raise SpiceError(f"two runs share a name: {names}")
-    workers = workers or min(len(jobs), os.cpu_count() or 1)
+    workers = workers or min(len(jobs), cores())
     outputs = {}
     failures = []
     with concurrent.futures.ThreadPoolExecutor(max_workers=max(workers, 1)) as pool:

@@ -1,0 +1,264 @@
+"""Lookups in small tables written by the tests"""
+
+import math
+
+import numpy as np
+import pytest
+
+from whitefloor import spice
+from whitefloor.tables import build, grid
+from whitefloor.tables.errors import TableError, UnphysicalPoint
+from whitefloor.tables.lookup import Tables
+
+DEVICE = "nfet_g5v0d10v5"
+SLOPE_V = 0.05
+
+
+def table_arrays(**changes):
+    """Return the arrays of a small table whose current rises by e every 50 mV of VGS."""
+    vgs = np.array([0.0, 0.5, 1.0])
+    vds = np.array([0.0, 0.1, 1.0])
+    vsb = np.array([0.0, 1.0])
+    shape = (2, 1, len(vgs), len(vds), len(vsb))
+    current = 1e-9 * np.exp(vgs / SLOPE_V)[:, None, None] * np.ones(shape)
+    arrays = {name: np.ones(shape, dtype=np.float32) for name in grid.QUANTITIES}
+    arrays["id"] = current.astype(np.float32)
+    arrays["gm"] = (current / SLOPE_V).astype(np.float32)
+    arrays["vth"] = (0.7 + 0.3 * vsb[None, None, None, None, :] * np.ones(shape)).astype(np.float32)
+    noise_shape = (2, 1, 2, 2, 2)
+    flicker = np.ones(noise_shape)
+    flicker[..., 0] = 1e-22
+    flicker[..., 1] = 4e-22
+    arrays.update(
+        format=np.int64(grid.FORMAT),
+        kit=np.str_("sky130A"),
+        models=np.str_("stand-in"),
+        device=np.str_(DEVICE),
+        corner=np.str_("tt"),
+        process=np.str_("tt"),
+        temp=np.float64(27.0),
+        generator=np.str_("tests"),
+        lengths_um=np.array([1.0, 4.0]),
+        widths_um=np.array([5.0]),
+        vgs=vgs,
+        vds=vds,
+        vsb=vsb,
+        unphysical=np.zeros(shape, dtype=bool),
+        noise_vgs=np.array([0.5, 1.0]),
+        noise_vds=np.array([0.1, 1.0]),
+        noise_vsb=np.array([0.0, 1.0]),
+        noise_valid=np.ones(noise_shape, dtype=bool),
+        gamma=np.full(noise_shape, 0.8),
+        flicker_nf=flicker,
+        flicker_exponent=np.full(noise_shape, 0.9),
+    )
+    arrays.update(changes)
+    return arrays
+
+
+@pytest.fixture
+def kit(tmp_path):
+    """Return an environment whose PDK_ROOT holds a stand-in sky130A."""
+    (tmp_path / "pdk" / "sky130A").mkdir(parents=True)
+    return {"PDK_ROOT": str(tmp_path / "pdk")}
+
+
+@pytest.fixture
+def folder(tmp_path):
+    path = tmp_path / "tables"
+    path.mkdir()
+    build.save_table(build.table_path(path, DEVICE, "tt"), **table_arrays())
+    return path
+
+
+def tables(folder, kit):
+    return Tables(folder, environ=kit)
+
+
+# Interpolation
+
+def test_weak_inversion_current_is_exact_between_grid_points(folder, kit):
+    point = tables(folder, kit).lookup(DEVICE, "tt", 1.0, 5.0, 0.25, 0.55, 0.5)
+    expected = 1e-9 * math.exp(0.25 / SLOPE_V)
+    print(f"id {float(point.id):.6e} A against {expected:.6e} A")
+    assert float(point.id) == pytest.approx(expected, rel=1e-5)
+    assert float(point.gm_id) == pytest.approx(1 / SLOPE_V, rel=1e-5)
+
+
+def test_linear_quantities_are_linear(folder, kit):
+    point = tables(folder, kit).lookup(DEVICE, "tt", 4.0, 5.0, 0.75, 1.0, 0.25)
+    assert float(point.vth) == pytest.approx(0.775, abs=1e-6)
+
+
+def test_arrays_of_biases_are_looked_up_together(folder, kit):
+    point = tables(folder, kit).lookup(DEVICE, "tt", 1.0, 5.0, np.array([0.1, 0.6, 0.9]), 1.0, 0.0)
+    assert point.id.shape == (3,)
+    assert np.all(np.diff(point.id) > 0)
+
+
+# Requests the tables do not hold
+
+def test_unknown_device_fails(folder, kit):
+    with pytest.raises(TableError, match="no table for device 'nfet_01v8'"):
+        tables(folder, kit).lookup("nfet_01v8", "tt", 1.0, 5.0, 0.5, 1.0, 0.0)
+
+
+def test_missing_corner_fails(folder, kit):
+    with pytest.raises(TableError, match="no table of nfet_g5v0d10v5 at corner ss_hot"):
+        tables(folder, kit).lookup(DEVICE, "ss_hot", 1.0, 5.0, 0.5, 1.0, 0.0)
+
+
+def test_missing_length_and_width_fail(folder, kit):
+    with pytest.raises(TableError, match="no length 2 um in the table, it holds 1, 4 um"):
+        tables(folder, kit).lookup(DEVICE, "tt", 2.0, 5.0, 0.5, 1.0, 0.0)
+    with pytest.raises(TableError, match="no finger width 1 um"):
+        tables(folder, kit).lookup(DEVICE, "tt", 1.0, 1.0, 0.5, 1.0, 0.0)
+
+
+@pytest.mark.parametrize("bias, value", [("vgs", 1.000002), ("vgs", -0.000002), ("vds", 1.1), ("vsb", -0.1), ("vsb", float("nan"))])
+def test_points_outside_the_grid_fail(folder, kit, bias, value):
+    arguments = {"vgs": 0.5, "vds": 1.0, "vsb": 0.0, bias: value}
+    with pytest.raises(TableError, match="outside the grid"):
+        tables(folder, kit).lookup(DEVICE, "tt", 1.0, 5.0, **arguments)
+
+
+def test_points_within_a_microvolt_of_the_edge_pass(folder, kit):
+    point = tables(folder, kit).lookup(DEVICE, "tt", 1.0, 5.0, 1.0000005, 1.0000005, 0.0)
+    assert float(point.id) == pytest.approx(1e-9 * math.exp(1.0 / SLOPE_V), rel=1e-5)
+
+
+def test_kit_that_is_not_installed_fails(folder, kit):
+    with pytest.raises(TableError, match="kit nokit is not installed under PDK_ROOT"):
+        Tables(folder, kit="nokit", environ=kit)
+
+
+def test_build_for_a_kit_that_is_not_installed_fails(tmp_path, kit):
+    with pytest.raises(TableError, match="kit nokit is not installed"):
+        build.build(["tt"], tmp_path / "out", kit="nokit", environ=kit)
+
+
+def test_build_for_an_unknown_corner_fails(tmp_path, kit):
+    with pytest.raises(TableError, match="no corner 'nocorner'"):
+        build.build(["nocorner"], tmp_path / "out", environ=kit)
+
+
+# Flagged points
+
+@pytest.mark.parametrize("index", [1, 2])
+def test_points_next_to_a_flagged_corner_fail(tmp_path, kit, index):
+    unphysical = np.zeros((2, 1, 3, 3, 2), dtype=bool)
+    unphysical[0, 0, index, :, :] = True
+    build.save_table(build.table_path(tmp_path, DEVICE, "tt"), **table_arrays(unphysical=unphysical))
+    with pytest.raises(UnphysicalPoint, match="gm/ID exceeds 1/UT next to VGS 0.75 V"):
+        tables(tmp_path, kit).lookup(DEVICE, "tt", 1.0, 5.0, 0.75, 1.0, 0.0)
+    point = tables(tmp_path, kit).lookup(DEVICE, "tt", 1.0, 5.0, 0.75, 1.0, 0.0, allow_flagged=True)
+    assert bool(point.flagged)
+
+
+def test_points_clear_of_flagged_corners_pass(tmp_path, kit):
+    unphysical = np.zeros((2, 1, 3, 3, 2), dtype=bool)
+    unphysical[0, 0, 2, :, :] = True
+    unphysical[1, 0, :, :, :] = True
+    build.save_table(build.table_path(tmp_path, DEVICE, "tt"), **table_arrays(unphysical=unphysical))
+    point = tables(tmp_path, kit).lookup(DEVICE, "tt", 1.0, 5.0, 0.25, 1.0, 0.0)
+    assert not bool(point.flagged)
+
+
+# Noise factors
+
+def test_noise_factors_interpolate_on_the_subgrid(folder, kit):
+    noise = tables(folder, kit).noise(DEVICE, "tt", 1.0, 5.0, 0.75, 0.55, 0.5)
+    assert float(noise.gamma) == pytest.approx(0.8)
+    assert float(noise.nf) == pytest.approx(2e-22, rel=1e-6)
+    assert float(noise.exponent) == pytest.approx(0.9)
+
+
+def test_noise_outside_the_subgrid_fails(folder, kit):
+    with pytest.raises(TableError, match="VGS of the noise subgrid 0.3 V is outside the grid"):
+        tables(folder, kit).noise(DEVICE, "tt", 1.0, 5.0, 0.3, 0.55, 0.5)
+
+
+def test_noise_next_to_a_point_without_model_noise_fails(tmp_path, kit):
+    valid = np.ones((2, 1, 2, 2, 2), dtype=bool)
+    valid[0, 0, 1, 1, 1] = False
+    gamma = np.full((2, 1, 2, 2, 2), 0.8)
+    gamma[0, 0, 1, 1, 1] = np.nan
+    build.save_table(build.table_path(tmp_path, DEVICE, "tt"), **table_arrays(noise_valid=valid, gamma=gamma))
+    with pytest.raises(TableError, match="the model gives no noise next to VGS 0.75 V"):
+        tables(tmp_path, kit).noise(DEVICE, "tt", 1.0, 5.0, 0.75, 0.55, 0.5)
+
+
+# Damaged files
+
+def test_truncated_file_fails(folder, kit):
+    path = build.table_path(folder, DEVICE, "tt")
+    data = path.read_bytes()
+    path.write_bytes(data[: len(data) // 2])
+    with pytest.raises(TableError, match="garbled or truncated table file"):
+        tables(folder, kit).lookup(DEVICE, "tt", 1.0, 5.0, 0.5, 1.0, 0.0)
+
+
+def test_garbled_file_fails(folder, kit):
+    path = build.table_path(folder, DEVICE, "tt")
+    data = bytearray(path.read_bytes())
+    start = data.find(b"id.npy")
+    for offset in range(start + 200, start + 260):
+        data[offset] ^= 0x5A
+    path.write_bytes(bytes(data))
+    with pytest.raises(TableError, match="garbled or truncated table file"):
+        tables(folder, kit).lookup(DEVICE, "tt", 1.0, 5.0, 0.5, 1.0, 0.0)
+
+
+def test_text_in_place_of_a_table_fails(folder, kit):
+    build.table_path(folder, DEVICE, "tt").write_text("id gm gds\n1 2 3\n")
+    with pytest.raises(TableError, match="garbled or truncated table file"):
+        tables(folder, kit).lookup(DEVICE, "tt", 1.0, 5.0, 0.5, 1.0, 0.0)
+
+
+@pytest.mark.parametrize("change, message", [
+    ({"gm": None}, "table file lacks gm"),
+    ({"gds": np.ones((2, 1, 3, 3), dtype=np.float32)}, "gds has shape"),
+    ({"cgg": np.full((2, 1, 3, 3, 2), np.nan, dtype=np.float32)}, "cgg holds values that are not finite"),
+    ({"vsb": np.array([1.0, 0.0])}, "axis vsb is not a rising list"),
+    ({"kit": np.str_("nokit")}, "built for kit nokit, not sky130A"),
+    ({"corner": np.str_("ff_cold")}, "built for corner ff_cold, not tt"),
+    ({"format": np.int64(0)}, "table format 0"),
+])
+def test_inconsistent_file_fails(tmp_path, kit, change, message):
+    arrays = table_arrays(**change)
+    arrays = {key: value for key, value in arrays.items() if value is not None}
+    build.save_table(build.table_path(tmp_path, DEVICE, "tt"), **arrays)
+    with pytest.raises(TableError, match=message):
+        tables(tmp_path, kit).lookup(DEVICE, "tt", 1.0, 5.0, 0.5, 1.0, 0.0)
+
+
+# Records of a table run
+
+def collector(tmp_path):
+    corner = {"name": "tt", "process": "tt", "temp": 27, "vdd": 3.3}
+    return build.Collector(corner, tmp_path, build.fingers(["nfet_03v3_nvt"]))
+
+
+def test_sweep_without_its_raw_file_fails(tmp_path):
+    with pytest.raises(spice.SpiceError, match="cannot read the raw file"):
+        collector(tmp_path).feed("sweep", (0.0, 0.0, 0.0))
+
+
+@pytest.mark.parametrize("values, message", [
+    ((1.0, 0.0, 0.0), "sweep 1 is at VSB 0.0 V, expected 0.1 V"),
+    ((40.0, 0.0, 4.0), "sweep 40 0 is not on the grid"),
+    ((0.0, 0.0), "does not have three fields"),
+])
+def test_sweep_records_out_of_place_fail(tmp_path, values, message):
+    with pytest.raises(spice.SpiceError, match=message):
+        collector(tmp_path).feed("sweep", values)
+
+
+def test_noise_record_off_the_subgrid_fails(tmp_path):
+    with pytest.raises(spice.SpiceError, match="noise point 0 is at"):
+        collector(tmp_path).feed("noise", (0.0, 0.35, 0.5, 0.0))
+
+
+def test_run_that_stops_early_fails(tmp_path):
+    with pytest.raises(spice.SpiceError, match="0 of 136 sweeps and 0 noise points arrived"):
+        collector(tmp_path).finish(tmp_path, "sky130A", "stand-in")

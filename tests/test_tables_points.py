@@ -1,0 +1,171 @@
+"""Table lookups against direct ngspice operating points at every corner"""
+
+import math
+import pathlib
+
+import numpy as np
+import pytest
+
+from whitefloor import devices, spice, templating
+from whitefloor.characterise import corners as corner_file
+from whitefloor.tables import build, grid
+from whitefloor.tables.errors import TableError, UnphysicalPoint
+from whitefloor.tables.lookup import Tables
+
+DECK = pathlib.Path(__file__).parent / "cases" / "tables_points.spice.j2"
+RUNS = spice.ROOT / "build" / "tests" / "tables_points"
+NAMES = ("id", "gm", "gds", "gmbs", "vth", "vdsat", "cgg", "cgs", "cgd")
+
+# Bias points
+#
+# The VSB values of design review finding R4. VGS is set from the table's
+# threshold and moved to the middle of a 25 mV step, VDS sits in the middle
+# of a 100 mV step in saturation.
+BODY_BIASES = (0.25, 0.75, 1.5, 2.05, 2.5, 3.3)
+LEVELS = {"weak": -0.1, "moderate": 0.1, "strong": 0.6}
+SATURATED_VDS = 1.55
+TOLERANCE = 0.03
+
+# Triode points in the middle of a step of each VDS segment, and across the
+# step between the last two segments
+TRIODE_VDS = (0.028125, 0.08125, 0.2625, 0.45)
+TRIODE_BODY_BIASES = (0.75, 2.05)
+TRIODE_LEVELS = ("moderate", "strong")
+
+
+def off_grid(value):
+    return math.floor(value / grid.VGS[2]) * grid.VGS[2] + grid.VGS[2] / 2
+
+
+def plan_points(tables, corner):
+    """Return every bias point of one corner, with the ones that fall outside the grid apart."""
+    points, outside = [], []
+    for device in grid.POLARITY:
+        for geometry in grid.geometries(device):
+            biases = [(vsb, level, SATURATED_VDS) for vsb in BODY_BIASES for level in LEVELS]
+            biases += [(vsb, level, vds) for vsb in TRIODE_BODY_BIASES for level in TRIODE_LEVELS for vds in TRIODE_VDS]
+            for vsb, level, vds in biases:
+                threshold = float(tables.lookup(device, corner, geometry.length_um, geometry.width_um, 2.0, SATURATED_VDS, vsb).vth)
+                point = {
+                    "device": device,
+                    "geometry": geometry,
+                    "model": devices.model_name(device),
+                    "polarity": grid.POLARITY[device],
+                    "length_um": geometry.length_um,
+                    "width_um": geometry.width_um,
+                    "level": level if vds == SATURATED_VDS else f"{level} triode",
+                    "vgs": round(off_grid(threshold + LEVELS[level]), 6),
+                    "vds": vds,
+                    "vsb": vsb,
+                }
+                (points if grid.VGS[0] <= point["vgs"] <= grid.VGS[1] else outside).append(point)
+    return points, outside
+
+
+@pytest.fixture(scope="module")
+def measured():
+    """Plan the points of every corner from the tables and run one direct operating point per corner."""
+    print("reading build/tables", flush=True)
+    tables = Tables(build.DEFAULT_FOLDER)
+    corner_list = corner_file.load_corners(corner_file.LIMITS, list(build.CORNERS))
+    models = spice.models_path()
+    plans, jobs = {}, []
+    for corner in corner_list:
+        points, outside = plan_points(tables, corner["name"])
+        plans[corner["name"]] = (points, outside)
+        deck = templating.render(
+            DECK, corner=corner["name"], process=corner["process"], temp=corner["temp"],
+            models=models.as_posix(), points=points, names=NAMES,
+        )
+        jobs.append(spice.Job(f"points {corner['name']}", "points", deck, RUNS / corner["name"], ("point",), len(points)))
+    outputs = spice.run_all(jobs)
+    results = {}
+    for corner in corner_list:
+        records = outputs[f"points {corner['name']}"].records["point"]
+        results[corner["name"]] = (plans[corner["name"]], records)
+    return tables, results
+
+
+def compare(measured, corner, saturated):
+    """Compare ID and gm at the saturated or the triode points of one corner."""
+    tables, results = measured
+    (points, outside), records = results[corner]
+    assert len(records) == len(points)
+    worst = {"id": 0.0, "gm": 0.0}
+    failures = []
+    count = 0
+    for index, (point, record) in enumerate(zip(points, records)):
+        assert int(record[0]) == index
+        if (point["vds"] == SATURATED_VDS) != saturated:
+            continue
+        count += 1
+        values = dict(zip(NAMES, record[1:]))
+        looked = tables.lookup(point["device"], corner, point["length_um"], point["width_um"], point["vgs"], point["vds"], point["vsb"])
+        errors = {
+            "id": float(looked.id) / abs(values["id"]) - 1,
+            "gm": float(looked.gm) / abs(values["gm"]) - 1,
+        }
+        for name, error in errors.items():
+            worst[name] = max(worst[name], abs(error))
+        line = (
+            f"{corner} {point['geometry'].key} {point['level']:15s} VGS {point['vgs']:.4f} VDS {point['vds']:.4f} VSB {point['vsb']:.2f}"
+            f" gm/ID {values['gm'] / abs(values['id']):5.1f} id {errors['id']:+.2%} gm {errors['gm']:+.2%}"
+        )
+        print(line)
+        if max(abs(error) for error in errors.values()) > TOLERANCE:
+            failures.append(line)
+    for point in outside:
+        print(f"{corner} {point['geometry'].key} {point['level']:15s} VGS {point['vgs']:.4f} VSB {point['vsb']:.2f} lies outside the grid")
+        with pytest.raises(TableError, match="outside the grid"):
+            tables.lookup(point["device"], corner, point["length_um"], point["width_um"], point["vgs"], point["vds"], point["vsb"])
+    region = "saturation" if saturated else "triode"
+    print(f"{corner} {region}: {count} points, worst id {worst['id']:.2%}, worst gm {worst['gm']:.2%}, {len(outside)} outside the grid")
+    assert not failures, f"{len(failures)} points beyond {TOLERANCE:.0%}:\n" + "\n".join(failures)
+
+
+@pytest.mark.parametrize("corner", build.CORNERS)
+def test_current_and_gm_agree_with_ngspice_in_saturation(measured, corner):
+    compare(measured, corner, saturated=True)
+
+
+@pytest.mark.parametrize("corner", build.CORNERS)
+def test_current_and_gm_agree_with_ngspice_in_triode(measured, corner):
+    compare(measured, corner, saturated=False)
+
+
+@pytest.mark.parametrize("corner", build.CORNERS)
+def test_other_quantities_agree_with_ngspice(measured, corner):
+    """Check the sign and scale of every other stored quantity, with bars loose enough for gds."""
+    tables, results = measured
+    (points, _), records = results[corner]
+    failures = []
+    for point, record in zip(points, records):
+        values = dict(zip(NAMES, record[1:]))
+        looked = tables.lookup(point["device"], corner, point["length_um"], point["width_um"], point["vgs"], point["vds"], point["vsb"])
+        checks = {
+            "gds": (float(looked.gds), abs(values["gds"]), 0.1 * abs(values["gds"])),
+            "gmb": (float(looked.gmb), abs(values["gmbs"]), 0.05 * abs(values["gmbs"])),
+            "vth": (float(looked.vth), values["vth"], 0.005),
+            "vdsat": (float(looked.vdsat), values["vdsat"], 0.05 * abs(values["vdsat"]) + 0.002),
+            "cgg": (float(looked.cgg), values["cgg"], 0.05 * values["cgg"]),
+            "cgs": (float(looked.cgs), -values["cgs"], 0.05 * values["cgg"]),
+            "cgd": (float(looked.cgd), -values["cgd"], 0.05 * values["cgg"]),
+        }
+        for name, (table_value, direct, bar) in checks.items():
+            if abs(table_value - direct) > bar:
+                failures.append(f"{corner} {point['geometry'].key} {point['level']} VDS {point['vds']} VSB {point['vsb']}: {name} {table_value:.4g} against {direct:.4g}")
+    print(f"{corner}: {len(points)} points, {len(failures)} beyond their bars")
+    assert not failures, "\n".join(failures)
+
+
+def test_flagged_points_of_the_long_nmos_are_refused():
+    tables = Tables(build.DEFAULT_FOLDER)
+    table = tables.table("nfet_g5v0d10v5", "tt")
+    place = table.geometry(4.0, 5.0)
+    flagged = np.argwhere(table.data["unphysical"][place])
+    assert len(flagged) > 0, "the long NMOS shows no gm/ID above 1/UT at tt"
+    vgs, vds, vsb = (axis[index] for axis, index in zip(table.axes, flagged[len(flagged) // 2]))
+    print(f"flagged point VGS {vgs} V, VDS {vds} V, VSB {vsb} V")
+    with pytest.raises(UnphysicalPoint, match="gm/ID exceeds 1/UT"):
+        tables.lookup("nfet_g5v0d10v5", "tt", 4.0, 5.0, vgs, vds, vsb)
+    assert bool(tables.lookup("nfet_g5v0d10v5", "tt", 4.0, 5.0, vgs, vds, vsb, allow_flagged=True).flagged)

@@ -1,0 +1,94 @@
+"""Sweep grid of the gm/ID tables"""
+
+import dataclasses
+
+import numpy as np
+
+from whitefloor import devices
+
+FORMAT = 1
+
+# Bias axes, in volts
+#
+# VGS starts at -0.5 V because the native device's threshold lies between
+# -0.25 V and 0.11 V, and its weak inversion would otherwise be off the grid.
+# VDS is swept in four segments, each one nested .dc command, so that the
+# steps shrink toward 0 V. Triode in moderate inversion needs 6.25 mV steps
+# at -40 C, where UT is 20 mV, to stay within 3% in ID and gm, and 25 mV steps
+# up to 0.4 V keep gds of the PMOS near its knee within 10%.
+VGS = (-0.5, 3.3, 0.025)
+VDS_SEGMENTS = ((0.0, 0.05, 0.00625), (0.0625, 0.1, 0.0125), (0.125, 0.4, 0.025), (0.5, 3.3, 0.1))
+VSB = (0.0, 3.3, 0.1)
+
+# Stored quantities, as ngspice names them for a BSIM4 instance
+QUANTITIES = ("id", "gm", "gds", "gmb", "vth", "vdsat", "cgg", "cgs", "cgd")
+SPICE_NAMES = {
+    "id": "id", "gm": "gm", "gds": "gds", "gmb": "gmbs", "vth": "vth", "vdsat": "vdsat",
+    "cgg": "cgg", "cgs": "cgs", "cgd": "cgd",
+}
+
+# ngspice gives cgs and cgd as dQg/dVs and dQg/dVd. Store them with the
+# opposite sign, so that both are positive capacitances of a normal device.
+NEGATED = ("cgs", "cgd")
+
+# Quantities that are positive wherever the device conducts, interpolated in
+# their logarithm so that weak-inversion current comes out exact
+LOGARITHMIC = ("id", "gm", "gds", "gmb")
+
+# Noise subgrid
+#
+# Every noise point lies on the main grid, so its gm is a stored table value.
+NOISE_VGS = (-0.3, 0.0, 0.3, 0.5, 0.7, 0.9, 1.1, 1.4, 1.8, 2.4, 3.3)
+NOISE_VDS = (0.5, 1.5, 3.0)
+NOISE_VSB = (0.0, 1.0, 2.0, 3.0)
+NOISE_FREQUENCIES = (100.0, 1e3, 1e4)
+FLICKER_REFERENCE_HZ = 1e3
+
+POLARITY = {"nfet_g5v0d10v5": "n", "pfet_g5v0d10v5": "p", "nfet_03v3_nvt": "n"}
+
+
+def axis(start, stop, step):
+    """Return the points of one linear sweep, as ngspice steps it."""
+    count = int(round((stop - start) / step)) + 1
+    return np.round(start + step * np.arange(count), 9)
+
+
+def vgs_axis():
+    return axis(*VGS)
+
+
+def vds_axis():
+    return np.concatenate([axis(*segment) for segment in VDS_SEGMENTS])
+
+
+def vsb_axis():
+    return axis(*VSB)
+
+
+@dataclasses.dataclass(frozen=True)
+class Geometry:
+    """One swept finger: a device at one length and finger width, with nf = 1."""
+
+    device: str
+    length_um: float
+    width_um: float
+
+    @property
+    def key(self):
+        return f"{self.device} l={self.length_um:g} w={self.width_um:g}"
+
+
+def geometries(device):
+    """Return every finger geometry that the layout templates offer for a device."""
+    if device not in POLARITY:
+        raise KeyError(f"no table for device {device!r}, the tables hold {sorted(POLARITY)}")
+    return [
+        Geometry(device, length, width)
+        for length in devices.LENGTHS_UM[device]
+        for width in devices.FINGER_WIDTHS_UM
+    ]
+
+
+def noise_points():
+    """Return the noise subgrid as (vgs, vds, vsb) triples, VGS fastest."""
+    return [(vgs, vds, vsb) for vsb in NOISE_VSB for vds in NOISE_VDS for vgs in NOISE_VGS]

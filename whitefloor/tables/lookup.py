@@ -1,0 +1,244 @@
+"""Lookups in the gm/ID tables"""
+
+import dataclasses
+import os
+import pathlib
+import zipfile
+
+import numpy as np
+
+from whitefloor import spice
+from whitefloor.tables import grid
+from whitefloor.tables.build import DEFAULT_FOLDER, table_path
+from whitefloor.tables.errors import TableError, UnphysicalPoint
+
+# Grid tolerance
+#
+# A bias within a microvolt of the grid's end counts as on the grid, so that
+# 3.3 V written by another program is not refused for rounding.
+EDGE = 1e-6
+
+META = ("format", "kit", "models", "device", "corner", "process", "temp", "generator")
+AXES = ("lengths_um", "widths_um", "vgs", "vds", "vsb", "noise_vgs", "noise_vds", "noise_vsb")
+NOISE = ("gamma", "flicker_nf", "flicker_exponent")
+
+
+@dataclasses.dataclass
+class Point:
+    """Interpolated quantities at one or more bias points, in SI units."""
+
+    id: np.ndarray
+    gm: np.ndarray
+    gds: np.ndarray
+    gmb: np.ndarray
+    vth: np.ndarray
+    vdsat: np.ndarray
+    cgg: np.ndarray
+    cgs: np.ndarray
+    cgd: np.ndarray
+    flagged: np.ndarray
+
+    @property
+    def gm_id(self):
+        return self.gm / self.id
+
+
+@dataclasses.dataclass
+class Noise:
+    """Thermal noise factor and flicker coefficients at one or more bias points.
+
+    The drain current noise is 4 k T gamma gm plus nf gm^2 / (W L f) at 1 kHz,
+    with W and L in metres, falling as f to the power -exponent.
+    """
+
+    gamma: np.ndarray
+    nf: np.ndarray
+    exponent: np.ndarray
+
+
+class Table:
+    """The tables of one device at one corner, as read from its file."""
+
+    def __init__(self, path, kit, device, corner):
+        self.path = pathlib.Path(path)
+        source = spice.relative(self.path)
+        if not self.path.is_file():
+            raise TableError(f"no table of {device} at corner {corner}: {source} does not exist (run make tables)")
+        try:
+            with np.load(self.path, allow_pickle=False) as data:
+                missing = [key for key in META + AXES + grid.QUANTITIES + NOISE + ("unphysical", "noise_valid") if key not in data.files]
+                if missing:
+                    raise TableError(f"{source}: table file lacks {', '.join(missing)}")
+                contents = {key: data[key] for key in data.files}
+        except TableError:
+            raise
+        except (OSError, ValueError, EOFError, zipfile.BadZipFile, KeyError) as error:
+            raise TableError(f"{source}: garbled or truncated table file ({error})") from error
+        self.check(contents, source, kit, device, corner)
+        self.data = contents
+        self.lengths = contents["lengths_um"]
+        self.widths = contents["widths_um"]
+        self.axes = (contents["vgs"], contents["vds"], contents["vsb"])
+        self.noise_axes = (contents["noise_vgs"], contents["noise_vds"], contents["noise_vsb"])
+        self.device = device
+        self.corner = corner
+        self.source = source
+
+    @staticmethod
+    def check(contents, source, kit, device, corner):
+        if int(contents["format"]) != grid.FORMAT:
+            raise TableError(f"{source}: table format {int(contents['format'])}, expected {grid.FORMAT} (run make tables)")
+        for key, expected in (("kit", kit), ("device", device), ("corner", corner)):
+            if str(contents[key]) != expected:
+                raise TableError(f"{source}: table was built for {key} {str(contents[key])}, not {expected}")
+        for key in AXES:
+            axis = contents[key]
+            if axis.ndim != 1 or len(axis) < 1 or not np.all(np.isfinite(axis)) or np.any(np.diff(axis) <= 0):
+                raise TableError(f"{source}: axis {key} is not a rising list of numbers")
+        shape = tuple(len(contents[key]) for key in ("lengths_um", "widths_um", "vgs", "vds", "vsb"))
+        noise_shape = tuple(len(contents[key]) for key in ("lengths_um", "widths_um", "noise_vgs", "noise_vds", "noise_vsb"))
+        for key in grid.QUANTITIES + ("unphysical",):
+            if contents[key].shape != shape:
+                raise TableError(f"{source}: {key} has shape {contents[key].shape}, expected {shape}")
+        for key in grid.QUANTITIES:
+            if not np.all(np.isfinite(contents[key])):
+                raise TableError(f"{source}: {key} holds values that are not finite")
+        for key in NOISE + ("noise_valid",):
+            if contents[key].shape != noise_shape:
+                raise TableError(f"{source}: {key} has shape {contents[key].shape}, expected {noise_shape}")
+        valid = contents["noise_valid"]
+        for key in NOISE:
+            if not np.all(np.isfinite(contents[key][valid])):
+                raise TableError(f"{source}: {key} holds values that are not finite at valid noise points")
+
+    def geometry(self, length_um, width_um):
+        """Return the indices of a finger geometry, or fail naming what the table holds."""
+        found = []
+        for value, axis, label in ((length_um, self.lengths, "length"), (width_um, self.widths, "finger width")):
+            match = np.flatnonzero(np.abs(axis - value) < 1e-9)
+            if len(match) != 1:
+                held = ", ".join(f"{item:g}" for item in axis)
+                raise TableError(f"{self.device} at {self.corner}: no {label} {value:g} um in the table, it holds {held} um")
+            found.append(int(match[0]))
+        return tuple(found)
+
+    def point(self, length_um, width_um, vgs, vds, vsb, allow_flagged=False):
+        """Interpolate every stored quantity at the given biases (magnitudes for the PMOS)."""
+        place = self.geometry(length_um, width_um)
+        biases = np.broadcast_arrays(*(np.asarray(value, dtype=float) for value in (vgs, vds, vsb)))
+        cells = [locate(axis, value, label, self) for axis, value, label in zip(self.axes, biases, ("VGS", "VDS", "VSB"))]
+        flagged = corners_any(self.data["unphysical"][place], cells)
+        if np.any(flagged) and not allow_flagged:
+            where = first_point(biases, flagged)
+            raise UnphysicalPoint(
+                f"{self.device} l={length_um:g} w={width_um:g} at {self.corner}: the model's gm/ID exceeds 1/UT"
+                f" next to VGS {where[0]:.4g} V, VDS {where[1]:.4g} V, VSB {where[2]:.4g} V"
+            )
+        values = {}
+        for name in grid.QUANTITIES:
+            table = self.data[name][place].astype(np.float64)
+            values[name] = interpolate(table, cells, logarithmic=name in grid.LOGARITHMIC)
+        return Point(flagged=flagged, **values)
+
+    def noise(self, length_um, width_um, vgs, vds, vsb):
+        """Interpolate the noise factors on the coarse noise subgrid."""
+        place = self.geometry(length_um, width_um)
+        biases = np.broadcast_arrays(*(np.asarray(value, dtype=float) for value in (vgs, vds, vsb)))
+        cells = [locate(axis, value, label + " of the noise subgrid", self) for axis, value, label in zip(self.noise_axes, biases, ("VGS", "VDS", "VSB"))]
+        invalid = corners_any(~self.data["noise_valid"][place], cells)
+        if np.any(invalid):
+            where = first_point(biases, invalid)
+            raise TableError(
+                f"{self.device} l={length_um:g} w={width_um:g} at {self.corner}: the model gives no noise"
+                f" next to VGS {where[0]:.4g} V, VDS {where[1]:.4g} V, VSB {where[2]:.4g} V"
+            )
+        tables = {key: np.where(self.data["noise_valid"][place], self.data[key][place], 1.0) for key in NOISE}
+        return Noise(
+            gamma=interpolate(tables["gamma"], cells, logarithmic=False),
+            nf=interpolate(tables["flicker_nf"], cells, logarithmic=True),
+            exponent=interpolate(tables["flicker_exponent"], cells, logarithmic=False),
+        )
+
+
+def locate(axis, value, label, table):
+    """Return the lower index and fraction of each value along an axis, or fail outside it."""
+    low, high = axis[0], axis[-1]
+    outside = (value < low - EDGE) | (value > high + EDGE) | ~np.isfinite(value)
+    if np.any(outside):
+        bad = value[outside].flat[0]
+        raise TableError(f"{table.device} at {table.corner}: {label} {bad:.6g} V is outside the grid, {low:g} V to {high:g} V")
+    value = np.clip(value, low, high)
+    if len(axis) == 1:
+        return np.zeros(value.shape, dtype=int), np.zeros(value.shape)
+    index = np.clip(np.searchsorted(axis, value, side="right") - 1, 0, len(axis) - 2)
+    fraction = (value - axis[index]) / (axis[index + 1] - axis[index])
+    return index, fraction
+
+
+def neighbours(cells):
+    """Yield the eight grid corners around each point with their weights."""
+    (i, s), (j, t), (k, u) = cells
+    for a in (0, 1):
+        for b in (0, 1):
+            for c in (0, 1):
+                weight = (s if a else 1 - s) * (t if b else 1 - t) * (u if c else 1 - u)
+                yield (i + a, j + b, k + c), weight
+
+
+def corners_any(mask, cells):
+    """Return True for each point that touches a marked grid corner with a nonzero weight."""
+    found = np.zeros(np.shape(cells[0][0]), dtype=bool)
+    for corner, weight in neighbours(cells):
+        found |= mask[clip(corner, mask.shape)] & (weight > 0)
+    return found
+
+
+def clip(corner, shape):
+    return tuple(np.minimum(index, size - 1) for index, size in zip(corner, shape))
+
+
+def interpolate(table, cells, logarithmic):
+    """Interpolate trilinearly, in the logarithm where every corner of a cell is positive."""
+    gathered = [(table[clip(corner, table.shape)], weight) for corner, weight in neighbours(cells)]
+    linear = sum(value * weight for value, weight in gathered)
+    if not logarithmic:
+        return linear
+    positive = np.all([value > 0 for value, _ in gathered], axis=0)
+    with np.errstate(divide="ignore", invalid="ignore"):
+        logs = sum(np.log(np.where(positive, value, 1.0)) * weight for value, weight in gathered)
+    return np.where(positive, np.exp(logs), linear)
+
+
+def first_point(biases, mask):
+    index = np.argwhere(mask)[0] if np.ndim(mask) else ()
+    return [float(bias[tuple(index)]) for bias in biases]
+
+
+class Tables:
+    """Every table of one kit in one folder, read on first use."""
+
+    def __init__(self, folder=DEFAULT_FOLDER, kit=spice.KIT, environ=None):
+        environ = os.environ if environ is None else environ
+        root = environ.get("PDK_ROOT")
+        if not root:
+            raise TableError("PDK_ROOT is not set")
+        if not (pathlib.Path(root) / kit).is_dir():
+            raise TableError(f"kit {kit} is not installed under PDK_ROOT {root}")
+        self.folder = pathlib.Path(folder)
+        self.kit = kit
+        self.loaded = {}
+
+    def table(self, device, corner):
+        if device not in grid.POLARITY:
+            raise TableError(f"no table for device {device!r}, the tables hold {', '.join(grid.POLARITY)}")
+        key = (device, corner)
+        if key not in self.loaded:
+            self.loaded[key] = Table(table_path(self.folder, device, corner), self.kit, device, corner)
+        return self.loaded[key]
+
+    def lookup(self, device, corner, length_um, width_um, vgs, vds, vsb, allow_flagged=False):
+        """Interpolate a device's quantities at a corner; biases are magnitudes, VSB is |VBS| for the PMOS."""
+        return self.table(device, corner).point(length_um, width_um, vgs, vds, vsb, allow_flagged)
+
+    def noise(self, device, corner, length_um, width_um, vgs, vds, vsb):
+        return self.table(device, corner).noise(length_um, width_um, vgs, vds, vsb)

@@ -10,8 +10,8 @@ Two commands set up and run everything on a fresh machine, from the root of a cl
 
 | Command | What it does |
 | --- | --- |
-| `make` | installs the Python packages into build/venv, renders every netlist, draws every layout and runs sign-off |
-| `make test` | extracts the laid-out cells and runs the tests |
+| `make` | installs the Python packages into build/venv, builds the gm/ID tables, renders every netlist, draws every layout and runs sign-off |
+| `make test` | extracts the laid-out cells and runs the tests, which need the tables |
 
 Sign-off is the command `signoff`, which the machine provides. It is a required tool. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failed items, all of which stand in signoff/pending with their reasons.
 
@@ -44,6 +44,8 @@ The machine image provides these, and the build does not install them.
 
 | Target | Output |
 | --- | --- |
+| `tables` | build/tables/DEVICE_CORNER.npz, the gm/ID tables of the three devices at the five corners (the note gm/ID tables) |
+| `benchmark` | build time of one corner's tables against one model load per device, as given in the note Performance |
 | `netlist` | build/netlist/CELL.spice from design/CELL.yaml and whitefloor/templates |
 | `benches` | build/benches/*.sp, the sign-off testbenches rendered from benches/*.sp.j2 and the cell's parameter file |
 | `layout` | build/gds/CELL.gds from design/CELL.yaml |
@@ -57,10 +59,10 @@ The machine image provides these, and the build does not install them.
 | Folder | Contents |
 | --- | --- |
 | design | parameter files of the cells |
-| whitefloor | the tool: netlists, the ngspice runner, layout technology and generators, characterisation |
+| whitefloor | the tool: gm/ID tables, netlists, the ngspice runner, layout technology and generators, characterisation |
 | benches | templates of the characterisation and sign-off testbenches |
 | signoff | sign-off configuration, the locked limits and the pending list |
-| doc | sizing notes, the design review table and plots |
+| doc | sizing notes, the gm/ID tables, performance, the design review table and plots |
 | studies | one-off studies that settled a design question, run with `build/venv/bin/python studies/NAME.py` |
 | tests | tests, with our own inputs in tests/cases |
 

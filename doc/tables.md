@@ -1,0 +1,119 @@
+# gm/ID tables
+
+The gm/ID tables hold the DC operating point of every finger that the layout templates offer, at the five corners of the specification. The sizing tool reads them through `whitefloor.tables.lookup` instead of simulating each candidate size. Each corner is one ngspice run that loads the kit's models once and sweeps all fingers of all three devices together.
+
+## Devices and grid
+
+Every finger is swept as its own instance with nf = 1, exactly as the netlists write it and as Magic extracts it. The kit bins its models by finger width, so a table never crosses a bin.
+
+| Device | Lengths (um) | Finger widths (um) |
+| --- | --- | --- |
+| nfet_g5v0d10v5 | 0.5, 1, 2, 4 | 1, 2, 5 |
+| pfet_g5v0d10v5 | 0.5, 1, 2, 4 | 1, 2, 5 |
+| nfet_03v3_nvt | 0.5, 0.9 | 1, 2, 5 |
+
+The native device has model bins only from 0.5 um to 0.908 um, so its lengths stay inside that range.
+
+Biases are magnitudes for the PMOS, and VSB is |VBS|. The source is the reference of every bias.
+
+| Bias | From | To | Step |
+| --- | --- | --- | --- |
+| VGS | -0.5 V | 3.3 V | 25 mV |
+| VDS | 0 V | 50 mV | 6.25 mV |
+| VDS | 62.5 mV | 100 mV | 12.5 mV |
+| VDS | 125 mV | 400 mV | 25 mV |
+| VDS | 0.5 V | 3.3 V | 100 mV |
+| VSB | 0 V | 3.3 V | 100 mV |
+
+VGS starts below 0 V because the native device's threshold lies between -0.25 V and 0.11 V across corners and lengths, and its weak inversion would otherwise fall off the grid. The VDS steps shrink toward 0 V so that moderate inversion in triode stays within 3% at -40 C, where UT is only 20 mV. The 100 mV step in VSB keeps the strong body effect of nfet_g5v0d10v5 interpolable, which a 0.5 V step does not (design review finding R4).
+
+## Stored quantities
+
+| Name | Unit | Meaning | Interpolated in |
+| --- | --- | --- | --- |
+| id | A | drain current | logarithm |
+| gm, gds, gmb | S | gate, drain and body transconductance | logarithm |
+| vth, vdsat | V | threshold and saturation voltage, as the model reports them | value |
+| cgg | F | total gate capacitance | value |
+| cgs, cgd | F | -dQg/dVs and -dQg/dVd, positive for a normal device | value |
+
+Lookups interpolate trilinearly in VGS, VDS and VSB. The current and the conductances are interpolated in their logarithm wherever all eight grid corners around the point are positive, which makes weak-inversion current exact between VGS steps. Elsewhere, for example next to VDS = 0 V, they are interpolated in value.
+
+## Noise factors
+
+ngspice gives device noise only from a .noise analysis, so the noise factors come from one small .noise run per point of a coarse subgrid, in the same ngspice run as the tables. The drain current noise of a finger is modelled as
+
+S_id(f) = 4 k T gamma gm + Nf gm^2 / (W L f_ref) (f_ref / f)^EF
+
+with f_ref = 1 kHz and W and L in metres. This is the flicker form of section 1.3.3 of the reference thesis (Design of a rail-to-rail chopper instrumentation amplifier with input impedance boosting), with the kit's exponent EF kept instead of 1.
+
+| Subgrid | Points |
+| --- | --- |
+| VGS (V) | -0.3, 0, 0.3, 0.5, 0.7, 0.9, 1.1, 1.4, 1.8, 2.4, 3.3 |
+| VDS (V) | 0.5, 1.5, 3.0 |
+| VSB (V) | 0, 1, 2, 3 |
+| Frequencies (Hz) | 100, 1k, 10k |
+
+Each subgrid point lies on the main grid, so gm is a stored table value. The run reads each finger's noise parts from ngspice. gamma comes from the sum of all parts except the flicker part at 10 kHz, which includes the channel and the series and body resistances. Nf comes from the flicker part at 1 kHz, and EF from the flicker part at 100 Hz and 10 kHz. The native device has EF = 1.0, and the two 5 V devices have 0.88 to 0.89.
+
+Some subgrid points carry no noise factor, and lookups that touch them fail. At 0.5 V of VDS and high VGS, mostly on the native device, the kit's channel noise model returns a value that is not a number. At ff_cold, the 5 V devices at VGS = -0.3 V are so far off that gm is zero. The build prints how many points of each kind every table has.
+
+## Flagged points
+
+The tables flag every grid point where the model's gm/ID exceeds 1/UT at the corner's temperature, which no real device can do. A lookup whose eight grid corners include a flagged point raises `UnphysicalPoint` and names the bias. With `allow_flagged=True` it returns the values and sets `flagged`.
+
+On this grid the flags fall on nfet_g5v0d10v5, deep below threshold with the body reverse biased, at lengths of 1 um and more, VSB of 0.8 V and more, and currents below 0.32 pA. The PMOS has one flagged point at ss_hot and one at fs, both at VGS = 0 V and below 1e-40 A. The native device has no flagged point on this grid at any corner.
+
+## Using the tables
+
+```python
+from whitefloor.tables.lookup import Tables
+
+tables = Tables()
+point = tables.lookup("nfet_g5v0d10v5", "ss_hot", length_um=1.0, width_um=5.0, vgs=1.16, vds=1.55, vsb=1.5)
+noise = tables.noise("nfet_g5v0d10v5", "ss_hot", length_um=1.0, width_um=5.0, vgs=1.1, vds=1.5, vsb=1.5)
+print(point.id, point.gm_id, noise.gamma, noise.nf)
+```
+
+The biases may be numpy arrays, which are looked up together. Every request that the tables cannot answer raises `TableError` with a message that names what was asked.
+
+| Request | Error |
+| --- | --- |
+| a kit that is not under PDK_ROOT | kit nokit is not installed under PDK_ROOT |
+| a device without tables | no table for device |
+| a corner whose table file is missing | no table of DEVICE at corner CORNER |
+| a length or finger width not swept | no length ... in the table, it holds ... |
+| a bias more than 1 uV outside the grid | ... is outside the grid |
+| a truncated, garbled or inconsistent file | garbled or truncated table file, or the part that is wrong |
+| a point next to a flagged grid point | `UnphysicalPoint`, the model's gm/ID exceeds 1/UT |
+| noise next to a subgrid point without a factor | the model gives no noise |
+
+## Building
+
+`make tables` renders benches/gmid_tables.spice.j2 for each corner and runs the five corners side by side, one ngspice process each, with as many processes as there are cores available. Each run prints its progress as every VSB step and every group of noise points arrives. It writes build/tables/DEVICE_CORNER.npz and build/tables/index.json, which lists the files and the run time of each corner. The fifteen files take 1.5 GB on disk.
+
+## Accuracy
+
+The tests compare lookups with direct ngspice operating points at every corner. Each finger geometry is placed at the VSB values of finding R4 (0.25, 0.75, 1.5, 2.05, 2.5 and 3.3 V) in weak, moderate and strong inversion, with VGS at 0.1 V below, 0.1 V above and 0.6 V above the table's threshold. Every VGS sits in the middle of a 25 mV step and VDS in the middle of a 100 mV step, at 1.55 V. A second set of points lies in triode, at the middle of a step of each VDS segment. ID and gm must agree within 3%, and the test prints every comparison.
+
+The largest errors per corner, from `build/venv/bin/python -m pytest tests/test_tables_points.py -s` at COMMIT, are these. Each corner has 540 points in saturation and 480 in triode, and no point falls outside the grid.
+
+| Corner | Saturation, ID | Saturation, gm | Triode, ID | Triode, gm |
+| --- | --- | --- | --- | --- |
+| tt | 1.15% | 1.33% | 1.67% | 1.82% |
+| ss_hot | 0.84% | 1.08% | 1.40% | 1.57% |
+| ff_cold | 1.82% | 1.91% | 2.08% | 2.44% |
+| sf | 1.20% | 1.52% | 1.67% | 1.84% |
+| fs | 1.17% | 1.42% | 1.69% | 1.84% |
+
+The gm/ID of the points in saturation, over all corners and geometries, shows the three levels apart. For the native device at low VSB, the weak and moderate points sit at negative VGS.
+
+| Device | Weak (/V) | Moderate (/V) | Strong (/V) |
+| --- | --- | --- | --- |
+| nfet_g5v0d10v5 | 13.8 to 28.0 | 9.3 to 16.6 | 2.0 to 3.2 |
+| pfet_g5v0d10v5 | 16.7 to 31.9 | 11.2 to 16.3 | 2.6 to 3.1 |
+| nfet_03v3_nvt | 20.1 to 38.1 | 8.8 to 13.3 | 1.6 to 2.4 |
+
+The other stored quantities are checked at the same points with wider bars: gds within 10%, gmb, vdsat and cgg within 5%, vth within 5 mV, and cgs and cgd within 5% of cgg.
+
+tests/test_tables_noise.py compares the noise factors with a second .noise run, in which each finger drives a noiseless 1 ohm resistor. From 10 Hz to 100 MHz at tt and ss_hot, the spectrum that the factors predict agrees with the simulated one within 0.02% for all three devices, in the same run of the tests.
