@@ -24,6 +24,9 @@ The failing cases quote the figures of the review that found them. The two revie
    * - ``build/venv/bin/python -m whitefloor.chopping tests/cases/chopping_case_s1.yaml tests/cases/chopping_fixed_polarity.yaml``
      - 7aad59a
      - the five chopping rules and the loop model for both sequences
+   * - ``build/venv/bin/python -m pytest tests/test_tables_points.py -s``
+     - 2b5f89e
+     - table lookups against direct ngspice operating points at every corner
    * - ``build/venv/bin/python studies/switch_noise.py``
      - 7aad59a
      - the switch noise study, whose output is given under Studies
@@ -62,7 +65,7 @@ First review of the plan
      - A coarse VSB grid puts 15% to 18% of weak-inversion current error into lookups, and devices without DC current have no defined comparison.
      - high
      - VSB is swept in steps of at most 0.1 V to 3.3 V, and such devices are compared on on-conductance or excluded below a stated current floor.
-     - Not built yet. The tables and the agreement test come later.
+     - tests/test_tables_points.py compares table lookups with direct ngspice operating points at every corner, for every finger geometry at the six VSB values 0.25, 0.75, 1.5, 2.05, 2.5 and 3.3 V in weak, moderate and strong inversion. In its run at 2b5f89e the largest error was 1.82% in ID and 1.91% in gm, both at ff_cold, against the 3% bar. The note gm/ID tables gives every corner. The agreement test at 0 V, 1.65 V and 3.3 V common mode, with its on-conductance comparison, is not built yet.
    * - R5
      - CI does not finish within 60 minutes on a 2-core machine.
      - high

@@ -25,3 +25,13 @@ def fake_ngspice(tmp_path, monkeypatch):
         monkeypatch.setenv("PDK_ROOT", str(tmp_path / "pdk"))
 
     return put
+
+
+@pytest.fixture(scope="session")
+def built_tables():
+    """Return the tables that make tables wrote, read once for every test that needs them."""
+    from whitefloor.tables import build
+    from whitefloor.tables.lookup import Tables
+
+    print("reading build/tables", flush=True)
+    return Tables(build.DEFAULT_FOLDER)

@@ -14,6 +14,19 @@ DEVICE = "nfet_g5v0d10v5"
 SLOPE_V = 0.05
 
 
+STAND_IN_LIBRARY = "* stand-in model library\n"
+
+
+def fingerprint():
+    """Return the fingerprint of the stand-in kit that the kit fixture writes."""
+    import hashlib
+
+    digest = hashlib.sha256()
+    digest.update(b"sky130.lib.spice\0")
+    digest.update(STAND_IN_LIBRARY.encode())
+    return digest.hexdigest()
+
+
 def table_arrays(**changes):
     """Return the arrays of a small table whose current rises by e every 50 mV of VGS."""
     vgs = np.array([0.0, 0.5, 1.0])
@@ -31,8 +44,10 @@ def table_arrays(**changes):
     flicker[..., 1] = 4e-22
     arrays.update(
         format=np.int64(grid.FORMAT),
+        grid=np.str_(grid.signature()),
         kit=np.str_("sky130A"),
         models=np.str_("stand-in"),
+        fingerprint=np.str_(fingerprint()),
         device=np.str_(DEVICE),
         corner=np.str_("tt"),
         process=np.str_("tt"),
@@ -58,8 +73,10 @@ def table_arrays(**changes):
 
 @pytest.fixture
 def kit(tmp_path):
-    """Return an environment whose PDK_ROOT holds a stand-in sky130A."""
-    (tmp_path / "pdk" / "sky130A").mkdir(parents=True)
+    """Return an environment whose PDK_ROOT holds a stand-in sky130A with a one-line model library."""
+    library = tmp_path / "pdk" / spice.MODELS
+    library.parent.mkdir(parents=True)
+    library.write_text(STAND_IN_LIBRARY)
     return {"PDK_ROOT": str(tmp_path / "pdk")}
 
 
@@ -132,6 +149,12 @@ def test_kit_that_is_not_installed_fails(folder, kit):
         Tables(folder, kit="nokit", environ=kit)
 
 
+def test_kit_without_its_model_library_fails(folder, tmp_path):
+    (tmp_path / "bare" / "sky130A").mkdir(parents=True)
+    with pytest.raises(TableError, match="no sky130A model library"):
+        Tables(folder, environ={"PDK_ROOT": str(tmp_path / "bare")})
+
+
 def test_build_for_a_kit_that_is_not_installed_fails(tmp_path, kit):
     with pytest.raises(TableError, match="kit nokit is not installed"):
         build.build(["tt"], tmp_path / "out", kit="nokit", environ=kit)
@@ -173,9 +196,51 @@ def test_noise_factors_interpolate_on_the_subgrid(folder, kit):
     assert float(noise.exponent) == pytest.approx(0.9)
 
 
+def test_noise_follows_the_threshold_across_vsb(tmp_path, kit):
+    gamma = np.zeros((2, 1, 2, 2, 2))
+    gamma[:, :, 0, :, 0] = 0.5
+    gamma[:, :, 1, :, 0] = 1.0
+    gamma[:, :, 0, :, 1] = 0.3
+    gamma[:, :, 1, :, 1] = 0.6
+    build.save_table(build.table_path(tmp_path, DEVICE, "tt"), **table_arrays(gamma=gamma))
+
+    # Take VGS 0.75 V at VSB 0.5 V, where the threshold is 0.85 V. At the two
+    # VSB nodes the same overdrive of -0.1 V falls at VGS 0.6 V and 0.9 V,
+    # and the noise conductance gamma gm is blended in its logarithm.
+    noise = tables(tmp_path, kit).noise(DEVICE, "tt", 1.0, 5.0, 0.75, 0.55, 0.5)
+
+    def log_gm(vgs):
+        return math.log(1e-9 / SLOPE_V) + vgs / SLOPE_V
+
+    low = 0.8 * (math.log(0.5) + log_gm(0.5)) + 0.2 * (math.log(1.0) + log_gm(1.0))
+    high = 0.2 * (math.log(0.3) + log_gm(0.5)) + 0.8 * (math.log(0.6) + log_gm(1.0))
+    expected = math.exp(0.5 * low + 0.5 * high - log_gm(0.75))
+    print(f"gamma {float(noise.gamma):.4f} against {expected:.4f}")
+    assert float(noise.gamma) == pytest.approx(expected, rel=1e-5)
+
+
 def test_noise_outside_the_subgrid_fails(folder, kit):
-    with pytest.raises(TableError, match="VGS of the noise subgrid 0.3 V is outside the grid"):
+    with pytest.raises(TableError, match="VGS of the noise subgrid at the node's threshold 0.15 V is outside the grid"):
         tables(folder, kit).noise(DEVICE, "tt", 1.0, 5.0, 0.3, 0.55, 0.5)
+    with pytest.raises(TableError, match="VDS of the noise subgrid 0.05 V is outside the grid"):
+        tables(folder, kit).noise(DEVICE, "tt", 1.0, 5.0, 0.75, 0.05, 0.5)
+
+
+def test_noise_below_the_current_floor_fails(tmp_path, kit):
+    current = np.full((2, 1, 3, 3, 2), 2e-9, dtype=np.float32)
+    current[0, 0, 1:, :, :] = 0.5e-9
+    build.save_table(build.table_path(tmp_path, DEVICE, "tt"), **table_arrays(id=current))
+    assert float(tables(tmp_path, kit).noise(DEVICE, "tt", 4.0, 5.0, 0.75, 0.55, 0.5).gamma) == pytest.approx(0.8)
+    with pytest.raises(TableError, match="below the noise current floor of 1e-09 A"):
+        tables(tmp_path, kit).noise(DEVICE, "tt", 1.0, 5.0, 0.75, 0.55, 0.5)
+
+
+def test_noise_at_a_flagged_point_fails(tmp_path, kit):
+    unphysical = np.zeros((2, 1, 3, 3, 2), dtype=bool)
+    unphysical[0, 0, 2, :, :] = True
+    build.save_table(build.table_path(tmp_path, DEVICE, "tt"), **table_arrays(unphysical=unphysical))
+    with pytest.raises(UnphysicalPoint, match="no noise factor where the model's gm/ID exceeds 1/UT"):
+        tables(tmp_path, kit).noise(DEVICE, "tt", 1.0, 5.0, 0.75, 0.55, 0.5)
 
 
 def test_noise_next_to_a_point_without_model_noise_fails(tmp_path, kit):
@@ -223,6 +288,10 @@ def test_text_in_place_of_a_table_fails(folder, kit):
     ({"kit": np.str_("nokit")}, "built for kit nokit, not sky130A"),
     ({"corner": np.str_("ff_cold")}, "built for corner ff_cold, not tt"),
     ({"format": np.int64(0)}, "table format 0"),
+    ({"grid": np.str_("0" * 64)}, "built with another grid"),
+    ({"fingerprint": np.str_("0" * 64)}, "built from other model files"),
+    ({"temp": np.float64(25.0)}, "built at process tt and 25 C, the limits file gives tt and 27 C"),
+    ({"process": np.str_("ss")}, "built at process ss and 27 C"),
 ])
 def test_inconsistent_file_fails(tmp_path, kit, change, message):
     arrays = table_arrays(**change)

@@ -1,5 +1,6 @@
 """Noise factors of the tables against a second noise simulation"""
 
+import math
 import pathlib
 
 import pytest
@@ -7,52 +8,94 @@ import pytest
 from whitefloor import devices, spice, templating
 from whitefloor.characterise import corners as corner_file
 from whitefloor.tables import build, grid
-from whitefloor.tables.lookup import Tables
+from whitefloor.tables.errors import TableError
 
 DECK = pathlib.Path(__file__).parent / "cases" / "tables_noise.spice.j2"
 RUNS = spice.ROOT / "build" / "tests" / "tables_noise"
 BAND = (10.0, 1e8)
-TOLERANCE = 0.05
+FREQUENCIES = 8
 
-# Fingers and subgrid points, one per device
-POINTS = (
-    ("nfet_g5v0d10v5", 1.0, 5.0, 0.9, 1.5, 1.0),
-    ("pfet_g5v0d10v5", 1.0, 5.0, 1.1, 1.5, 0.0),
-    ("nfet_03v3_nvt", 0.9, 5.0, 0.3, 1.5, 0.0),
+# Bars
+#
+# Where white noise is most of the density the bar is 5%, and 10% where
+# flicker noise is.
+WHITE_TOLERANCE = 0.05
+FLICKER_TOLERANCE = 0.10
+
+# Fingers and biases, all off the noise subgrid in VGS, VDS and most VSB
+FINGERS = (
+    ("nfet_g5v0d10v5", 1.0), ("nfet_g5v0d10v5", 4.0),
+    ("pfet_g5v0d10v5", 1.0), ("pfet_g5v0d10v5", 4.0),
+    ("nfet_03v3_nvt", 0.5), ("nfet_03v3_nvt", 0.9),
 )
+BODY_BIASES = (0.25, 0.75, 1.5, 2.05, 2.5, 3.3)
+LEVELS = {"weak": -0.1, "moderate": 0.1, "strong": 0.6}
+DRAIN_BIASES = (0.3, 1.55)
 
 
-@pytest.mark.parametrize("corner_name", ["tt", "ss_hot"])
-def test_noise_factors_predict_a_second_simulation(tmp_path, corner_name):
-    tables = Tables(build.DEFAULT_FOLDER)
-    corner = corner_file.load_corners(corner_file.LIMITS, [corner_name])[0]
-    points = [
-        {"device": device, "model": devices.model_name(device), "polarity": grid.POLARITY[device],
-         "length_um": length, "width_um": width, "vgs": vgs, "vds": vds, "vsb": vsb}
-        for device, length, width, vgs, vds, vsb in POINTS
-    ]
-    deck = templating.render(
-        DECK, corner=corner_name, process=corner["process"], temp=corner["temp"],
-        models=spice.models_path().as_posix(), points=points, band=BAND,
-    )
-    frequencies = 8
-    output = spice.run(spice.Job(f"noise {corner_name}", "noise", deck, RUNS / corner_name, ("density",), frequencies * len(points)))
+def plan(tables, corner):
+    points = []
+    for device, length in FINGERS:
+        for vsb in BODY_BIASES:
+            threshold = float(tables.lookup(device, corner, length, 5.0, 2.0, 1.55, vsb).vth)
+            for level, offset in LEVELS.items():
+                for vds in DRAIN_BIASES:
+                    vgs = math.floor((threshold + offset) / 0.025) * 0.025 + 0.0125
+                    points.append({
+                        "device": device, "model": devices.model_name(device), "polarity": grid.POLARITY[device],
+                        "length_um": length, "width_um": 5.0, "level": level, "vgs": round(vgs, 6), "vds": vds, "vsb": vsb,
+                    })
+    return points
+
+
+@pytest.fixture(scope="module")
+def measured(built_tables):
+    """Run one deck per corner that takes the drain noise of every point in turn."""
+    tables = built_tables
+    corner_list = corner_file.load_corners(corner_file.LIMITS, list(build.CORNERS))
+    models = spice.models_path().as_posix()
+    plans, jobs = {}, []
+    for corner in corner_list:
+        points = plan(tables, corner["name"])
+        plans[corner["name"]] = (corner, points)
+        deck = templating.render(DECK, corner=corner["name"], process=corner["process"], temp=corner["temp"], models=models, points=points, band=BAND)
+        jobs.append(spice.Job(f"noise {corner['name']}", "noise", deck, RUNS / corner["name"], ("density",), FREQUENCIES * len(points)))
+    outputs = spice.run_all(jobs)
+    return tables, {name: (plans[name], outputs[f"noise {name}"].records["density"]) for name in plans}
+
+
+@pytest.mark.parametrize("corner_name", build.CORNERS)
+def test_noise_factors_predict_a_second_simulation(measured, corner_name):
+    tables, results = measured
+    (corner, points), records = results[corner_name]
     temperature = corner["temp"] + 273.15
-    failures = []
+    failures, refused, compared = [], [], 0
+    worst = {"white": 0.0, "flicker": 0.0}
     for index, point in enumerate(points):
         arguments = (point["device"], corner_name, point["length_um"], point["width_um"], point["vgs"], point["vds"], point["vsb"])
+        label = f"{corner_name} {point['device']} l={point['length_um']:g} {point['level']:8s} VGS {point['vgs']:.4f} VDS {point['vds']:.2f} VSB {point['vsb']:.2f}"
+        densities = [record for record in records if int(record[0]) == index]
+        assert len(densities) == FREQUENCIES
+        try:
+            noise = tables.noise(*arguments)
+        except TableError as error:
+            print(f"{label}: refused, {error}")
+            refused.append(label)
+            continue
         gm = float(tables.lookup(*arguments).gm)
-        noise = tables.noise(*arguments)
         area = point["length_um"] * point["width_um"] * 1e-12
-        for record in output.records["density"]:
-            if int(record[0]) != index:
-                continue
-            frequency, density = record[1], record[2]
-            white = 4 * build.BOLTZMANN * temperature * float(noise.gamma) * gm
+        white = 4 * build.BOLTZMANN * temperature * float(noise.gamma) * gm
+        for _, frequency, density in densities:
             flicker = float(noise.nf) * gm ** 2 / (area * grid.FLICKER_REFERENCE_HZ) * (grid.FLICKER_REFERENCE_HZ / frequency) ** float(noise.exponent)
             error = (white + flicker) / density ** 2 - 1
-            line = f"{corner_name} {point['device']} at {frequency:8.0e} Hz: table {white + flicker:.4e} A^2/Hz, simulated {density ** 2:.4e}, {error:+.2%}"
-            print(line)
-            if abs(error) > TOLERANCE:
+            kind = "white" if white > flicker else "flicker"
+            worst[kind] = max(worst[kind], abs(error))
+            bar = WHITE_TOLERANCE if kind == "white" else FLICKER_TOLERANCE
+            line = f"{label} at {frequency:6.0e} Hz: table {white + flicker:.4e} A^2/Hz, simulated {density ** 2:.4e}, {error:+.2%} ({kind})"
+            if abs(error) > bar:
                 failures.append(line)
-    assert not failures, "\n".join(failures)
+        compared += 1
+        print(f"{label}: gamma {float(noise.gamma):.3f}, worst so far white {worst['white']:.2%}, flicker {worst['flicker']:.2%}")
+    print(f"{corner_name}: {compared} points compared, {len(refused)} refused, worst white {worst['white']:.2%}, worst flicker {worst['flicker']:.2%}")
+    assert compared > 0.9 * len(points), f"{len(refused)} of {len(points)} points refused"
+    assert not failures, f"{len(failures)} densities beyond their bars:\n" + "\n".join(failures)

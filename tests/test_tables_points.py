@@ -10,11 +10,10 @@ from whitefloor import devices, spice, templating
 from whitefloor.characterise import corners as corner_file
 from whitefloor.tables import build, grid
 from whitefloor.tables.errors import TableError, UnphysicalPoint
-from whitefloor.tables.lookup import Tables
 
 DECK = pathlib.Path(__file__).parent / "cases" / "tables_points.spice.j2"
 RUNS = spice.ROOT / "build" / "tests" / "tables_points"
-NAMES = ("id", "gm", "gds", "gmbs", "vth", "vdsat", "cgg", "cgs", "cgd")
+NAMES = ("id", "gm", "gds", "gmbs", "vth", "vdsat", "cgg", "cgs", "cgd", "cgso", "cgdo", "cgbo")
 
 # Bias points
 #
@@ -63,10 +62,9 @@ def plan_points(tables, corner):
 
 
 @pytest.fixture(scope="module")
-def measured():
+def measured(built_tables):
     """Plan the points of every corner from the tables and run one direct operating point per corner."""
-    print("reading build/tables", flush=True)
-    tables = Tables(build.DEFAULT_FOLDER)
+    tables = built_tables
     corner_list = corner_file.load_corners(corner_file.LIMITS, list(build.CORNERS))
     models = spice.models_path()
     plans, jobs = {}, []
@@ -142,14 +140,19 @@ def test_other_quantities_agree_with_ngspice(measured, corner):
     for point, record in zip(points, records):
         values = dict(zip(NAMES, record[1:]))
         looked = tables.lookup(point["device"], corner, point["length_um"], point["width_um"], point["vgs"], point["vds"], point["vsb"])
+        total = {
+            "cgg": values["cgg"] + values["cgso"] + values["cgdo"] + values["cgbo"],
+            "cgs": values["cgso"] - values["cgs"],
+            "cgd": values["cgdo"] - values["cgd"],
+        }
         checks = {
             "gds": (float(looked.gds), abs(values["gds"]), 0.1 * abs(values["gds"])),
             "gmb": (float(looked.gmb), abs(values["gmbs"]), 0.05 * abs(values["gmbs"])),
             "vth": (float(looked.vth), values["vth"], 0.005),
             "vdsat": (float(looked.vdsat), values["vdsat"], 0.05 * abs(values["vdsat"]) + 0.002),
-            "cgg": (float(looked.cgg), values["cgg"], 0.05 * values["cgg"]),
-            "cgs": (float(looked.cgs), -values["cgs"], 0.05 * values["cgg"]),
-            "cgd": (float(looked.cgd), -values["cgd"], 0.05 * values["cgg"]),
+            "cgg": (float(looked.cgg), total["cgg"], 0.05 * total["cgg"]),
+            "cgs": (float(looked.cgs), total["cgs"], 0.05 * total["cgg"]),
+            "cgd": (float(looked.cgd), total["cgd"], 0.05 * total["cgg"]),
         }
         for name, (table_value, direct, bar) in checks.items():
             if abs(table_value - direct) > bar:
@@ -158,8 +161,8 @@ def test_other_quantities_agree_with_ngspice(measured, corner):
     assert not failures, "\n".join(failures)
 
 
-def test_flagged_points_of_the_long_nmos_are_refused():
-    tables = Tables(build.DEFAULT_FOLDER)
+def test_flagged_points_of_the_long_nmos_are_refused(built_tables):
+    tables = built_tables
     table = tables.table("nfet_g5v0d10v5", "tt")
     place = table.geometry(4.0, 5.0)
     flagged = np.argwhere(table.data["unphysical"][place])

@@ -2,6 +2,7 @@
 
 import concurrent.futures
 import dataclasses
+import hashlib
 import math
 import os
 import pathlib
@@ -74,6 +75,16 @@ def models_path(environ=None, kit=KIT):
     if not path.is_file():
         raise SpiceError(f"no {kit} model library at {path}")
     return path
+
+
+def model_fingerprint(models):
+    """Return a digest of the model library and every file beside it, which it includes."""
+    folder = pathlib.Path(models).parent
+    digest = hashlib.sha256()
+    for path in sorted(item for item in folder.rglob("*") if item.is_file()):
+        digest.update(path.relative_to(folder).as_posix().encode() + b"\0")
+        digest.update(path.read_bytes())
+    return digest.hexdigest()
 
 
 def prepare_folder(folder):
@@ -175,8 +186,8 @@ def check_errors(text, source):
 
 # Binary raw files
 
-def read_raw(path, finite=True):
-    """Return the vectors of a real binary raw file that ngspice's write command made, by name.
+def read_raw_table(path, finite=True):
+    """Return the vector names and the values, one row per point, of a real binary raw file.
 
     Values that are not finite fail the read unless finite is False.
     """
@@ -220,6 +231,12 @@ def read_raw(path, finite=True):
         raise SpiceError(f"{relative(path)}: raw file holds values that are not finite")
     if len(set(names)) != len(names):
         raise SpiceError(f"{relative(path)}: raw file names a vector twice")
+    return names, values
+
+
+def read_raw(path, finite=True):
+    """Return the vectors of a real binary raw file that ngspice's write command made, by name."""
+    names, values = read_raw_table(path, finite)
     return {name: values[:, index].copy() for index, name in enumerate(names)}
 
 

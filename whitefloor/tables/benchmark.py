@@ -27,6 +27,31 @@ def lane(label, groups, corner, models, folder):
     return seconds, collectors
 
 
+LOAD_DECK = """* model load alone
+.lib {models} {process}
+.temp {temp}
+VG g 0 1
+VD d 0 1
+X0 d g 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=5 l=1 nf=1
+.control
+op
+echo load begin
+echo load end
+.endc
+.end
+"""
+
+
+def load_lane(corner, models, folder, repeats=3):
+    """Time a deck that loads the models and solves one operating point, a few times over."""
+    seconds = []
+    for number in range(repeats):
+        deck = LOAD_DECK.format(models=pathlib.Path(models).as_posix(), process=corner["process"], temp=corner["temp"])
+        output = spice.run(spice.Job(f"model load {number + 1}/{repeats}", "load", deck, folder / f"model_load_{number}", (), 0))
+        seconds.append(output.seconds)
+    return seconds
+
+
 def numbered(finger_list):
     """Renumber fingers from 0, as a deck of their own expects."""
     return [dict(finger, index=index) for index, finger in enumerate(finger_list)]
@@ -61,7 +86,8 @@ def main(argv=None):
     folder = pathlib.Path(arguments.out)
     finger_list = build.fingers(build.DEVICES)
 
-    # Three lanes run side by side, one ngspice process each, so that all see the same machine.
+    # Run the three lanes and the load timing side by side, one ngspice
+    # process each, so that all see the same machine.
     lanes = {
         "one load per corner": [finger_list],
         "one load per device": [numbered([f for f in finger_list if f["geometry"].device == device]) for device in build.DEVICES],
@@ -69,14 +95,17 @@ def main(argv=None):
     }
     print(f"benchmark: corner {arguments.corner}, {len(finger_list)} fingers, lanes {', '.join(lanes)}", flush=True)
     try:
-        with concurrent.futures.ThreadPoolExecutor(max_workers=len(lanes)) as pool:
+        with concurrent.futures.ThreadPoolExecutor(max_workers=len(lanes) + 1) as pool:
             futures = {label: pool.submit(lane, label.replace(" ", "_"), groups, corner, models, folder) for label, groups in lanes.items()}
+            loads = pool.submit(load_lane, corner, models, folder)
             results = {label: future.result() for label, future in futures.items()}
+            load_seconds = loads.result()
     except (spice.SpiceError, TableError) as error:
         print(f"benchmark: {error}", file=sys.stderr)
         return 1
 
     # Report
+    print(f"benchmark: model load and one operating point alone, {', '.join(f'{value:.1f} s' for value in load_seconds)}")
     reference_seconds, (reference,) = results["one load per corner"]
     print(f"benchmark: grid of {len(grid.vgs_axis())} x {len(grid.vds_axis())} x {len(grid.vsb_axis())} biases and {len(grid.noise_points())} noise points per finger")
     for label, (seconds, collectors) in results.items():

@@ -53,7 +53,7 @@ def render(corner, models, finger_list):
         temp=corner["temp"],
         models=pathlib.Path(models).as_posix(),
         fingers=finger_list,
-        spice_names=[grid.SPICE_NAMES[name] for name in grid.QUANTITIES],
+        spice_names=[grid.SPICE_NAMES[name] for name in grid.QUANTITIES] + list(grid.OVERLAPS),
         vgs=grid.VGS,
         vds_segments=grid.VDS_SEGMENTS,
         vsb_axis=list(grid.vsb_axis()),
@@ -90,6 +90,8 @@ class Collector:
         }
         self.sweeps = set()
         self.noise_done = set()
+        self.noise_points = grid.noise_points()
+        self.noise_layout = None
         self.invalid = {}
         self.started = time.monotonic()
 
@@ -126,14 +128,20 @@ class Collector:
         start = sum(len(previous) for previous in self.segments[:segment])
         for finger in self.fingers:
             stored = self.values[finger["index"]]
-            for name in grid.QUANTITIES:
+            read = {}
+            for name in grid.QUANTITIES + grid.OVERLAPS:
                 key = self.vector(finger, name)
                 if key not in vectors:
                     self.fail(f"{spice.relative(path)} has no vector {key}")
-                data = vectors[key].reshape(rows).T
-                if name in grid.NEGATED:
-                    data = -data
-                stored[name][:, start:start + len(drains), outer] = data
+                read[name] = vectors[key].reshape(rows).T
+
+            # Add the overlaps, and turn ngspice's dQg/dVs and dQg/dVd into
+            # positive capacitances of a normal device.
+            read["cgg"] = read["cgg"] + read["cgso"] + read["cgdo"] + read["cgbo"]
+            read["cgs"] = read["cgso"] - read["cgs"]
+            read["cgd"] = read["cgdo"] - read["cgd"]
+            for name in grid.QUANTITIES:
+                stored[name][:, start:start + len(drains), outer] = read[name]
         path.unlink()
         self.sweeps.add((outer, segment))
         if segment == len(self.segments) - 1:
@@ -148,7 +156,7 @@ class Collector:
 
     @staticmethod
     def vector(finger, name):
-        spice_name = grid.SPICE_NAMES[name]
+        spice_name = grid.SPICE_NAMES.get(name, name)
         vector = f"@m.x{finger['index']}.{finger['instance']}[{spice_name}]"
         # ngspice wraps the quantities that it files as currents or voltages.
         if name == "id":
@@ -161,41 +169,63 @@ class Collector:
         if len(values) != 4:
             self.fail(f"noise record {values} does not have four fields")
         index = int(values[0])
-        points = grid.noise_points()
+        points = self.noise_points
         if index in self.noise_done or not 0 <= index < len(points):
             self.fail(f"noise point {index} is out of place")
         if max(abs(a - b) for a, b in zip(values[1:], points[index])) > 1e-6:
             self.fail(f"noise point {index} is at {values[1:]}, expected {points[index]}")
         path = self.folder / f"noise_{index}.raw"
-        vectors = spice.read_raw(path, finite=False)
-        frequency = vectors.get("frequency")
-        if frequency is None or len(frequency) != len(grid.NOISE_FREQUENCIES):
-            self.fail(f"{spice.relative(path)} does not hold the noise frequencies {grid.NOISE_FREQUENCIES}")
-        if np.max(np.abs(frequency / np.array(grid.NOISE_FREQUENCIES) - 1)) > 1e-6:
+        names, table = spice.read_raw_table(path, finite=False)
+        columns = self.noise_columns(names, path)
+        frequency = table[:, columns["frequency"]]
+        if len(frequency) != len(grid.NOISE_FREQUENCIES) or np.max(np.abs(frequency / np.array(grid.NOISE_FREQUENCIES) - 1)) > 1e-6:
             self.fail(f"{spice.relative(path)}: frequencies {list(frequency)} differ from {grid.NOISE_FREQUENCIES}")
         reference = grid.NOISE_FREQUENCIES.index(grid.FLICKER_REFERENCE_HZ)
         position = self.noise_position(points[index])
-        for finger in self.fingers:
-            prefix = f"onoise.m.x{finger['index']}.{finger['instance']}"
-            if prefix not in vectors or prefix + ".1overf" not in vectors:
-                self.fail(f"{spice.relative(path)} has no noise of {prefix}")
-            stored = self.noise[finger["index"]]
-            parts = [key for key in vectors if key == prefix or key.startswith(prefix + ".")]
-            if not all(np.all(np.isfinite(vectors[key])) for key in parts):
+
+        # Sum the white parts alone, because subtracting 1/f from the total
+        # loses them where flicker noise dominates.
+        squares = np.where(np.isfinite(table), table, 0.0) ** 2
+        broken = ~np.isfinite(table).all(axis=0)
+        white = squares[-1] @ columns["white"].T
+        flicker = squares[:, columns["flicker"]]
+        unusable = (columns["parts"] @ broken) > 0
+        for number, finger in enumerate(self.fingers):
+            if unusable[number]:
                 self.invalid.setdefault(finger["index"], []).append(points[index])
                 continue
-            # Sum the white parts alone, because subtracting 1/f from the
-            # total loses them where flicker noise dominates.
-            white = sum(vectors[key] ** 2 for key in parts if key not in (prefix, prefix + ".1overf"))
-            flicker = vectors[prefix + ".1overf"] ** 2
-            stored["white"][position] = white[-1]
-            stored["flicker_low"][position] = flicker[0]
-            stored["flicker_reference"][position] = flicker[reference]
-            stored["flicker_high"][position] = flicker[-1]
+            stored = self.noise[finger["index"]]
+            stored["white"][position] = white[number]
+            stored["flicker_low"][position] = flicker[0, number]
+            stored["flicker_reference"][position] = flicker[reference, number]
+            stored["flicker_high"][position] = flicker[-1, number]
         path.unlink()
         self.noise_done.add(index)
         if len(self.noise_done) % (len(grid.NOISE_VGS) * len(grid.NOISE_VDS)) == 0:
             print(f"{self.name()}: noise points {len(self.noise_done)}/{len(points)} after {time.monotonic() - self.started:.0f} s", flush=True)
+
+    def noise_columns(self, names, path):
+        """Return which raw file columns hold each finger's noise parts, worked out once per run."""
+        if self.noise_layout is not None and self.noise_layout[0] == names:
+            return self.noise_layout[1]
+        if "frequency" not in names:
+            self.fail(f"{spice.relative(path)} has no frequency vector")
+        parts = np.zeros((len(self.fingers), len(names)))
+        white = np.zeros((len(self.fingers), len(names)))
+        flicker = []
+        for number, finger in enumerate(self.fingers):
+            prefix = f"onoise.m.x{finger['index']}.{finger['instance']}"
+            if prefix not in names or prefix + ".1overf" not in names:
+                self.fail(f"{spice.relative(path)} has no noise of {prefix}")
+            for column, name in enumerate(names):
+                if name == prefix or name.startswith(prefix + "."):
+                    parts[number, column] = 1
+                    if name not in (prefix, prefix + ".1overf"):
+                        white[number, column] = 1
+            flicker.append(names.index(prefix + ".1overf"))
+        columns = {"frequency": names.index("frequency"), "parts": parts, "white": white, "flicker": flicker}
+        self.noise_layout = (list(names), columns)
+        return columns
 
     @staticmethod
     def noise_position(point):
@@ -206,8 +236,9 @@ class Collector:
 
     def finish(self, out_folder, kit, models):
         """Check that every point arrived, derive the noise factors and flags, and write one file per device."""
+        self.fingerprint = spice.model_fingerprint(models)
         expected = len(self.vsb) * len(self.segments)
-        if len(self.sweeps) != expected or len(self.noise_done) != len(grid.noise_points()):
+        if len(self.sweeps) != expected or len(self.noise_done) != len(self.noise_points):
             self.fail(f"{len(self.sweeps)} of {expected} sweeps and {len(self.noise_done)} noise points arrived")
         temperature = self.corner["temp"] + 273.15
         thermal_voltage = BOLTZMANN * temperature / CHARGE
@@ -231,21 +262,21 @@ class Collector:
                     if not np.all(np.isfinite(values[name])):
                         self.fail(f"{finger['geometry'].key}: {name} has points that no sweep filled")
                     arrays[name][place] = values[name]
-                gm = self.noise_gm(values["gm"])
+                gm = self.noise_grid(values["gm"])
                 noise = self.noise[finger["index"]]
                 area = finger["width_um"] * finger["length_um"] * 1e-12
                 ratio = grid.NOISE_FREQUENCIES[-1] / grid.NOISE_FREQUENCIES[0]
                 for point in self.invalid.get(finger["index"], []):
                     model_gap[place + self.noise_position(point)] = True
-                off[place] = gm <= 0
+                off[place] = (gm <= 0) | (self.noise_grid(values["id"]) < grid.NOISE_CURRENT_FLOOR)
                 with np.errstate(divide="ignore", invalid="ignore"):
                     conducting = gm > 0
                     gamma[place] = np.where(conducting, noise["white"] / (4 * BOLTZMANN * temperature * gm), np.nan)
                     flicker[place] = np.where(conducting, noise["flicker_reference"] * grid.FLICKER_REFERENCE_HZ * area / gm ** 2, np.nan)
                     exponent[place] = np.log(noise["flicker_low"] / noise["flicker_high"]) / math.log(ratio)
             # Keep out of every lookup the points where the model's noise is
-            # not a number and those where the finger is so far off that gm
-            # is zero. Any other gap is a fault of the run.
+            # not a number and those where the finger carries less than the
+            # current floor. Any other gap is a fault of the run.
             noise_valid = np.isfinite(gamma) & np.isfinite(flicker) & np.isfinite(exponent)
             unexplained = np.count_nonzero(~noise_valid & ~model_gap & ~off)
             if unexplained:
@@ -253,7 +284,7 @@ class Collector:
             noise_valid &= ~model_gap & ~off
             print(
                 f"{self.name()}: {device} has {np.count_nonzero(model_gap)} noise points without model noise"
-                f" and {np.count_nonzero(off & ~model_gap)} with zero gm, both kept out of lookups",
+                f" and {np.count_nonzero(off & ~model_gap)} below {grid.NOISE_CURRENT_FLOOR:g} A, both kept out of lookups",
                 flush=True,
             )
             current = arrays["id"].astype(np.float64)
@@ -264,8 +295,10 @@ class Collector:
             save_table(
                 path,
                 format=np.int64(grid.FORMAT),
+                grid=np.str_(grid.signature()),
                 kit=np.str_(kit),
                 models=np.str_(pathlib.Path(models).as_posix()),
+                fingerprint=np.str_(self.fingerprint),
                 device=np.str_(device),
                 corner=np.str_(self.corner["name"]),
                 process=np.str_(self.corner["process"]),
@@ -291,12 +324,12 @@ class Collector:
             written.append(path)
         return written
 
-    def noise_gm(self, gm):
-        """Return gm at every noise point, read from the main grid."""
+    def noise_grid(self, table):
+        """Return a stored quantity at every noise point, read from the main grid."""
         rows = [self.index(self.vgs, value) for value in grid.NOISE_VGS]
         columns = [self.index(self.vds, value) for value in grid.NOISE_VDS]
         layers = [self.index(self.vsb, value) for value in grid.NOISE_VSB]
-        return gm[np.ix_(rows, columns, layers)].astype(np.float64)
+        return table[np.ix_(rows, columns, layers)].astype(np.float64)
 
     def index(self, axis, value):
         match = np.flatnonzero(np.abs(axis - value) < 1e-9)

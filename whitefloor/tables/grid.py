@@ -1,12 +1,20 @@
 """Sweep grid of the gm/ID tables"""
 
 import dataclasses
+import hashlib
 
 import numpy as np
 
 from whitefloor import devices
 
-FORMAT = 1
+FORMAT = 2
+
+
+def axis(start, stop, step):
+    """Return the points of one linear sweep, as ngspice steps it."""
+    count = int(round((stop - start) / step)) + 1
+    return np.round(start + step * np.arange(count), 9)
+
 
 # Bias axes, in volts
 #
@@ -27,9 +35,8 @@ SPICE_NAMES = {
     "cgg": "cgg", "cgs": "cgs", "cgd": "cgd",
 }
 
-# ngspice gives cgs and cgd as dQg/dVs and dQg/dVd. Store them with the
-# opposite sign, so that both are positive capacitances of a normal device.
-NEGATED = ("cgs", "cgd")
+# Overlap capacitances, which ngspice keeps out of cgg, cgs and cgd
+OVERLAPS = ("cgso", "cgdo", "cgbo")
 
 # Quantities that are positive wherever the device conducts, interpolated in
 # their logarithm so that weak-inversion current comes out exact
@@ -38,19 +45,20 @@ LOGARITHMIC = ("id", "gm", "gds", "gmb")
 # Noise subgrid
 #
 # Every noise point lies on the main grid, so its gm is a stored table value.
-NOISE_VGS = (-0.3, 0.0, 0.3, 0.5, 0.7, 0.9, 1.1, 1.4, 1.8, 2.4, 3.3)
-NOISE_VDS = (0.5, 1.5, 3.0)
-NOISE_VSB = (0.0, 1.0, 2.0, 3.0)
+# The VGS steps are fine because gamma moves from weak to strong inversion
+# within a few hundred millivolts. Lookups follow the threshold across VDS and
+# VSB, so that those two axes can stay coarse.
+NOISE_VGS = tuple(float(value) for value in np.concatenate([axis(-0.5, 2.0, 0.05), axis(2.1, 3.3, 0.1)]))
+NOISE_VDS = (0.1, 0.2, 0.275, 0.35, 0.5, 1.0, 1.5, 2.2, 3.3)
+NOISE_VSB = (0.0, 0.5, 1.0, 1.5, 2.0, 2.5, 3.3)
 NOISE_FREQUENCIES = (100.0, 1e3, 1e4)
 FLICKER_REFERENCE_HZ = 1e3
 
+# Noise factors of fingers below this drain current are kept out of lookups,
+# because gamma there runs to absurd values where gm is a leakage slope.
+NOISE_CURRENT_FLOOR = 1e-9
+
 POLARITY = {"nfet_g5v0d10v5": "n", "pfet_g5v0d10v5": "p", "nfet_03v3_nvt": "n"}
-
-
-def axis(start, stop, step):
-    """Return the points of one linear sweep, as ngspice steps it."""
-    count = int(round((stop - start) / step)) + 1
-    return np.round(start + step * np.arange(count), 9)
 
 
 def vgs_axis():
@@ -92,3 +100,11 @@ def geometries(device):
 def noise_points():
     """Return the noise subgrid as (vgs, vds, vsb) triples, VGS fastest."""
     return [(vgs, vds, vsb) for vsb in NOISE_VSB for vds in NOISE_VDS for vgs in NOISE_VGS]
+
+
+def signature():
+    """Return a digest of everything that fixes a table's contents besides the kit and corner."""
+    parts = (FORMAT, VGS, VDS_SEGMENTS, VSB, QUANTITIES, OVERLAPS, NOISE_VGS, NOISE_VDS, NOISE_VSB,
+             NOISE_FREQUENCIES, FLICKER_REFERENCE_HZ, NOISE_CURRENT_FLOOR, devices.FINGER_WIDTHS_UM,
+             sorted(devices.LENGTHS_UM.items()))
+    return hashlib.sha256(repr(parts).encode()).hexdigest()

@@ -8,6 +8,7 @@ import zipfile
 import numpy as np
 
 from whitefloor import spice
+from whitefloor.characterise import corners as corner_file
 from whitefloor.tables import grid
 from whitefloor.tables.build import DEFAULT_FOLDER, table_path
 from whitefloor.tables.errors import TableError, UnphysicalPoint
@@ -18,7 +19,7 @@ from whitefloor.tables.errors import TableError, UnphysicalPoint
 # 3.3 V written by another program is not refused for rounding.
 EDGE = 1e-6
 
-META = ("format", "kit", "models", "device", "corner", "process", "temp", "generator")
+META = ("format", "grid", "kit", "models", "fingerprint", "device", "corner", "process", "temp", "generator")
 AXES = ("lengths_um", "widths_um", "vgs", "vds", "vsb", "noise_vgs", "noise_vds", "noise_vsb")
 NOISE = ("gamma", "flicker_nf", "flicker_exponent")
 
@@ -59,7 +60,7 @@ class Noise:
 class Table:
     """The tables of one device at one corner, as read from its file."""
 
-    def __init__(self, path, kit, device, corner):
+    def __init__(self, path, kit, device, corner, expected):
         self.path = pathlib.Path(path)
         source = spice.relative(self.path)
         if not self.path.is_file():
@@ -75,6 +76,7 @@ class Table:
         except (OSError, ValueError, EOFError, zipfile.BadZipFile, KeyError) as error:
             raise TableError(f"{source}: garbled or truncated table file ({error})") from error
         self.check(contents, source, kit, device, corner)
+        self.check_source(contents, source, expected)
         self.data = contents
         self.lengths = contents["lengths_um"]
         self.widths = contents["widths_um"]
@@ -83,6 +85,7 @@ class Table:
         self.device = device
         self.corner = corner
         self.source = source
+        self.subgrid_gm = None
 
     @staticmethod
     def check(contents, source, kit, device, corner):
@@ -110,6 +113,19 @@ class Table:
         for key in NOISE:
             if not np.all(np.isfinite(contents[key][valid])):
                 raise TableError(f"{source}: {key} holds values that are not finite at valid noise points")
+
+    @staticmethod
+    def check_source(contents, source, expected):
+        """Refuse a table built with another grid, other models or another corner definition."""
+        if str(contents["grid"]) != grid.signature():
+            raise TableError(f"{source}: table was built with another grid (run make tables)")
+        if str(contents["fingerprint"]) != expected["fingerprint"]:
+            raise TableError(f"{source}: table was built from other model files than the installed kit's (run make tables)")
+        if str(contents["process"]) != expected["process"] or abs(float(contents["temp"]) - expected["temp"]) > 1e-9:
+            raise TableError(
+                f"{source}: table was built at process {str(contents['process'])} and {float(contents['temp']):g} C,"
+                f" the limits file gives {expected['process']} and {expected['temp']:g} C (run make tables)"
+            )
 
     def geometry(self, length_um, width_um):
         """Return the indices of a finger geometry, or fail naming what the table holds."""
@@ -141,23 +157,65 @@ class Table:
         return Point(flagged=flagged, **values)
 
     def noise(self, length_um, width_um, vgs, vds, vsb):
-        """Interpolate the noise factors on the coarse noise subgrid."""
+        """Interpolate the noise factors on the subgrid, following the threshold across VDS and VSB.
+
+        At each of the four subgrid nodes around VDS and VSB, the factors are
+        read at the node's threshold plus the point's overdrive, so that a
+        coarse VSB step does not blend weak inversion with strong. The white
+        noise is interpolated as the noise conductance gamma gm, which stays
+        smooth in triode where gamma alone does not.
+        """
         place = self.geometry(length_um, width_um)
         biases = np.broadcast_arrays(*(np.asarray(value, dtype=float) for value in (vgs, vds, vsb)))
-        cells = [locate(axis, value, label + " of the noise subgrid", self) for axis, value, label in zip(self.noise_axes, biases, ("VGS", "VDS", "VSB"))]
-        invalid = corners_any(~self.data["noise_valid"][place], cells)
+        point = self.point(length_um, width_um, *biases, allow_flagged=True)
+        label = f"{self.device} l={length_um:g} w={width_um:g} at {self.corner}"
+        if np.any(point.flagged):
+            where = first_point(biases, point.flagged)
+            raise UnphysicalPoint(f"{label}: no noise factor where the model's gm/ID exceeds 1/UT, next to VGS {where[0]:.4g} V, VDS {where[1]:.4g} V, VSB {where[2]:.4g} V")
+        low = point.id < grid.NOISE_CURRENT_FLOOR
+        if np.any(low):
+            where = first_point(biases, low)
+            raise TableError(f"{label}: VGS {where[0]:.4g} V, VDS {where[1]:.4g} V, VSB {where[2]:.4g} V is below the noise current floor of {grid.NOISE_CURRENT_FLOOR:g} A")
+        overdrive = biases[0] - point.vth
+        gates, drains, bodies = self.noise_axes
+        (j, t) = locate(drains, biases[1], "VDS of the noise subgrid", self)
+        (k, u) = locate(bodies, biases[2], "VSB of the noise subgrid", self)
+        valid = self.data["noise_valid"][place]
+        conductance = np.log(np.where(valid, self.data["gamma"][place] * self.noise_gm()[place], 1.0))
+        flicker = np.log(np.where(valid, self.data["flicker_nf"][place], 1.0))
+        exponent = self.data["flicker_exponent"][place]
+        totals = {"conductance": 0.0, "nf": 0.0, "exponent": 0.0}
+        invalid = np.zeros(np.shape(overdrive), dtype=bool)
+        for b in (0, 1):
+            for c in (0, 1):
+                weight = (t if b else 1 - t) * (u if c else 1 - u)
+                column = np.minimum(j + b, len(drains) - 1)
+                layer = np.minimum(k + c, len(bodies) - 1)
+                threshold = self.point(length_um, width_um, biases[0], drains[column], bodies[layer], allow_flagged=True).vth
+                (i, s) = locate(gates, threshold + overdrive, "VGS of the noise subgrid at the node's threshold", self)
+                for a in (0, 1):
+                    share = weight * (s if a else 1 - s)
+                    row = np.minimum(i + a, len(gates) - 1)
+                    invalid |= ~valid[row, column, layer] & (share > 0)
+                    totals["conductance"] = totals["conductance"] + share * conductance[row, column, layer]
+                    totals["nf"] = totals["nf"] + share * flicker[row, column, layer]
+                    totals["exponent"] = totals["exponent"] + share * np.where(valid[row, column, layer], exponent[row, column, layer], 0.0)
         if np.any(invalid):
             where = first_point(biases, invalid)
-            raise TableError(
-                f"{self.device} l={length_um:g} w={width_um:g} at {self.corner}: the model gives no noise"
-                f" next to VGS {where[0]:.4g} V, VDS {where[1]:.4g} V, VSB {where[2]:.4g} V"
-            )
-        tables = {key: np.where(self.data["noise_valid"][place], self.data[key][place], 1.0) for key in NOISE}
-        return Noise(
-            gamma=interpolate(tables["gamma"], cells, logarithmic=False),
-            nf=interpolate(tables["flicker_nf"], cells, logarithmic=True),
-            exponent=interpolate(tables["flicker_exponent"], cells, logarithmic=False),
-        )
+            raise TableError(f"{label}: the model gives no noise next to VGS {where[0]:.4g} V, VDS {where[1]:.4g} V, VSB {where[2]:.4g} V")
+        return Noise(gamma=np.exp(totals["conductance"]) / point.gm, nf=np.exp(totals["nf"]), exponent=totals["exponent"])
+
+    def noise_gm(self):
+        """Return gm at every noise subgrid point, read from the main grid."""
+        if self.subgrid_gm is None:
+            indices = []
+            for noise_axis, axis in zip(self.noise_axes, self.axes):
+                found = [np.flatnonzero(np.abs(axis - value) < 1e-9) for value in noise_axis]
+                if any(len(match) != 1 for match in found):
+                    raise TableError(f"{self.source}: the noise subgrid does not lie on the table grid")
+                indices.append([int(match[0]) for match in found])
+            self.subgrid_gm = self.data["gm"][:, :, indices[0]][:, :, :, indices[1]][:, :, :, :, indices[2]].astype(np.float64)
+        return self.subgrid_gm
 
 
 def locate(axis, value, label, table):
@@ -224,16 +282,34 @@ class Tables:
             raise TableError("PDK_ROOT is not set")
         if not (pathlib.Path(root) / kit).is_dir():
             raise TableError(f"kit {kit} is not installed under PDK_ROOT {root}")
+        try:
+            self.models = spice.models_path(environ, kit)
+        except spice.SpiceError as error:
+            raise TableError(str(error)) from error
         self.folder = pathlib.Path(folder)
         self.kit = kit
+        self.fingerprint = None
         self.loaded = {}
+
+    def expected(self, corner):
+        """Return what a table of a corner must have been built from."""
+        if self.fingerprint is None:
+            self.fingerprint = spice.model_fingerprint(self.models)
+        try:
+            entry = corner_file.load_corners(corner_file.LIMITS, [corner])[0]
+        except corner_file.CharacterisationError as error:
+            raise TableError(str(error)) from error
+        return {"fingerprint": self.fingerprint, "process": entry["process"], "temp": float(entry["temp"])}
 
     def table(self, device, corner):
         if device not in grid.POLARITY:
             raise TableError(f"no table for device {device!r}, the tables hold {', '.join(grid.POLARITY)}")
         key = (device, corner)
         if key not in self.loaded:
-            self.loaded[key] = Table(table_path(self.folder, device, corner), self.kit, device, corner)
+            path = table_path(self.folder, device, corner)
+            if not path.is_file():
+                raise TableError(f"no table of {device} at corner {corner}: {spice.relative(path)} does not exist (run make tables)")
+            self.loaded[key] = Table(path, self.kit, device, corner, self.expected(corner))
         return self.loaded[key]
 
     def lookup(self, device, corner, length_um, width_um, vgs, vds, vsb, allow_flagged=False):

@@ -14,7 +14,7 @@ Every finger is swept as its own instance with nf = 1, exactly as the netlists w
 
 The native device has model bins only from 0.5 um to 0.908 um, so its lengths stay inside that range.
 
-Biases are magnitudes for the PMOS, and VSB is |VBS|. The source is the reference of every bias.
+Biases are magnitudes for the PMOS, and VSB is |VBS|. The source is the reference of every bias, and VDS is never negative. For a switch or an idle device whose current reverses, you swap drain and source and take VSB from the new source.
 
 | Bias | From | To | Step |
 | --- | --- | --- | --- |
@@ -33,9 +33,11 @@ VGS starts below 0 V because the native device's threshold lies between -0.25 V 
 | --- | --- | --- | --- |
 | id | A | drain current | logarithm |
 | gm, gds, gmb | S | gate, drain and body transconductance | logarithm |
-| vth, vdsat | V | threshold and saturation voltage, as the model reports them | value |
-| cgg | F | total gate capacitance | value |
-| cgs, cgd | F | -dQg/dVs and -dQg/dVd, positive for a normal device | value |
+| vth, vdsat | V | threshold and saturation voltage, positive magnitudes for the PMOS | value |
+| cgg | F | total gate capacitance, overlaps included | value |
+| cgs, cgd | F | gate-source and gate-drain capacitance, overlaps included | value |
+
+ngspice reports the intrinsic capacitances of a BSIM4 instance apart from its overlap capacitances cgso, cgdo and cgbo. The tables store the sums, cgg + cgso + cgdo + cgbo, cgso - dQg/dVs and cgdo - dQg/dVd, so that cgd of a saturated device is its overlap capacitance and not nearly zero.
 
 Lookups interpolate trilinearly in VGS, VDS and VSB. The current and the conductances are interpolated in their logarithm wherever all eight grid corners around the point are positive, which makes weak-inversion current exact between VGS steps. Elsewhere, for example next to VDS = 0 V, they are interpolated in value.
 
@@ -49,14 +51,18 @@ with f_ref = 1 kHz and W and L in metres. This is the flicker form of section 1.
 
 | Subgrid | Points |
 | --- | --- |
-| VGS (V) | -0.3, 0, 0.3, 0.5, 0.7, 0.9, 1.1, 1.4, 1.8, 2.4, 3.3 |
-| VDS (V) | 0.5, 1.5, 3.0 |
-| VSB (V) | 0, 1, 2, 3 |
-| Frequencies (Hz) | 100, 1k, 10k |
+| VGS | -0.5 V to 2.0 V in 50 mV steps, then to 3.3 V in 100 mV steps |
+| VDS | 0.1, 0.2, 0.275, 0.35, 0.5, 1.0, 1.5, 2.2 and 3.3 V |
+| VSB | 0, 0.5, 1.0, 1.5, 2.0, 2.5 and 3.3 V |
+| Frequencies | 100 Hz, 1 kHz and 10 kHz |
 
-Each subgrid point lies on the main grid, so gm is a stored table value. The run reads each finger's noise parts from ngspice. gamma comes from the sum of all parts except the flicker part at 10 kHz, which includes the channel and the series and body resistances. Nf comes from the flicker part at 1 kHz, and EF from the flicker part at 100 Hz and 10 kHz. The native device has EF = 1.0, and the two 5 V devices have 0.88 to 0.89.
+Each subgrid point lies on the main grid, so gm is a stored table value. The run reads each finger's noise parts from ngspice. gamma comes from the sum of all parts except the flicker part at 10 kHz. That sum holds the channel, the gate-current parts and the series and body resistances. Nf comes from the flicker part at 1 kHz, and EF from the flicker part at 100 Hz and 10 kHz. The native device has EF = 1.0, and the two 5 V devices have 0.88 to 0.89.
 
-Some subgrid points carry no noise factor, and lookups that touch them fail. At 0.5 V of VDS and high VGS, mostly on the native device, the kit's channel noise model returns a value that is not a number. At ff_cold, the 5 V devices at VGS = -0.3 V are so far off that gm is zero. The build prints how many points of each kind every table has.
+gamma moves from weak to strong inversion within a few hundred millivolts of VGS, and a VSB step moves the threshold by a comparable amount. A noise lookup therefore follows the threshold. At each of the four subgrid nodes around the point's VDS and VSB, it reads the factors at the node's threshold plus the point's overdrive VGS - vth, and then blends the four nodes. The white noise is blended as the noise conductance gamma gm, in its logarithm, and divided by the point's own gm at the end. In triode gm falls with VDS while the noise conductance stays smooth, so gamma alone would interpolate badly there.
+
+The factors are the model's own. In weak inversion the model's channel noise lies below shot noise, for example gamma 0.41 for a 5 x 4 um pfet_g5v0d10v5 finger at tt and gm/ID 18.3 /V, where shot noise gives 1.06 (design review finding T9). Sign-off uses the same model.
+
+Some subgrid points carry no noise factor, and lookups that touch them fail. At 0.5 V of VDS and high VGS, mostly on the native device, the kit's channel noise model returns a value that is not a number. Below 1 nA per finger, where gm is a leakage slope and gamma runs to absurd values, the factors are kept out as well. A noise lookup also fails wherever the DC lookup is flagged. The build prints how many points of each kind every table has.
 
 ## Flagged points
 
@@ -70,8 +76,9 @@ On this grid the flags fall on nfet_g5v0d10v5, deep below threshold with the bod
 from whitefloor.tables.lookup import Tables
 
 tables = Tables()
-point = tables.lookup("nfet_g5v0d10v5", "ss_hot", length_um=1.0, width_um=5.0, vgs=1.16, vds=1.55, vsb=1.5)
-noise = tables.noise("nfet_g5v0d10v5", "ss_hot", length_um=1.0, width_um=5.0, vgs=1.1, vds=1.5, vsb=1.5)
+bias = dict(length_um=1.0, width_um=5.0, vgs=1.16, vds=1.55, vsb=1.5)
+point = tables.lookup("nfet_g5v0d10v5", "ss_hot", **bias)
+noise = tables.noise("nfet_g5v0d10v5", "ss_hot", **bias)
 print(point.id, point.gm_id, noise.gamma, noise.nf)
 ```
 
@@ -85,18 +92,22 @@ The biases may be numpy arrays, which are looked up together. Every request that
 | a length or finger width not swept | no length ... in the table, it holds ... |
 | a bias more than 1 uV outside the grid | ... is outside the grid |
 | a truncated, garbled or inconsistent file | garbled or truncated table file, or the part that is wrong |
+| a table built with another grid, other model files or another corner definition | table was built with ... (run make tables) |
 | a point next to a flagged grid point | `UnphysicalPoint`, the model's gm/ID exceeds 1/UT |
+| noise below 1 nA per finger | below the noise current floor |
 | noise next to a subgrid point without a factor | the model gives no noise |
 
 ## Building
 
 `make tables` renders benches/gmid_tables.spice.j2 for each corner and runs the five corners side by side, one ngspice process each, with as many processes as there are cores available. Each run prints its progress as every VSB step and every group of noise points arrives. It writes build/tables/DEVICE_CORNER.npz and build/tables/index.json, which lists the files and the run time of each corner. The fifteen files take 1.5 GB on disk.
 
+Each file records a digest of the grid, a digest of the kit's model files and the corner's process and temperature. A lookup refuses a file whose record differs from the present grid, the installed kit or the limits file, so stale tables cannot be used by mistake. make rebuilds the tables when the grid, the deck, the limits file or the kit's model library changes.
+
 ## Accuracy
 
 The tests compare lookups with direct ngspice operating points at every corner. Each finger geometry is placed at the VSB values of finding R4 (0.25, 0.75, 1.5, 2.05, 2.5 and 3.3 V) in weak, moderate and strong inversion, with VGS at 0.1 V below, 0.1 V above and 0.6 V above the table's threshold. Every VGS sits in the middle of a 25 mV step and VDS in the middle of a 100 mV step, at 1.55 V. A second set of points lies in triode, at the middle of a step of each VDS segment. ID and gm must agree within 3%, and the test prints every comparison.
 
-The largest errors per corner, from `build/venv/bin/python -m pytest tests/test_tables_points.py -s` at COMMIT, are these. Each corner has 540 points in saturation and 480 in triode, and no point falls outside the grid.
+The largest errors per corner, from `build/venv/bin/python -m pytest tests/test_tables_points.py -s` at 2b5f89e, are these. Each corner has 540 points in saturation and 480 in triode, and no point falls outside the grid.
 
 | Corner | Saturation, ID | Saturation, gm | Triode, ID | Triode, gm |
 | --- | --- | --- | --- | --- |
