@@ -1,7 +1,7 @@
 Design review
 =============
 
-These tables follow each finding of the three reviews into the project: the first review of the plan, the second review of the plan and the review after the first cell. For each finding a row gives the failing case, the severity, the fix or the reason for none, and the test or run that covers it. Where that test is not built yet, the row says so, and the matching row of signoff/pending stays until it is.
+These tables follow each finding of the four reviews into the project: the first review of the plan, the second review of the plan, the review after the first cell and the review of the gm/ID tables. For each finding a row gives the failing case, the severity, the fix or the reason for none, and the test or run that covers it. Where that test is not built yet, the row says so, and the matching row of signoff/pending stays until it is.
 
 The failing cases quote the figures of the review that found them. The two reviews of the plan worked by reading and hand calculation, and the first-cell review ran decks of its own, which the project does not hold. Every figure that a run of this project made names its command and the commit it ran at. The runs named here are listed below.
 
@@ -231,6 +231,73 @@ The first-cell review measured the extracted icfia_gm with decks of its own, rea
      - medium
      - As Q4.
      - Not built yet.
+
+Review of the gm/ID tables
+--------------------------
+
+The tables of the sizing tool change what the plan says about its grid, so a reviewer who had not worked on them read them at 2b5f89e. The review read the code, the tests, the note gm/ID tables and the built tables, and ran decks of its own for .noise, .op, .ac and .dc on single fingers. Those decks are not in the project, so the failing cases below quote the review's figures. The fixes are in 490ba2b.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 30 32
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - Between the points of the noise subgrid, which then had 0.3 V steps in VGS and 1 V steps in VSB, the white noise was 12.4% high for a 5 x 1 um nfet_g5v0d10v5 finger at the NMOS pair's bias at ss_hot, up to 25% off for a 5 x 4 um finger at tt, and the flicker noise up to 21% off. The noise test looked only at subgrid points.
+     - high
+     - The subgrid has 50 mV steps in VGS up to 2 V, nine VDS points from 0.1 V and seven VSB points. A noise lookup follows the threshold across VDS and VSB, and blends the white noise as the noise conductance gamma gm.
+     - tests/test_tables_noise.py takes 216 points per corner off the subgrid, at the six VSB values of R4 in weak, moderate and strong inversion at 0.3 V and 1.55 V of VDS, and compares the predicted drain noise with a second .noise run from 10 Hz to 100 MHz. In its run at 490ba2b, the prediction agreed within 4.70% where white noise dominates, against a 5% bar, and within 8.06% where flicker noise dominates, against 10%, both at ff_cold. No point was refused.
+   * - T2
+     - The stored cgg and cgd left out the overlap capacitances. For a 5 x 1 um nfet_g5v0d10v5 finger at tt, cgg read 10.0 fF where the gate current gives 13.2 fF, and cgd 0.02 fF where it gives 1.62 fF.
+     - high
+     - The tables store cgg + cgso + cgdo + cgbo, cgso - dQg/dVs and cgdo - dQg/dVd.
+     - tests/test_tables_caps.py compares cgg and cgd with the gate current of an .ac run at 1 MHz, for five fingers at every corner. In its run at 490ba2b, cgg agreed within 0.66% and cgd within 0.03% of cgg, against a 5% bar.
+   * - T3
+     - A noise lookup returned gamma 0.0077 at a point where the DC lookup is flagged, and the stored gamma ran from 6e-6 to 6.5e17 below 1 pA.
+     - medium
+     - A noise lookup fails wherever the DC lookup is flagged, and the noise factors of points below 1 nA per finger are kept out.
+     - tests/test_tables_lookup.py has a noise lookup at a flagged point and one below the current floor, each with its message.
+   * - T4
+     - The noise subgrid stopped at 0.5 V of VDS and 3.0 V of VSB, so a tail or folding source at 0.3 V of VDS had no noise factor.
+     - medium
+     - The subgrid reaches from 0.1 V to 3.3 V of VDS and up to 3.3 V of VSB.
+     - The noise test of T1 takes half its points at 0.3 V of VDS and some at 3.3 V of VSB.
+   * - T5
+     - The benchmark record had no commit when plan:gmid_tables left the pending list, and its figure for one model load came from no run.
+     - low
+     - The benchmark times a model load in a lane of its own beside the three table lanes.
+     - The note Performance, from ``make benchmark`` at 490ba2b.
+   * - T6
+     - The table tests took 290 s pinned to two cores, with other runs on the machine, against the 3 minutes that the plan's CI budget gives all unit tests.
+     - medium
+     - The three table test files read the tables once. The two-core timing of R5 records the table build and the tests.
+     - The note Performance records the CI steps of a run pinned to two cores. The plan's budget is not met, and R5 stays open.
+   * - T7
+     - The plan says that the native device reports a weak-inversion gm/ID above 1/UT. On the grid it reaches at most 0.942 of 1/UT at any corner, and 0.958 from VGS = -1.5 V at tt. The flagged points are on nfet_g5v0d10v5, up to 1.13/UT below 0.32 pA.
+     - low
+     - The note gm/ID tables states where the flags fall. The plan's section on the tables still names the native device and a VGS range from 0 V, and the project cannot edit the plan.
+     - The build prints the flagged count of every table, and tests/test_tables_points.py checks that a flagged point of the long NMOS is refused.
+   * - T8
+     - Conventions that were right but not written down: PMOS vth and vdsat as magnitudes, VDS never negative, and the parts that gamma holds. The example took the DC point and the noise at two biases.
+     - low
+     - The note gm/ID tables states them, and its example uses one bias.
+     - Reading the note.
+   * - T9
+     - In weak inversion the model's channel noise lies well below shot noise, for example gamma 0.41 for a 5 x 4 um pfet_g5v0d10v5 finger at tt where shot noise gives 1.06.
+     - low
+     - The tables keep the model's figure, because sign-off uses the same model. The note gm/ID tables states the gap, and the noise budget of the sizing step must allow for it.
+     - Not covered. The noise budget is not built yet.
+   * - T10
+     - A table built with another grid, other models or another corner temperature loaded without complaint.
+     - low
+     - Each file records a digest of the grid, a digest of the kit's model files and the corner's process and temperature, and a lookup refuses a file whose record differs. make rebuilds the tables when the kit's model library changes.
+     - tests/test_tables_lookup.py has a file of each kind that must fail.
+
+The review also left three notes for later steps. At strong inversion and 0.5 V of VDS the kit's channel noise is not a number, which the noise bench will meet. With the NMOS pair bodies at VSS, the idle pair's lookups raise UnphysicalPoint, so the agreement test must set it apart below its current floor first. And a 160 x 4 um NMOS pair at 4.5 uA per side has its 1/f corner near 6 kHz at ss_hot, above the 5 kHz of the chopping rule.
 
 Studies
 -------

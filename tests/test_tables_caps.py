@@ -1,12 +1,11 @@
 """Gate capacitances of the tables against the gate current of an .ac run"""
 
-import math
 import pathlib
 
 import pytest
 
-from whitefloor import devices, spice, templating
-from whitefloor.characterise import corners as corner_file
+from corner_decks import off_grid, run_corner_decks
+from whitefloor import devices, spice
 from whitefloor.tables import build, grid
 
 DECK = pathlib.Path(__file__).parent / "cases" / "tables_caps.spice.j2"
@@ -27,28 +26,19 @@ def plan(tables, corner):
         for vsb in BODY_BIASES:
             threshold = float(tables.lookup(device, corner, length, 5.0, 2.0, VDS, vsb).vth)
             for overdrive in OVERDRIVES:
-                vgs = math.floor((threshold + overdrive) / 0.025) * 0.025 + 0.0125
+                vgs = off_grid(threshold + overdrive)
                 points.append({
                     "index": len(points), "device": device, "model": devices.model_name(device),
                     "polarity": grid.POLARITY[device], "length_um": length, "width_um": 5.0,
-                    "vgs": round(vgs, 6), "vds": VDS, "vsb": vsb,
+                    "vgs": vgs, "vds": VDS, "vsb": vsb,
                 })
     return points
 
 
 @pytest.fixture(scope="module")
 def measured(built_tables):
-    tables = built_tables
-    corner_list = corner_file.load_corners(corner_file.LIMITS, list(build.CORNERS))
-    models = spice.models_path().as_posix()
-    plans, jobs = {}, []
-    for corner in corner_list:
-        points = plan(tables, corner["name"])
-        plans[corner["name"]] = points
-        deck = templating.render(DECK, corner=corner["name"], process=corner["process"], temp=corner["temp"], models=models, points=points, frequency=FREQUENCY)
-        jobs.append(spice.Job(f"caps {corner['name']}", "caps", deck, RUNS / corner["name"], ("cap",), len(points)))
-    outputs = spice.run_all(jobs)
-    return tables, {name: (plans[name], outputs[f"caps {name}"].records["cap"]) for name in plans}
+    results = run_corner_decks(built_tables, DECK, "caps", "cap", plan, 1, RUNS, frequency=FREQUENCY)
+    return built_tables, {name: (points, records) for name, (_, points, records) in results.items()}
 
 
 @pytest.mark.parametrize("corner", build.CORNERS)

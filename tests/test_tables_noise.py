@@ -1,12 +1,11 @@
 """Noise factors of the tables against a second noise simulation"""
 
-import math
 import pathlib
 
 import pytest
 
-from whitefloor import devices, spice, templating
-from whitefloor.characterise import corners as corner_file
+from corner_decks import off_grid, run_corner_decks
+from whitefloor import devices, spice
 from whitefloor.tables import build, grid
 from whitefloor.tables.errors import TableError
 
@@ -40,10 +39,10 @@ def plan(tables, corner):
             threshold = float(tables.lookup(device, corner, length, 5.0, 2.0, 1.55, vsb).vth)
             for level, offset in LEVELS.items():
                 for vds in DRAIN_BIASES:
-                    vgs = math.floor((threshold + offset) / 0.025) * 0.025 + 0.0125
+                    vgs = off_grid(threshold + offset)
                     points.append({
                         "device": device, "model": devices.model_name(device), "polarity": grid.POLARITY[device],
-                        "length_um": length, "width_um": 5.0, "level": level, "vgs": round(vgs, 6), "vds": vds, "vsb": vsb,
+                        "length_um": length, "width_um": 5.0, "level": level, "vgs": vgs, "vds": vds, "vsb": vsb,
                     })
     return points
 
@@ -51,17 +50,8 @@ def plan(tables, corner):
 @pytest.fixture(scope="module")
 def measured(built_tables):
     """Run one deck per corner that takes the drain noise of every point in turn."""
-    tables = built_tables
-    corner_list = corner_file.load_corners(corner_file.LIMITS, list(build.CORNERS))
-    models = spice.models_path().as_posix()
-    plans, jobs = {}, []
-    for corner in corner_list:
-        points = plan(tables, corner["name"])
-        plans[corner["name"]] = (corner, points)
-        deck = templating.render(DECK, corner=corner["name"], process=corner["process"], temp=corner["temp"], models=models, points=points, band=BAND)
-        jobs.append(spice.Job(f"noise {corner['name']}", "noise", deck, RUNS / corner["name"], ("density",), FREQUENCIES * len(points)))
-    outputs = spice.run_all(jobs)
-    return tables, {name: (plans[name], outputs[f"noise {name}"].records["density"]) for name in plans}
+    results = run_corner_decks(built_tables, DECK, "noise", "density", plan, FREQUENCIES, RUNS, band=BAND)
+    return built_tables, {name: ((corner, points), records) for name, (corner, points, records) in results.items()}
 
 
 @pytest.mark.parametrize("corner_name", build.CORNERS)

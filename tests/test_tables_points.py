@@ -1,13 +1,12 @@
 """Table lookups against direct ngspice operating points at every corner"""
 
-import math
 import pathlib
 
 import numpy as np
 import pytest
 
-from whitefloor import devices, spice, templating
-from whitefloor.characterise import corners as corner_file
+from corner_decks import off_grid, run_corner_decks
+from whitefloor import devices, spice
 from whitefloor.tables import build, grid
 from whitefloor.tables.errors import TableError, UnphysicalPoint
 
@@ -32,10 +31,6 @@ TRIODE_BODY_BIASES = (0.75, 2.05)
 TRIODE_LEVELS = ("moderate", "strong")
 
 
-def off_grid(value):
-    return math.floor(value / grid.VGS[2]) * grid.VGS[2] + grid.VGS[2] / 2
-
-
 def plan_points(tables, corner):
     """Return every bias point of one corner, with the ones that fall outside the grid apart."""
     points, outside = [], []
@@ -53,7 +48,7 @@ def plan_points(tables, corner):
                     "length_um": geometry.length_um,
                     "width_um": geometry.width_um,
                     "level": level if vds == SATURATED_VDS else f"{level} triode",
-                    "vgs": round(off_grid(threshold + LEVELS[level]), 6),
+                    "vgs": off_grid(threshold + LEVELS[level]),
                     "vds": vds,
                     "vsb": vsb,
                 }
@@ -64,24 +59,29 @@ def plan_points(tables, corner):
 @pytest.fixture(scope="module")
 def measured(built_tables):
     """Plan the points of every corner from the tables and run one direct operating point per corner."""
-    tables = built_tables
-    corner_list = corner_file.load_corners(corner_file.LIMITS, list(build.CORNERS))
-    models = spice.models_path()
-    plans, jobs = {}, []
-    for corner in corner_list:
-        points, outside = plan_points(tables, corner["name"])
-        plans[corner["name"]] = (points, outside)
-        deck = templating.render(
-            DECK, corner=corner["name"], process=corner["process"], temp=corner["temp"],
-            models=models.as_posix(), points=points, names=NAMES,
-        )
-        jobs.append(spice.Job(f"points {corner['name']}", "points", deck, RUNS / corner["name"], ("point",), len(points)))
-    outputs = spice.run_all(jobs)
-    results = {}
-    for corner in corner_list:
-        records = outputs[f"points {corner['name']}"].records["point"]
-        results[corner["name"]] = (plans[corner["name"]], records)
-    return tables, results
+
+    def inside(tables, corner):
+        points = plan_points(tables, corner)[0]
+        return [dict(point, index=index) for index, point in enumerate(points)]
+
+    results = run_corner_decks(built_tables, DECK, "points", "written", inside, 0, RUNS, names=NAMES)
+    measured = {}
+    for name, (_, points, records) in results.items():
+        assert records == [(float(len(points)),)]
+        vectors = spice.read_raw(RUNS / name / "points.raw")
+        rows = [tuple(vectors[vector_name(point, quantity)][0] for quantity in NAMES) for point in points]
+        measured[name] = ((points, plan_points(built_tables, name)[1]), rows)
+    return built_tables, measured
+
+
+def vector_name(point, quantity):
+    """Return the name under which ngspice writes one instance quantity."""
+    vector = f"@m.x{point['index']}.m{point['model']}[{quantity}]"
+    if quantity == "id":
+        return f"i({vector})"
+    if quantity in ("vth", "vdsat"):
+        return f"v({vector})"
+    return vector
 
 
 def compare(measured, corner, saturated):
@@ -92,12 +92,11 @@ def compare(measured, corner, saturated):
     worst = {"id": 0.0, "gm": 0.0}
     failures = []
     count = 0
-    for index, (point, record) in enumerate(zip(points, records)):
-        assert int(record[0]) == index
+    for point, record in zip(points, records):
         if (point["vds"] == SATURATED_VDS) != saturated:
             continue
         count += 1
-        values = dict(zip(NAMES, record[1:]))
+        values = dict(zip(NAMES, record))
         looked = tables.lookup(point["device"], corner, point["length_um"], point["width_um"], point["vgs"], point["vds"], point["vsb"])
         errors = {
             "id": float(looked.id) / abs(values["id"]) - 1,
@@ -138,7 +137,7 @@ def test_other_quantities_agree_with_ngspice(measured, corner):
     (points, _), records = results[corner]
     failures = []
     for point, record in zip(points, records):
-        values = dict(zip(NAMES, record[1:]))
+        values = dict(zip(NAMES, record))
         looked = tables.lookup(point["device"], corner, point["length_um"], point["width_um"], point["vgs"], point["vds"], point["vsb"])
         total = {
             "cgg": values["cgg"] + values["cgso"] + values["cgdo"] + values["cgbo"],

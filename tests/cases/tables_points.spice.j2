@@ -12,16 +12,17 @@ X{{ loop.index0 }} d{{ loop.index0 }} g{{ loop.index0 }} 0 b{{ loop.index0 }} {{
 {% endfor %}
 
 .control
-op
-echo points begin {{ corner }}
+* Save every quantity and write them in one raw file, because reading
+* instance quantities one by one in the control language slows with the
+* number of instances.
 {% for point in points %}
-{% set device = "@m.x" ~ loop.index0 ~ ".m" ~ point.model %}
-let q = vector({{ names | length }})
-{% for name in names %}
-let q[{{ loop.index0 }}] = {{ device }}[{{ name }}]
+save{% for name in names %} @m.x{{ point.index }}.m{{ point.model }}[{{ name }}]{% endfor %}
+
 {% endfor %}
-echo point {{ loop.index0 }} $&q
-{% endfor %}
+op
+write points.raw
+echo points begin {{ corner }}
+echo written {{ points | length }}
 echo points end
 .endc
 .end

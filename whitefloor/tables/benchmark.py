@@ -10,22 +10,8 @@ import numpy as np
 
 from whitefloor import spice
 from whitefloor.characterise import corners as corner_file
-from whitefloor.tables import build, grid
+from whitefloor.tables import build
 from whitefloor.tables.errors import TableError
-
-
-def lane(label, groups, corner, models, folder):
-    """Run each group of fingers as its own deck, one after another, and return the wall time and collectors."""
-    start = time.monotonic()
-    collectors = []
-    for number, group in enumerate(groups):
-        job, collector = build.corner_job(corner, models, group, folder / f"{label}_{number}", f"{label} {number + 1}/{len(groups)}")
-        spice.run(job)
-        collectors.append(collector)
-    seconds = time.monotonic() - start
-    print(f"benchmark: {label} finished {len(groups)} runs in {seconds:.1f} s", flush=True)
-    return seconds, collectors
-
 
 LOAD_DECK = """* model load alone
 .lib {models} {process}
@@ -40,6 +26,23 @@ echo load end
 .endc
 .end
 """
+
+
+def lane(label, groups, corner, models, folder):
+    """Build each group of fingers from a deck of its own, one after another, and return the wall time.
+
+    Each lane runs in a process of its own, so that reading one lane's raw
+    files never holds up another lane's ngspice.
+    """
+    start = time.monotonic()
+    for number, group in enumerate(groups):
+        run_folder = folder / f"{label}_{number}"
+        job, collector = build.corner_job(corner, models, group, run_folder, f"{label} {number + 1}/{len(groups)}")
+        spice.run(job)
+        collector.finish(run_folder / "tables", spice.KIT, models)
+    seconds = time.monotonic() - start
+    print(f"benchmark: {label} finished {len(groups)} runs in {seconds:.1f} s", flush=True)
+    return seconds
 
 
 def load_lane(corner, models, folder, repeats=3):
@@ -57,18 +60,25 @@ def numbered(finger_list):
     return [dict(finger, index=index) for index, finger in enumerate(finger_list)]
 
 
-def largest_difference(reference, collectors):
-    """Return the largest relative difference in drain current between the one-load run and the others."""
-    by_key = {}
-    for collector in collectors:
-        for finger in collector.fingers:
-            by_key[finger["geometry"].key] = collector.values[finger["index"]]["id"]
+def currents(folder):
+    """Return the drain current table of every finger geometry that a lane wrote, by geometry."""
+    found = {}
+    for path in sorted(pathlib.Path(folder).glob("*/tables/*.npz")):
+        with np.load(path) as data:
+            for row, length in enumerate(data["lengths_um"]):
+                for column, width in enumerate(data["widths_um"]):
+                    found[(str(data["device"]), float(length), float(width))] = data["id"][row, column].astype(np.float64)
+    return found
+
+
+def largest_difference(reference, other):
+    """Return the largest relative difference in drain current where ID is above 1 nA."""
+    if set(reference) != set(other):
+        raise TableError(f"the lanes wrote different geometries: {sorted(set(reference) ^ set(other))}")
     worst = 0.0
-    for finger in reference.fingers:
-        ours = reference.values[finger["index"]]["id"].astype(np.float64)
-        theirs = by_key[finger["geometry"].key].astype(np.float64)
+    for key, ours in reference.items():
         conducting = np.abs(ours) > 1e-9
-        worst = max(worst, float(np.max(np.abs(theirs[conducting] / ours[conducting] - 1))))
+        worst = max(worst, float(np.max(np.abs(other[key][conducting] / ours[conducting] - 1))))
     return worst
 
 
@@ -83,35 +93,35 @@ def main(argv=None):
     except (corner_file.CharacterisationError, spice.SpiceError) as error:
         print(f"benchmark: {error}", file=sys.stderr)
         return 1
-    folder = pathlib.Path(arguments.out)
     finger_list = build.fingers(build.DEVICES)
-
-    # Run the three lanes and the load timing side by side, one ngspice
-    # process each, so that all see the same machine.
     lanes = {
         "one load per corner": [finger_list],
         "one load per device": [numbered([f for f in finger_list if f["geometry"].device == device]) for device in build.DEVICES],
         "one load per finger": [numbered([finger]) for finger in finger_list],
     }
+    folders = {label: pathlib.Path(arguments.out) / label.replace(" ", "_") for label in lanes}
     print(f"benchmark: corner {arguments.corner}, {len(finger_list)} fingers, lanes {', '.join(lanes)}", flush=True)
+
+    # Run the three lanes and the load timing side by side, one process and
+    # one ngspice each, so that all see the same machine.
     try:
-        with concurrent.futures.ThreadPoolExecutor(max_workers=len(lanes) + 1) as pool:
-            futures = {label: pool.submit(lane, label.replace(" ", "_"), groups, corner, models, folder) for label, groups in lanes.items()}
-            loads = pool.submit(load_lane, corner, models, folder)
-            results = {label: future.result() for label, future in futures.items()}
+        with concurrent.futures.ProcessPoolExecutor(max_workers=len(lanes) + 1) as pool:
+            futures = {label: pool.submit(lane, label.replace(" ", "_"), groups, corner, models, folders[label]) for label, groups in lanes.items()}
+            loads = pool.submit(load_lane, corner, models, pathlib.Path(arguments.out))
+            seconds = {label: future.result() for label, future in futures.items()}
             load_seconds = loads.result()
+        tables = {label: currents(folder) for label, folder in folders.items()}
     except (spice.SpiceError, TableError) as error:
         print(f"benchmark: {error}", file=sys.stderr)
         return 1
 
     # Report
     print(f"benchmark: model load and one operating point alone, {', '.join(f'{value:.1f} s' for value in load_seconds)}")
-    reference_seconds, (reference,) = results["one load per corner"]
-    print(f"benchmark: grid of {len(grid.vgs_axis())} x {len(grid.vds_axis())} x {len(grid.vsb_axis())} biases and {len(grid.noise_points())} noise points per finger")
-    for label, (seconds, collectors) in results.items():
-        difference = largest_difference(reference, collectors)
+    reference = seconds["one load per corner"]
+    for label in lanes:
+        difference = largest_difference(tables["one load per corner"], tables[label])
         print(
-            f"benchmark: {label:20s} {seconds:7.1f} s, ratio {seconds / reference_seconds:5.2f},"
+            f"benchmark: {label:20s} {seconds[label]:7.1f} s, ratio {seconds[label] / reference:5.2f},"
             f" largest drain current difference {difference:.1e} where ID > 1 nA"
         )
     return 0

@@ -341,6 +341,7 @@ class Collector:
 def save_table(path, **arrays):
     """Write a table file whole, so that a stopped build leaves no half-written table."""
     path = pathlib.Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
     partial = path.with_suffix(".partial.npz")
     np.savez(partial, **arrays)
     os.replace(partial, path)

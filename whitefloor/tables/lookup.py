@@ -1,7 +1,6 @@
 """Lookups in the gm/ID tables"""
 
 import dataclasses
-import os
 import pathlib
 import zipfile
 
@@ -152,8 +151,7 @@ class Table:
             )
         values = {}
         for name in grid.QUANTITIES:
-            table = self.data[name][place].astype(np.float64)
-            values[name] = interpolate(table, cells, logarithmic=name in grid.LOGARITHMIC)
+            values[name] = interpolate(self.data[name][place], cells, logarithmic=name in grid.LOGARITHMIC)
         return Point(flagged=flagged, **values)
 
     def noise(self, length_um, width_um, vgs, vds, vsb):
@@ -257,7 +255,7 @@ def clip(corner, shape):
 
 def interpolate(table, cells, logarithmic):
     """Interpolate trilinearly, in the logarithm where every corner of a cell is positive."""
-    gathered = [(table[clip(corner, table.shape)], weight) for corner, weight in neighbours(cells)]
+    gathered = [(table[clip(corner, table.shape)].astype(np.float64), weight) for corner, weight in neighbours(cells)]
     linear = sum(value * weight for value, weight in gathered)
     if not logarithmic:
         return linear
@@ -276,12 +274,6 @@ class Tables:
     """Every table of one kit in one folder, read on first use."""
 
     def __init__(self, folder=DEFAULT_FOLDER, kit=spice.KIT, environ=None):
-        environ = os.environ if environ is None else environ
-        root = environ.get("PDK_ROOT")
-        if not root:
-            raise TableError("PDK_ROOT is not set")
-        if not (pathlib.Path(root) / kit).is_dir():
-            raise TableError(f"kit {kit} is not installed under PDK_ROOT {root}")
         try:
             self.models = spice.models_path(environ, kit)
         except spice.SpiceError as error:

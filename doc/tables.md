@@ -107,7 +107,7 @@ Each file records a digest of the grid, a digest of the kit's model files and th
 
 The tests compare lookups with direct ngspice operating points at every corner. Each finger geometry is placed at the VSB values of finding R4 (0.25, 0.75, 1.5, 2.05, 2.5 and 3.3 V) in weak, moderate and strong inversion, with VGS at 0.1 V below, 0.1 V above and 0.6 V above the table's threshold. Every VGS sits in the middle of a 25 mV step and VDS in the middle of a 100 mV step, at 1.55 V. A second set of points lies in triode, at the middle of a step of each VDS segment. ID and gm must agree within 3%, and the test prints every comparison.
 
-The largest errors per corner, from `build/venv/bin/python -m pytest tests/test_tables_points.py -s` at 2b5f89e, are these. Each corner has 540 points in saturation and 480 in triode, and no point falls outside the grid.
+The largest errors per corner, from `build/venv/bin/python -m pytest tests/test_tables_points.py -s` at 490ba2b, are these. Each corner has 540 points in saturation and 480 in triode, and no point falls outside the grid.
 
 | Corner | Saturation, ID | Saturation, gm | Triode, ID | Triode, gm |
 | --- | --- | --- | --- | --- |
@@ -125,6 +125,13 @@ The gm/ID of the points in saturation, over all corners and geometries, shows th
 | pfet_g5v0d10v5 | 16.7 to 31.9 | 11.2 to 16.3 | 2.6 to 3.1 |
 | nfet_03v3_nvt | 20.1 to 38.1 | 8.8 to 13.3 | 1.6 to 2.4 |
 
-The other stored quantities are checked at the same points with wider bars: gds within 10%, gmb, vdsat and cgg within 5%, vth within 5 mV, and cgs and cgd within 5% of cgg.
+The other stored quantities are checked at the same points against the operating point with wider bars: gds within 10%, gmb, vdsat and cgg within 5%, vth within 5 mV, and cgs and cgd within 5% of cgg.
 
-tests/test_tables_noise.py compares the noise factors with a second .noise run, in which each finger drives a noiseless 1 ohm resistor. From 10 Hz to 100 MHz at tt and ss_hot, the spectrum that the factors predict agrees with the simulated one within 0.02% for all three devices, in the same run of the tests.
+Two tests compare stored figures with a second kind of simulation. Their results are from `build/venv/bin/python -m pytest tests/test_tables_noise.py tests/test_tables_caps.py -s` at 490ba2b.
+
+| Test | What it compares | Points | Bar | Largest difference |
+| --- | --- | --- | --- | --- |
+| tests/test_tables_noise.py | drain noise from the noise factors against a .noise run with each drain behind a noiseless 1 ohm resistor, 10 Hz to 100 MHz | 216 per corner, off the subgrid | 5% where white noise dominates, 10% where flicker does | 4.70% and 8.06%, both at ff_cold |
+| tests/test_tables_caps.py | cgg and cgd against the gate current of an .ac run at 1 MHz, with the gate and then the drain driven | 30 per corner | 5% of cgg | 0.66% for cgg, 0.03% of cgg for cgd |
+
+The noise points are six fingers at the six VSB values of R4, in weak, moderate and strong inversion, at 0.3 V and 1.55 V of VDS. No point was refused by the lookup.
