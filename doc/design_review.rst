@@ -24,9 +24,15 @@ The failing cases quote the figures of the review that found them. The two revie
    * - ``build/venv/bin/python -m whitefloor.chopping tests/cases/chopping_case_s1.yaml tests/cases/chopping_fixed_polarity.yaml``
      - 7aad59a
      - the five chopping rules and the loop model for both sequences
-   * - ``build/venv/bin/python -m pytest tests/test_tables_points.py -s``
-     - 2b5f89e
-     - table lookups against direct ngspice operating points at every corner
+   * - ``build/venv/bin/python -m pytest tests/test_tables_points.py tests/test_tables_noise.py tests/test_tables_caps.py -s``
+     - 3c6c30d
+     - table lookups against direct operating points, noise runs and .ac gate currents at every corner
+   * - ``taskset -c 0,1 .ci/run`` on a fresh clone with an empty HOME
+     - 3c6c30d
+     - the wall time of each CI step on two cores
+   * - ``make benchmark``
+     - 3c6c30d
+     - build time of the tt tables with one model load per corner, per device and per finger
    * - ``build/venv/bin/python studies/switch_noise.py``
      - 7aad59a
      - the switch noise study, whose output is given under Studies
@@ -65,12 +71,12 @@ First review of the plan
      - A coarse VSB grid puts 15% to 18% of weak-inversion current error into lookups, and devices without DC current have no defined comparison.
      - high
      - VSB is swept in steps of at most 0.1 V to 3.3 V, and such devices are compared on on-conductance or excluded below a stated current floor.
-     - tests/test_tables_points.py compares table lookups with direct ngspice operating points at every corner, for every finger geometry at the six VSB values 0.25, 0.75, 1.5, 2.05, 2.5 and 3.3 V in weak, moderate and strong inversion. In its run at 2b5f89e the largest error was 1.82% in ID and 1.91% in gm, both at ff_cold, against the 3% bar. The note gm/ID tables gives every corner. The agreement test at 0 V, 1.65 V and 3.3 V common mode, with its on-conductance comparison, is not built yet.
+     - tests/test_tables_points.py compares table lookups with direct ngspice operating points at every corner, for every finger geometry at the six VSB values 0.25, 0.75, 1.5, 2.05, 2.5 and 3.3 V in weak, moderate and strong inversion. In its run at 3c6c30d the largest error was 1.82% in ID and 1.91% in gm, both at ff_cold, against the 3% bar. The note gm/ID tables gives every corner. The agreement test at 0 V, 1.65 V and 3.3 V common mode, with its on-conductance comparison, is not built yet.
    * - R5
      - CI does not finish within 60 minutes on a 2-core machine.
      - high
      - Chopped runs are shared across rows and target 30 s, and the budget is written for two cores.
-     - .ci/run prints the wall time of each step. No run pinned to two cores has been recorded yet.
+     - .ci/run prints the wall time of each step. Pinned to two cores at 3c6c30d it passed in 21 min 44 s, and the note Performance gives each step. The tables and the tests are over their lines of the budget, and the parts not built yet are not in the run, so the row stays open.
    * - R6
      - With 400 samples, the offset-sigma agreement depends on the seed.
      - medium
@@ -235,7 +241,7 @@ The first-cell review measured the extracted icfia_gm with decks of its own, rea
 Review of the gm/ID tables
 --------------------------
 
-The tables of the sizing tool change what the plan says about its grid, so a reviewer who had not worked on them read them at 2b5f89e. The review read the code, the tests, the note gm/ID tables and the built tables, and ran decks of its own for .noise, .op, .ac and .dc on single fingers. Those decks are not in the project, so the failing cases below quote the review's figures. The fixes are in 490ba2b.
+The tables of the sizing tool change what the plan says about its grid, so a separate review, which had no part in building them, read them at 2b5f89e. It read the code, the tests, the note gm/ID tables and the built tables, and ran decks of its own for .noise, .op, .ac and .dc on single fingers. Those decks are not in the project, so the failing cases below quote the review's figures. The fixes are in 490ba2b and 3c6c30d.
 
 .. list-table::
    :header-rows: 1
@@ -250,12 +256,12 @@ The tables of the sizing tool change what the plan says about its grid, so a rev
      - Between the points of the noise subgrid, which then had 0.3 V steps in VGS and 1 V steps in VSB, the white noise was 12.4% high for a 5 x 1 um nfet_g5v0d10v5 finger at the NMOS pair's bias at ss_hot, up to 25% off for a 5 x 4 um finger at tt, and the flicker noise up to 21% off. The noise test looked only at subgrid points.
      - high
      - The subgrid has 50 mV steps in VGS up to 2 V, nine VDS points from 0.1 V and seven VSB points. A noise lookup follows the threshold across VDS and VSB, and blends the white noise as the noise conductance gamma gm.
-     - tests/test_tables_noise.py takes 216 points per corner off the subgrid, at the six VSB values of R4 in weak, moderate and strong inversion at 0.3 V and 1.55 V of VDS, and compares the predicted drain noise with a second .noise run from 10 Hz to 100 MHz. In its run at 490ba2b, the prediction agreed within 4.70% where white noise dominates, against a 5% bar, and within 8.06% where flicker noise dominates, against 10%, both at ff_cold. No point was refused.
+     - tests/test_tables_noise.py takes 216 points per corner off the subgrid, at the six VSB values of R4 in weak, moderate and strong inversion at 0.3 V and 1.55 V of VDS, and compares the predicted drain noise with a second .noise run from 10 Hz to 100 MHz. In its run at 3c6c30d, the prediction agreed within 4.70% where white noise dominates, against a 5% bar, and within 8.06% where flicker noise dominates, against 10%, both at ff_cold. No point was refused.
    * - T2
      - The stored cgg and cgd left out the overlap capacitances. For a 5 x 1 um nfet_g5v0d10v5 finger at tt, cgg read 10.0 fF where the gate current gives 13.2 fF, and cgd 0.02 fF where it gives 1.62 fF.
      - high
      - The tables store cgg + cgso + cgdo + cgbo, cgso - dQg/dVs and cgdo - dQg/dVd.
-     - tests/test_tables_caps.py compares cgg and cgd with the gate current of an .ac run at 1 MHz, for five fingers at every corner. In its run at 490ba2b, cgg agreed within 0.66% and cgd within 0.03% of cgg, against a 5% bar.
+     - tests/test_tables_caps.py compares cgg and cgd with the gate current of an .ac run at 1 MHz, for five fingers at every corner. In its run at 3c6c30d, cgg agreed within 0.66% and cgd within 0.03% of cgg, against a 5% bar.
    * - T3
      - A noise lookup returned gamma 0.0077 at a point where the DC lookup is flagged, and the stored gamma ran from 6e-6 to 6.5e17 below 1 pA.
      - medium
@@ -270,7 +276,7 @@ The tables of the sizing tool change what the plan says about its grid, so a rev
      - The benchmark record had no commit when plan:gmid_tables left the pending list, and its figure for one model load came from no run.
      - low
      - The benchmark times a model load in a lane of its own beside the three table lanes.
-     - The note Performance, from ``make benchmark`` at 490ba2b.
+     - The note Performance, from ``make benchmark`` at 3c6c30d.
    * - T6
      - The table tests took 290 s pinned to two cores, with other runs on the machine, against the 3 minutes that the plan's CI budget gives all unit tests.
      - medium

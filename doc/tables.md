@@ -107,7 +107,7 @@ Each file records a digest of the grid, a digest of the kit's model files and th
 
 The tests compare lookups with direct ngspice operating points at every corner. Each finger geometry is placed at the VSB values of finding R4 (0.25, 0.75, 1.5, 2.05, 2.5 and 3.3 V) in weak, moderate and strong inversion, with VGS at 0.1 V below, 0.1 V above and 0.6 V above the table's threshold. Every VGS sits in the middle of a 25 mV step and VDS in the middle of a 100 mV step, at 1.55 V. A second set of points lies in triode, at the middle of a step of each VDS segment. ID and gm must agree within 3%, and the test prints every comparison.
 
-The largest errors per corner, from `build/venv/bin/python -m pytest tests/test_tables_points.py -s` at 490ba2b, are these. Each corner has 540 points in saturation and 480 in triode, and no point falls outside the grid.
+The largest errors per corner, from `build/venv/bin/python -m pytest tests/test_tables_points.py -s` at 3c6c30d, are these. Each corner has 540 points in saturation and 480 in triode, and no point falls outside the grid.
 
 | Corner | Saturation, ID | Saturation, gm | Triode, ID | Triode, gm |
 | --- | --- | --- | --- | --- |
@@ -127,7 +127,7 @@ The gm/ID of the points in saturation, over all corners and geometries, shows th
 
 The other stored quantities are checked at the same points against the operating point with wider bars: gds within 10%, gmb, vdsat and cgg within 5%, vth within 5 mV, and cgs and cgd within 5% of cgg.
 
-Two tests compare stored figures with a second kind of simulation. Their results are from `build/venv/bin/python -m pytest tests/test_tables_noise.py tests/test_tables_caps.py -s` at 490ba2b.
+Two tests compare stored figures with a second kind of simulation. Their results are from `build/venv/bin/python -m pytest tests/test_tables_noise.py tests/test_tables_caps.py -s` at 3c6c30d.
 
 | Test | What it compares | Points | Bar | Largest difference |
 | --- | --- | --- | --- | --- |
