@@ -9,6 +9,7 @@ from whitefloor import spice
 from whitefloor.tables import build, grid
 from whitefloor.tables.errors import TableError, UnphysicalPoint
 from whitefloor.tables.lookup import Tables
+from whitefloor.tables.summary import summarise
 
 DEVICE = "nfet_g5v0d10v5"
 SLOPE_V = 0.05
@@ -331,3 +332,51 @@ def test_noise_record_off_the_subgrid_fails(tmp_path):
 def test_run_that_stops_early_fails(tmp_path):
     with pytest.raises(spice.SpiceError, match="0 of 136 sweeps and 0 noise points arrived"):
         collector(tmp_path).finish(tmp_path, "sky130A", "stand-in")
+
+
+# Summary of a table
+
+SUMMARY_BIAS = {"vgs": 1.0, "vds": 1.0, "vsb": 0.0}
+
+
+@pytest.mark.parametrize("first, second", [(1e-14, 3e-13), (3e-13, 1e-14)])
+def test_summary_picks_the_largest_flagged_current_in_either_order(tmp_path, kit, first, second):
+    unphysical = np.zeros((2, 1, 3, 3, 2), dtype=bool)
+    unphysical[0, 0, 0, 1, 1] = unphysical[1, 0, 0, 2, 0] = True
+    current = np.full((2, 1, 3, 3, 2), 1e-6, dtype=np.float32)
+    current[0, 0, 0, 1, 1] = first
+    current[1, 0, 0, 2, 0] = second
+    build.save_table(build.table_path(tmp_path, DEVICE, "tt"), **table_arrays(unphysical=unphysical, id=current))
+    summary = summarise(tables(tmp_path, kit).table(DEVICE, "tt"), SUMMARY_BIAS)
+    print(summary.line())
+    assert summary.flagged == 2
+    assert summary.largest_flagged_current == pytest.approx(3e-13)
+
+
+def test_summary_ranges_and_gaps(tmp_path, kit):
+    exponent = np.full((2, 1, 2, 2, 2), 0.9)
+    exponent[0, 0, 1, 0, 0] = 0.85
+    exponent[1, 0, 0, 1, 1] = 1.02
+    valid = np.ones((2, 1, 2, 2, 2), dtype=bool)
+    valid[1, 0, 1, 1, 1] = False
+    exponent[1, 0, 1, 1, 1] = 5.0
+    vth = np.full((2, 1, 3, 3, 2), 0.7, dtype=np.float32)
+    vth[1, 0, 2, 2, 0] = 0.65
+    vth[0, 0, 2, 2, 0] = 0.81
+    build.save_table(build.table_path(tmp_path, DEVICE, "tt"), **table_arrays(flicker_exponent=exponent, noise_valid=valid, vth=vth))
+    summary = summarise(tables(tmp_path, kit).table(DEVICE, "tt"), SUMMARY_BIAS)
+    print(summary.line())
+    assert summary.flagged == 0 and "none" in summary.line()
+    assert summary.exponent_range == pytest.approx((0.85, 1.02))
+    assert summary.threshold_range == pytest.approx((0.65, 0.81))
+    assert (summary.noise_kept_out, summary.noise_points) == (1, 16)
+
+
+def test_summary_at_a_bias_off_the_axis_fails(folder, kit):
+    with pytest.raises(TableError, match="1.5 V is not a point of the table's axis"):
+        summarise(tables(folder, kit).table(DEVICE, "tt"), {"vgs": 1.0, "vds": 1.5, "vsb": 0.0})
+
+
+def test_summary_of_a_missing_table_fails(folder, kit):
+    with pytest.raises(TableError, match="no table of nfet_g5v0d10v5 at corner fs"):
+        summarise(tables(folder, kit).table(DEVICE, "fs"), SUMMARY_BIAS)
