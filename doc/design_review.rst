@@ -30,6 +30,9 @@ The failing cases quote the figures of the review that found them. The two revie
    * - ``taskset -c 0,1 .ci/run`` on a fresh clone with an empty HOME
      - 3c6c30d
      - the wall time of each CI step on two cores
+   * - ``build/venv/bin/python -m whitefloor.tables.summary``
+     - 8905c11
+     - flags, flicker exponents, thresholds and noise gaps of every table
    * - ``make benchmark``
      - 3c6c30d
      - build time of the tt tables with one model load per corner, per device and per finger
@@ -286,7 +289,7 @@ The tables of the sizing tool change what the plan says about its grid, so a sep
      - The plan says that the native device reports a weak-inversion gm/ID above 1/UT. On the grid it reaches at most 0.942 of 1/UT at any corner, and 0.958 from VGS = -1.5 V at tt. The flagged points are on nfet_g5v0d10v5, up to 1.13/UT below 0.32 pA.
      - low
      - The note gm/ID tables states where the flags fall. The plan's section on the tables still names the native device and a VGS range from 0 V, and the project cannot edit the plan.
-     - The build prints the flagged count of every table, and tests/test_tables_points.py checks that a flagged point of the long NMOS is refused.
+     - ``python -m whitefloor.tables.summary`` at 8905c11 prints the flagged points of every table, none of them on the native device, and tests/test_tables_points.py checks that a flagged point of the long NMOS is refused.
    * - T8
      - Conventions that were right but not written down: PMOS vth and vdsat as magnitudes, VDS never negative, and the parts that gamma holds. The example took the DC point and the noise at two biases.
      - low

@@ -25,7 +25,7 @@ Biases are magnitudes for the PMOS, and VSB is |VBS|. The source is the referenc
 | VDS | 0.5 V | 3.3 V | 100 mV |
 | VSB | 0 V | 3.3 V | 100 mV |
 
-VGS starts below 0 V because the native device's threshold lies between -0.25 V and 0.11 V across corners and lengths, and its weak inversion would otherwise fall off the grid. The VDS steps shrink toward 0 V so that moderate inversion in triode stays within 3% at -40 C, where UT is only 20 mV. The 100 mV step in VSB keeps the strong body effect of nfet_g5v0d10v5 interpolable, which a 0.5 V step does not (design review finding R4).
+VGS starts below 0 V because the native device's threshold lies between -0.25 V and 0.11 V across corners and geometries, and its weak inversion would otherwise fall off the grid. The VDS steps shrink toward 0 V so that moderate inversion in triode stays within 3% at -40 C, where UT is only 20 mV. The 100 mV step in VSB keeps the strong body effect of nfet_g5v0d10v5 interpolable, which a 0.5 V step does not (design review finding R4).
 
 ## Stored quantities
 
@@ -56,7 +56,7 @@ with f_ref = 1 kHz and W and L in metres. This is the flicker form of section 1.
 | VSB | 0, 0.5, 1.0, 1.5, 2.0, 2.5 and 3.3 V |
 | Frequencies | 100 Hz, 1 kHz and 10 kHz |
 
-Each subgrid point lies on the main grid, so gm is a stored table value. The run reads each finger's noise parts from ngspice. gamma comes from the sum of all parts except the flicker part at 10 kHz. That sum holds the channel, the gate-current parts and the series and body resistances. Nf comes from the flicker part at 1 kHz, and EF from the flicker part at 100 Hz and 10 kHz. The native device has EF = 1.0, and the two 5 V devices have 0.88 to 0.89.
+Each subgrid point lies on the main grid, so gm is a stored table value. The run reads each finger's noise parts from ngspice. gamma comes from the sum of all parts except the flicker part at 10 kHz. That sum holds the channel, the gate-current parts and the series and body resistances. Nf comes from the flicker part at 1 kHz, and EF from the flicker part at 100 Hz and 10 kHz. EF is 1.00 for the native device, 0.89 for nfet_g5v0d10v5 and 0.88 for pfet_g5v0d10v5 at every corner.
 
 gamma moves from weak to strong inversion within a few hundred millivolts of VGS, and a VSB step moves the threshold by a comparable amount. A noise lookup therefore follows the threshold. At each of the four subgrid nodes around the point's VDS and VSB, it reads the factors at the node's threshold plus the point's overdrive VGS - vth, and then blends the four nodes. The white noise is blended as the noise conductance gamma gm, in its logarithm, and divided by the point's own gm at the end. In triode gm falls with VDS while the noise conductance stays smooth, so gamma alone would interpolate badly there.
 
@@ -68,7 +68,7 @@ Some subgrid points carry no noise factor, and lookups that touch them fail. At 
 
 The tables flag every grid point where the model's gm/ID exceeds 1/UT at the corner's temperature, which no real device can do. A lookup whose eight grid corners include a flagged point raises `UnphysicalPoint` and names the bias. With `allow_flagged=True` it returns the values and sets `flagged`.
 
-On this grid the flags fall on nfet_g5v0d10v5, deep below threshold with the body reverse biased, at lengths of 1 um and more, VSB of 0.8 V and more, and currents below 0.32 pA. The PMOS has one flagged point at ss_hot and one at fs, both at VGS = 0 V and below 1e-40 A. The native device has no flagged point on this grid at any corner.
+On this grid the flags fall on nfet_g5v0d10v5, deep below threshold with the body reverse biased, at currents of 0.32 pA and less. The PMOS has one flagged point at ss_hot and one at fs, both below 1e-40 A. The native device has no flagged point at any corner.
 
 ## Using the tables
 
@@ -100,6 +100,8 @@ The biases may be numpy arrays, which are looked up together. Every request that
 ## Building
 
 `make tables` renders benches/gmid_tables.spice.j2 for each corner and runs the five corners side by side, one ngspice process each, with as many processes as there are cores available. Each run prints its progress as every VSB step and every group of noise points arrives. It writes build/tables/DEVICE_CORNER.npz and build/tables/index.json, which lists the files and the run time of each corner. The fifteen files take 1.5 GB on disk.
+
+After a build, `build/venv/bin/python -m whitefloor.tables.summary` prints for every table the number of flagged points and the largest current among them, the range of the flicker exponent, the range of the threshold at VGS = 1 V, VDS = 1.5 V and VSB = 0 V, and the number of noise points kept out. The figures of this note on flags, exponents and thresholds are from its run at 8905c11.
 
 Each file records a digest of the grid, a digest of the kit's model files and the corner's process and temperature. A lookup refuses a file whose record differs from the present grid, the installed kit or the limits file, so stale tables cannot be used by mistake. make rebuilds the tables when the grid, the deck, the limits file or the kit's model library changes.
 
