@@ -69,19 +69,9 @@ def measured(built_tables):
     for name, (_, points, records) in results.items():
         assert records == [(float(len(points)),)]
         vectors = spice.read_raw(RUNS / name / "points.raw")
-        rows = [tuple(vectors[vector_name(point, quantity)][0] for quantity in NAMES) for point in points]
+        rows = [tuple(vectors[build.vector_name(point["index"], "m" + point["model"], quantity)][0] for quantity in NAMES) for point in points]
         measured[name] = ((points, plan_points(built_tables, name)[1]), rows)
     return built_tables, measured
-
-
-def vector_name(point, quantity):
-    """Return the name under which ngspice writes one instance quantity."""
-    vector = f"@m.x{point['index']}.m{point['model']}[{quantity}]"
-    if quantity == "id":
-        return f"i({vector})"
-    if quantity in ("vth", "vdsat"):
-        return f"v({vector})"
-    return vector
 
 
 def compare(measured, corner, saturated):

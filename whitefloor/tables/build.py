@@ -44,6 +44,18 @@ def fingers(device_names):
     return found
 
 
+def vector_name(index, instance, quantity):
+    """Return the name under which ngspice writes one quantity of the instance X<index>."""
+    vector = f"@m.x{index}.{instance}[{grid.SPICE_NAMES.get(quantity, quantity)}]"
+
+    # ngspice wraps the quantities that it files as currents or voltages.
+    if quantity == "id":
+        return f"i({vector})"
+    if quantity in ("vth", "vdsat"):
+        return f"v({vector})"
+    return vector
+
+
 def render(corner, models, finger_list):
     """Render the table deck of one corner."""
     return templating.render(
@@ -130,7 +142,7 @@ class Collector:
             stored = self.values[finger["index"]]
             read = {}
             for name in grid.QUANTITIES + grid.OVERLAPS:
-                key = self.vector(finger, name)
+                key = vector_name(finger["index"], finger["instance"], name)
                 if key not in vectors:
                     self.fail(f"{spice.relative(path)} has no vector {key}")
                 read[name] = vectors[key].reshape(rows).T
@@ -153,17 +165,6 @@ class Collector:
             self.fail(f"{spice.relative(path)} has no vector {key}")
         if vectors[key].shape != expected.shape or np.max(np.abs(vectors[key] - expected)) > 1e-6:
             self.fail(f"{spice.relative(path)}: {key} does not step through the grid")
-
-    @staticmethod
-    def vector(finger, name):
-        spice_name = grid.SPICE_NAMES.get(name, name)
-        vector = f"@m.x{finger['index']}.{finger['instance']}[{spice_name}]"
-        # ngspice wraps the quantities that it files as currents or voltages.
-        if name == "id":
-            return f"i({vector})"
-        if name in ("vth", "vdsat"):
-            return f"v({vector})"
-        return vector
 
     def noise_point(self, values):
         if len(values) != 4:
