@@ -327,16 +327,10 @@ class Collector:
 
     def noise_grid(self, table):
         """Return a stored quantity at every noise point, read from the main grid."""
-        rows = [self.index(self.vgs, value) for value in grid.NOISE_VGS]
-        columns = [self.index(self.vds, value) for value in grid.NOISE_VDS]
-        layers = [self.index(self.vsb, value) for value in grid.NOISE_VSB]
-        return table[np.ix_(rows, columns, layers)].astype(np.float64)
-
-    def index(self, axis, value):
-        match = np.flatnonzero(np.abs(axis - value) < 1e-9)
-        if len(match) != 1:
-            self.fail(f"noise subgrid value {value} is not on the table grid")
-        return int(match[0])
+        try:
+            return grid.subgrid(table, (self.vgs, self.vds, self.vsb), (grid.NOISE_VGS, grid.NOISE_VDS, grid.NOISE_VSB))
+        except ValueError as error:
+            self.fail(f"noise subgrid: {error}")
 
 
 def save_table(path, **arrays):

@@ -61,6 +61,20 @@ NOISE_CURRENT_FLOOR = 1e-9
 POLARITY = {"nfet_g5v0d10v5": "n", "pfet_g5v0d10v5": "p", "nfet_03v3_nvt": "n"}
 
 
+def index_on(axis, value):
+    """Return the index of a value that lies on an axis, or raise ValueError."""
+    match = np.flatnonzero(np.abs(np.asarray(axis) - value) < 1e-9)
+    if len(match) != 1:
+        raise ValueError(f"{value} V is not a point of the table's axis")
+    return int(match[0])
+
+
+def subgrid(table, axes, noise_axes):
+    """Return a stored quantity at every noise subgrid point, read from the main grid."""
+    rows, columns, layers = ([index_on(axis, value) for value in noise_axis] for axis, noise_axis in zip(axes, noise_axes))
+    return table[..., rows, :, :][..., columns, :][..., layers].astype(np.float64)
+
+
 def vgs_axis():
     return axis(*VGS)
 

@@ -206,13 +206,10 @@ class Table:
     def noise_gm(self):
         """Return gm at every noise subgrid point, read from the main grid."""
         if self.subgrid_gm is None:
-            indices = []
-            for noise_axis, axis in zip(self.noise_axes, self.axes):
-                found = [np.flatnonzero(np.abs(axis - value) < 1e-9) for value in noise_axis]
-                if any(len(match) != 1 for match in found):
-                    raise TableError(f"{self.source}: the noise subgrid does not lie on the table grid")
-                indices.append([int(match[0]) for match in found])
-            self.subgrid_gm = self.data["gm"][:, :, indices[0]][:, :, :, indices[1]][:, :, :, :, indices[2]].astype(np.float64)
+            try:
+                self.subgrid_gm = grid.subgrid(self.data["gm"], self.axes, self.noise_axes)
+            except ValueError as error:
+                raise TableError(f"{self.source}: the noise subgrid does not lie on the table grid, {error}") from error
         return self.subgrid_gm
 
 
@@ -299,8 +296,6 @@ class Tables:
         key = (device, corner)
         if key not in self.loaded:
             path = table_path(self.folder, device, corner)
-            if not path.is_file():
-                raise TableError(f"no table of {device} at corner {corner}: {spice.relative(path)} does not exist (run make tables)")
             self.loaded[key] = Table(path, self.kit, device, corner, self.expected(corner))
         return self.loaded[key]
 

@@ -6,7 +6,7 @@ import sys
 
 import numpy as np
 
-from whitefloor.tables import build
+from whitefloor.tables import build, grid
 from whitefloor.tables.errors import TableError
 from whitefloor.tables.lookup import Tables
 
@@ -38,10 +38,10 @@ class Summary:
 
 
 def index_of(axis, value):
-    match = np.flatnonzero(np.abs(axis - value) < 1e-9)
-    if len(match) != 1:
-        raise TableError(f"{value} V is not a point of the table's axis")
-    return int(match[0])
+    try:
+        return grid.index_on(axis, value)
+    except ValueError as error:
+        raise TableError(str(error)) from error
 
 
 def summarise(table, bias=THRESHOLD_BIAS):
