@@ -15,7 +15,7 @@ EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 TABLES := build/tables/index.json
 KIT_MODELS := $(wildcard $(PDK_ROOT)/sky130A/libs.tech/combined/*.spice $(PDK_ROOT)/sky130A/libs.tech/combined/continuous/*.spice)
 
-.PHONY: all setup tables benchmark netlist benches layout extract gm signoff test clean
+.PHONY: all setup tables benchmark mismatch netlist benches layout extract gm signoff test clean
 
 all: tables signoff
 
@@ -37,6 +37,10 @@ $(TABLES): benches/gmid_tables.spice.j2 whitefloor/tables/build.py whitefloor/ta
 # Build time of one corner's tables against one model load per device
 benchmark: $(VENV)/.installed
 	$(PYTHON) -m whitefloor.tables.benchmark --corner tt --out build/benchmark
+
+# Mismatch constants, committed in data/ because a rebuild takes about 44 CPU minutes
+mismatch: $(VENV)/.installed
+	$(PYTHON) -m whitefloor.mismatch.build --out data/mismatch.toml
 
 # Schematic netlists
 netlist: $(NETLISTS)

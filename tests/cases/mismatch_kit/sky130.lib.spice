@@ -1,0 +1,1 @@
+* Stand-in model library for the mismatch hand calculation

@@ -1,0 +1,1 @@
+"""Mismatch constants of the kit's devices from fixed-seed Monte Carlo"""

@@ -46,6 +46,7 @@ The machine image provides these, and the build does not install them.
 | --- | --- |
 | `tables` | build/tables/DEVICE_CORNER.npz, the gm/ID tables of the three devices at the five corners (the note gm/ID tables) |
 | `benchmark` | build time of one corner's tables against one model load per device, as given in the note Performance |
+| `mismatch` | data/mismatch.toml, the mismatch constants from fixed-seed Monte Carlo (the note Mismatch constants), committed because a rebuild takes about 44 CPU minutes |
 | `netlist` | build/netlist/CELL.spice from design/CELL.yaml and whitefloor/templates |
 | `benches` | build/benches/*.sp, the sign-off testbenches rendered from benches/*.sp.j2 and the cell's parameter file |
 | `layout` | build/gds/CELL.gds from design/CELL.yaml |
@@ -58,11 +59,12 @@ The machine image provides these, and the build does not install them.
 
 | Folder | Contents |
 | --- | --- |
+| data | generated files that are committed: the mismatch constants |
 | design | parameter files of the cells |
 | whitefloor | the tool: gm/ID tables, netlists, the ngspice runner, layout technology and generators, characterisation |
 | benches | templates of the characterisation and sign-off testbenches |
 | signoff | sign-off configuration, the locked limits and the pending list |
-| doc | sizing notes, the gm/ID tables, performance, the design review table and plots |
+| doc | sizing notes, the gm/ID tables, the mismatch constants, performance, the design review table and plots |
 | studies | one-off studies that settled a design question, run with `build/venv/bin/python studies/NAME.py` |
 | tests | tests, with our own inputs in tests/cases |
 
