@@ -2,9 +2,12 @@
 
 import math
 import pathlib
+import re
+import shutil
 
 import numpy as np
 import pytest
+from scipy import stats
 
 from whitefloor import devices, spice
 from whitefloor.characterise import corners as corner_file
@@ -15,6 +18,7 @@ from whitefloor.tables import grid
 
 CASES = pathlib.Path(__file__).parent / "cases"
 STAND_IN_KIT = CASES / "mismatch_kit" / "sky130.lib.spice"
+BETA_MISS = "the kit draws no current-factor mismatch, and the Monte Carlo figure follows the threshold draw"
 
 # Constants that differ from the kit's hand calculation by more than the bar
 # The kit draws no current-factor mismatch for these devices, so its C_beta is
@@ -22,20 +26,33 @@ STAND_IN_KIT = CASES / "mismatch_kit" / "sky130.lib.spice"
 # threshold difference with a correlation near -1: it is the part of the
 # threshold draw that the first-order fit books as current factor.
 MISSES = {
-    f"C_beta {device}": "the kit draws no current-factor mismatch, and the Monte Carlo figure follows the threshold draw"
-    for device in runs.GEOMETRIES
+    "C_beta nfet_g5v0d10v5": BETA_MISS,
+    "C_beta pfet_g5v0d10v5": BETA_MISS,
+    **{
+        f"C_beta nfet_03v3_nvt {width:g} x {length:g} um": BETA_MISS
+        for width, length in runs.GEOMETRIES["nfet_03v3_nvt"]
+    },
 }
-
 
 # Figures on which the two seed sets differ by more than the bound
-# The 2 x 2 um NMOS pairs differ by 2.06 standard errors. With 26 figures
-# held to two standard errors, about one is expected outside by chance, and
-# the eight blocks of that geometry scatter by 2.21% against the 2.24% of
-# independent blocks. The current-factor figure follows the threshold one.
+# The 2 x 2 um NMOS pairs differ by 2.08 standard errors. Their eight blocks
+# scatter by 2.21% against the 2.24% of independent blocks, and the joint
+# test of all independent figures passes. Every other figure of those pairs
+# follows their threshold figure.
 SEED_MISSES = {
-    "sigma_vt_mv nfet_g5v0d10v5 2 x 2 um": "2.06 standard errors apart, the one chance miss expected among 26 figures",
-    "sigma_beta_pct nfet_g5v0d10v5 2 x 2 um": "follows the threshold figure of the same pairs",
+    name: "the 2 x 2 um NMOS pairs differ by 2.08 standard errors, a chance miss that the joint test allows"
+    for name in (
+        "sigma_vt_mv nfet_g5v0d10v5 2 x 2 um",
+        "sigma_beta_pct nfet_g5v0d10v5 2 x 2 um",
+        "sigma_offset_mv nfet_g5v0d10v5 2 x 2 um at 4 /V",
+        "sigma_offset_mv nfet_g5v0d10v5 2 x 2 um at 8 /V",
+        "sigma_offset_mv nfet_g5v0d10v5 2 x 2 um at 12 /V",
+        "sigma_offset_mv nfet_g5v0d10v5 2 x 2 um at 15 /V",
+    )
 }
+
+# Quantile of the joint seed-set test
+JOINT_QUANTILE = 0.99
 
 
 @pytest.fixture(scope="module")
@@ -81,6 +98,8 @@ def test_higher_threshold_on_the_first_finger_gives_a_positive_difference():
     threshold, beta = extract.pair_differences(vgs, first, second)
     assert threshold[0] == pytest.approx(0.01, rel=0.02)
     assert abs(beta[0]) < 1e-3
+    offsets = extract.pair_offsets(vgs, first, second)
+    assert np.all(offsets[:, 0] == pytest.approx(0.01, rel=0.01))
 
 
 def test_larger_current_factor_on_the_first_finger_gives_a_positive_difference():
@@ -90,6 +109,35 @@ def test_larger_current_factor_on_the_first_finger_gives_a_positive_difference()
     threshold, beta = extract.pair_differences(vgs, first, second)
     assert beta[0] == pytest.approx(0.0198, rel=0.02)
     assert abs(threshold[0]) < 1e-5
+
+    # A larger current factor on the first finger lowers the gate it needs.
+    offsets = extract.pair_offsets(vgs, first, second, targets=(4.0, 15.0))
+    assert offsets[0, 0] == pytest.approx(-0.0198 / 4.0, rel=0.05)
+    assert offsets[1, 0] == pytest.approx(-0.0198 / 15.0, rel=0.05)
+
+
+def test_pair_offsets_follow_threshold_and_current_factor():
+    vgs, first, second, threshold, beta = synthetic_pairs(count=500)
+    offsets = extract.pair_offsets(vgs, first, second)
+    for row, target in zip(offsets, extract.OFFSET_GM_ID):
+        assert np.max(np.abs(row - (threshold - beta / target))) < 0.15e-3
+
+
+def test_equal_current_offset_matches_a_solved_pair():
+    vgs = np.arange(0.0, 3.3001, 0.025)
+    first = moderate_inversion_current(vgs, 0.705, 1.01e-4)[:, None]
+    second = moderate_inversion_current(vgs, 0.700, 1.0e-4)[:, None]
+
+    # Solve the second finger's gate by bisection on the closed form.
+    target = moderate_inversion_current(1.5, 0.705, 1.01e-4)
+    low, high = 0.5, 3.0
+    for _ in range(80):
+        middle = 0.5 * (low + high)
+        if moderate_inversion_current(middle, 0.700, 1.0e-4) < target:
+            low = middle
+        else:
+            high = middle
+    assert extract.equal_current_offsets(vgs, first, second, 1.5)[0] == pytest.approx(1.5 - middle, abs=1e-7)
 
 
 @pytest.mark.parametrize("change, message", [
@@ -103,6 +151,14 @@ def test_pair_differences_refuse_bad_sweeps(change, message):
     vgs, first, second, _, _ = synthetic_pairs(count=3)
     with pytest.raises(MismatchError, match=message):
         extract.pair_differences(*change(vgs, first, second))
+
+
+def test_pair_offsets_refuse_a_target_past_the_peak():
+    vgs, first, second, _, _ = synthetic_pairs(count=3)
+    with pytest.raises(MismatchError, match="never reaches gm/ID 40"):
+        extract.pair_offsets(vgs, first, second, targets=(40.0,))
+    with pytest.raises(MismatchError, match="outside the sweep"):
+        extract.equal_current_offsets(vgs, first, second, 3.5)
 
 
 def test_spread_and_its_standard_error():
@@ -190,6 +246,23 @@ def test_hand_calculation_names_a_missing_constant():
         Kit(STAND_IN_KIT).c_vt("nokit_fet", 1.0)
 
 
+@pytest.mark.parametrize("name, old, new, message", [
+    ("models_fet.spice", "1.37*swx_vth", "1.60*swx_vth", "sky130_fd_pr__nfet_03v3_nvt .* no longer holds"),
+    ("models_resistors.spice", "rhead_model w = {weff+0.1558} l = 1", "rhead_model w = {weff+0.1558} l = 2", "sky130_fd_pr__res_high_po .* no longer holds"),
+    ("models_resistors.spice", "leff = {l+0.247}", "leff = {l+0.3}", "no longer holds 'leff"),
+    ("models_fet.spice", ".subckt  sky130_fd_pr__pfet_g5v0d10v5", ".subckt  sky130_fd_pr__pfet_renamed", "has no subcircuit sky130_fd_pr__pfet_g5v0d10v5"),
+])
+def test_hand_calculation_refuses_a_kit_with_other_formulas(tmp_path, name, old, new, message):
+    folder = tmp_path / "kit"
+    shutil.copytree(STAND_IN_KIT.parent, folder)
+    path = folder / "continuous" / name
+    text = path.read_text()
+    assert old in text
+    path.write_text(text.replace(old, new, 1))
+    with pytest.raises(MismatchError, match=message):
+        Kit(folder / "sky130.lib.spice")
+
+
 def test_hand_calculation_fails_without_the_kit_files(tmp_path):
     with pytest.raises(MismatchError, match="cannot read the kit file"):
         Kit(tmp_path / "sky130.lib.spice")
@@ -248,9 +321,38 @@ def test_committed_constant_agrees_with_the_hand_calculation(row):
     assert row.within(constants.BAR)
 
 
+# Constants for the sizing tool
+
+def test_native_constants_hold_per_finger_geometry(committed):
+    first = constants.threshold_constant(committed, "nfet_03v3_nvt", 1.0, 0.5)
+    last = constants.threshold_constant(committed, "nfet_03v3_nvt", 5.0, 0.9)
+    assert first != last
+    with pytest.raises(MismatchError, match="no Monte Carlo of nfet_03v3_nvt at 5 x 0.7 um"):
+        constants.threshold_constant(committed, "nfet_03v3_nvt", 5.0, 0.7)
+    with pytest.raises(MismatchError, match="no mismatch constants of device 'nokit_fet'"):
+        constants.threshold_constant(committed, "nokit_fet", 5.0, 1.0)
+
+
+def test_area_law_constant_is_the_same_for_any_geometry(committed):
+    table = committed["device"]["pfet_g5v0d10v5"]
+    assert constants.threshold_constant(committed, "pfet_g5v0d10v5", 5.0, 1.0) == table["c_vt_mv_um"]
+    assert constants.offset_constant(committed, "pfet_g5v0d10v5", 5.0, 1.0, 4.0) == pytest.approx(table["c_offset_mv_um"][0])
+    assert constants.offset_constant(committed, "pfet_g5v0d10v5", 5.0, 1.0, 15.0) == pytest.approx(table["c_offset_mv_um"][-1])
+
+
+def test_offset_constant_interpolates_between_its_points(committed):
+    table = committed["device"]["nfet_g5v0d10v5"]["c_offset_mv_um"]
+    targets = committed["offset_gm_id"]
+    middle = 0.5 * (targets[1] + targets[2])
+    assert constants.offset_constant(committed, "nfet_g5v0d10v5", 2.0, 2.0, middle) == pytest.approx(0.5 * (table[1] + table[2]))
+    for outside in (targets[0] - 0.1, targets[-1] + 0.1):
+        with pytest.raises(MismatchError, match="outside the offset constants"):
+            constants.offset_constant(committed, "nfet_g5v0d10v5", 2.0, 2.0, outside)
+
+
 # The committed file
 
-def test_committed_file_was_made_from_the_installed_kit(committed):
+def test_committed_file_was_made_from_the_installed_kit_and_this_tool(committed):
     constants.check_current(committed, spice.models_path())
 
 
@@ -288,20 +390,75 @@ def test_garbled_file_fails():
         constants.load(CASES / "mismatch_garbled.toml")
 
 
-@pytest.mark.parametrize("old, new, message", [
-    ("format = 1", "format = 2", "format 2, this tool reads format 1"),
-    ("c_vt_mv_um = ", "c_vt_mv = ", "device nfet_g5v0d10v5 has no number c_vt_mv_um"),
-    ("array_sigma_pct = ", "array_sigma = ", "resistor res_high_po has no number array_sigma_pct"),
-    ('seed_sets = ["first", "second"]', 'seed_sets = ["first"]', "two seed sets"),
-    ("[monte_carlo]", "[monte_carlo_runs]", "no run list"),
-])
-def test_file_missing_a_figure_fails(tmp_path, old, new, message):
+def edited(tmp_path, pattern, replace):
+    """Write the committed file with the first match of a pattern replaced, and return its path."""
     text = constants.DEFAULT_FILE.read_text()
-    assert old in text
+    match = re.search(pattern, text, re.MULTILINE)
+    assert match, pattern
     path = tmp_path / "mismatch.toml"
-    path.write_text(text.replace(old, new, 1))
+    path.write_text(text[:match.start()] + replace(match) + text[match.end():])
+    return path
+
+
+def scaled(factor):
+    """Return a replacement that scales the number of a match's second group."""
+    return lambda match: f"{match.group(1)}{float(match.group(2)) * factor:.6g}"
+
+
+@pytest.mark.parametrize("pattern, replace, message", [
+    (r"^format = 2$", lambda match: "format = 3", "format 3, this tool reads format 2"),
+    (r"^c_vt_mv_um = ", lambda match: "c_vt_mv = ", "device nfet_g5v0d10v5 has no number c_vt_mv_um"),
+    (r"^array_sigma_pct = ", lambda match: "array_sigma = ", "resistor res_high_po has no number array_sigma_pct"),
+    (r'^seed_sets = \["first", "second"\]$', lambda match: 'seed_sets = ["first"]', "two seed sets"),
+    (r"^\[monte_carlo\]$", lambda match: "[monte_carlo_runs]", "no run list"),
+    (r'^law = "geometry"$', lambda match: 'law = "area"', "law 'area', expected 'geometry'"),
+    (r"(sigma_offset_mv = \[)[^\]]*\]", lambda match: match.group(1) + "1.0]", "no list of 4 numbers sigma_offset_mv"),
+])
+def test_file_missing_a_figure_fails(tmp_path, pattern, replace, message):
     with pytest.raises(MismatchError, match=message):
+        constants.load(edited(tmp_path, pattern, replace))
+
+
+@pytest.mark.parametrize("pattern, message", [
+    (r"^(c_vt_mv_um = )([0-9.e+-]+)", "c_vt_mv_um of device nfet_g5v0d10v5 is .* but its seed sets give"),
+    (r"^(first = \{ c_vt_mv_um = )([0-9.e+-]+)", "c_vt_mv_um of device nfet_g5v0d10v5 seed set first is .* but its geometries give"),
+    (r"^(c_offset_mv_um = \[)([0-9.e+-]+)", "c_offset_mv_um of device nfet_g5v0d10v5 at gm/ID 4 /V is .* but its seed sets give"),
+    (r"^(first = \{ pairs = 4000, sigma_vt_mv = )([0-9.e+-]+)", "sigma_vt_mv of nfet_g5v0d10v5 1 x 0.5 um seed set first is .* its blocks in the run list give"),
+    (r"^(unit_sigma_pct = )([0-9.e+-]+)", "unit_sigma_pct of resistor res_high_po is .* but its seed sets give"),
+    (r"^(array_sigma_pct = )([0-9.e+-]+)", "array_sigma_pct of resistor res_high_po is .* but its seed sets give"),
+    (r"(kind = \"units\".* sigma = )([0-9.e+-]+)", "unit_sigma_pct of resistor res_high_po seed set first is .* its blocks in the run list give"),
+])
+def test_hand_edited_figure_fails(tmp_path, pattern, message):
+    with pytest.raises(MismatchError, match=message):
+        constants.load(edited(tmp_path, pattern, scaled(1.09)))
+
+
+def test_array_of_another_shape_fails(tmp_path):
+    text = constants.DEFAULT_FILE.read_text()
+    array_ohm = re.search(r"^array_ohm = ([0-9.e+-]+)$", text, re.MULTILINE).group(1)
+    path = tmp_path / "mismatch.toml"
+    path.write_text(re.sub(r"array_ohm = [0-9.e+-]+", f"array_ohm = {16 * float(array_ohm):.6g}", text))
+    with pytest.raises(MismatchError, match="an array of 4 x 4 units has .* Ohm, expected"):
         constants.load(path)
+
+
+@pytest.mark.parametrize("pattern, replace, message", [
+    (r"^drain_v = .*$", lambda match: "drain_v = 1.5", "drain_v = 1.5, but the tool now uses 1.65"),
+    (r"^window_gm_id = .*$", lambda match: "window_gm_id = [3, 12]", "window_gm_id"),
+    (r"^offset_gm_id = .*$", lambda match: "offset_gm_id = [4, 8, 12, 16]", "offset_gm_id"),
+    (r"^temp = .*$", lambda match: "temp = 85", "temp = 85"),
+    (r'^library = .*$', lambda match: 'library = "ss_mm"', "library = 'ss_mm'"),
+    (r"seed = 41001,", lambda match: "seed = 41901,", "now plans first nfet_g5v0d10v5 pairs 1x0.5 block 1 with seed 41001"),
+])
+def test_file_from_other_settings_fails(tmp_path, pattern, replace, message):
+    data = constants.load(edited(tmp_path, pattern, replace))
+    with pytest.raises(MismatchError, match=re.escape(message) if "[" not in message else message):
+        constants.check_current(data, spice.models_path())
+
+
+def test_file_of_another_divider_unit_fails(committed):
+    with pytest.raises(MismatchError, match="divider unit with length_um = 43"):
+        constants.check_current(committed, spice.models_path(), divider=CASES / "divider_other_length.yaml")
 
 
 # Seed sets
@@ -311,6 +468,7 @@ def test_agreement_just_past_its_bound():
     outside = constants.agreement("x", 10.0, 10.29, 0.1, 0.1)
     assert inside.agrees and not outside.agrees
     assert constants.agreement("x", 10.29, 10.0, 0.1, 0.1).agrees is False
+    assert outside.errors == pytest.approx(0.29 / math.hypot(0.1, 0.1))
 
 
 def agreement_cases():
@@ -324,8 +482,23 @@ def agreement_cases():
 
 @pytest.mark.parametrize("row", agreement_cases())
 def test_seed_sets_agree_within_their_standard_errors(row):
-    print(f"{row.name}: {row.first:.5g} and {row.second:.5g}, bound {row.bound:.3g}")
+    print(f"{row.name}: {row.first:.5g} and {row.second:.5g}, {row.errors:.2f} standard errors apart")
     assert row.agrees
+
+
+def test_seed_sets_agree_jointly(committed):
+    rows = constants.independent_agreement(committed)
+    total, freedom = constants.chi_square(rows)
+    limit = stats.chi2.ppf(JOINT_QUANTILE, freedom)
+    print(f"chi-square of {freedom} independent figures: {total:.2f}, limit {limit:.2f}")
+    assert total <= limit
+
+
+def test_chi_square_sums_in_standard_errors():
+    rows = [constants.agreement("a", 1.0, 1.2, 0.1, 0.0), constants.agreement("b", 1.0, 1.0, 0.1, 0.1)]
+    assert constants.chi_square(rows) == (pytest.approx(4.0), 2)
+    with pytest.raises(MismatchError, match="no figures"):
+        constants.chi_square([])
 
 
 # Runs
@@ -366,6 +539,8 @@ def test_workers_fit_the_free_memory(tmp_path, text, cores, expected):
     assert build.workers_for_memory(cores, meminfo) == expected
 
 
+# Second simulations
+
 def test_first_blocks_reproduce_the_committed_run_list(committed, tmp_path):
     """Rerun the first pair block and the first array block with their seeds."""
     unit = runs.divider_unit()
@@ -381,6 +556,12 @@ def test_first_blocks_reproduce_the_committed_run_list(committed, tmp_path):
         assert figure == pytest.approx(entry["sigma"], rel=1e-5)
 
 
+def pair_deck(device, width_um, length_um, pairs, seed):
+    corner = corner_file.load_corners(corner_file.LIMITS, [runs.CORNER])[0]
+    run = runs.Run("check", seed, "pairs", device, width_um, length_um, 1, pairs)
+    return runs.render(run, corner, spice.models_path(), runs.divider_unit())
+
+
 @pytest.mark.parametrize("device, width_um, length_um, bar", [
     ("nfet_g5v0d10v5", 2.0, 2.0, 0.02),
     ("pfet_g5v0d10v5", 1.0, 0.5, 0.02),
@@ -389,9 +570,7 @@ def test_first_blocks_reproduce_the_committed_run_list(committed, tmp_path):
 def test_extracted_threshold_follows_the_kit_draw(tmp_path, device, width_um, length_um, bar):
     """Read each finger's drawn threshold shift and regress the extracted differences on it."""
     pairs = 200
-    corner = corner_file.load_corners(corner_file.LIMITS, [runs.CORNER])[0]
-    run = runs.Run("draws", 97001, "pairs", device, width_um, length_um, 1, pairs)
-    deck = runs.render(run, corner, spice.models_path(), runs.divider_unit())
+    deck = pair_deck(device, width_um, length_um, pairs, 97001)
 
     # Print the drawn shift of every finger from an operating point ahead of the sweep.
     instance = f"m{devices.KIT_PREFIX}{device}"
@@ -411,3 +590,37 @@ def test_extracted_threshold_follows_the_kit_draw(tmp_path, device, width_um, le
     slope = float(np.polyfit(draw, threshold, 1)[0])
     print(f"{device} {width_um:g} x {length_um:g} um: extracted threshold difference {slope:.4f} times the drawn one")
     assert abs(slope - 1) <= bar
+
+
+@pytest.mark.parametrize("device, width_um, length_um, gates", [
+    ("nfet_g5v0d10v5", 2.0, 2.0, (0.9, 1.2, 1.8)),
+    ("pfet_g5v0d10v5", 1.0, 0.5, (1.0, 1.4, 2.0)),
+])
+def test_equal_current_offset_matches_a_nulling_loop(tmp_path, device, width_um, length_um, gates):
+    """Null each pair's current difference with a loop on the second gate and compare the offsets."""
+    pairs = 100
+    sign = 1 if grid.POLARITY[device] == "n" else -1
+    deck = pair_deck(device, width_um, length_um, pairs, 97101)
+
+    # Give every second finger a gate of its own, driven by a loop that VLOOP switches on after the sweep.
+    loops = ["VLOOP loop 0 0"]
+    for pair in range(pairs):
+        deck = deck.replace(f"XB{pair} kb{pair} g 0 0 ", f"XB{pair} kb{pair} gb{pair} 0 0 ", 1)
+        loops.append(f"BG{pair} gb{pair} 0 V = v(g) + {sign} * v(loop) * 1e8 * (abs(i(va{pair})) - abs(i(vb{pair})))")
+    deck = deck.replace(".control", "\n".join(loops) + "\n\n.control", 1)
+    nulls = []
+    for number, gate in enumerate(gates):
+        nulls.append(f"alter vloop dc = 1\nalter vg dc = {sign * gate}\nop")
+        nulls += [f"echo null {number} {pair} $&v(gb{pair})" for pair in range(pairs)]
+    deck = deck.replace("echo sweep 1", "echo sweep 1\n" + "\n".join(nulls), 1)
+    job = spice.Job(f"nulls {device}", "pairs", deck, tmp_path, ("sweep", "null"), 1 + pairs * len(gates))
+    records = spice.run(job).records["null"]
+
+    vgs, first, second = extract.read_pairs(tmp_path / "pairs.raw", pairs, sign)
+    for number, gate in enumerate(gates):
+        nulled = np.array([gate - sign * value for index, _, value in records if index == number])
+        swept = extract.equal_current_offsets(vgs, first, second, gate)
+        worst = float(np.max(np.abs(nulled - swept)))
+        print(f"{device} at {gate} V: sigma {1e3 * nulled.std():.4f} mV nulled, {1e3 * swept.std():.4f} mV swept, worst pair {1e6 * worst:.1f} uV apart")
+        assert swept.std() == pytest.approx(nulled.std(), rel=0.005)
+        assert worst < 0.01 * nulled.std()

@@ -40,10 +40,11 @@ class Gathered:
     def __init__(self):
         self.threshold = collections.defaultdict(list)
         self.beta = collections.defaultdict(list)
+        self.offset = collections.defaultdict(list)
         self.resistance = collections.defaultdict(list)
         self.run_figures = []
 
-    def add(self, run, folder, unit):
+    def add(self, run, folder):
         path = pathlib.Path(folder) / run.folder_name
         if run.kind == "pairs":
             sign = 1 if grid.POLARITY[run.device] == "n" else -1
@@ -52,6 +53,7 @@ class Gathered:
             key = (run.seed_set, run.device, run.width_um, run.length_um)
             self.threshold[key].append(threshold)
             self.beta[key].append(beta)
+            self.offset[key].append(extract.pair_offsets(gate, first, second))
             figure = 1e3 * extract.spread(threshold).sigma
             print(f"mismatch {run.name}: sigma of the threshold difference {figure:.3f} mV over {run.count} pairs", flush=True)
         else:
@@ -65,7 +67,7 @@ class Gathered:
         key = (seed_set, device, width_um, length_um)
         if key not in self.threshold:
             raise MismatchError(f"no pair runs of {device} {width_um} x {length_um} um in seed set {seed_set}")
-        return np.concatenate(self.threshold[key]), np.concatenate(self.beta[key])
+        return np.concatenate(self.threshold[key]), np.concatenate(self.beta[key]), np.concatenate(self.offset[key], axis=1)
 
     def resistors(self, seed_set, kind):
         if (seed_set, kind) not in self.resistance:
@@ -74,31 +76,42 @@ class Gathered:
 
 
 def summarise(gathered, unit):
-    """Return the figures of the file: device constants, geometries and resistors by seed set."""
+    """Return the figures of the file: geometries and device constants by seed set, and the resistors."""
     summary = {"device": {}, "resistor": {}}
     for device, geometries in runs.GEOMETRIES.items():
         rows = []
         by_set = {}
         for seed_set in runs.SEED_SETS:
-            threshold_spreads = []
-            beta_spreads = []
+            spreads = {"c_vt": [], "c_beta": [], "c_offset": []}
             for width_um, length_um in geometries:
-                threshold, beta = gathered.pairs(seed_set, device, width_um, length_um)
-                threshold_spreads.append(extract.spread(1e3 * threshold))
-                beta_spreads.append(extract.spread(100 * beta))
-                rows.append((width_um, length_um, seed_set, threshold_spreads[-1], beta_spreads[-1], float(np.corrcoef(threshold, beta)[0, 1])))
+                threshold, beta, offset = gathered.pairs(seed_set, device, width_um, length_um)
+                row = {
+                    "width_um": width_um,
+                    "length_um": length_um,
+                    "seed_set": seed_set,
+                    "threshold": extract.spread(1e3 * threshold),
+                    "beta": extract.spread(100 * beta),
+                    "offset": [extract.spread(1e3 * values) for values in offset],
+                    "correlation": float(np.corrcoef(threshold, beta)[0, 1]),
+                }
+                rows.append(row)
+                spreads["c_vt"].append(row["threshold"])
+                spreads["c_beta"].append(row["beta"])
+                spreads["c_offset"].append(row["offset"])
             areas = [width_um * length_um for width_um, length_um in geometries]
             by_set[seed_set] = {
-                "c_vt": extract.law_constant(threshold_spreads, areas),
-                "c_beta": extract.law_constant(beta_spreads, areas),
+                "c_vt": extract.law_constant(spreads["c_vt"], areas),
+                "c_beta": extract.law_constant(spreads["c_beta"], areas),
+                "c_offset": [extract.law_constant([item[index] for item in spreads["c_offset"]], areas) for index in range(len(extract.OFFSET_GM_ID))],
             }
-        summary["device"][device] = {"sets": by_set, "geometries": rows}
+        summary["device"][device] = {"law": runs.LAWS[device], "sets": by_set, "geometries": rows}
     by_set = {}
     for seed_set in runs.SEED_SETS:
         units = gathered.resistors(seed_set, "units")
         arrays = gathered.resistors(seed_set, "arrays")
         by_set[seed_set] = {
             "unit_ohm": float(np.mean(units)),
+            "array_ohm": float(np.mean(arrays)),
             "unit": extract.relative_spread(units),
             "array": extract.relative_spread(arrays),
         }
@@ -112,8 +125,16 @@ def number(value):
     return f"{value:.6g}"
 
 
+def numbers(values):
+    return "[" + ", ".join(number(value) for value in values) + "]"
+
+
 def inline(fields):
     return "{ " + ", ".join(f"{key} = {value}" for key, value in fields) + " }"
+
+
+def mean(values):
+    return sum(values) / len(values)
 
 
 def file_text(summary, run_figures, kit, fingerprint, corner):
@@ -138,53 +159,48 @@ def file_text(summary, run_figures, kit, fingerprint, corner):
         f'library = "{runs.library(corner)}"',
         f"temp = {number(float(corner['temp']))}",
         f"drain_v = {number(runs.DRAIN_V)}",
-        f"window_gm_id = [{number(extract.WINDOW[0])}, {number(extract.WINDOW[1])}]",
+        f"window_gm_id = {numbers(extract.WINDOW)}",
+        f"offset_gm_id = {numbers(extract.OFFSET_GM_ID)}",
         "seed_sets = [" + ", ".join(f'"{seed_set}"' for seed_set in sets) + "]",
     ]
 
     # Devices
     for device, figures in summary["device"].items():
-        c_vt = [figures["sets"][seed_set]["c_vt"][0] for seed_set in sets]
-        c_beta = [figures["sets"][seed_set]["c_beta"][0] for seed_set in sets]
-        lines += [
-            "",
-            f"[device.{device}]",
-            f"c_vt_mv_um = {number(sum(c_vt) / len(c_vt))}",
-            f"c_beta_pct_um = {number(sum(c_beta) / len(c_beta))}",
-        ]
-        for seed_set in sets:
-            found = figures["sets"][seed_set]
-            lines.append(f"{seed_set} = " + inline([
-                ("c_vt_mv_um", number(found["c_vt"][0])),
-                ("c_vt_error_mv_um", number(found["c_vt"][1])),
-                ("c_beta_pct_um", number(found["c_beta"][0])),
-                ("c_beta_error_pct_um", number(found["c_beta"][1])),
-            ]))
-        for width_um, length_um in runs.GEOMETRIES[device]:
+        lines += ["", f"[device.{device}]", f'law = "{figures["law"]}"']
+        if figures["law"] == "area":
+            found = figures["sets"]
             lines += [
-                "",
-                f"[[device.{device}.geometry]]",
-                f"width_um = {number(width_um)}",
-                f"length_um = {number(length_um)}",
+                f"c_vt_mv_um = {number(mean([found[seed_set]['c_vt'][0] for seed_set in sets]))}",
+                f"c_beta_pct_um = {number(mean([found[seed_set]['c_beta'][0] for seed_set in sets]))}",
+                "c_offset_mv_um = " + numbers(mean([found[seed_set]["c_offset"][index][0] for seed_set in sets]) for index in range(len(extract.OFFSET_GM_ID))),
             ]
-            for row in figures["geometries"]:
-                if row[:2] != (width_um, length_um):
-                    continue
-                _, _, seed_set, threshold, beta, correlation = row
+            for seed_set in sets:
                 lines.append(f"{seed_set} = " + inline([
-                    ("pairs", threshold.count),
-                    ("sigma_vt_mv", number(threshold.sigma)),
-                    ("sigma_vt_error_mv", number(threshold.error)),
-                    ("sigma_beta_pct", number(beta.sigma)),
-                    ("sigma_beta_error_pct", number(beta.error)),
-                    ("correlation", number(correlation)),
+                    ("c_vt_mv_um", number(found[seed_set]["c_vt"][0])),
+                    ("c_vt_error_mv_um", number(found[seed_set]["c_vt"][1])),
+                    ("c_beta_pct_um", number(found[seed_set]["c_beta"][0])),
+                    ("c_beta_error_pct_um", number(found[seed_set]["c_beta"][1])),
+                    ("c_offset_mv_um", numbers(item[0] for item in found[seed_set]["c_offset"])),
+                    ("c_offset_error_mv_um", numbers(item[1] for item in found[seed_set]["c_offset"])),
+                ]))
+        for width_um, length_um in runs.GEOMETRIES[device]:
+            lines += ["", f"[[device.{device}.geometry]]", f"width_um = {number(width_um)}", f"length_um = {number(length_um)}"]
+            for row in figures["geometries"]:
+                if (row["width_um"], row["length_um"]) != (width_um, length_um):
+                    continue
+                lines.append(f"{row['seed_set']} = " + inline([
+                    ("pairs", row["threshold"].count),
+                    ("sigma_vt_mv", number(row["threshold"].sigma)),
+                    ("sigma_vt_error_mv", number(row["threshold"].error)),
+                    ("sigma_beta_pct", number(row["beta"].sigma)),
+                    ("sigma_beta_error_pct", number(row["beta"].error)),
+                    ("correlation", number(row["correlation"])),
+                    ("sigma_offset_mv", numbers(item.sigma for item in row["offset"])),
+                    ("sigma_offset_error_mv", numbers(item.error for item in row["offset"])),
                 ]))
 
     # Resistor
-    figures = summary["resistor"][runs.RESISTOR]
-    unit_ohm = [figures["sets"][seed_set]["unit_ohm"] for seed_set in sets]
-    unit_sigma = [100 * figures["sets"][seed_set]["unit"].sigma for seed_set in sets]
-    array_sigma = [100 * figures["sets"][seed_set]["array"].sigma for seed_set in sets]
+    found = summary["resistor"][runs.RESISTOR]["sets"]
     lines += [
         "",
         f"[resistor.{runs.RESISTOR}]",
@@ -192,20 +208,21 @@ def file_text(summary, run_figures, kit, fingerprint, corner):
         f"length_um = {number(unit['length_um'])}",
         f"series = {unit['series']}",
         f"parallel = {unit['parallel']}",
-        f"unit_ohm = {number(sum(unit_ohm) / len(unit_ohm))}",
-        f"unit_sigma_pct = {number(sum(unit_sigma) / len(unit_sigma))}",
-        f"array_sigma_pct = {number(sum(array_sigma) / len(array_sigma))}",
+        f"unit_ohm = {number(mean([found[seed_set]['unit_ohm'] for seed_set in sets]))}",
+        f"array_ohm = {number(mean([found[seed_set]['array_ohm'] for seed_set in sets]))}",
+        f"unit_sigma_pct = {number(mean([100 * found[seed_set]['unit'].sigma for seed_set in sets]))}",
+        f"array_sigma_pct = {number(mean([100 * found[seed_set]['array'].sigma for seed_set in sets]))}",
     ]
     for seed_set in sets:
-        found = figures["sets"][seed_set]
         lines.append(f"{seed_set} = " + inline([
-            ("units", found["unit"].count),
-            ("unit_ohm", number(found["unit_ohm"])),
-            ("unit_sigma_pct", number(100 * found["unit"].sigma)),
-            ("unit_sigma_error_pct", number(100 * found["unit"].error)),
-            ("arrays", found["array"].count),
-            ("array_sigma_pct", number(100 * found["array"].sigma)),
-            ("array_sigma_error_pct", number(100 * found["array"].error)),
+            ("units", found[seed_set]["unit"].count),
+            ("unit_ohm", number(found[seed_set]["unit_ohm"])),
+            ("unit_sigma_pct", number(100 * found[seed_set]["unit"].sigma)),
+            ("unit_sigma_error_pct", number(100 * found[seed_set]["unit"].error)),
+            ("arrays", found[seed_set]["array"].count),
+            ("array_ohm", number(found[seed_set]["array_ohm"])),
+            ("array_sigma_pct", number(100 * found[seed_set]["array"].sigma)),
+            ("array_sigma_error_pct", number(100 * found[seed_set]["array"].error)),
         ]))
 
     # Runs
@@ -239,7 +256,7 @@ def run_and_gather(run_list, corner, models, unit, folder, workers=None, environ
         raise MismatchError(str(error)) from error
     gathered = Gathered()
     for run in run_list:
-        gathered.add(run, folder, unit)
+        gathered.add(run, folder)
     return gathered
 
 

@@ -4,6 +4,7 @@ import dataclasses
 import math
 
 import numpy as np
+from scipy.interpolate import CubicSpline
 
 from whitefloor import spice
 from whitefloor.mismatch.errors import MismatchError
@@ -11,6 +12,12 @@ from whitefloor.mismatch.errors import MismatchError
 # Fit window in gm/ID, 1/V, on the strong-inversion side of the peak
 WINDOW = (4.0, 12.0)
 LEAST_POINTS = 4
+
+# Pair offsets are taken at these gm/ID, 1/V, on the strong-inversion side of the peak
+OFFSET_GM_ID = (4.0, 8.0, 12.0, 15.0)
+BISECTIONS = 40
+NEWTON_STEPS = 30
+NEWTON_TOLERANCE = 1e-9
 
 
 @dataclasses.dataclass(frozen=True)
@@ -43,14 +50,8 @@ def relative_spread(values):
     return Spread(found.sigma / mean, found.error / mean, found.count)
 
 
-def pair_differences(vgs, first, second, window=WINDOW):
-    """Return each pair's threshold difference in V and current-factor difference as a fraction.
-
-    The drain currents of the two fingers, one column per pair, follow
-    dI/I = dbeta/beta - (gm/ID) dVt to first order. The pair's mean current
-    gives gm/ID at each gate voltage, and a least-squares line through the
-    points of the window gives both differences.
-    """
+def checked_currents(vgs, first, second):
+    """Return a sweep's gate voltages and current magnitudes, or fail on a sweep that cannot be fitted."""
     vgs = np.asarray(vgs, dtype=float)
     first = np.abs(np.asarray(first, dtype=float))
     second = np.abs(np.asarray(second, dtype=float))
@@ -60,9 +61,21 @@ def pair_differences(vgs, first, second, window=WINDOW):
         raise MismatchError("the gate voltages must rise in at least three steps")
     if not (np.all(np.isfinite(first)) and np.all(np.isfinite(second))):
         raise MismatchError("a pair current is not a finite number")
-    mean = 0.5 * (first + second)
-    if np.any(mean <= 0):
+    if np.any(first <= 0) or np.any(second <= 0):
         raise MismatchError("a pair carries no current at some gate voltage")
+    return vgs, first, second
+
+
+def pair_differences(vgs, first, second, window=WINDOW):
+    """Return each pair's threshold difference in V and current-factor difference as a fraction.
+
+    The drain currents of the two fingers, one column per pair, follow
+    dI/I = dbeta/beta - (gm/ID) dVt to first order. The pair's mean current
+    gives gm/ID at each gate voltage, and a least-squares line through the
+    points of the window gives both differences.
+    """
+    vgs, first, second = checked_currents(vgs, first, second)
+    mean = 0.5 * (first + second)
 
     # Find the fit window of each pair
     gm_id = np.gradient(np.log(mean), vgs, axis=0)
@@ -90,6 +103,75 @@ def pair_differences(vgs, first, second, window=WINDOW):
     beta = (sy * s2 - s1 * sgy) / determinant
     threshold = (sy * s1 - s0 * sgy) / determinant
     return threshold, beta
+
+
+def evaluate(spline, x, interval=None):
+    """Evaluate a spline with one column per pair at one abscissa per pair."""
+    columns = np.arange(spline.c.shape[-1])
+    if interval is None:
+        interval = np.clip(np.searchsorted(spline.x, x, side="right") - 1, 0, spline.x.size - 2)
+    offset = x - spline.x[interval]
+    value = np.zeros_like(offset)
+    for power in range(spline.c.shape[0]):
+        value = value * offset + spline.c[power, interval, columns]
+    return value
+
+
+def pair_offsets(vgs, first, second, targets=OFFSET_GM_ID):
+    """Return each pair's offset in V at each target gm/ID, one row per target.
+
+    The operating point of a pair is where its mean current has the target
+    gm/ID on the strong-inversion side of the peak.
+    """
+    vgs, first, second = checked_currents(vgs, first, second)
+    log_mean = CubicSpline(vgs, np.log(0.5 * (first + second)), axis=0)
+    slope_mean = log_mean.derivative()
+    gm_id = slope_mean(vgs)
+    rows = np.arange(vgs.size)[:, None]
+    peak = np.argmax(gm_id, axis=0)
+    offsets = []
+    for target in targets:
+        # Bracket the target between two sweep points past the peak
+        below = (rows > peak[None, :]) & (gm_id <= target)
+        if not np.all(below.any(axis=0)) or np.any(gm_id.max(axis=0) <= target):
+            raise MismatchError(f"a pair never reaches gm/ID {target} /V on the strong-inversion side of its peak")
+        upper = np.argmax(below, axis=0)
+        lower = upper - 1
+        low = vgs[lower]
+        high = vgs[upper]
+
+        # Bisect within that interval
+        for _ in range(BISECTIONS):
+            middle = 0.5 * (low + high)
+            above = evaluate(slope_mean, middle, lower) > target
+            low = np.where(above, middle, low)
+            high = np.where(above, high, middle)
+        offsets.append(equal_current_offsets(vgs, first, second, 0.5 * (low + high)))
+    return np.array(offsets)
+
+
+def equal_current_offsets(vgs, first, second, gates):
+    """Return each pair's offset in V at given gate voltages: the gate difference at equal currents.
+
+    The first finger stays at the gate voltage and the second is moved until
+    it carries the same current, on cubic splines of the logarithm of the
+    currents. A first finger with the higher threshold gives a positive offset.
+    """
+    vgs, first, second = checked_currents(vgs, first, second)
+    gates = np.broadcast_to(np.asarray(gates, dtype=float), (first.shape[1],)).copy()
+    if np.any(gates < vgs[0]) or np.any(gates > vgs[-1]):
+        raise MismatchError(f"a gate voltage lies outside the sweep, {vgs[0]:g} V to {vgs[-1]:g} V")
+    log_first = CubicSpline(vgs, np.log(first), axis=0)
+    log_second = CubicSpline(vgs, np.log(second), axis=0)
+    slope_second = log_second.derivative()
+    wanted = evaluate(log_first, gates)
+    moved = gates.copy()
+    for _ in range(NEWTON_STEPS):
+        step = (evaluate(log_second, moved) - wanted) / evaluate(slope_second, moved)
+        moved = np.clip(moved - step, vgs[0], vgs[-1])
+        if np.max(np.abs(step)) < NEWTON_TOLERANCE:
+            return gates - moved
+    raise MismatchError("the equal-current gate voltage did not converge")
 
 
 def read_pairs(path, pairs, sign):

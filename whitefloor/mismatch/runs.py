@@ -17,7 +17,16 @@ DIVIDER = spice.ROOT / "design" / "icfia_divider.yaml"
 GEOMETRIES = {
     "nfet_g5v0d10v5": ((1.0, 0.5), (2.0, 2.0), (5.0, 4.0)),
     "pfet_g5v0d10v5": ((1.0, 0.5), (2.0, 2.0), (5.0, 4.0)),
-    "nfet_03v3_nvt": ((1.0, 0.5), (2.0, 0.9), (5.0, 0.9)),
+    "nfet_03v3_nvt": ((1.0, 0.5), (2.0, 0.5), (5.0, 0.5), (1.0, 0.9), (2.0, 0.9), (5.0, 0.9)),
+}
+
+# Law of each device's constants
+# The kit scales the native device's whole threshold shift by a factor of its
+# finger width, so its constants hold per finger geometry and not per area.
+LAWS = {
+    "nfet_g5v0d10v5": "area",
+    "pfet_g5v0d10v5": "area",
+    "nfet_03v3_nvt": "geometry",
 }
 RESISTOR = "res_high_po"
 
