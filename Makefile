@@ -38,7 +38,7 @@ $(TABLES): benches/gmid_tables.spice.j2 whitefloor/tables/build.py whitefloor/ta
 benchmark: $(VENV)/.installed
 	$(PYTHON) -m whitefloor.tables.benchmark --corner tt --out build/benchmark
 
-# Mismatch constants, committed in data/ because a rebuild takes about 44 CPU minutes
+# Mismatch constants, committed in data/ because a rebuild takes about 50 CPU minutes
 mismatch: $(VENV)/.installed
 	$(PYTHON) -m whitefloor.mismatch.build --out data/mismatch.toml
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-These tables follow each finding of the four reviews into the project: the first review of the plan, the second review of the plan, the review after the first cell and the review of the gm/ID tables. For each finding a row gives the failing case, the severity, the fix or the reason for none, and the test or run that covers it. Where that test is not built yet, the row says so, and the matching row of signoff/pending stays until it is.
+These tables follow each finding of the five reviews into the project: the first review of the plan, the second review of the plan, the review after the first cell, the review of the gm/ID tables and the review of the mismatch constants. For each finding a row gives the failing case, the severity, the fix or the reason for none, and the test or run that covers it. Where that test is not built yet, the row says so, and the matching row of signoff/pending stays until it is.
 
 The failing cases quote the figures of the review that found them. The two reviews of the plan worked by reading and hand calculation, and the first-cell review ran decks of its own, which the project does not hold. Every figure that a run of this project made names its command and the commit it ran at. The runs named here are listed below.
 
@@ -36,6 +36,12 @@ The failing cases quote the figures of the review that found them. The two revie
    * - ``make benchmark``
      - 3c6c30d
      - build time of the tt tables with one model load per corner, per device and per finger
+   * - ``make mismatch``
+     - 4e2eaad
+     - the mismatch constants in data/mismatch.toml, their hand figures and the agreement of both seed sets
+   * - ``build/venv/bin/python -m pytest tests/test_mismatch.py -s``
+     - 4e2eaad
+     - the mismatch checks, with the slope of the extracted threshold difference against the kit's draw and the offsets against a nulling loop
    * - ``build/venv/bin/python studies/switch_noise.py``
      - 7aad59a
      - the switch noise study, whose output is given under Studies
@@ -59,7 +65,7 @@ First review of the plan
      - At a rail and gain 100, the CMDA shift current through single-unit halves of R1' gives an unchopped offset of about 46 uV one sigma, so the 20-sample offset row fails.
      - high
      - Each half of R1' becomes a 4 x 4 series-parallel array of the standard unit, and the resistor mismatch model counts the contact heads.
-     - Not built yet. The divider and a Monte Carlo of its centre-tap offset come with icfia_divider.
+     - ``make mismatch`` at 4e2eaad gives the unit of 2.85 x 43 um, heads included, 0.2016% one sigma and a 4 x 4 array 0.0499%, against 0.2008% and 0.0502% from the hand calculation of the kit's law. Two arrays then differ by 0.071%, about 12 uV of offset at a rail. The divider and a Monte Carlo of its centre-tap offset come with icfia_divider.
    * - R2
      - With the input pairs' bodies at the rails, a common-mode gap between the ports changes their Gm through the body effect, which port swapping cannot remove.
      - high
@@ -84,7 +90,7 @@ First review of the plan
      - With 400 samples, the offset-sigma agreement depends on the seed.
      - medium
      - 4,000 pairs per geometry and per check, with two fixed seed sets.
-     - Not built yet. The mismatch constants come later.
+     - ``make mismatch`` at 4e2eaad takes the constants from 4,000 pairs per geometry under each of two seed sets. tests/test_mismatch.py holds both sets to two standard errors of their difference on every figure and to a joint chi-square test, and fails a C_Vt 12% off the kit's hand figure. The note Mismatch constants gives the figures. The offset-sigma agreement with 4,000 copies of each pair is not built yet.
    * - R7
      - At sf and fs, one instance with nf = 20 differs from 20 single fingers by about 4 mV of threshold.
      - medium
@@ -307,6 +313,53 @@ The tables of the sizing tool change what the plan says about its grid, so a sep
      - tests/test_tables_lookup.py has a file of each kind that must fail.
 
 The review also left three notes for later steps. At strong inversion and 0.5 V of VDS the kit's channel noise is not a number, which the noise bench will meet. With the NMOS pair bodies at VSS, the idle pair's lookups raise UnphysicalPoint, so the agreement test must set it apart below its current floor first. And a 160 x 4 um NMOS pair at 4.5 uA per side has its 1/f corner near 6 kHz at ss_hot, above the 5 kHz of the chopping rule.
+
+Review of the mismatch constants
+--------------------------------
+
+The mismatch constants split the plan's one netlist per device into runs of 1,000 pairs, so a separate review, which had no part in building them, read them at 7f3f2fd. It read the code, the tests, the file and the kit's mismatch lines, ran 32 decks of its own, and planted bugs in a copy of the code. Those decks are not in the project, so the failing cases below quote the review's figures. The fixes are in 4e2eaad.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 30 32
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - One C_Vt of 13.59 mV um stood for nfet_03v3_nvt, whose geometries gave 15.62, 12.98 and 12.17 mV um. It predicted the 1 x 0.5 um pairs 13% low and the 5 x 0.9 um pairs 11.7% high, and the comparison set it against the mean of three hand figures.
+     - medium
+     - The native device's constants are kept per finger geometry, for all six finger geometries of the tables, and each is compared with the hand figure at its own width. Any other native geometry fails with a named message.
+     - The comparison rows per native geometry in tests/test_mismatch.py, all within 10% in the run at 4e2eaad, and a test that an unmeasured geometry is refused.
+   * - M2
+     - The fitted C_Vt understated the offset of a pair away from the fit window. At gm/ID 4 /V the equal-current offset of the PMOS pairs was 5.5% to 7.4% above it, because the fitted dbeta/beta follows dVt and adds to it linearly. The note claimed that C_beta changed the offset by less than 0.1%.
+     - medium
+     - The file gives the offset constant at gm/ID 4, 8, 12 and 15 /V from the equal-current gate difference of every pair, and the sizing tool reads it through ``offset_constant``. The note states how C_beta adds and drops the wrong claim.
+     - A test nulls the current difference of 100 pairs with a loop in ngspice and compares the offsets with the swept ones. In its run at 4e2eaad the sigmas agreed within 0.1% and every pair within 39 uV. At gm/ID 4 /V the pfet_g5v0d10v5 offset constant is 6.8% above C_Vt.
+   * - M3
+     - Hand edits of the file passed every test: C_Vt of nfet_g5v0d10v5 raised from 11.49 to 12.70 mV um, the array sigma raised by 9%, and the fit window, drain voltage and temperature changed.
+     - medium
+     - Reading the file recomputes the device constants from the geometries, each geometry from its blocks in the run list, and the resistor figures from the seed sets. ``check_current`` compares the settings, the run list and its seeds and the divider unit with the tool's.
+     - Tests that raise each kind of figure by 9% and change each setting, a seed and the divider unit, and expect a named message.
+   * - M4
+     - The array's topology was not checked. With seed 41038, 16 units in series gave the same 0.0537% as the 4 x 4 array.
+     - low
+     - The file records the array's mean resistance, and reading it requires the unit's times series over parallel within 0.1%.
+     - A test with the array resistance of 16 units in series.
+   * - M5
+     - The seed-set test names its chance misses, so a rebuild with other draws would move them.
+     - low
+     - The test per figure and its listed misses stay, because a failing case is not dropped. A joint chi-square test of the 14 figures from separate samples is added. A rebuild with the same generator and kit writes the same file, so the named misses move only when one of them changes.
+     - The joint test gave 12.6 against a 99% limit of 29.1 in the run at 4e2eaad.
+   * - M6
+     - The hand calculation typed in the kit's formulas. With the native factor changed from 1.37 to 1.60 in a copy of the kit, it still gave 14.345 mV um.
+     - low
+     - The hand calculation checks that each subcircuit still holds the expressions it follows, and fails naming the one that changed.
+     - Tests with a stand-in kit whose native factor, head length, body length or subcircuit name was changed.
+
+The review found no fault in the independence of the draws between seeds and between instances, in the standard error, in the kit numbers that the hand calculation reads, or in the array as the plan means it. Its decks found the same draws at ss_hot, ff_cold, sf and fs and the fitted constant within 0.8% of tt. Its planted bugs of a swapped pair sign, a missing sqrt(2) and a seed taken from the block number were caught.
 
 Studies
 -------

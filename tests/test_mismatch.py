@@ -413,6 +413,7 @@ def scaled(factor):
     (r"^\[monte_carlo\]$", lambda match: "[monte_carlo_runs]", "no run list"),
     (r'^law = "geometry"$', lambda match: 'law = "area"', "law 'area', expected 'geometry'"),
     (r"(sigma_offset_mv = \[)[^\]]*\]", lambda match: match.group(1) + "1.0]", "no list of 4 numbers sigma_offset_mv"),
+    (r"^offset_gm_id = .*$", lambda match: "offset_gm_id = [4]", "no list of numbers offset_gm_id"),
 ])
 def test_file_missing_a_figure_fails(tmp_path, pattern, replace, message):
     with pytest.raises(MismatchError, match=message):
@@ -528,7 +529,7 @@ def test_divider_unit_must_be_a_resistor():
 
 
 @pytest.mark.parametrize("text, cores, expected", [
-    ("MemTotal: 24000000 kB\nMemAvailable: 3500000 kB\n", 8, 3),
+    ("MemTotal: 24000000 kB\nMemAvailable: 3500000 kB\n", 8, 2),
     ("MemAvailable: 30000000 kB\n", 4, 4),
     ("MemAvailable: 100 kB\n", 8, 1),
     ("garbled\n", 6, 6),

@@ -18,8 +18,8 @@ from whitefloor.tables import grid
 DEFAULT_FOLDER = spice.ROOT / "build" / "mismatch"
 GENERATOR = "whitefloor.mismatch.build"
 
-# Memory of one run at about 2,000 kit transistors, in bytes
-RUN_MEMORY = 1.0e9
+# Peak memory of the largest run, a PMOS block of 2,000 transistors, in bytes
+RUN_MEMORY = 1.4e9
 
 
 def workers_for_memory(cores, meminfo=pathlib.Path("/proc/meminfo")):

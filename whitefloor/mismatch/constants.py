@@ -116,7 +116,8 @@ def load(path=DEFAULT_FILE):
             fail(path, f"no {key}")
     numbers(path, data, ("temp", "drain_v"), "the file", ("window_gm_id",), 2)
     targets = data.get("offset_gm_id")
-    numbers(path, data, (), "the file", ("offset_gm_id",), len(targets) if isinstance(targets, list) and targets else 1)
+    if not isinstance(targets, list) or len(targets) < 2 or not all(is_number(value) for value in targets):
+        fail(path, "the file has no list of numbers offset_gm_id")
     seed_sets = data.get("seed_sets")
     if not isinstance(seed_sets, list) or len(seed_sets) != 2 or not all(isinstance(name, str) for name in seed_sets):
         fail(path, "seed_sets must name two seed sets")

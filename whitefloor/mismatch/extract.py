@@ -174,13 +174,18 @@ def equal_current_offsets(vgs, first, second, gates):
     raise MismatchError("the equal-current gate voltage did not converge")
 
 
-def read_pairs(path, pairs, sign):
-    """Return the gate voltage magnitude and the two fingers' currents of a pair run's raw file."""
+def read_vectors(path):
+    """Return the column of each vector name and the values of a run's raw file."""
     try:
         names, values = spice.read_raw_table(path)
     except spice.SpiceError as error:
         raise MismatchError(str(error)) from error
-    index = {name: number for number, name in enumerate(names)}
+    return {name: number for number, name in enumerate(names)}, values
+
+
+def read_pairs(path, pairs, sign):
+    """Return the gate voltage magnitude and the two fingers' currents of a pair run's raw file."""
+    index, values = read_vectors(path)
     try:
         gate = values[:, index["v(g)"]] * sign
         first = values[:, [index[f"i(va{pair})"] for pair in range(pairs)]]
@@ -193,11 +198,7 @@ def read_pairs(path, pairs, sign):
 
 def read_resistors(path, count, drive_v):
     """Return the resistance of each resistor of a resistor run's raw file."""
-    try:
-        names, values = spice.read_raw_table(path)
-    except spice.SpiceError as error:
-        raise MismatchError(str(error)) from error
-    index = {name: number for number, name in enumerate(names)}
+    index, values = read_vectors(path)
     try:
         currents = values[0, [index[f"i(vr{item})"] for item in range(count)]]
     except KeyError as error:

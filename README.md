@@ -46,7 +46,7 @@ The machine image provides these, and the build does not install them.
 | --- | --- |
 | `tables` | build/tables/DEVICE_CORNER.npz, the gm/ID tables of the three devices at the five corners (the note gm/ID tables) |
 | `benchmark` | build time of one corner's tables against one model load per device, as given in the note Performance |
-| `mismatch` | data/mismatch.toml, the mismatch constants from fixed-seed Monte Carlo (the note Mismatch constants), committed because a rebuild takes about 44 CPU minutes |
+| `mismatch` | data/mismatch.toml, the mismatch constants from fixed-seed Monte Carlo (the note Mismatch constants), committed because a rebuild takes about 50 CPU minutes |
 | `netlist` | build/netlist/CELL.spice from design/CELL.yaml and whitefloor/templates |
 | `benches` | build/benches/*.sp, the sign-off testbenches rendered from benches/*.sp.j2 and the cell's parameter file |
 | `layout` | build/gds/CELL.gds from design/CELL.yaml |
