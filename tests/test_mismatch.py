@@ -14,7 +14,6 @@ from whitefloor.characterise import corners as corner_file
 from whitefloor.mismatch import build, constants, extract, runs
 from whitefloor.mismatch.errors import MismatchError
 from whitefloor.mismatch.kit import Kit
-from whitefloor.tables import grid
 
 CASES = pathlib.Path(__file__).parent / "cases"
 STAND_IN_KIT = CASES / "mismatch_kit" / "sky130.lib.spice"
@@ -305,14 +304,18 @@ def test_comparison_table_marks_a_zero_hand_figure():
     assert "no hand figure to scale" in table
 
 
-def comparison_cases():
-    data = constants.load(constants.DEFAULT_FILE)
-    rows = constants.compare(data, Kit(spice.models_path()))
+def cases(rows, misses):
+    """Return one case per row, with each listed miss marked as a strict expected failure."""
     return [
-        pytest.param(row, id=row.name, marks=pytest.mark.xfail(strict=True, reason=MISSES[row.name])) if row.name in MISSES
+        pytest.param(row, id=row.name, marks=pytest.mark.xfail(strict=True, reason=misses[row.name])) if row.name in misses
         else pytest.param(row, id=row.name)
         for row in rows
     ]
+
+
+def comparison_cases():
+    data = constants.load(constants.DEFAULT_FILE)
+    return cases(constants.compare(data, Kit(spice.models_path())), MISSES)
 
 
 @pytest.mark.parametrize("row", comparison_cases())
@@ -473,12 +476,7 @@ def test_agreement_just_past_its_bound():
 
 
 def agreement_cases():
-    rows = constants.seed_agreement(constants.load(constants.DEFAULT_FILE))
-    return [
-        pytest.param(row, id=row.name, marks=pytest.mark.xfail(strict=True, reason=SEED_MISSES[row.name])) if row.name in SEED_MISSES
-        else pytest.param(row, id=row.name)
-        for row in rows
-    ]
+    return cases(constants.seed_agreement(constants.load(constants.DEFAULT_FILE)), SEED_MISSES)
 
 
 @pytest.mark.parametrize("row", agreement_cases())
@@ -582,7 +580,7 @@ def test_extracted_threshold_follows_the_kit_draw(tmp_path, device, width_um, le
     job = spice.Job(f"draws {device}", "pairs", deck, tmp_path, ("draw", "sweep"), 2 * pairs + 1)
     drawn = {(int(side), int(pair)): value for side, pair, value in spice.run(job).records["draw"]}
     draw = np.array([drawn[(0, pair)] - drawn[(1, pair)] for pair in range(pairs)])
-    sign = 1 if grid.POLARITY[device] == "n" else -1
+    sign = runs.sign(device)
 
     # A PMOS delvto raises the threshold magnitude when it is negative.
     draw = sign * draw
@@ -600,7 +598,7 @@ def test_extracted_threshold_follows_the_kit_draw(tmp_path, device, width_um, le
 def test_equal_current_offset_matches_a_nulling_loop(tmp_path, device, width_um, length_um, gates):
     """Null each pair's current difference with a loop on the second gate and compare the offsets."""
     pairs = 100
-    sign = 1 if grid.POLARITY[device] == "n" else -1
+    sign = runs.sign(device)
     deck = pair_deck(device, width_um, length_um, pairs, 97101)
 
     # Give every second finger a gate of its own, driven by a loop that VLOOP switches on after the sweep.

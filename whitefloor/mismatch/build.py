@@ -13,7 +13,6 @@ from whitefloor.characterise import corners as corner_file
 from whitefloor.mismatch import constants, extract, runs
 from whitefloor.mismatch.errors import MismatchError
 from whitefloor.mismatch.kit import Kit
-from whitefloor.tables import grid
 
 DEFAULT_FOLDER = spice.ROOT / "build" / "mismatch"
 GENERATOR = "whitefloor.mismatch.build"
@@ -47,8 +46,7 @@ class Gathered:
     def add(self, run, folder):
         path = pathlib.Path(folder) / run.folder_name
         if run.kind == "pairs":
-            sign = 1 if grid.POLARITY[run.device] == "n" else -1
-            gate, first, second = extract.read_pairs(path / "pairs.raw", run.count, sign)
+            gate, first, second = extract.read_pairs(path / "pairs.raw", run.count, runs.sign(run.device))
             threshold, beta = extract.pair_differences(gate, first, second)
             key = (run.seed_set, run.device, run.width_um, run.length_um)
             self.threshold[key].append(threshold)
@@ -133,10 +131,6 @@ def inline(fields):
     return "{ " + ", ".join(f"{key} = {value}" for key, value in fields) + " }"
 
 
-def mean(values):
-    return sum(values) / len(values)
-
-
 def file_text(summary, run_figures, kit, fingerprint, corner):
     """Return the text of data/mismatch.toml."""
     sets = list(runs.SEED_SETS)
@@ -170,9 +164,9 @@ def file_text(summary, run_figures, kit, fingerprint, corner):
         if figures["law"] == "area":
             found = figures["sets"]
             lines += [
-                f"c_vt_mv_um = {number(mean([found[seed_set]['c_vt'][0] for seed_set in sets]))}",
-                f"c_beta_pct_um = {number(mean([found[seed_set]['c_beta'][0] for seed_set in sets]))}",
-                "c_offset_mv_um = " + numbers(mean([found[seed_set]["c_offset"][index][0] for seed_set in sets]) for index in range(len(extract.OFFSET_GM_ID))),
+                f"c_vt_mv_um = {number(constants.mean([found[seed_set]['c_vt'][0] for seed_set in sets]))}",
+                f"c_beta_pct_um = {number(constants.mean([found[seed_set]['c_beta'][0] for seed_set in sets]))}",
+                "c_offset_mv_um = " + numbers(constants.mean([found[seed_set]["c_offset"][index][0] for seed_set in sets]) for index in range(len(extract.OFFSET_GM_ID))),
             ]
             for seed_set in sets:
                 lines.append(f"{seed_set} = " + inline([
@@ -208,10 +202,10 @@ def file_text(summary, run_figures, kit, fingerprint, corner):
         f"length_um = {number(unit['length_um'])}",
         f"series = {unit['series']}",
         f"parallel = {unit['parallel']}",
-        f"unit_ohm = {number(mean([found[seed_set]['unit_ohm'] for seed_set in sets]))}",
-        f"array_ohm = {number(mean([found[seed_set]['array_ohm'] for seed_set in sets]))}",
-        f"unit_sigma_pct = {number(mean([100 * found[seed_set]['unit'].sigma for seed_set in sets]))}",
-        f"array_sigma_pct = {number(mean([100 * found[seed_set]['array'].sigma for seed_set in sets]))}",
+        f"unit_ohm = {number(constants.mean([found[seed_set]['unit_ohm'] for seed_set in sets]))}",
+        f"array_ohm = {number(constants.mean([found[seed_set]['array_ohm'] for seed_set in sets]))}",
+        f"unit_sigma_pct = {number(constants.mean([100 * found[seed_set]['unit'].sigma for seed_set in sets]))}",
+        f"array_sigma_pct = {number(constants.mean([100 * found[seed_set]['array'].sigma for seed_set in sets]))}",
     ]
     for seed_set in sets:
         lines.append(f"{seed_set} = " + inline([

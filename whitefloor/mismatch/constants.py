@@ -162,7 +162,7 @@ def load_device(path, data, device):
             ]
             if not blocks:
                 fail(path, f"the run list has no blocks of {where}")
-            pooled = math.sqrt(sum(value**2 for value in blocks) / len(blocks))
+            pooled = pool(blocks)
             if not same(row[seed_set]["sigma_vt_mv"], pooled, POOLING):
                 fail(path, f"sigma_vt_mv of {where} is {row[seed_set]['sigma_vt_mv']:g}, but its blocks in the run list give {pooled:.6g}")
     found = {(row["width_um"], row["length_um"]) for row in rows}
@@ -211,7 +211,7 @@ def load_resistor(path, data):
             blocks = [entry["sigma"] for entry in data["monte_carlo"]["runs"] if (entry["seed_set"], entry["kind"]) == (seed_set, kind)]
             if not blocks:
                 fail(path, f"the run list has no {kind} blocks of seed set {seed_set}")
-            pooled = math.sqrt(sum(value**2 for value in blocks) / len(blocks))
+            pooled = pool(blocks)
             if not same(resistor[seed_set][key], pooled, POOLING):
                 fail(path, f"{key} of {where} is {resistor[seed_set][key]:g}, but its blocks in the run list give {pooled:.6g}")
     for key in ("unit_ohm", "array_ohm", "unit_sigma_pct", "array_sigma_pct"):
@@ -226,6 +226,11 @@ def load_resistor(path, data):
 def mean(values):
     values = list(values)
     return sum(values) / len(values)
+
+
+def pool(sigmas):
+    """Return the spread of equal blocks pooled from their own spreads."""
+    return math.sqrt(mean(sigma**2 for sigma in sigmas))
 
 
 def check_current(data, models, kit=spice.KIT, divider=runs.DIVIDER):
@@ -370,6 +375,14 @@ def agreement(name, first, second, first_error, second_error):
     return Agreement(name, first, second, AGREEMENT_ERRORS * math.hypot(first_error, second_error))
 
 
+def offset_agreement(name, first, second, key, error, targets):
+    """Return the agreement of an offset figure at each gm/ID."""
+    return [
+        agreement(f"{name} at {target:g} /V", first[key][index], second[key][index], first[error][index], second[error][index])
+        for index, target in enumerate(targets)
+    ]
+
+
 def seed_agreement(data):
     """Return every figure that both seed sets give, with its bound."""
     first, second = data["seed_sets"]
@@ -379,22 +392,12 @@ def seed_agreement(data):
         if runs.LAWS[device] == "area":
             for key, error in (("c_vt_mv_um", "c_vt_error_mv_um"), ("c_beta_pct_um", "c_beta_error_pct_um")):
                 rows.append(agreement(f"{key} {device}", table[first][key], table[second][key], table[first][error], table[second][error]))
-            for index, target in enumerate(data["offset_gm_id"]):
-                rows.append(agreement(
-                    f"c_offset_mv_um {device} at {target:g} /V",
-                    table[first]["c_offset_mv_um"][index], table[second]["c_offset_mv_um"][index],
-                    table[first]["c_offset_error_mv_um"][index], table[second]["c_offset_error_mv_um"][index],
-                ))
+            rows += offset_agreement(f"c_offset_mv_um {device}", table[first], table[second], "c_offset_mv_um", "c_offset_error_mv_um", data["offset_gm_id"])
         for row in table["geometry"]:
             size = f"{row['width_um']:g} x {row['length_um']:g} um"
             for key, error in (("sigma_vt_mv", "sigma_vt_error_mv"), ("sigma_beta_pct", "sigma_beta_error_pct")):
                 rows.append(agreement(f"{key} {device} {size}", row[first][key], row[second][key], row[first][error], row[second][error]))
-            for index, target in enumerate(data["offset_gm_id"]):
-                rows.append(agreement(
-                    f"sigma_offset_mv {device} {size} at {target:g} /V",
-                    row[first]["sigma_offset_mv"][index], row[second]["sigma_offset_mv"][index],
-                    row[first]["sigma_offset_error_mv"][index], row[second]["sigma_offset_error_mv"][index],
-                ))
+            rows += offset_agreement(f"sigma_offset_mv {device} {size}", row[first], row[second], "sigma_offset_mv", "sigma_offset_error_mv", data["offset_gm_id"])
     resistor = data["resistor"][runs.RESISTOR]
     for key, error in (("unit_sigma_pct", "unit_sigma_error_pct"), ("array_sigma_pct", "array_sigma_error_pct")):
         rows.append(agreement(f"{key} {runs.RESISTOR}", resistor[first][key], resistor[second][key], resistor[first][error], resistor[second][error]))

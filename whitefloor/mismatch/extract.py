@@ -146,7 +146,7 @@ def pair_offsets(vgs, first, second, targets=OFFSET_GM_ID):
             above = evaluate(slope_mean, middle, lower) > target
             low = np.where(above, middle, low)
             high = np.where(above, high, middle)
-        offsets.append(equal_current_offsets(vgs, first, second, 0.5 * (low + high)))
+        offsets.append(solve_equal_currents(vgs, first, second, 0.5 * (low + high)))
     return np.array(offsets)
 
 
@@ -161,6 +161,11 @@ def equal_current_offsets(vgs, first, second, gates):
     gates = np.broadcast_to(np.asarray(gates, dtype=float), (first.shape[1],)).copy()
     if np.any(gates < vgs[0]) or np.any(gates > vgs[-1]):
         raise MismatchError(f"a gate voltage lies outside the sweep, {vgs[0]:g} V to {vgs[-1]:g} V")
+    return solve_equal_currents(vgs, first, second, gates)
+
+
+def solve_equal_currents(vgs, first, second, gates):
+    """Return the offsets at one gate voltage per pair, for currents already checked."""
     log_first = CubicSpline(vgs, np.log(first), axis=0)
     log_second = CubicSpline(vgs, np.log(second), axis=0)
     slope_second = log_second.derivative()

@@ -117,6 +117,11 @@ def plan(unit=None, pairs=PAIRS, units=UNITS, arrays=ARRAYS):
     return runs
 
 
+def sign(device):
+    """Return +1 for an NMOS device and -1 for a PMOS one, the sign of its biases."""
+    return 1 if grid.POLARITY[device] == "n" else -1
+
+
 def library(corner):
     """Return the kit's library section with mismatch for a corner of the limits file."""
     return f"{corner['process']}_mm"
@@ -125,8 +130,7 @@ def library(corner):
 def sweep(device):
     """Return the gate sweep of a pair deck, start, stop and step, in the device's own sign."""
     start, stop, step = grid.VGS
-    sign = 1 if grid.POLARITY[device] == "n" else -1
-    return (sign * start, sign * stop, sign * step)
+    return (sign(device) * start, sign(device) * stop, sign(device) * step)
 
 
 def render(run, corner, models, unit):
@@ -142,12 +146,11 @@ def render(run, corner, models, unit):
         length_um=run.length_um,
     )
     if run.kind == "pairs":
-        sign = 1 if grid.POLARITY[run.device] == "n" else -1
         return templating.render(
             PAIR_DECK,
             device=run.device,
             pairs=run.count,
-            drain_v=sign * DRAIN_V,
+            drain_v=sign(run.device) * DRAIN_V,
             sweep=sweep(run.device),
             **common,
         )
