@@ -31,7 +31,7 @@ $(VENV)/.installed: pyproject.toml
 # gm/ID tables, one ngspice run per corner
 tables: $(TABLES)
 
-$(TABLES): benches/gmid_tables.spice.j2 whitefloor/tables/build.py whitefloor/tables/grid.py whitefloor/spice.py whitefloor/devices.py whitefloor/characterise/corners.py signoff/icfia.limits.toml $(KIT_MODELS) $(VENV)/.installed
+$(TABLES): benches/gmid_tables.spice.j2 whitefloor/tables/build.py whitefloor/tables/grid.py whitefloor/spice.py whitefloor/devices.py whitefloor/corners.py signoff/icfia.limits.toml $(KIT_MODELS) $(VENV)/.installed
 	$(PYTHON) -m whitefloor.tables.build --out build/tables
 
 # Build time of one corner's tables against one model load per device

@@ -3,7 +3,7 @@
 import math
 
 from whitefloor import spice, templating
-from whitefloor.characterise import corners as corner_file
+from whitefloor import corners as corner_file
 from whitefloor.tables import build, grid
 
 

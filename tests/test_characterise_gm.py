@@ -5,6 +5,7 @@ import pathlib
 import pytest
 
 from whitefloor import spice
+from whitefloor import corners as corner_file
 from whitefloor.characterise import corners, gm
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -82,16 +83,16 @@ def test_output_of_another_corner_fails():
 # Corners and hand values
 
 def test_corners_come_from_the_limits_file():
-    found = corners.load_corners(gm.LIMITS, ["ss_hot", "tt"])
+    found = corner_file.load_corners(gm.LIMITS, ["ss_hot", "tt"])
     print(f"corners: {found}")
     assert [(c["name"], c["process"], c["temp"]) for c in found] == [("ss_hot", "ss", 85), ("tt", "tt", 27)]
 
 
 def test_missing_corner_fails():
-    with pytest.raises(corners.CharacterisationError, match="no corner 'ss_hot'"):
-        corners.load_corners(CASES / "gm_limits_tt_only.toml", ["tt", "ss_hot"])
-    with pytest.raises(corners.CharacterisationError, match="cannot read"):
-        corners.load_corners(CASES / "missing.toml", ["tt"])
+    with pytest.raises(corner_file.CornerError, match="no corner 'ss_hot'"):
+        corner_file.load_corners(CASES / "gm_limits_tt_only.toml", ["tt", "ss_hot"])
+    with pytest.raises(corner_file.CornerError, match="cannot read"):
+        corner_file.load_corners(CASES / "missing.toml", ["tt"])
 
 
 def test_missing_hand_value_fails():
@@ -172,7 +173,7 @@ def test_sweep_grids_reach_both_rails():
 
 
 def test_bench_renders_the_corner():
-    corner = corners.load_corners(gm.LIMITS, ["ss_hot"])[0]
+    corner = corner_file.load_corners(gm.LIMITS, ["ss_hot"])[0]
     text = corners.render(gm.BENCH, corner, "kit/sky130.lib.spice", CASES / "gm_ports.spice", **gm.bench_context(DESIGN))
     assert ".lib kit/sky130.lib.spice ss" in text
     assert ".temp 85" in text

@@ -10,7 +10,7 @@ import pytest
 from scipy import stats
 
 from whitefloor import devices, spice
-from whitefloor.characterise import corners as corner_file
+from whitefloor import corners as corner_file
 from whitefloor.mismatch import build, constants, extract, runs
 from whitefloor.mismatch.errors import MismatchError
 from whitefloor.mismatch.kit import Kit

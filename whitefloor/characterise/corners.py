@@ -3,12 +3,8 @@
 import csv
 import dataclasses
 import pathlib
-import tomllib
 
 from whitefloor import spice, templating
-
-ROOT = spice.ROOT
-LIMITS = ROOT / "signoff" / "icfia.limits.toml"
 
 
 class CharacterisationError(Exception):
@@ -23,32 +19,6 @@ class Series:
     x: list
     y: list
     markers: bool = False
-
-
-# Corners
-
-def load_corners(path, names):
-    """Return the named corners of a limits file, in the order asked."""
-    path = pathlib.Path(path)
-    try:
-        limits = tomllib.loads(path.read_text())
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise CharacterisationError(f"{path}: cannot read the limits file: {error}") from error
-    defined = {corner.get("name"): corner for corner in limits.get("corner", [])}
-    if not names:
-        raise CharacterisationError("no corner asked for")
-    if len(set(names)) != len(names):
-        raise CharacterisationError(f"a corner is asked for twice: {names}")
-    corners = []
-    for name in names:
-        if name not in defined:
-            raise CharacterisationError(f"{path}: no corner {name!r}, it defines {sorted(defined)}")
-        corner = defined[name]
-        for key in ("process", "temp", "vdd"):
-            if key not in corner:
-                raise CharacterisationError(f"{path}: corner {name} has no {key}")
-        corners.append(corner)
-    return corners
 
 
 # Runs

@@ -7,13 +7,14 @@ import sys
 
 from whitefloor import design as parameters
 from whitefloor import bench, spice
+from whitefloor import corners as corner_file
 from whitefloor.characterise import corners
 from whitefloor.characterise.corners import CharacterisationError as GmError
 
-ROOT = corners.ROOT
+ROOT = spice.ROOT
 BENCH = ROOT / "benches" / "icfia_gm_gm.spice.j2"
 BENCH_NAME = "gm_bench"
-LIMITS = corners.LIMITS
+LIMITS = corner_file.LIMITS
 DESIGN = ROOT / "design" / "icfia_gm.yaml"
 RUN = ROOT / "build" / "run" / "gm"
 PLOT = ROOT / "doc" / "icfia_gm_gm.png"
@@ -378,7 +379,7 @@ def check_hand(all_figures, design, design_path=DESIGN, hand_corners=None):
 
 def characterise(netlist, corner_names, out, limits=LIMITS, design_path=DESIGN, run_dir=RUN, plot_path=PLOT):
     """Simulate every corner, print and write the table and figures, and return the figures."""
-    corner_list = corners.load_corners(limits, corner_names)
+    corner_list = corner_file.load_corners(limits, corner_names)
     design = load_design(design_path)
     print(f"characterising {spice.relative(netlist)} at {', '.join(corner_names)}", flush=True)
     results = run_corners(corner_list, netlist, design, run_dir)
@@ -406,7 +407,7 @@ def main(argv=None):
             args.netlist, args.corner, args.out, args.limits, args.design, args.run, args.plot
         )
         rows = check_hand(all_figures, design, args.design, args.hand)
-    except (GmError, spice.SpiceError, ValueError) as error:
+    except (GmError, corner_file.CornerError, spice.SpiceError, ValueError) as error:
         print(f"gm: error: {error}", file=sys.stderr)
         return 2
     passed = ac_ok and all(ok for *_, ok in rows)

@@ -9,7 +9,7 @@ import sys
 import numpy as np
 
 from whitefloor import spice
-from whitefloor.characterise import corners as corner_file
+from whitefloor import corners as corner_file
 from whitefloor.mismatch import constants, extract, runs
 from whitefloor.mismatch.errors import MismatchError
 from whitefloor.mismatch.kit import Kit
@@ -259,7 +259,7 @@ def build(out_file=constants.DEFAULT_FILE, folder=DEFAULT_FOLDER, kit=spice.KIT,
     try:
         corner = corner_file.load_corners(corner_file.LIMITS, [runs.CORNER])[0]
         models = spice.models_path(environ, kit)
-    except (corner_file.CharacterisationError, spice.SpiceError) as error:
+    except (corner_file.CornerError, spice.SpiceError) as error:
         raise MismatchError(str(error)) from error
     unit = runs.divider_unit()
     run_list = runs.plan(unit)

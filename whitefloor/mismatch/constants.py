@@ -7,7 +7,7 @@ import pathlib
 import tomllib
 
 from whitefloor import spice
-from whitefloor.characterise import corners as corner_file
+from whitefloor import corners as corner_file
 from whitefloor.mismatch import extract, runs
 from whitefloor.mismatch.errors import MismatchError
 

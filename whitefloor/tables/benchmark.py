@@ -9,7 +9,7 @@ import time
 import numpy as np
 
 from whitefloor import spice
-from whitefloor.characterise import corners as corner_file
+from whitefloor import corners as corner_file
 from whitefloor.tables import build
 from whitefloor.tables.errors import TableError
 
@@ -90,7 +90,7 @@ def main(argv=None):
     try:
         corner = corner_file.load_corners(corner_file.LIMITS, [arguments.corner])[0]
         models = spice.models_path()
-    except (corner_file.CharacterisationError, spice.SpiceError) as error:
+    except (corner_file.CornerError, spice.SpiceError) as error:
         print(f"benchmark: {error}", file=sys.stderr)
         return 1
     finger_list = build.fingers(build.DEVICES)

@@ -11,7 +11,7 @@ import time
 import numpy as np
 
 from whitefloor import devices, spice, templating
-from whitefloor.characterise import corners as corner_file
+from whitefloor import corners as corner_file
 from whitefloor.tables import grid
 from whitefloor.tables.errors import TableError
 
@@ -366,7 +366,7 @@ def build(corner_names, out_folder=DEFAULT_FOLDER, kit=spice.KIT, device_names=D
     """Build the tables of the named corners side by side, one ngspice run each, and return the files written."""
     try:
         corner_list = corner_file.load_corners(corner_file.LIMITS, list(corner_names))
-    except corner_file.CharacterisationError as error:
+    except corner_file.CornerError as error:
         raise TableError(str(error)) from error
     try:
         models = spice.models_path(environ, kit)

@@ -7,7 +7,7 @@ import zipfile
 import numpy as np
 
 from whitefloor import spice
-from whitefloor.characterise import corners as corner_file
+from whitefloor import corners as corner_file
 from whitefloor.tables import grid
 from whitefloor.tables.build import DEFAULT_FOLDER, table_path
 from whitefloor.tables.errors import TableError, UnphysicalPoint
@@ -286,7 +286,7 @@ class Tables:
             self.fingerprint = spice.model_fingerprint(self.models)
         try:
             entry = corner_file.load_corners(corner_file.LIMITS, [corner])[0]
-        except corner_file.CharacterisationError as error:
+        except corner_file.CornerError as error:
             raise TableError(str(error)) from error
         return {"fingerprint": self.fingerprint, "process": entry["process"], "temp": float(entry["temp"])}
 
