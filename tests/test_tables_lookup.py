@@ -188,6 +188,17 @@ def test_points_clear_of_flagged_corners_pass(tmp_path, kit):
     assert not bool(point.flagged)
 
 
+def test_point_on_a_node_beside_a_flagged_node_passes(tmp_path, kit):
+    """A flagged neighbour that carries no weight does not refuse a point on a grid node."""
+    unphysical = np.zeros((2, 1, 3, 3, 2), dtype=bool)
+    unphysical[0, 0, 2, :, :] = True
+    build.save_table(build.table_path(tmp_path, DEVICE, "tt"), **table_arrays(unphysical=unphysical))
+    point = tables(tmp_path, kit).lookup(DEVICE, "tt", 1.0, 5.0, 0.5, 1.0, 0.0)
+    assert not bool(point.flagged)
+    with pytest.raises(UnphysicalPoint):
+        tables(tmp_path, kit).lookup(DEVICE, "tt", 1.0, 5.0, 0.5000001, 1.0, 0.0)
+
+
 # Noise factors
 
 def test_noise_factors_interpolate_on_the_subgrid(folder, kit):
@@ -225,6 +236,14 @@ def test_noise_outside_the_subgrid_fails(folder, kit):
         tables(folder, kit).noise(DEVICE, "tt", 1.0, 5.0, 0.3, 0.55, 0.5)
     with pytest.raises(TableError, match="VDS of the noise subgrid 0.05 V is outside the grid"):
         tables(folder, kit).noise(DEVICE, "tt", 1.0, 5.0, 0.75, 0.05, 0.5)
+
+
+def test_noise_on_a_node_ignores_a_neighbour_without_weight(folder, kit):
+    """At VSB 0 V the node at 1 V puts the overdrive off the subgrid, but it carries no weight."""
+    noise = tables(folder, kit).noise(DEVICE, "tt", 1.0, 5.0, 1.0, 0.55, 0.0)
+    assert float(noise.gamma) == pytest.approx(0.8)
+    with pytest.raises(TableError, match="node's threshold 1.15 V is outside the grid"):
+        tables(folder, kit).noise(DEVICE, "tt", 1.0, 5.0, 1.0, 0.55, 0.5)
 
 
 def test_noise_below_the_current_floor_fails(tmp_path, kit):

@@ -89,3 +89,11 @@ def test_noise_factors_predict_a_second_simulation(measured, corner_name):
     print(f"{corner_name}: {compared} points compared, {len(refused)} refused, worst white {worst['white']:.2%}, worst flicker {worst['flicker']:.2%}")
     assert compared > 0.9 * len(points), f"{len(refused)} of {len(points)} points refused"
     assert not failures, f"{len(failures)} densities beyond their bars:\n" + "\n".join(failures)
+
+
+@pytest.mark.parametrize("length_um, width_um", [(0.5, 1.0), (0.9, 2.0), (0.9, 5.0)])
+def test_native_noise_is_given_where_a_node_without_weight_leaves_the_subgrid(built_tables, length_um, width_um):
+    """At VSB 2.0 V the node at 2.5 V would need VGS above 3.3 V, but it carries no weight."""
+    noise = built_tables.noise("nfet_03v3_nvt", "tt", length_um, width_um, 3.3, 1.5, 2.0)
+    print(f"nfet_03v3_nvt {width_um:g} x {length_um:g} um at VGS 3.3 V, VDS 1.5 V, VSB 2.0 V: gamma {float(noise.gamma):.3f}")
+    assert float(noise.gamma) > 0 and float(noise.nf) > 0

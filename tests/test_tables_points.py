@@ -161,3 +161,15 @@ def test_flagged_points_of_the_long_nmos_are_refused(built_tables):
     with pytest.raises(UnphysicalPoint, match="gm/ID exceeds 1/UT"):
         tables.lookup("nfet_g5v0d10v5", "tt", 4.0, 5.0, vgs, vds, vsb)
     assert bool(tables.lookup("nfet_g5v0d10v5", "tt", 4.0, 5.0, vgs, vds, vsb, allow_flagged=True).flagged)
+
+
+def test_node_beside_a_flagged_node_of_the_long_nmos_passes(built_tables):
+    """A grid node is looked up although its neighbour one VSB step up is flagged."""
+    tables = built_tables
+    table = tables.table("nfet_g5v0d10v5", "tt")
+    flags = table.data["unphysical"][table.geometry(4.0, 5.0)]
+    beside = np.argwhere(~flags[:, :, :-1] & flags[:, :, 1:])
+    assert len(beside) > 0, "no unflagged node of the long NMOS sits below a flagged one in VSB"
+    vgs, vds, vsb = (float(axis[index]) for axis, index in zip(table.axes, beside[len(beside) // 2]))
+    print(f"node VGS {vgs} V, VDS {vds} V, VSB {vsb} V beside a flagged node at VSB {vsb + grid.VSB[2]:.1f} V")
+    assert not bool(tables.lookup("nfet_g5v0d10v5", "tt", 4.0, 5.0, vgs, vds, vsb).flagged)

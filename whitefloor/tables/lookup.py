@@ -190,7 +190,11 @@ class Table:
                 column = np.minimum(j + b, len(drains) - 1)
                 layer = np.minimum(k + c, len(bodies) - 1)
                 threshold = self.point(length_um, width_um, biases[0], drains[column], bodies[layer], allow_flagged=True).vth
-                (i, s) = locate(gates, threshold + overdrive, "VGS of the noise subgrid at the node's threshold", self)
+
+                # Place nodes without weight on the subgrid's first row, so
+                # that a node that adds nothing cannot refuse the point.
+                target = np.where(weight > 0, threshold + overdrive, gates[0])
+                (i, s) = locate(gates, target, "VGS of the noise subgrid at the node's threshold", self)
                 for a in (0, 1):
                     share = weight * (s if a else 1 - s)
                     row = np.minimum(i + a, len(gates) - 1)
