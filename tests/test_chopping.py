@@ -188,3 +188,11 @@ def test_unparsed_file_raises(tmp_path):
     path.write_text("states: [ {a: [input, +1]\n")
     with pytest.raises(ValueError, match="cannot read"):
         chopping.load_sequence(path)
+
+
+# Command line
+
+def test_rule_check_exit_codes():
+    """The check exits with 1 on a sequence that breaks a rule and 0 on one that meets them all."""
+    assert chopping.main([str(CASES / "chopping_case_s1.yaml")]) == 1
+    assert chopping.main([str(CASES / "chopping_fixed_polarity.yaml")]) == 0

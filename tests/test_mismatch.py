@@ -446,6 +446,26 @@ def test_array_of_another_shape_fails(tmp_path):
         constants.load(path)
 
 
+def resistor_figures(tmp_path, unit_ohm, array_ohm):
+    """Write the committed file with its unit and array resistances, those of the seed sets too, set to these, and return its path."""
+    text = constants.DEFAULT_FILE.read_text()
+    text = re.sub(r"\bunit_ohm = [0-9.e+-]+", f"unit_ohm = {unit_ohm}", text)
+    text = re.sub(r"\barray_ohm = [0-9.e+-]+", f"array_ohm = {array_ohm}", text)
+    path = tmp_path / "mismatch.toml"
+    path.write_text(text)
+    return path
+
+
+def test_array_exactly_at_its_tolerance_passes(tmp_path):
+    """An array of 4 x 4 units of 5000 Ohm may be off by exactly 0.1%, 5 Ohm, and no more."""
+    print(f"array tolerance {constants.ARRAY_RESISTANCE:g}")
+    data = constants.load(resistor_figures(tmp_path, 5000, 5005))
+    assert data["resistor"][runs.RESISTOR]["array_ohm"] == 5005
+
+    with pytest.raises(MismatchError, match="an array of 4 x 4 units has 5005.01 Ohm, expected 5000"):
+        constants.load(resistor_figures(tmp_path, 5000, 5005.01))
+
+
 @pytest.mark.parametrize("pattern, replace, message", [
     (r"^drain_v = .*$", lambda match: "drain_v = 1.5", "drain_v = 1.5, but the tool now uses 1.65"),
     (r"^window_gm_id = .*$", lambda match: "window_gm_id = [3, 12]", "window_gm_id"),

@@ -100,6 +100,21 @@ def test_fault_on_the_error_stream_fails(tmp_path, fake_ngspice):
         spice.run(job(tmp_path))
 
 
+@pytest.mark.parametrize("script, suffix", [
+    ("echo 'divider begin tt'\necho 'tap 1 0.75'\necho 'Error: singular matrix'\n", ".log"),
+    ("echo 'Note: one' >&2\necho 'Note: two' >&2\necho 'Error: singular matrix' >&2\n", ".err"),
+], ids=["stdout", "stderr"])
+def test_fault_names_its_file_and_line(tmp_path, fake_ngspice, script, suffix):
+    """A fault on the third line of either stream is named by its file and line."""
+    fake_ngspice(script + "echo 'divider begin tt'\necho 'tap 1 0.75'\necho 'tap 2 1.5'\necho 'divider end'\n")
+    with pytest.raises(spice.SpiceError) as raised:
+        spice.run(job(tmp_path))
+    print(raised.value)
+
+    source = spice.relative(tmp_path / "divider" / f"divider{suffix}")
+    assert str(raised.value) == f"{source}:3: ngspice reported: Error: singular matrix"
+
+
 def test_progress_on_the_error_stream_passes(tmp_path, fake_ngspice):
     script = "echo 'divider begin tt'\necho 'tap 1 0.75'\necho 'tap 2 1.5'\necho 'divider end'\n"
     fake_ngspice(script + "echo ' Reference value :  1.1e-01' >&2\necho 'Warning: Dynamic gmin stepping failed' >&2\n")
