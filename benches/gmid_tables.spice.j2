@@ -30,7 +30,7 @@ echo tables begin {{ corner }} {{ process }} {{ temp }}
 * Sweep VGS and VDS at each VSB
 save v(gn) v(dn)
 {% for finger in fingers %}
-save{% for name in spice_names %} @m.x{{ finger.index }}.{{ finger.instance }}[{{ name }}]{% endfor %}
+save i(vk{{ finger.index }}){% for name in spice_names %} @m.x{{ finger.index }}.{{ finger.instance }}[{{ name }}]{% endfor %}
 
 {% endfor %}
 

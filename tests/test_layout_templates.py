@@ -30,7 +30,7 @@ def region(shapes, layer):
 
 
 def offered():
-    return [(device, w, l) for device in DEVICES for w in devices.FINGER_WIDTHS_UM for l in devices.LENGTHS_UM[device]]
+    return [(device, w, l) for device in DEVICES for w in devices.FINGER_WIDTHS_UM[device] for l in devices.LENGTHS_UM[device]]
 
 
 @pytest.mark.parametrize("device,width_um,length_um", offered())
@@ -83,7 +83,7 @@ def test_strip_without_strap_is_refused():
 
 def test_gate_heads_and_straps_sit_on_met2_tracks():
     track = tech.PLACEMENT_PITCH[1]
-    for width_um in devices.FINGER_WIDTHS_UM:
+    for width_um in devices.FINGER_WIDTHS_UM["nfet_g5v0d10v5"]:
         frame = templates.row_frame(row_params("nfet_g5v0d10v5", width_um, 1.0))
         centres = {net: (y0 + y1) // 2 for net, (_, y0, _, y1) in frame["straps"].items()}
         print(f"W={width_um}: heads {frame['heads']}, strap centres {centres}, track pitch {track}")

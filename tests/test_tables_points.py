@@ -69,7 +69,11 @@ def measured(built_tables):
     for name, (_, points, records) in results.items():
         assert records == [(float(len(points)),)]
         vectors = spice.read_raw(RUNS / name / "points.raw")
-        rows = [tuple(vectors[build.vector_name(point["index"], "m" + point["model"], quantity)][0] for quantity in NAMES) for point in points]
+        rows = [
+            tuple(vectors[build.vector_name(point["index"], "m" + point["model"], quantity)][0] for quantity in NAMES)
+            + (build.TERMINAL_SIGN[point["polarity"]] * vectors[f"i(vd{point['index']})"][0],)
+            for point in points
+        ]
         measured[name] = ((points, plan_points(built_tables, name)[1]), rows)
     return built_tables, measured
 
@@ -79,24 +83,25 @@ def compare(measured, corner, saturated):
     tables, results = measured
     (points, outside), records = results[corner]
     assert len(records) == len(points)
-    worst = {"id": 0.0, "gm": 0.0}
+    worst = {"id": 0.0, "gm": 0.0, "id_terminal": 0.0}
     failures = []
     count = 0
     for point, record in zip(points, records):
         if (point["vds"] == SATURATED_VDS) != saturated:
             continue
         count += 1
-        values = dict(zip(NAMES, record))
+        values = dict(zip(NAMES + ("id_terminal",), record))
         looked = tables.lookup(point["device"], corner, point["length_um"], point["width_um"], point["vgs"], point["vds"], point["vsb"])
         errors = {
             "id": float(looked.id) / abs(values["id"]) - 1,
             "gm": float(looked.gm) / abs(values["gm"]) - 1,
+            "id_terminal": float(looked.id_terminal) / values["id_terminal"] - 1,
         }
         for name, error in errors.items():
             worst[name] = max(worst[name], abs(error))
         line = (
             f"{corner} {point['geometry'].key} {point['level']:15s} VGS {point['vgs']:.4f} VDS {point['vds']:.4f} VSB {point['vsb']:.2f}"
-            f" gm/ID {values['gm'] / abs(values['id']):5.1f} id {errors['id']:+.2%} gm {errors['gm']:+.2%}"
+            f" gm/ID {values['gm'] / abs(values['id']):5.1f} id {errors['id']:+.2%} gm {errors['gm']:+.2%} pin {errors['id_terminal']:+.2%}"
         )
         print(line)
         if max(abs(error) for error in errors.values()) > TOLERANCE:
@@ -106,7 +111,7 @@ def compare(measured, corner, saturated):
         with pytest.raises(TableError, match="outside the grid"):
             tables.lookup(point["device"], corner, point["length_um"], point["width_um"], point["vgs"], point["vds"], point["vsb"])
     region = "saturation" if saturated else "triode"
-    print(f"{corner} {region}: {count} points, worst id {worst['id']:.2%}, worst gm {worst['gm']:.2%}, {len(outside)} outside the grid")
+    print(f"{corner} {region}: {count} points, worst id {worst['id']:.2%}, worst gm {worst['gm']:.2%}, worst pin current {worst['id_terminal']:.2%}, {len(outside)} outside the grid")
     assert not failures, f"{len(failures)} points beyond {TOLERANCE:.0%}:\n" + "\n".join(failures)
 
 
@@ -127,7 +132,7 @@ def test_other_quantities_agree_with_ngspice(measured, corner):
     (points, _), records = results[corner]
     failures = []
     for point, record in zip(points, records):
-        values = dict(zip(NAMES, record))
+        values = dict(zip(NAMES, record[:len(NAMES)]))
         looked = tables.lookup(point["device"], corner, point["length_um"], point["width_um"], point["vgs"], point["vds"], point["vsb"])
         total = {
             "cgg": values["cgg"] + values["cgso"] + values["cgdo"] + values["cgbo"],
@@ -173,3 +178,29 @@ def test_node_beside_a_flagged_node_of_the_long_nmos_passes(built_tables):
     vgs, vds, vsb = (float(axis[index]) for axis, index in zip(table.axes, beside[len(beside) // 2]))
     print(f"node VGS {vgs} V, VDS {vds} V, VSB {vsb} V beside a flagged node at VSB {vsb + grid.VSB[2]:.1f} V")
     assert not bool(tables.lookup("nfet_g5v0d10v5", "tt", 4.0, 5.0, vgs, vds, vsb).flagged)
+
+
+def test_drain_pin_current_holds_where_it_leaves_the_channel_current(built_tables):
+    """A short PMOS finger at sf and VDS 2.73 V draws 5% more at its drain pin than its channel carries."""
+    from whitefloor import corners as corner_file
+    from whitefloor import templating
+
+    corner = corner_file.load_corners(corner_file.LIMITS, ["sf"])[0]
+    point = {
+        "index": 0, "device": "pfet_g5v0d10v5", "model": devices.model_name("pfet_g5v0d10v5"), "polarity": "p",
+        "length_um": 0.5, "width_um": 2.0, "vgs": 0.9625, "vds": 2.73, "vsb": 0.05,
+    }
+    deck = templating.render(
+        DECK, corner="sf", process=corner["process"], temp=corner["temp"],
+        models=spice.models_path().as_posix(), points=[point], names=NAMES,
+    )
+    folder = RUNS / "drain_pin"
+    spice.run(spice.Job("drain pin sf", "points", deck, folder, ("written",), 1))
+    vectors = spice.read_raw(folder / "points.raw")
+    channel = abs(vectors[build.vector_name(0, "m" + point["model"], "id")][0])
+    pin = build.TERMINAL_SIGN["p"] * vectors["i(vd0)"][0]
+    looked = built_tables.lookup("pfet_g5v0d10v5", "sf", 0.5, 2.0, point["vgs"], point["vds"], point["vsb"])
+    print(f"channel {channel:.4e} A, pin {pin:.4e} A ({pin / channel - 1:+.2%}), table pin {float(looked.id_terminal):.4e} A, table channel {float(looked.id):.4e} A")
+    assert pin / channel - 1 > 0.05
+    assert float(looked.id_terminal) == pytest.approx(pin, rel=TOLERANCE)
+    assert float(looked.id) == pytest.approx(channel, rel=TOLERANCE)

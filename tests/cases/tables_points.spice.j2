@@ -16,7 +16,7 @@ X{{ loop.index0 }} d{{ loop.index0 }} g{{ loop.index0 }} 0 b{{ loop.index0 }} {{
 * instance quantities one by one in the control language slows with the
 * number of instances.
 {% for point in points %}
-save{% for name in names %} @m.x{{ point.index }}.m{{ point.model }}[{{ name }}]{% endfor %}
+save i(vd{{ point.index }}){% for name in names %} @m.x{{ point.index }}.m{{ point.model }}[{{ name }}]{% endfor %}
 
 {% endfor %}
 op

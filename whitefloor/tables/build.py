@@ -20,6 +20,14 @@ DEFAULT_FOLDER = spice.ROOT / "build" / "tables"
 DEVICES = tuple(grid.POLARITY)
 CORNERS = ("tt", "ss_hot", "ff_cold", "sf", "fs")
 BOLTZMANN = 1.380649e-23
+
+# Drain pin current
+#
+# ngspice counts a source's current from its positive node through it, so an
+# NMOS drain draws a negative current from VK and a PMOS drain a positive one.
+TERMINAL_SIGN = {"n": -1.0, "p": 1.0}
+TERMINAL_CHECK_CURRENT = 1e-6
+TERMINAL_CHECK_TOLERANCE = 0.01
 CHARGE = 1.602176634e-19
 
 
@@ -46,6 +54,8 @@ def fingers(device_names):
 
 def vector_name(index, instance, quantity):
     """Return the name under which ngspice writes one quantity of the instance X<index>."""
+    if quantity == "id_terminal":
+        return f"i(vk{index})"
     vector = f"@m.x{index}.{instance}[{grid.SPICE_NAMES.get(quantity, quantity)}]"
 
     # ngspice wraps the quantities that it files as currents or voltages.
@@ -65,7 +75,7 @@ def render(corner, models, finger_list):
         temp=corner["temp"],
         models=pathlib.Path(models).as_posix(),
         fingers=finger_list,
-        spice_names=[grid.SPICE_NAMES[name] for name in grid.QUANTITIES] + list(grid.OVERLAPS),
+        spice_names=[grid.SPICE_NAMES[name] for name in grid.INSTANCE_QUANTITIES] + list(grid.OVERLAPS),
         vgs=grid.VGS,
         vds_segments=grid.VDS_SEGMENTS,
         vsb_axis=list(grid.vsb_axis()),
@@ -141,11 +151,21 @@ class Collector:
         for finger in self.fingers:
             stored = self.values[finger["index"]]
             read = {}
-            for name in grid.QUANTITIES + grid.OVERLAPS:
+            for name in grid.INSTANCE_QUANTITIES + grid.OVERLAPS + ("id_terminal",):
                 key = vector_name(finger["index"], finger["instance"], name)
                 if key not in vectors:
                     self.fail(f"{spice.relative(path)} has no vector {key}")
                 read[name] = vectors[key].reshape(rows).T
+
+            # Turn the drain source's current into the current into the drain
+            # pin. Above a microampere the channel carries most of it, so a
+            # median ratio off 1 means a wrong sign or a wrong vector.
+            read["id_terminal"] = TERMINAL_SIGN[finger["polarity"]] * read["id_terminal"]
+            strong = np.abs(read["id"]) > TERMINAL_CHECK_CURRENT
+            if np.any(strong):
+                ratio = float(np.median(read["id_terminal"][strong] / read["id"][strong]))
+                if abs(ratio - 1) > TERMINAL_CHECK_TOLERANCE:
+                    self.fail(f"{finger['geometry'].key}: drain pin current is {ratio:.4g} times the channel current above {TERMINAL_CHECK_CURRENT:g} A")
 
             # Add the overlaps, and turn ngspice's dQg/dVs and dQg/dVd into
             # positive capacitances of a normal device.
@@ -382,8 +402,11 @@ def build(corner_names, out_folder=DEFAULT_FOLDER, kit=spice.KIT, device_names=D
         jobs.append(job)
         collectors.append(collector)
     print(f"tables: {len(jobs)} corners, {len(finger_list)} fingers, {point_count()} sweeps and noise points each", flush=True)
+
+    # Start every corner at once, even on fewer cores, because five runs
+    # shared over two cores end sooner than three rounds of two.
     try:
-        outputs = spice.run_all(jobs, workers=workers, environ=environ)
+        outputs = spice.run_all(jobs, workers=workers or len(jobs), environ=environ)
     except spice.SpiceError as error:
         raise TableError(str(error)) from error
     written = []
@@ -414,7 +437,7 @@ def main(argv=None):
     parser.add_argument("--corner", action="append", help="corner of the limits file, repeatable (default: all five)")
     parser.add_argument("--out", default=str(DEFAULT_FOLDER), help="folder of the table files")
     parser.add_argument("--kit", default=spice.KIT, help="kit under PDK_ROOT")
-    parser.add_argument("--workers", type=int, default=None, help="ngspice runs side by side")
+    parser.add_argument("--workers", type=int, default=None, help="ngspice runs side by side (default: every corner at once)")
     arguments = parser.parse_args(argv)
     try:
         written, seconds = build(arguments.corner or CORNERS, arguments.out, arguments.kit, workers=arguments.workers)

@@ -7,7 +7,7 @@ import numpy as np
 
 from whitefloor import devices
 
-FORMAT = 2
+FORMAT = 3
 
 
 def axis(start, stop, step):
@@ -29,7 +29,12 @@ VDS_SEGMENTS = ((0.0, 0.05, 0.00625), (0.0625, 0.1, 0.0125), (0.125, 0.4, 0.025)
 VSB = (0.0, 3.3, 0.1)
 
 # Stored quantities, as ngspice names them for a BSIM4 instance
-QUANTITIES = ("id", "gm", "gds", "gmb", "vth", "vdsat", "cgg", "cgs", "cgd")
+#
+# id is the channel current. id_terminal is the current into the drain pin,
+# read from the finger's own drain source, which adds junction leakage, GIDL
+# and impact ionisation to it.
+QUANTITIES = ("id", "gm", "gds", "gmb", "vth", "vdsat", "cgg", "cgs", "cgd", "id_terminal")
+INSTANCE_QUANTITIES = QUANTITIES[:-1]
 SPICE_NAMES = {
     "id": "id", "gm": "gm", "gds": "gds", "gmb": "gmbs", "vth": "vth", "vdsat": "vdsat",
     "cgg": "cgg", "cgs": "cgs", "cgd": "cgd",
@@ -40,16 +45,19 @@ OVERLAPS = ("cgso", "cgdo", "cgbo")
 
 # Quantities that are positive wherever the device conducts, interpolated in
 # their logarithm so that weak-inversion current comes out exact
-LOGARITHMIC = ("id", "gm", "gds", "gmb")
+LOGARITHMIC = ("id", "gm", "gds", "gmb", "id_terminal")
 
 # Noise subgrid
 #
 # Every noise point lies on the main grid, so its gm is a stored table value.
 # The VGS steps are fine because gamma moves from weak to strong inversion
 # within a few hundred millivolts. Lookups follow the threshold across VDS and
-# VSB, so that those two axes can stay coarse.
+# VSB, so that those two axes can stay coarse. The VDS steps stay at 0.6 V
+# or less, because a 0.7 V step read the white noise of a strongly driven
+# native finger 7% low at the end of triode, and at 0.15 V or less below
+# 0.8 V, where moderate inversion in triode moves fastest.
 NOISE_VGS = tuple(float(value) for value in np.concatenate([axis(-0.5, 2.0, 0.05), axis(2.1, 3.3, 0.1)]))
-NOISE_VDS = (0.1, 0.2, 0.275, 0.35, 0.5, 1.0, 1.5, 2.2, 3.3)
+NOISE_VDS = (0.1, 0.15, 0.2, 0.275, 0.35, 0.5, 0.6, 0.7, 0.8, 1.0, 1.2, 1.5, 1.8, 2.2, 2.7, 3.3)
 NOISE_VSB = (0.0, 0.5, 1.0, 1.5, 2.0, 2.5, 3.3)
 NOISE_FREQUENCIES = (100.0, 1e3, 1e4)
 FLICKER_REFERENCE_HZ = 1e3
@@ -107,7 +115,7 @@ def geometries(device):
     return [
         Geometry(device, length, width)
         for length in devices.LENGTHS_UM[device]
-        for width in devices.FINGER_WIDTHS_UM
+        for width in devices.FINGER_WIDTHS_UM[device]
     ]
 
 
@@ -119,6 +127,6 @@ def noise_points():
 def signature():
     """Return a digest of everything that fixes a table's contents besides the kit and corner."""
     parts = (FORMAT, VGS, VDS_SEGMENTS, VSB, QUANTITIES, OVERLAPS, NOISE_VGS, NOISE_VDS, NOISE_VSB,
-             NOISE_FREQUENCIES, FLICKER_REFERENCE_HZ, NOISE_CURRENT_FLOOR, devices.FINGER_WIDTHS_UM,
+             NOISE_FREQUENCIES, FLICKER_REFERENCE_HZ, NOISE_CURRENT_FLOOR, sorted(devices.FINGER_WIDTHS_UM.items()),
              sorted(devices.LENGTHS_UM.items()))
     return hashlib.sha256(repr(parts).encode()).hexdigest()

@@ -36,6 +36,7 @@ class Point:
     cgg: np.ndarray
     cgs: np.ndarray
     cgd: np.ndarray
+    id_terminal: np.ndarray
     flagged: np.ndarray
 
     @property
