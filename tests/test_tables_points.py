@@ -18,10 +18,10 @@ NAMES = ("id", "gm", "gds", "gmbs", "vth", "vdsat", "cgg", "cgs", "cgd", "cgso",
 #
 # The VSB values of design review finding R4. VGS is set from the table's
 # threshold and moved to the middle of a 25 mV step, VDS sits in the middle
-# of a 100 mV step in saturation.
+# of a 200 mV step in saturation.
 BODY_BIASES = (0.25, 0.75, 1.5, 2.05, 2.5, 3.3)
 LEVELS = {"weak": -0.1, "moderate": 0.1, "strong": 0.6}
-SATURATED_VDS = 1.55
+SATURATED_VDS = 1.6
 TOLERANCE = 0.03
 
 # Triode points in the middle of a step of each VDS segment, and across the
@@ -29,6 +29,12 @@ TOLERANCE = 0.03
 TRIODE_VDS = (0.028125, 0.08125, 0.2625, 0.45)
 TRIODE_BODY_BIASES = (0.75, 2.05)
 TRIODE_LEVELS = ("moderate", "strong")
+
+# Random points where the VDS steps are 0.2 V, from just below the threshold
+# up to full drive, so that triode at high VGS is sampled too
+RANDOM_SEED = 20261222
+RANDOM_POINTS = 6
+RANDOM_VDS = (1.1, 3.3)
 
 
 def plan_points(tables, corner):
@@ -53,7 +59,31 @@ def plan_points(tables, corner):
                     "vsb": vsb,
                 }
                 (points if grid.VGS[0] <= point["vgs"] <= grid.VGS[1] else outside).append(point)
-    return points, outside
+    return points + random_points(tables, corner), outside
+
+
+def random_points(tables, corner):
+    """Return points at random biases in the coarse VDS segment, the same for every run of a corner."""
+    generator = np.random.default_rng([RANDOM_SEED, build.CORNERS.index(corner)])
+    points = []
+    for device in grid.POLARITY:
+        for geometry in grid.geometries(device):
+            for _ in range(RANDOM_POINTS):
+                vsb = generator.uniform(0.0, 3.3)
+                threshold = float(tables.lookup(device, corner, geometry.length_um, geometry.width_um, 2.0, SATURATED_VDS, vsb).vth)
+                points.append({
+                    "device": device,
+                    "geometry": geometry,
+                    "model": devices.model_name(device),
+                    "polarity": grid.POLARITY[device],
+                    "length_um": geometry.length_um,
+                    "width_um": geometry.width_um,
+                    "level": "random",
+                    "vgs": generator.uniform(max(threshold - 0.1, grid.VGS[0]), 3.3),
+                    "vds": generator.uniform(*RANDOM_VDS),
+                    "vsb": vsb,
+                })
+    return points
 
 
 @pytest.fixture(scope="module")
@@ -78,8 +108,14 @@ def measured(built_tables):
     return built_tables, measured
 
 
-def compare(measured, corner, saturated):
-    """Compare ID and gm at the saturated or the triode points of one corner."""
+def region_of(point):
+    if point["level"] == "random":
+        return "random"
+    return "saturation" if point["vds"] == SATURATED_VDS else "triode"
+
+
+def compare(measured, corner, region):
+    """Compare ID and gm at the saturated, the triode or the random points of one corner."""
     tables, results = measured
     (points, outside), records = results[corner]
     assert len(records) == len(points)
@@ -87,7 +123,7 @@ def compare(measured, corner, saturated):
     failures = []
     count = 0
     for point, record in zip(points, records):
-        if (point["vds"] == SATURATED_VDS) != saturated:
+        if region_of(point) != region:
             continue
         count += 1
         values = dict(zip(NAMES + ("id_terminal",), record))
@@ -110,19 +146,23 @@ def compare(measured, corner, saturated):
         print(f"{corner} {point['geometry'].key} {point['level']:15s} VGS {point['vgs']:.4f} VSB {point['vsb']:.2f} lies outside the grid")
         with pytest.raises(TableError, match="outside the grid"):
             tables.lookup(point["device"], corner, point["length_um"], point["width_um"], point["vgs"], point["vds"], point["vsb"])
-    region = "saturation" if saturated else "triode"
     print(f"{corner} {region}: {count} points, worst id {worst['id']:.2%}, worst gm {worst['gm']:.2%}, worst pin current {worst['id_terminal']:.2%}, {len(outside)} outside the grid")
     assert not failures, f"{len(failures)} points beyond {TOLERANCE:.0%}:\n" + "\n".join(failures)
 
 
 @pytest.mark.parametrize("corner", build.CORNERS)
 def test_current_and_gm_agree_with_ngspice_in_saturation(measured, corner):
-    compare(measured, corner, saturated=True)
+    compare(measured, corner, "saturation")
 
 
 @pytest.mark.parametrize("corner", build.CORNERS)
 def test_current_and_gm_agree_with_ngspice_in_triode(measured, corner):
-    compare(measured, corner, saturated=False)
+    compare(measured, corner, "triode")
+
+
+@pytest.mark.parametrize("corner", build.CORNERS)
+def test_current_and_gm_agree_with_ngspice_at_random_points(measured, corner):
+    compare(measured, corner, "random")
 
 
 @pytest.mark.parametrize("corner", build.CORNERS)

@@ -27,6 +27,7 @@ BOLTZMANN = 1.380649e-23
 # NMOS drain draws a negative current from VK and a PMOS drain a positive one.
 TERMINAL_SIGN = {"n": -1.0, "p": 1.0}
 TERMINAL_CHECK_CURRENT = 1e-6
+TERMINAL_CHECK_VDS = 1.0
 TERMINAL_CHECK_TOLERANCE = 0.01
 CHARGE = 1.602176634e-19
 
@@ -158,14 +159,15 @@ class Collector:
                 read[name] = vectors[key].reshape(rows).T
 
             # Turn the drain source's current into the current into the drain
-            # pin. Above a microampere the channel carries most of it, so a
-            # median ratio off 1 means a wrong sign or a wrong vector.
+            # pin. Above a microampere and below 1 V of VDS the channel carries
+            # nearly all of it, so a median ratio off 1 means a wrong sign or a
+            # wrong vector. Impact ionisation adds several percent at high VDS.
             read["id_terminal"] = TERMINAL_SIGN[finger["polarity"]] * read["id_terminal"]
-            strong = np.abs(read["id"]) > TERMINAL_CHECK_CURRENT
+            strong = (np.abs(read["id"]) > TERMINAL_CHECK_CURRENT) & (drains[None, :] <= TERMINAL_CHECK_VDS)
             if np.any(strong):
                 ratio = float(np.median(read["id_terminal"][strong] / read["id"][strong]))
                 if abs(ratio - 1) > TERMINAL_CHECK_TOLERANCE:
-                    self.fail(f"{finger['geometry'].key}: drain pin current is {ratio:.4g} times the channel current above {TERMINAL_CHECK_CURRENT:g} A")
+                    self.fail(f"{finger['geometry'].key}: drain pin current is {ratio:.4g} times the channel current above {TERMINAL_CHECK_CURRENT:g} A and below {TERMINAL_CHECK_VDS:g} V")
 
             # Add the overlaps, and turn ngspice's dQg/dVs and dQg/dVd into
             # positive capacitances of a normal device.

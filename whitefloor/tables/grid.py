@@ -20,12 +20,13 @@ def axis(start, stop, step):
 #
 # VGS starts at -0.5 V because the native device's threshold lies between
 # -0.25 V and 0.11 V, and its weak inversion would otherwise be off the grid.
-# VDS is swept in four segments, each one nested .dc command, so that the
+# VDS is swept in five segments, each one nested .dc command, so that the
 # steps shrink toward 0 V. Triode in moderate inversion needs 6.25 mV steps
 # at -40 C, where UT is 20 mV, to stay within 3% in ID and gm, and 25 mV steps
-# up to 0.4 V keep gds of the PMOS near its knee within 10%.
+# up to 0.4 V keep gds of the PMOS near its knee within 10%. Above 1.1 V the
+# steps are 0.2 V, which random points off the grid hold within the same bars.
 VGS = (-0.5, 3.3, 0.025)
-VDS_SEGMENTS = ((0.0, 0.05, 0.00625), (0.0625, 0.1, 0.0125), (0.125, 0.4, 0.025), (0.5, 3.3, 0.1))
+VDS_SEGMENTS = ((0.0, 0.05, 0.00625), (0.0625, 0.1, 0.0125), (0.125, 0.4, 0.025), (0.5, 1.1, 0.1), (1.3, 3.3, 0.2))
 VSB = (0.0, 3.3, 0.1)
 
 # Stored quantities, as ngspice names them for a BSIM4 instance
@@ -57,7 +58,7 @@ LOGARITHMIC = ("id", "gm", "gds", "gmb", "id_terminal")
 # native finger 7% low at the end of triode, and at 0.15 V or less below
 # 0.8 V, where moderate inversion in triode moves fastest.
 NOISE_VGS = tuple(float(value) for value in np.concatenate([axis(-0.5, 2.0, 0.05), axis(2.1, 3.3, 0.1)]))
-NOISE_VDS = (0.1, 0.15, 0.2, 0.275, 0.35, 0.5, 0.6, 0.7, 0.8, 1.0, 1.2, 1.5, 1.8, 2.2, 2.7, 3.3)
+NOISE_VDS = (0.1, 0.15, 0.2, 0.275, 0.35, 0.5, 0.6, 0.7, 0.8, 1.0, 1.3, 1.5, 1.9, 2.3, 2.7, 3.3)
 NOISE_VSB = (0.0, 0.5, 1.0, 1.5, 2.0, 2.5, 3.3)
 NOISE_FREQUENCIES = (100.0, 1e3, 1e4)
 FLICKER_REFERENCE_HZ = 1e3

@@ -124,6 +124,8 @@ The hand figures come from the kit's model files under PDK_ROOT, read by `whitef
 
 The kit varies no current factor for these devices, so the hand C_beta is zero.
 
+The kit draws threshold mismatch only. The current-factor spread that the fit finds therefore follows the threshold draw and is no second source. The tool never adds C_beta to the offset constant, which comes from the equal-current gate difference of the same pairs and already holds that part.
+
 The res_high_po unit is a head of 345.83 Ohm per unit width over a width of w + 0.155 um, with a draw of 6.3% / sqrt(w), in series with a body of 325 Ohm per square over a length of l + 0.247 um, with a draw of 2.06% / sqrt(w l). At 2.85 x 43 um the head is 115 Ohm with 3.73%, and the body 4933 Ohm with 0.186%. The unit sigma is their weighted sum in quadrature, 0.201%, and an array of 16 units has a quarter of it.
 
 The hand calculation reads the numbers from the kit's files and checks that each subcircuit still holds the expressions it follows. A kit with another expression fails with a message that names it.
