@@ -217,8 +217,9 @@ def test_noise_follows_the_threshold_across_vsb(tmp_path, kit):
     build.save_table(build.table_path(tmp_path, DEVICE, "tt"), **table_arrays(gamma=gamma))
 
     # Take VGS 0.75 V at VSB 0.5 V, where the threshold is 0.85 V. At the two
-    # VSB nodes the same overdrive of -0.1 V falls at VGS 0.6 V and 0.9 V,
-    # and the noise conductance gamma gm is blended in its logarithm.
+    # VSB nodes the same overdrive of -0.1 V falls at VGS 0.6 V and 0.9 V.
+    # Each node's noise conductance gamma gm and gm come from the logarithm
+    # along VGS, and gamma is the ratio of their blends over the nodes.
     noise = tables(tmp_path, kit).noise(DEVICE, "tt", 1.0, 5.0, 0.75, 0.55, 0.5)
 
     def log_gm(vgs):
@@ -226,7 +227,7 @@ def test_noise_follows_the_threshold_across_vsb(tmp_path, kit):
 
     low = 0.8 * (math.log(0.5) + log_gm(0.5)) + 0.2 * (math.log(1.0) + log_gm(1.0))
     high = 0.2 * (math.log(0.3) + log_gm(0.5)) + 0.8 * (math.log(0.6) + log_gm(1.0))
-    expected = math.exp(0.5 * low + 0.5 * high - log_gm(0.75))
+    expected = (math.exp(low) + math.exp(high)) / (math.exp(log_gm(0.6)) + math.exp(log_gm(0.9)))
     print(f"gamma {float(noise.gamma):.4f} against {expected:.4f}")
     assert float(noise.gamma) == pytest.approx(expected, rel=1e-5)
 
@@ -349,7 +350,8 @@ def test_noise_record_off_the_subgrid_fails(tmp_path):
 
 
 def test_run_that_stops_early_fails(tmp_path):
-    with pytest.raises(spice.SpiceError, match="0 of 136 sweeps and 0 noise points arrived"):
+    sweeps = len(grid.vsb_axis()) * len(grid.VDS_SEGMENTS)
+    with pytest.raises(spice.SpiceError, match=f"0 of {sweeps} sweeps and 0 noise points arrived"):
         collector(tmp_path).finish(tmp_path, "sky130A", "stand-in")
 
 

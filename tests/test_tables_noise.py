@@ -142,22 +142,10 @@ def test_noise_factors_predict_a_second_simulation(measured, corner_name):
     compare(measured, corner_name, gaps=False)
 
 
-# Listed miss
-#
-# At ff_cold the fully driven native finger at VDS 1.1 V and 1.35 V reads
-# 11% to 23% low at 10 MHz and 100 MHz only. The second run's density rises
-# with frequency there, while the table takes white noise at 10 kHz, and
-# every density up to 1 MHz is within the bar.
-GAP_CORNERS = [
-    pytest.param(corner, marks=pytest.mark.xfail(strict=True, reason="native finger at full drive reads low above 1 MHz at ff_cold"))
-    if corner == "ff_cold" else corner
-    for corner in build.CORNERS
-]
-
-
-@pytest.mark.parametrize("corner_name", GAP_CORNERS)
+@pytest.mark.parametrize("corner_name", build.CORNERS)
 def test_noise_factors_hold_inside_every_drain_gap(measured, corner_name):
     compare(measured, corner_name, gaps=True)
+
 
 @pytest.mark.parametrize("length_um, width_um", [(0.5, 1.0), (0.9, 2.0), (0.9, 5.0)])
 def test_native_noise_is_given_where_a_node_without_weight_leaves_the_subgrid(built_tables, length_um, width_um):

@@ -161,8 +161,8 @@ class Table:
         At each of the four subgrid nodes around VDS and VSB, the factors are
         read at the node's threshold plus the point's overdrive, so that a
         coarse VSB step does not blend weak inversion with strong. The white
-        noise is interpolated as the noise conductance gamma gm, which stays
-        smooth in triode where gamma alone does not.
+        noise is carried as the noise conductance gamma gm, which stays smooth
+        in triode where gamma alone does not.
         """
         place = self.geometry(length_um, width_um)
         biases = np.broadcast_arrays(*(np.asarray(value, dtype=float) for value in (vgs, vds, vsb)))
@@ -181,10 +181,16 @@ class Table:
         (k, u) = locate(bodies, biases[2], "VSB of the noise subgrid", self)
         valid = self.data["noise_valid"][place]
         conductance = np.log(np.where(valid, self.data["gamma"][place] * self.noise_gm()[place], 1.0))
+        transconductance = np.log(np.where(valid, self.noise_gm()[place], 1.0))
         flicker = np.log(np.where(valid, self.data["flicker_nf"][place], 1.0))
         exponent = self.data["flicker_exponent"][place]
-        totals = {"conductance": 0.0, "nf": 0.0, "exponent": 0.0}
+        totals = {"conductance": 0.0, "gm": 0.0, "nf": 0.0, "exponent": 0.0}
         invalid = np.zeros(np.shape(overdrive), dtype=bool)
+
+        # Blend the nodes' noise conductance and gm in value, and take gamma
+        # as their ratio. The native device's channel noise at ff_cold and
+        # full drive rises from nothing near 0.9 V of VDS, roughly in
+        # proportion to VDS, which a blend of logarithms reads 34% low.
         for b in (0, 1):
             for c in (0, 1):
                 weight = (t if b else 1 - t) * (u if c else 1 - u)
@@ -196,17 +202,21 @@ class Table:
                 # that a node that adds nothing cannot refuse the point.
                 target = np.where(weight > 0, threshold + overdrive, gates[0])
                 (i, s) = locate(gates, target, "VGS of the noise subgrid at the node's threshold", self)
+                node = {"conductance": 0.0, "gm": 0.0}
                 for a in (0, 1):
                     share = weight * (s if a else 1 - s)
                     row = np.minimum(i + a, len(gates) - 1)
                     invalid |= ~valid[row, column, layer] & (share > 0)
-                    totals["conductance"] = totals["conductance"] + share * conductance[row, column, layer]
+                    node["conductance"] = node["conductance"] + (s if a else 1 - s) * conductance[row, column, layer]
+                    node["gm"] = node["gm"] + (s if a else 1 - s) * transconductance[row, column, layer]
                     totals["nf"] = totals["nf"] + share * flicker[row, column, layer]
                     totals["exponent"] = totals["exponent"] + share * np.where(valid[row, column, layer], exponent[row, column, layer], 0.0)
+                totals["conductance"] = totals["conductance"] + weight * np.exp(node["conductance"])
+                totals["gm"] = totals["gm"] + weight * np.exp(node["gm"])
         if np.any(invalid):
             where = first_point(biases, invalid)
             raise TableError(f"{label}: the model gives no noise next to VGS {where[0]:.4g} V, VDS {where[1]:.4g} V, VSB {where[2]:.4g} V")
-        return Noise(gamma=np.exp(totals["conductance"]) / point.gm, nf=np.exp(totals["nf"]), exponent=totals["exponent"])
+        return Noise(gamma=totals["conductance"] / totals["gm"], nf=np.exp(totals["nf"]), exponent=totals["exponent"])
 
     def noise_gm(self):
         """Return gm at every noise subgrid point, read from the main grid."""
