@@ -1,7 +1,7 @@
 Design review
 =============
 
-These tables follow each finding of the five reviews into the project: the first review of the plan, the second review of the plan, the review after the first cell, the review of the gm/ID tables and the review of the mismatch constants. For each finding a row gives the failing case, the severity, the fix or the reason for none, and the test or run that covers it. Where that test is not built yet, the row says so, and the matching row of signoff/pending stays until it is.
+These tables follow each finding of the six reviews into the project: the first review of the plan, the second review of the plan, the review after the first cell, the review of the gm/ID tables, the review of the mismatch constants and the tool review. For each finding a row gives the failing case, the severity, the fix or the reason for none, and the test or run that covers it. Where that test is not built yet, the row says so, and the matching row of signoff/pending stays until it is.
 
 The failing cases quote the figures of the review that found them. The two reviews of the plan worked by reading and hand calculation, and the first-cell review ran decks of its own, which the project does not hold. Every figure that a run of this project made names its command and the commit it ran at. The runs named here are listed below.
 
@@ -27,9 +27,18 @@ The failing cases quote the figures of the review that found them. The two revie
    * - ``build/venv/bin/python -m pytest tests/test_tables_points.py tests/test_tables_noise.py tests/test_tables_caps.py -s``
      - 3c6c30d
      - table lookups against direct operating points, noise runs and .ac gate currents at every corner
+   * - ``build/venv/bin/python -m pytest tests/test_tables_points.py tests/test_tables_noise.py tests/test_tables_caps.py -s``
+     - 08decbf, 13bb87a
+     - the same with random points, pin currents and noise points inside the VDS gaps, before and after the change of the noise blend
    * - ``taskset -c 0,1 .ci/run`` on a fresh clone with an empty HOME
      - 3c6c30d
      - the wall time of each CI step on two cores
+   * - ``taskset -c 0,1 build/venv/bin/python -m whitefloor.tables.build``, timed with ``/usr/bin/time``
+     - 73c2828, 08decbf
+     - the CPU time and two-core wall time of the table build before and after the grid changes of the tool review
+   * - ``build/venv/bin/python studies/table_steps.py``
+     - bc46092
+     - the table steps study, whose output is given under Studies
    * - ``build/venv/bin/python -m whitefloor.tables.summary``
      - 8905c11
      - flags, flicker exponents, thresholds and noise gaps of every table
@@ -361,15 +370,70 @@ The mismatch constants split the plan's one netlist per device into runs of 1,00
 
 The review found no fault in the independence of the draws between seeds and between instances, in the standard error, in the kit numbers that the hand calculation reads, or in the array as the plan means it. Its decks found the same draws at ss_hot, ff_cold, sf and fs and the fitted constant within 0.8% of tt. Its planted bugs of a swapped pair sign, a missing sqrt(2) and a seed taken from the block number were caught.
 
+Tool review
+-----------
+
+The tool review checked the tables and the mismatch constants with separate decks written for the purpose, at random bias points and geometries that the project never used, and mutated the tool's code in copies. Those decks are not in the project, so the failing cases below quote the review's figures. The review found 120 random points over the five corners within 0.81% in ID, 1.09% in gm, 1.34% in gds and 0.25% in cgg, and C_Vt at 3 x 1.5 um (nfet_g5v0d10v5) and 8 x 3 um (pfet_g5v0d10v5) within 1% and 5% of its own 1,000 pairs each. The rows below are what did not hold.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 30 32
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - H1
+     - The native device's noise between the subgrid's VDS points 1.5 V and 2.2 V. At tt, 2 x 0.9 um, VGS 3.265 V and VSB 1.782 V, the lookup read white noise 6.1% low and flicker 7.1% high at VDS 1.637 V, and 7.3% low and 9.4% high at 1.75 V. The noise test sampled VDS 0.3 V and 1.55 V only.
+     - medium
+     - The subgrid has 16 VDS points, at most 0.15 V apart up to 0.35 V, 0.2 V apart up to 1.0 V and 0.6 V apart above (8447688). A point in the middle of the 1.0 V to 1.3 V gap of the native finger at ff_cold and full drive still read its white noise 34% low, because the kit's channel noise there rises from nothing near 0.9 V, roughly in proportion to VDS. The lookup now blends the noise conductance and gm of the subgrid nodes in value and takes gamma as their ratio (13bb87a).
+     - ``test_noise_factors_hold_inside_every_drain_gap`` in tests/test_tables_noise.py puts a point in the middle of every VDS gap of a 20 x 4 um nfet_g5v0d10v5 and pfet_g5v0d10v5 finger and a 2 x 0.9 um native finger at VSB 1.782 V, in moderate and strong inversion. The native finger also runs at VGS 3.265 V and at the review's VDS 1.637 V and 1.75 V. In its run at 13bb87a every corner passed, with white noise within 4.60% and flicker within 5.30%. In the run at 08decbf, with the blend of logarithms, the ff_cold case read its white noise 34% low.
+   * - H2
+     - The noise lookup refused VGS 3.3 V, VDS 1.5 V, VSB 2.0 V, because a subgrid node without weight (VSB 2.5 V) was checked. The flag check refused a point on a grid node beside a flagged node without weight, and a mutation of ``weight > 0`` to ``>= 0`` survived every test.
+     - medium
+     - Both checks read only the nodes that carry weight (9220a0a).
+     - tests/test_tables_lookup.py has a point on a node beside a flagged node and a noise lookup beside a node without weight. tests/test_tables_noise.py takes the review's bias on three native fingers, and tests/test_tables_points.py a node beside a flagged node of the long NMOS. The mutation fails two of them.
+   * - H3
+     - The tables stored the channel current only. At high VDS the PMOS drain pin carries impact-ionisation current besides it, 9.3% more at sf and VDS 2.73 V and 2.4% more at fs.
+     - medium
+     - The tables store the current into the drain pin as ``id_terminal`` beside the channel current, and the note gm/ID tables says which current a lookup gives and when to use each (8447688). The build checks the sign of the pin current below 1 V of VDS. The agreement test and the supply model are not built yet, and they must read ``id_terminal`` wherever a device runs at high VDS.
+     - ``test_drain_pin_current_holds_where_it_leaves_the_channel_current`` in tests/test_tables_points.py runs a 2 x 0.5 um pfet_g5v0d10v5 finger at sf, VGS 0.9625 V, VDS 2.73 V, where the pin current is 8.0% above the channel current, and the lookup agrees within 3%. Every point of that file compares the pin current as well.
+   * - H4
+     - Lookups read low at 98% to 100% of the random points, in moderate inversion by 0.46% in ID and 0.57% in gm on average, because the logarithm of the current is concave between grid steps.
+     - low
+     - No correction. The note gm/ID tables states the bias with its size from the accuracy run, and the accuracy tests keep their bars.
+     - The mean signed errors printed by tests/test_tables_points.py, quoted in the note gm/ID tables.
+   * - H5
+     - Three more mutations survived every test: the line number of the runner's error messages doubled, a tolerance test of the mismatch file moved from ``<=`` to ``<``, and the exit code of the chopping rule check changed.
+     - low
+     - A test for each (ce0c428).
+     - ``test_fault_names_its_file_and_line`` in tests/test_spice.py, ``test_array_exactly_at_its_tolerance_passes`` in tests/test_mismatch.py and ``test_rule_check_exit_codes`` in tests/test_chopping.py.
+   * - H6
+     - CI on a fresh clone of 73c2828 pinned to two cores with an empty HOME took 28 minutes on the review's machine, with about 16 minutes of table build, while the static and chopped benches of the whole block must still fit in 60 minutes.
+     - high
+     - Above 1.1 V of VDS the grid steps by 0.2 V, which leaves 43 VDS points instead of 54 (08decbf). The build runs one corner more than there are cores, three at a time on two cores, which ended 36 s sooner than five at once and 47 s sooner than two. The 20 um fingers of B2 and the denser noise subgrid of H1 add to the work, so the build takes longer than before on the same machine, but it stays within 10 minutes on two cores. Coarser steps were rejected after the study Table steps, because every candidate reads some dropped node beyond the 3% bar.
+     - The two-core runs of the table build and of CI in the note Performance. RESULT_H6
+   * - H7
+     - The corner definitions lived in the characterisation package, and the tables and the mismatch constants imported them from there.
+     - low
+     - They moved to ``whitefloor.corners``, which every step imports (9aa4b72).
+     - The whole test suite imports the corners from there.
+   * - B2
+     - The plan's 160 / 4 um input pair side would need 32 fingers of 5 um, which adds about 10.8 minutes of chopped runs on two cores.
+     - medium
+     - The tables offer a 20 um finger of both 5 V devices at all four lengths, where the widest model bin starts (8447688).
+     - Every test of tests/test_tables_points.py runs on the 20 um fingers, and the noise gap test takes 20 x 4 um fingers. The layout tests draw every offered geometry. No cell uses a 20 um finger yet, so none has passed DRC or LVS.
+
 Studies
 -------
 
-A study is a one-off simulation that settled a question of the reviews. It lives in studies/, runs through the project's ngspice runner and writes its run folder under build/run/studies. You run one from the root of a clone after ``make setup``. The outputs below are from commit 7aad59a.
+A study is a one-off simulation or reading of the built tables that settled a question of the reviews. It lives in studies/, and a study that simulates runs through the project's ngspice runner and writes its run folder under build/run/studies. You run one from the root of a clone after ``make setup``, and after ``make tables`` for a study that reads the tables. Each output below names the commit it ran at.
 
 Switch noise
 ~~~~~~~~~~~~
 
-One nfet_g5v0d10v5 finger, 5 um by 0.5 um, with its drain on a 1 MOhm load and an AC test current, at ss and 85 C. The study steps the gate down from 3.3 V and compares the thermal PSD that the kit reports with 4kT/gds of the operating point. It answers cases S5 and Q9.
+One nfet_g5v0d10v5 finger, 5 um by 0.5 um, with its drain on a 1 MOhm load and an AC test current, at ss and 85 C. The study steps the gate down from 3.3 V and compares the thermal PSD that the kit reports with 4kT/gds of the operating point. It answers cases S5 and Q9, and the output below is from its run at 7aad59a.
 
 .. code-block:: text
 
@@ -393,7 +457,7 @@ One nfet_g5v0d10v5 finger, 5 um by 0.5 um, with its drain on a 1 MOhm load and a
 Divider taps
 ~~~~~~~~~~~~
 
-The divider string of the plan in ideal resistors, both outputs at 1.65 V and the centre tap held at each rail. The study checks the tap arithmetic of case S2, not the kit's resistor.
+The divider string of the plan in ideal resistors, both outputs at 1.65 V and the centre tap held at each rail. The study checks the tap arithmetic of case S2, not the kit's resistor. The output below is from its run at 7aad59a.
 
 .. code-block:: text
 
@@ -408,3 +472,24 @@ The divider string of the plan in ideal resistors, both outputs at 1.65 V and th
          0.00   100    0.01650    0.01650     0.01650     16.50
          0.00 centre-tap current -6.600 uA
    divider_taps: 0 taps off the formula by more than 1 mV
+
+Table steps
+~~~~~~~~~~~
+
+The built tables, read back with every other node of one axis dropped. The study interpolates the dropped nodes from their neighbours in the logarithm, as the lookup does, at points above 1 nA, from 0.1 V below the threshold up and not flagged. It answers whether the grid of finding H6 can be cut further. It ran at bc46092 on the tables of 08decbf, whose grid is the same.
+
+.. code-block:: text
+
+   $ build/venv/bin/python studies/table_steps.py
+   table_steps: reading build/tables
+   VGS in 50 mV steps: worst id 6.38% at nfet_03v3_nvt 5 x 0.5 um at ff_cold, VGS 0.075 V, VDS 3.3000 V, VSB 3.2 V
+   VGS in 50 mV steps: worst gm 10.31% at nfet_03v3_nvt 5 x 0.5 um at ff_cold, VGS 0.075 V, VDS 3.3000 V, VSB 3.0 V
+   VSB in 0.2 V steps: worst id 6.93% at nfet_g5v0d10v5 20 x 4 um at ff_cold, VGS 0.950 V, VDS 0.0500 V, VSB 0.1 V
+   VSB in 0.2 V steps: worst gm 11.11% at nfet_g5v0d10v5 20 x 4 um at ff_cold, VGS 0.925 V, VDS 0.0437 V, VSB 0.1 V
+   VSB in 0.2 V steps above 1.0 V: worst id 3.95% at nfet_g5v0d10v5 20 x 4 um at ff_cold, VGS 1.275 V, VDS 0.0625 V, VSB 1.1 V
+   VSB in 0.2 V steps above 1.0 V: worst gm 6.28% at nfet_g5v0d10v5 20 x 4 um at ff_cold, VGS 1.250 V, VDS 0.0500 V, VSB 1.1 V
+   VDS in 0.2 V steps from 0.5 V to 1.3 V: worst id 2.19% at nfet_03v3_nvt 5 x 0.5 um at ff_cold, VGS 2.375 V, VDS 0.6000 V, VSB 0.0 V
+   VDS in 0.2 V steps from 0.5 V to 1.3 V: worst gm 5.41% at nfet_03v3_nvt 5 x 0.5 um at ff_cold, VGS 1.950 V, VDS 0.6000 V, VSB 0.0 V
+   VDS in 0.4 V steps above 1.3 V: worst id 1.45% at nfet_03v3_nvt 1 x 0.9 um at sf, VGS 3.300 V, VDS 1.5000 V, VSB 0.0 V
+   VDS in 0.4 V steps above 1.3 V: worst gm 5.25% at nfet_03v3_nvt 1 x 0.9 um at sf, VGS 2.925 V, VDS 1.5000 V, VSB 0.0 V
+   table_steps: 5 of 5 candidates read a dropped node beyond 3%

@@ -46,18 +46,8 @@ def plan_points(tables, corner):
             biases += [(vsb, level, vds) for vsb in TRIODE_BODY_BIASES for level in TRIODE_LEVELS for vds in TRIODE_VDS]
             for vsb, level, vds in biases:
                 threshold = float(tables.lookup(device, corner, geometry.length_um, geometry.width_um, 2.0, SATURATED_VDS, vsb).vth)
-                point = {
-                    "device": device,
-                    "geometry": geometry,
-                    "model": devices.model_name(device),
-                    "polarity": grid.POLARITY[device],
-                    "length_um": geometry.length_um,
-                    "width_um": geometry.width_um,
-                    "level": level if vds == SATURATED_VDS else f"{level} triode",
-                    "vgs": off_grid(threshold + LEVELS[level]),
-                    "vds": vds,
-                    "vsb": vsb,
-                }
+                label = level if vds == SATURATED_VDS else f"{level} triode"
+                point = point_at(device, geometry, label, off_grid(threshold + LEVELS[level]), vds, vsb)
                 (points if grid.VGS[0] <= point["vgs"] <= grid.VGS[1] else outside).append(point)
     return points + random_points(tables, corner), outside
 
@@ -71,19 +61,25 @@ def random_points(tables, corner):
             for _ in range(RANDOM_POINTS):
                 vsb = generator.uniform(0.0, 3.3)
                 threshold = float(tables.lookup(device, corner, geometry.length_um, geometry.width_um, 2.0, SATURATED_VDS, vsb).vth)
-                points.append({
-                    "device": device,
-                    "geometry": geometry,
-                    "model": devices.model_name(device),
-                    "polarity": grid.POLARITY[device],
-                    "length_um": geometry.length_um,
-                    "width_um": geometry.width_um,
-                    "level": "random",
-                    "vgs": generator.uniform(max(threshold - 0.1, grid.VGS[0]), 3.3),
-                    "vds": generator.uniform(*RANDOM_VDS),
-                    "vsb": vsb,
-                })
+                vgs = generator.uniform(max(threshold - 0.1, grid.VGS[0]), 3.3)
+                vds = generator.uniform(*RANDOM_VDS)
+                points.append(point_at(device, geometry, "random", vgs, vds, vsb))
     return points
+
+
+def point_at(device, geometry, level, vgs, vds, vsb):
+    return {
+        "device": device,
+        "geometry": geometry,
+        "model": devices.model_name(device),
+        "polarity": grid.POLARITY[device],
+        "length_um": geometry.length_um,
+        "width_um": geometry.width_um,
+        "level": level,
+        "vgs": vgs,
+        "vds": vds,
+        "vsb": vsb,
+    }
 
 
 @pytest.fixture(scope="module")

@@ -405,10 +405,11 @@ def build(corner_names, out_folder=DEFAULT_FOLDER, kit=spice.KIT, device_names=D
         collectors.append(collector)
     print(f"tables: {len(jobs)} corners, {len(finger_list)} fingers, {point_count()} sweeps and noise points each", flush=True)
 
-    # Start every corner at once, even on fewer cores, because five runs
-    # shared over two cores end sooner than three rounds of two.
+    # Run one corner more than there are cores. On two cores, three at a
+    # time leave no core idle in the last round and thrash the caches less
+    # than all five at once.
     try:
-        outputs = spice.run_all(jobs, workers=workers or len(jobs), environ=environ)
+        outputs = spice.run_all(jobs, workers=workers or spice.cores() + 1, environ=environ)
     except spice.SpiceError as error:
         raise TableError(str(error)) from error
     written = []
@@ -439,7 +440,7 @@ def main(argv=None):
     parser.add_argument("--corner", action="append", help="corner of the limits file, repeatable (default: all five)")
     parser.add_argument("--out", default=str(DEFAULT_FOLDER), help="folder of the table files")
     parser.add_argument("--kit", default=spice.KIT, help="kit under PDK_ROOT")
-    parser.add_argument("--workers", type=int, default=None, help="ngspice runs side by side (default: every corner at once)")
+    parser.add_argument("--workers", type=int, default=None, help="ngspice runs side by side (default: one more than the cores)")
     arguments = parser.parse_args(argv)
     try:
         written, seconds = build(arguments.corner or CORNERS, arguments.out, arguments.kit, workers=arguments.workers)

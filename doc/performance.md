@@ -4,7 +4,7 @@ This note records how long the build steps take and what each measurement ran. E
 
 ## Table build against one model load per device
 
-Each corner's tables come from one ngspice run that loads the kit's models once and sweeps all 30 fingers of the three devices together. The benchmark builds the tt tables three ways at once, each way in a process of its own with one ngspice at a time, so that all three see the same machine. A fourth process times a deck that only loads the models and solves one operating point. You run it with `make benchmark`, which calls `build/venv/bin/python -m whitefloor.tables.benchmark --corner tt --out build/benchmark`.
+Each corner's tables come from one ngspice run that loads the kit's models once and sweeps all fingers of the three devices together. The benchmark builds the tt tables three ways at once, each way in a process of its own with one ngspice at a time, so that all three see the same machine. A fourth process times a deck that only loads the models and solves one operating point. You run it with `make benchmark`, which calls `build/venv/bin/python -m whitefloor.tables.benchmark --corner tt --out build/benchmark`.
 
 | Lane | ngspice runs | Wall time | Ratio to one load per corner |
 | --- | --- | --- | --- |
@@ -18,9 +18,43 @@ Loading the models once per device was 2% faster than once per corner. The two e
 
 An earlier form of the benchmark ran the three lanes as threads of one Python process, where they also waited on each other's reading of raw files. The lanes now run as processes of their own.
 
-## Table build in make
+## Table build on two cores
 
-`make tables` runs the five corners side by side, one ngspice process each, and build/tables/index.json records each run's wall time. In the run of 490ba2b on the 8-core machine, with all five corners at once, the runs took 253 s (ss_hot) to 308 s (ff_cold). The whole step took 5 min 18 s of wall time and 23 CPU minutes.
+`make tables` runs one ngspice process per corner, one more at a time than there are cores, and build/tables/index.json records each run's wall time. The table below gives the build pinned to two cores with `taskset -c 0,1 build/venv/bin/python -m whitefloor.tables.build`, timed with `/usr/bin/time`, on the 8-core machine with nothing else running. CPU time is user and system time of the build and its ngspice runs. The last two rows set the runs side by side with `--workers`, and bc46092 has the grid of 08decbf.
+
+| Commit | Fingers | VDS points | Noise points per finger | Runs side by side | CPU time | Wall time |
+| --- | --- | --- | --- | --- | --- | --- |
+| 73c2828 | 30 | 54 | 4032 | 2 | 12.5 min | 7 min 22 s |
+| 08decbf | 38 | 43 | 7168 | 5 | 17.2 min | 8 min 40 s |
+| bc46092 | 38 | 43 | 7168 | 2 | 14.8 min | 8 min 51 s |
+| bc46092 | 38 | 43 | 7168 | 3 | 15.5 min | 8 min 4 s |
+
+Three runs at a time end soonest on two cores. Two at a time leave one core idle while the last corner runs alone, and five at a time cost 16% more CPU time than two, because five processes take turns on two cores. The build therefore runs one corner more than there are cores, which is what `make tables` and CI now do.
+
+The grid after the review does more work than the grid before. It adds the 20 um fingers of both 5 V devices and nearly doubles the noise subgrid in VDS, and it saves only a fifth of the VDS points. In runs at 08decbf pinned to one core, the tt corner took 163 s in ngspice alone and 166 s in the build, so the Python side adds little. The DC sweeps take about three quarters of each run and the noise points the rest.
+
+The study studies/table_steps.py shows why the grid is not cut further. It drops every other node of one axis of the built tables and reads the dropped nodes back by interpolation. Each candidate reads some dropped node beyond the 3% bar, as the table below shows from its run at bc46092 on the tables of 08decbf.
+
+| Candidate | Worst ID | Worst gm | Where |
+| --- | --- | --- | --- |
+| VGS in 50 mV steps | 6.38% | 10.31% | native 5 x 0.5 um, ff_cold, VGS 0.075 V, VDS 3.3 V |
+| VSB in 0.2 V steps | 6.93% | 11.11% | nfet_g5v0d10v5 20 x 4 um, ff_cold, triode at 50 mV |
+| VSB in 0.2 V steps above 1.0 V | 3.95% | 6.28% | nfet_g5v0d10v5 20 x 4 um, ff_cold, triode at 50 mV |
+| VDS in 0.2 V steps from 0.5 V to 1.3 V | 2.19% | 5.41% | native 5 x 0.5 um, ff_cold, VDS 0.6 V |
+| VDS in 0.4 V steps above 1.3 V | 1.45% | 5.25% | native 1 x 0.9 um, sf, VDS 1.5 V |
+
+Two ngspice options were tried on four VSB steps of the tt deck, in runs that the project does not keep, and rejected. With `bypass=1` the sweeps took 12% less time, but the saved capacitances changed by up to 240%. Reading the overlap capacitances once per finger would save about a sixth of the sweep time, but ngspice reports them bias dependent.
+
+The accuracy tests kept their bars. The worst errors over all corners before and after are these. The figures before come from the run at 3c6c30d, whose grid is the grid of 73c2828, and the figures after from the run at 13bb87a, both with `build/venv/bin/python -m pytest tests/test_tables_points.py tests/test_tables_noise.py tests/test_tables_caps.py -s`.
+
+| Test | Bar | Before | After |
+| --- | --- | --- | --- |
+| saturation, ID and gm | 3% | 1.82% and 1.91% | 1.83% and 1.91% |
+| triode, ID and gm | 3% | 2.08% and 2.44% | 2.08% and 2.44% |
+| random points, ID and gm | 3% | not run | 1.31% and 2.21% |
+| noise off the subgrid, white and flicker | 5% and 10% | 4.70% and 8.06% | 2.94% and 8.00% |
+| noise inside the VDS gaps, white and flicker | 5% and 10% | not run | 4.60% and 5.30% |
+| cgg, and cgd as a share of cgg | 5% | 0.66% and 0.03% | 0.66% and 0.03% |
 
 ## Mismatch constants
 
