@@ -31,7 +31,7 @@ The failing cases quote the figures of the review that found them. The two revie
      - 08decbf, 13bb87a
      - the same with random points, pin currents and noise points inside the VDS gaps, before and after the change of the noise blend
    * - ``taskset -c 0,1 .ci/run`` on a fresh clone with an empty HOME
-     - 3c6c30d
+     - 3c6c30d, 6b2b81b
      - the wall time of each CI step on two cores
    * - ``taskset -c 0,1 build/venv/bin/python -m whitefloor.tables.build``, timed with ``/usr/bin/time``
      - 73c2828, 08decbf
@@ -40,7 +40,7 @@ The failing cases quote the figures of the review that found them. The two revie
      - bc46092
      - the table steps study, whose output is given under Studies
    * - ``build/venv/bin/python -m whitefloor.tables.summary``
-     - 8905c11
+     - 8905c11, 6b2b81b
      - flags, flicker exponents, thresholds and noise gaps of every table
    * - ``make benchmark``
      - 3c6c30d
@@ -387,7 +387,7 @@ The tool review checked the tables and the mismatch constants with separate deck
    * - H1
      - The native device's noise between the subgrid's VDS points 1.5 V and 2.2 V. At tt, 2 x 0.9 um, VGS 3.265 V and VSB 1.782 V, the lookup read white noise 6.1% low and flicker 7.1% high at VDS 1.637 V, and 7.3% low and 9.4% high at 1.75 V. The noise test sampled VDS 0.3 V and 1.55 V only.
      - medium
-     - The subgrid has 16 VDS points, at most 0.15 V apart up to 0.35 V, 0.2 V apart up to 1.0 V and 0.6 V apart above (8447688). A point in the middle of the 1.0 V to 1.3 V gap of the native finger at ff_cold and full drive still read its white noise 34% low, because the kit's channel noise there rises from nothing near 0.9 V, roughly in proportion to VDS. The lookup now blends the noise conductance and gm of the subgrid nodes in value and takes gamma as their ratio (13bb87a).
+     - The subgrid has 16 VDS points, at most 0.15 V apart up to 0.35 V, 0.2 V apart up to 1.0 V and 0.6 V apart above (8447688 and 08decbf). A point in the middle of the 1.0 V to 1.3 V gap of the native finger at ff_cold and full drive still read its white noise 34% low, because the kit's channel noise there rises from nothing near 0.9 V, roughly in proportion to VDS. The lookup now blends the noise conductance and gm of the subgrid nodes in value and takes gamma as their ratio (13bb87a).
      - ``test_noise_factors_hold_inside_every_drain_gap`` in tests/test_tables_noise.py puts a point in the middle of every VDS gap of a 20 x 4 um nfet_g5v0d10v5 and pfet_g5v0d10v5 finger and a 2 x 0.9 um native finger at VSB 1.782 V, in moderate and strong inversion. The native finger also runs at VGS 3.265 V and at the review's VDS 1.637 V and 1.75 V. In its run at 13bb87a every corner passed, with white noise within 4.60% and flicker within 5.30%. In the run at 08decbf, with the blend of logarithms, the ff_cold case read its white noise 34% low.
    * - H2
      - The noise lookup refused VGS 3.3 V, VDS 1.5 V, VSB 2.0 V, because a subgrid node without weight (VSB 2.5 V) was checked. The flag check refused a point on a grid node beside a flagged node without weight, and a mutation of ``weight > 0`` to ``>= 0`` survived every test.
@@ -408,12 +408,12 @@ The tool review checked the tables and the mismatch constants with separate deck
      - Three more mutations survived every test: the line number of the runner's error messages doubled, a tolerance test of the mismatch file moved from ``<=`` to ``<``, and the exit code of the chopping rule check changed.
      - low
      - A test for each (ce0c428).
-     - ``test_fault_names_its_file_and_line`` in tests/test_spice.py, ``test_array_exactly_at_its_tolerance_passes`` in tests/test_mismatch.py and ``test_rule_check_exit_codes`` in tests/test_chopping.py.
+     - ``test_fault_names_its_file_and_line`` in tests/test_spice.py, ``test_array_exactly_at_its_tolerance_passes`` in tests/test_mismatch.py and ``test_rule_check_exit_codes`` in tests/test_chopping.py. The same kind of mutation, ``<=`` to ``<``, also survived in the hand comparison and the seed-set agreement of the mismatch file. ``test_comparison_exactly_at_the_bar_passes`` and ``test_agreement_exactly_at_its_bound_holds`` now catch both.
    * - H6
      - CI on a fresh clone of 73c2828 pinned to two cores with an empty HOME took 28 minutes on the review's machine, with about 16 minutes of table build, while the static and chopped benches of the whole block must still fit in 60 minutes.
      - high
      - Above 1.1 V of VDS the grid steps by 0.2 V, which leaves 43 VDS points instead of 54 (08decbf). The build runs one corner more than there are cores, three at a time on two cores, which ended 36 s sooner than five at once and 47 s sooner than two. The 20 um fingers of B2 and the denser noise subgrid of H1 add to the work, so the build takes longer than before on the same machine, but it stays within 10 minutes on two cores. Coarser steps were rejected after the study Table steps, because every candidate reads some dropped node beyond the 3% bar.
-     - The two-core runs of the table build and of CI in the note Performance. RESULT_H6
+     - The two-core runs of the table build and of CI in the note Performance. Three corners at a time built the tables in 8 min 4 s at bc46092, and CI passed in 13 min 21 s at 6b2b81b. R5 stays open for the test line of the budget.
    * - H7
      - The corner definitions lived in the characterisation package, and the tables and the mismatch constants imported them from there.
      - low
@@ -423,7 +423,9 @@ The tool review checked the tables and the mismatch constants with separate deck
      - The plan's 160 / 4 um input pair side would need 32 fingers of 5 um, which adds about 10.8 minutes of chopped runs on two cores.
      - medium
      - The tables offer a 20 um finger of both 5 V devices at all four lengths, where the widest model bin starts (8447688).
-     - Every test of tests/test_tables_points.py runs on the 20 um fingers, and the noise gap test takes 20 x 4 um fingers. The layout tests draw every offered geometry. No cell uses a 20 um finger yet, so none has passed DRC or LVS.
+     - The saturation, triode and random points of tests/test_tables_points.py cover the 20 um fingers at every corner, and the noise gap test takes 20 x 4 um fingers. The layout tests draw every offered geometry. No cell uses a 20 um finger yet, so none has passed DRC or LVS.
+
+The review also found that the kit's combined models vary delvto alone, so the current factor has no draw of its own. The note Mismatch constants now says that the fitted current-factor spread follows the threshold draw and is never added to the offset constant.
 
 Studies
 -------

@@ -277,6 +277,12 @@ def test_comparison_just_past_the_bar_fails():
     assert not constants.Comparison("c", 0.1, 0.0, "% um").within()
 
 
+def test_comparison_exactly_at_the_bar_passes():
+    assert (11.0 - 10.0) / 10.0 == constants.BAR
+    assert constants.Comparison("c", 11.0, 10.0, "mV um").within()
+    assert constants.Comparison("c", 9.0, 10.0, "mV um").within()
+
+
 def test_constant_twelve_percent_off_fails_the_comparison(committed, kit):
     data = dict(committed)
     data["device"] = dict(committed["device"])
@@ -493,6 +499,11 @@ def test_agreement_just_past_its_bound():
     assert inside.agrees and not outside.agrees
     assert constants.agreement("x", 10.29, 10.0, 0.1, 0.1).agrees is False
     assert outside.errors == pytest.approx(0.29 / math.hypot(0.1, 0.1))
+
+
+def test_agreement_exactly_at_its_bound_holds():
+    assert constants.Agreement("x", 10.5, 10.0, 0.5).agrees
+    assert constants.Agreement("x", 10.0, 10.5, 0.5).agrees
 
 
 def agreement_cases():

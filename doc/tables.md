@@ -26,7 +26,7 @@ Biases are magnitudes for the PMOS, and VSB is |VBS|. The source is the referenc
 | VDS | 1.3 V | 3.3 V | 200 mV |
 | VSB | 0 V | 3.3 V | 100 mV |
 
-VGS starts below 0 V because the native device's threshold lies between -0.25 V and 0.11 V across corners and geometries, and its weak inversion would otherwise fall off the grid. The VDS steps shrink toward 0 V so that moderate inversion in triode stays within 3% at -40 C, where UT is only 20 mV. Above 1.1 V the devices are saturated or far into triode at full drive, and 200 mV steps hold the same bars there, which the random points of the accuracy tests show. The 100 mV step in VSB keeps the strong body effect of nfet_g5v0d10v5 interpolable, which a 0.5 V step does not (design review finding R4).
+VGS starts below 0 V because the native device's threshold lies between -0.25 V and 0.11 V across corners and geometries, and its weak inversion would otherwise fall off the grid. The VDS steps shrink toward 0 V so that moderate inversion in triode stays within 3% at -40 C, where UT is only 20 mV. Above 1.1 V the current and gm change slowly with VDS, and 200 mV steps hold the same bars there, which the random points of the accuracy tests show. The 100 mV step in VSB keeps the strong body effect of nfet_g5v0d10v5 interpolable, which a 0.5 V step does not (design review finding R4).
 
 ## Stored quantities
 
@@ -41,7 +41,7 @@ VGS starts below 0 V because the native device's threshold lies between -0.25 V 
 
 ngspice reports the intrinsic capacitances of a BSIM4 instance apart from its overlap capacitances cgso, cgdo and cgbo. The tables store the sums, cgg + cgso + cgdo + cgbo, cgso - dQg/dVs and cgdo - dQg/dVd, so that cgd of a saturated device is its overlap capacitance and not nearly zero.
 
-`Point.id` is the channel current of the model. `Point.id_terminal` is the current into the drain pin, read from each finger's own drain source, and it adds junction leakage, GIDL and impact ionisation. The two agree within 1% below 1 V of VDS, but at high VDS the PMOS pin current grows by several percent: 8% more at sf, 2 x 0.5 um, VGS 0.96 V and VDS 2.73 V. Use `id_terminal` for supply current and for any comparison with a simulated pin current, and `id` with `gm` for the transconductance efficiency.
+`Point.id` is the channel current of the model. `Point.id_terminal` is the current into the drain pin, read from each finger's own drain source, and it adds junction leakage, GIDL and impact ionisation. The two agree within 1% below 1 V of VDS, but at high VDS the PMOS pin current grows by several percent: 8% more for a 2 x 0.5 um pfet_g5v0d10v5 finger at sf, VGS 0.96 V and VDS 2.73 V (design review finding H3). Use `id_terminal` for supply current and for any comparison with a simulated pin current, and `id` with `gm` for the transconductance efficiency.
 
 Lookups interpolate trilinearly in VGS, VDS and VSB. The current and the conductances are interpolated in their logarithm wherever all eight grid corners around the point are positive, which makes weak-inversion current exact between VGS steps. Elsewhere, for example next to VDS = 0 V, they are interpolated in value.
 
@@ -60,7 +60,7 @@ with f_ref = 1 kHz and W and L in metres. This is the flicker form of section 1.
 | VSB | 0, 0.5, 1.0, 1.5, 2.0, 2.5 and 3.3 V |
 | Frequencies | 100 Hz, 1 kHz and 10 kHz |
 
-The VDS nodes lie at most 0.15 V apart up to 0.35 V and at most 0.2 V apart up to 1.0 V, where moderate inversion in triode moves fastest. Above that they are up to 0.6 V apart, because a gap of 0.7 V read the white noise of a native finger driven through the end of triode 7% low.
+The VDS nodes lie at most 0.15 V apart up to 0.35 V and at most 0.2 V apart up to 1.0 V, where moderate inversion in triode moves fastest. Above that they are up to 0.6 V apart, because a gap of 0.7 V read the white noise of a native finger driven through the end of triode 7% low (design review finding H1).
 
 Each subgrid point lies on the main grid, so gm is a stored table value. The run reads each finger's noise parts from ngspice. gamma comes from the sum of all parts except the flicker part at 10 kHz. That sum holds the channel, the gate-current parts and the series and body resistances. Nf comes from the flicker part at 1 kHz, and EF from the flicker part at 100 Hz and 10 kHz. EF is 1.00 for the native device, 0.89 for nfet_g5v0d10v5 and 0.88 for pfet_g5v0d10v5 at every corner.
 
@@ -74,7 +74,7 @@ Some subgrid points carry no noise factor, and lookups that touch them fail. At 
 
 The tables flag every grid point where the model's gm/ID exceeds 1/UT at the corner's temperature, which no real device can do. A lookup whose eight grid corners include a flagged point raises `UnphysicalPoint` and names the bias. With `allow_flagged=True` it returns the values and sets `flagged`.
 
-On this grid the flags fall on nfet_g5v0d10v5, deep below threshold with the body reverse biased, at currents of 0.32 pA and less. The PMOS has one flagged point at ss_hot and one at fs, both below 1e-40 A. The native device has no flagged point at any corner.
+On this grid the flags fall on nfet_g5v0d10v5, deep below threshold with the body reverse biased, at currents of 1.35 pA and less. The PMOS and the native device have no flagged point at any corner.
 
 ## Using the tables
 
@@ -107,7 +107,7 @@ The biases may be numpy arrays, which are looked up together. Every request that
 
 `make tables` renders benches/gmid_tables.spice.j2 for each corner and runs one ngspice process per corner, one more at a time than there are cores, so three at a time on two cores and all five on eight. The note Performance gives the build time on two cores. Each run prints its progress as every VSB step and every group of noise points arrives. It writes build/tables/DEVICE_CORNER.npz and build/tables/index.json, which lists the files and the run time of each corner. The fifteen files take 1.7 GB on disk.
 
-After a build, `build/venv/bin/python -m whitefloor.tables.summary` prints for every table the number of flagged points and the largest current among them, the range of the flicker exponent, the range of the threshold at VGS = 1 V, VDS = 1.5 V and VSB = 0 V, and the number of noise points kept out. The figures of this note on flags, exponents and thresholds are from its run at 8905c11.
+After a build, `build/venv/bin/python -m whitefloor.tables.summary` prints for every table the number of flagged points and the largest current among them, the range of the flicker exponent, the range of the threshold at VGS = 1 V, VDS = 1.5 V and VSB = 0 V, and the number of noise points kept out. The figures of this note on flags, exponents and thresholds are from its run at 6b2b81b on the tables of 08decbf, whose grid is the same.
 
 Each file records a digest of the grid, a digest of the kit's model files and the corner's process and temperature. A lookup refuses a file whose record differs from the present grid, the installed kit or the limits file, so stale tables cannot be used by mistake. make rebuilds the tables when the grid, the deck, the limits file or the kit's model library changes.
 
