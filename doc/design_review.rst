@@ -398,7 +398,7 @@ The tool review checked the tables and the mismatch constants with separate deck
      - The tables stored the channel current only. At high VDS the PMOS drain pin carries impact-ionisation current besides it, 9.3% more at sf and VDS 2.73 V and 2.4% more at fs.
      - medium
      - The tables store the current into the drain pin as ``id_terminal`` beside the channel current, and the note gm/ID tables says which current a lookup gives and when to use each (8447688). The build checks the sign of the pin current below 1 V of VDS. The agreement test and the supply model are not built yet, and they must read ``id_terminal`` wherever a device runs at high VDS.
-     - ``test_drain_pin_current_holds_where_it_leaves_the_channel_current`` in tests/test_tables_points.py runs a 2 x 0.5 um pfet_g5v0d10v5 finger at sf, VGS 0.9625 V, VDS 2.73 V, where the pin current is 8.0% above the channel current, and the lookup agrees within 3%. Every point of that file compares the pin current as well.
+     - ``test_drain_pin_current_holds_where_it_leaves_the_channel_current`` in tests/test_tables_points.py runs a 2 x 0.5 um pfet_g5v0d10v5 finger at sf, VGS 0.9625 V, VDS 2.73 V, where the pin current is 8.0% above the channel current, and the lookup agrees within 3%. Every point of that file compares the pin current as well. tests/test_tables_lookup.py feeds the build's sign check a pin current of the wrong sign and just past 1% either way, which must fail, just inside 1%, which must pass, and 10% more above 1 V, which the check leaves alone.
    * - H4
      - Lookups read low at 98% to 100% of the random points, in moderate inversion by 0.46% in ID and 0.57% in gm on average, because the logarithm of the current is concave between grid steps.
      - low

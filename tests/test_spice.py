@@ -2,9 +2,9 @@
 
 import pathlib
 
-import numpy as np
 import pytest
 
+from raw_files import raw_file
 from whitefloor import spice
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -214,16 +214,6 @@ def test_raw_file_of_a_real_sweep_is_read(tmp_path):
     assert list(vectors["v(v-sweep)"]) == [0.0, 0.5, 1.0, 1.5, 2.0]
     assert list(vectors["v(mid)"]) == pytest.approx([0.0, 0.375, 0.75, 1.125, 1.5])
     assert output.records["written"] == [(1.0,)]
-
-
-def raw_file(path, values, flags="real", names=("v(a)", "v(b)")):
-    header = (
-        f"Title: test\nPlotname: DC\nFlags: {flags}\nNo. Variables: {len(names)}\nNo. Points: {len(values)}\nVariables:\n"
-        + "".join(f"\t{index}\t{name}\tvoltage\n" for index, name in enumerate(names))
-        + "Binary:\n"
-    )
-    path.write_bytes(header.encode() + np.asarray(values, dtype="<f8").tobytes())
-    return path
 
 
 def test_raw_file_written_here_is_read(tmp_path):

@@ -5,6 +5,7 @@ import math
 import numpy as np
 import pytest
 
+from raw_files import raw_file
 from whitefloor import spice
 from whitefloor.tables import build, grid
 from whitefloor.tables.errors import TableError, UnphysicalPoint
@@ -347,6 +348,55 @@ def test_sweep_records_out_of_place_fail(tmp_path, values, message):
 def test_noise_record_off_the_subgrid_fails(tmp_path):
     with pytest.raises(spice.SpiceError, match="noise point 0 is at"):
         collector(tmp_path).feed("noise", (0.0, 0.35, 0.5, 0.0))
+
+
+# Drain pin current of one sweep, read in the segment from 0.5 V to 1.1 V
+# and in the one from 1.3 V to 3.3 V
+PIN_SEGMENT = 3
+HIGH_SEGMENT = 4
+PIN_CURRENT = 1e-5
+
+
+def pin_sweep(folder, ratio, segment=PIN_SEGMENT):
+    """Write the raw file of one segment at VSB 0 V, with the pin current at ratio(VDS) times the channel current."""
+    vgs = grid.vgs_axis()
+    drains = grid.axis(*grid.VDS_SEGMENTS[segment])
+    vds = np.repeat(drains, len(vgs))
+    names, columns = ["v(gn)", "v(dn)"], [np.tile(vgs, len(drains)), vds]
+    for finger in build.fingers(["nfet_03v3_nvt"]):
+        for name in grid.INSTANCE_QUANTITIES + grid.OVERLAPS + ("id_terminal",):
+            names.append(build.vector_name(finger["index"], finger["instance"], name))
+            if name == "id_terminal":
+                columns.append(build.TERMINAL_SIGN[finger["polarity"]] * ratio(vds) * PIN_CURRENT)
+            else:
+                columns.append(np.full(len(vds), PIN_CURRENT if name == "id" else 1e-15))
+    return raw_file(folder / f"sweep_0_{segment}.raw", np.column_stack(columns), names=names)
+
+
+@pytest.mark.parametrize("ratio", [1.0, 1.0099, 0.9901])
+def test_pin_current_within_a_percent_passes(tmp_path, ratio):
+    pin_sweep(tmp_path, lambda vds: np.full(len(vds), ratio))
+    run = collector(tmp_path)
+    run.feed("sweep", (0.0, float(PIN_SEGMENT), 0.0))
+    start = sum(len(grid.axis(*segment)) for segment in grid.VDS_SEGMENTS[:PIN_SEGMENT])
+    stored = run.values[0]["id_terminal"][:, start, 0]
+    assert stored == pytest.approx(np.full(len(stored), ratio * PIN_CURRENT), rel=1e-6)
+
+
+@pytest.mark.parametrize("ratio, message", [
+    (-1.0, "drain pin current is -1 times the channel current"),
+    (1.0101, "drain pin current is 1.01 times the channel current"),
+    (0.9899, "drain pin current is 0.9899 times the channel current"),
+])
+def test_pin_current_off_the_channel_current_fails(tmp_path, ratio, message):
+    pin_sweep(tmp_path, lambda vds: np.full(len(vds), ratio))
+    with pytest.raises(spice.SpiceError, match=message):
+        collector(tmp_path).feed("sweep", (0.0, float(PIN_SEGMENT), 0.0))
+
+
+def test_impact_ionisation_above_1_v_passes_the_pin_check(tmp_path):
+    pin_sweep(tmp_path, lambda vds: np.full(len(vds), 1.1), segment=HIGH_SEGMENT)
+    collector(tmp_path).feed("sweep", (0.0, float(HIGH_SEGMENT), 0.0))
 
 
 def test_run_that_stops_early_fails(tmp_path):

@@ -6,7 +6,8 @@ import numpy as np
 import pytest
 
 from corner_decks import off_grid, run_corner_decks
-from whitefloor import devices, spice
+from whitefloor import corners as corner_file
+from whitefloor import devices, spice, templating
 from whitefloor.tables import build, grid
 from whitefloor.tables.errors import TableError, UnphysicalPoint
 
@@ -217,15 +218,10 @@ def test_node_beside_a_flagged_node_of_the_long_nmos_passes(built_tables):
 
 
 def test_drain_pin_current_holds_where_it_leaves_the_channel_current(built_tables):
-    """A short PMOS finger at sf and VDS 2.73 V draws 5% more at its drain pin than its channel carries."""
-    from whitefloor import corners as corner_file
-    from whitefloor import templating
-
+    """A short PMOS finger at sf and VDS 2.73 V draws over 5% more at its drain pin than its channel carries."""
     corner = corner_file.load_corners(corner_file.LIMITS, ["sf"])[0]
-    point = {
-        "index": 0, "device": "pfet_g5v0d10v5", "model": devices.model_name("pfet_g5v0d10v5"), "polarity": "p",
-        "length_um": 0.5, "width_um": 2.0, "vgs": 0.9625, "vds": 2.73, "vsb": 0.05,
-    }
+    geometry = grid.Geometry("pfet_g5v0d10v5", 0.5, 2.0)
+    point = dict(point_at("pfet_g5v0d10v5", geometry, "strong", 0.9625, 2.73, 0.05), index=0)
     deck = templating.render(
         DECK, corner="sf", process=corner["process"], temp=corner["temp"],
         models=spice.models_path().as_posix(), points=[point], names=NAMES,

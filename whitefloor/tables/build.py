@@ -20,6 +20,7 @@ DEFAULT_FOLDER = spice.ROOT / "build" / "tables"
 DEVICES = tuple(grid.POLARITY)
 CORNERS = ("tt", "ss_hot", "ff_cold", "sf", "fs")
 BOLTZMANN = 1.380649e-23
+CHARGE = 1.602176634e-19
 
 # Drain pin current
 #
@@ -29,7 +30,6 @@ TERMINAL_SIGN = {"n": -1.0, "p": 1.0}
 TERMINAL_CHECK_CURRENT = 1e-6
 TERMINAL_CHECK_VDS = 1.0
 TERMINAL_CHECK_TOLERANCE = 0.01
-CHARGE = 1.602176634e-19
 
 
 def table_path(folder, device, corner):

@@ -180,8 +180,9 @@ class Table:
         (j, t) = locate(drains, biases[1], "VDS of the noise subgrid", self)
         (k, u) = locate(bodies, biases[2], "VSB of the noise subgrid", self)
         valid = self.data["noise_valid"][place]
-        conductance = np.log(np.where(valid, self.data["gamma"][place] * self.noise_gm()[place], 1.0))
-        transconductance = np.log(np.where(valid, self.noise_gm()[place], 1.0))
+        gm = np.where(valid, self.noise_gm()[place], 1.0)
+        conductance = np.log(np.where(valid, self.data["gamma"][place], 1.0) * gm)
+        transconductance = np.log(gm)
         flicker = np.log(np.where(valid, self.data["flicker_nf"][place], 1.0))
         exponent = self.data["flicker_exponent"][place]
         totals = {"conductance": 0.0, "gm": 0.0, "nf": 0.0, "exponent": 0.0}
