@@ -3,7 +3,7 @@
 PYTHON_BASE ?= python3
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
-CELLS := icfia_gm
+CELLS := icfia_gm finger_mirror
 SIGNOFF_CONFIG := signoff/icfia.toml
 GM_CORNERS := tt ss_hot ff_cold sf fs
 
@@ -13,9 +13,10 @@ LAYOUTS := $(CELLS:%=build/gds/%.gds)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 
 TABLES := build/tables/index.json
+DESIGN := build/icfia/design.json
 KIT_MODELS := $(wildcard $(PDK_ROOT)/sky130A/libs.tech/combined/*.spice $(PDK_ROOT)/sky130A/libs.tech/combined/continuous/*.spice)
 
-.PHONY: all setup tables benchmark mismatch netlist benches layout extract gm signoff test clean
+.PHONY: all setup tables benchmark mismatch size netlist benches layout extract gm prediction signoff test clean
 
 all: tables signoff
 
@@ -42,8 +43,17 @@ benchmark: $(VENV)/.installed
 mismatch: $(VENV)/.installed
 	$(PYTHON) -m whitefloor.mismatch.build --out data/mismatch.toml
 
+# Sizing of icfia_gm from the tables
+size: $(DESIGN)
+
+$(DESIGN): design/icfia_gm.yaml $(wildcard whitefloor/icfia/*.py) whitefloor/equations.py whitefloor/hand.py whitefloor/tables/lookup.py signoff/icfia.toml signoff/icfia.limits.toml $(TABLES)
+	$(PYTHON) -m whitefloor.icfia.size design/icfia_gm.yaml --out $@
+
 # Schematic netlists
 netlist: $(NETLISTS)
+
+build/netlist/icfia_gm.spice: $(DESIGN) whitefloor/templates/icfia_gm.spice.j2 whitefloor/netlist.py whitefloor/templating.py whitefloor/design.py whitefloor/devices.py $(VENV)/.installed
+	$(PYTHON) -m whitefloor.netlist $(DESIGN) $@ --cell icfia_gm
 
 build/netlist/%.spice: design/%.yaml whitefloor/templates/%.spice.j2 whitefloor/netlist.py whitefloor/templating.py whitefloor/design.py whitefloor/devices.py $(VENV)/.installed
 	$(PYTHON) -m whitefloor.netlist $< $@
@@ -51,11 +61,14 @@ build/netlist/%.spice: design/%.yaml whitefloor/templates/%.spice.j2 whitefloor/
 # Sign-off testbenches
 benches: $(BENCHES)
 
-build/benches/icfia_gm_%.sp: benches/icfia_gm_%.sp.j2 design/icfia_gm.yaml whitefloor/bench.py whitefloor/templating.py whitefloor/design.py $(VENV)/.installed
-	$(PYTHON) -m whitefloor.bench $< design/icfia_gm.yaml $@
+build/benches/icfia_gm_%.sp: benches/icfia_gm_%.sp.j2 $(DESIGN) whitefloor/bench.py whitefloor/templating.py whitefloor/design.py $(VENV)/.installed
+	$(PYTHON) -m whitefloor.bench $< $(DESIGN) $@ --cell icfia_gm
 
 # Layouts
 layout: $(LAYOUTS)
+
+build/gds/icfia_gm.gds: $(DESIGN) $(wildcard whitefloor/layout/*.py) whitefloor/design.py whitefloor/devices.py $(VENV)/.installed
+	$(PYTHON) -m whitefloor.layout.icfia_gm $(DESIGN) $@
 
 build/gds/%.gds: design/%.yaml $(wildcard whitefloor/layout/*.py) whitefloor/design.py whitefloor/devices.py $(VENV)/.installed
 	$(PYTHON) -m whitefloor.layout.$* $< $@
@@ -68,7 +81,11 @@ build/extracted/%.spice: build/netlist/%.spice build/gds/%.gds
 
 # Transconductance of icfia_gm
 gm: build/extracted/icfia_gm.spice
-	$(PYTHON) -m whitefloor.characterise.gm --netlist $< $(GM_CORNERS:%=--corner %) --hand tt --hand ss_hot --out build/characterise/gm
+	$(PYTHON) -m whitefloor.characterise.gm --netlist $< --design $(DESIGN) $(GM_CORNERS:%=--corner %) --hand tt --hand ss_hot --out build/characterise/gm
+
+# icfia_gm against the sizing tool's prediction
+prediction: build/extracted/icfia_gm.spice $(DESIGN)
+	$(PYTHON) -m whitefloor.characterise.prediction --netlist $< --design $(DESIGN) --out build/characterise/prediction
 
 # Sign-off
 signoff: $(NETLISTS) $(LAYOUTS) $(BENCHES)

@@ -1,5 +1,6 @@
 """Sign-off testbench rendering"""
 
+import json
 import pathlib
 
 import pytest
@@ -8,12 +9,12 @@ from whitefloor import bench, templating
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
-DESIGN = ROOT / "design" / "icfia_gm.yaml"
+DESIGN = ROOT / "build" / "icfia" / "design.json"
 
 
 def test_ports_follow_the_parameter_file(tmp_path):
     output = tmp_path / "bench.sp"
-    assert bench.main([str(CASES / "bench_ports.sp.j2"), str(DESIGN), str(output)]) == 0
+    assert bench.main([str(CASES / "bench_ports.sp.j2"), str(DESIGN), str(output), "--cell", "icfia_gm"]) == 0
     text = output.read_text()
     print(text)
     assert "XDUT vdd vss inp inn onp onn opp opn ibp vref icfia_gm" in text
@@ -21,7 +22,7 @@ def test_ports_follow_the_parameter_file(tmp_path):
 
 
 def test_missing_value_fails(tmp_path, capsys):
-    assert bench.main([str(CASES / "bench_missing_value.sp.j2"), str(DESIGN), str(tmp_path / "bench.sp")]) == 2
+    assert bench.main([str(CASES / "bench_missing_value.sp.j2"), str(DESIGN), str(tmp_path / "bench.sp"), "--cell", "icfia_gm"]) == 2
     message = capsys.readouterr().err
     print(message)
     assert "no_such_value" in message
@@ -35,6 +36,8 @@ def test_missing_template_fails():
 
 def test_parameter_file_without_ports_fails(tmp_path, capsys):
     design = tmp_path / "icfia_gm.yaml"
-    design.write_text(DESIGN.read_text().replace("ports: [VDD, VSS, INP, INN, ONP, ONN, OPP, OPN, IBP, VREF]\n", ""))
+    cell = json.loads(DESIGN.read_text())["cells"]["icfia_gm"]
+    del cell["ports"]
+    design.write_text(json.dumps(cell))
     assert bench.main([str(CASES / "bench_ports.sp.j2"), str(design), str(tmp_path / "bench.sp")]) == 2
     assert "list of port names" in capsys.readouterr().err

@@ -1,5 +1,6 @@
 """Gm characterisation parser and figures"""
 
+import json
 import pathlib
 
 import pytest
@@ -185,9 +186,10 @@ def test_bench_renders_the_corner():
 
 
 def test_bench_operating_point_is_required(tmp_path):
-    text = (ROOT / "design" / "icfia_gm.yaml").read_text().replace("  differential_mv: 0.5\n", "")
+    cell = json.loads((ROOT / "build" / "icfia" / "design.json").read_text())["cells"]["icfia_gm"]
+    del cell["bench"]["differential_mv"]
     path = tmp_path / "icfia_gm.yaml"
-    path.write_text(text)
+    path.write_text(json.dumps(cell))
     with pytest.raises(gm.GmError, match="no number under bench: differential_mv"):
         gm.load_design(path)
 

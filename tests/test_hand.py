@@ -8,16 +8,16 @@ from whitefloor import design as parameters
 from whitefloor import hand
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-DESIGN = ROOT / "design" / "icfia_gm.yaml"
+DESIGN = ROOT / "build" / "icfia" / "design.json"
 CARD = hand.CARDS["nfet_g5v0d10v5"]
 
 
 @pytest.mark.parametrize("corner", ["tt", "ss_hot"])
-def test_parameter_file_holds_the_hand_values(corner):
-    design = parameters.read(DESIGN)
+def test_sized_design_holds_the_hand_values(corner):
+    design = parameters.read(DESIGN, "icfia_gm")
     computed = hand.mid_supply_gm_us(design, corner)
     stored = design["hand"]["gm_us"][corner]
-    print(f"{corner}: computed {computed:.2f} uS, parameter file {stored} uS")
+    print(f"{corner}: computed {computed:.2f} uS, design.json {stored} uS")
     assert stored == pytest.approx(computed, abs=0.05)
 
 

@@ -2,15 +2,16 @@
 
 import pathlib
 
+import json
+
 import klayout.db as kdb
 import pytest
-import yaml
 
 from whitefloor.layout import icfia_gm, tech
 from whitefloor.layout.floorplan import FloorplanError
 
 ROOT = pathlib.Path(__file__).parent.parent
-DESIGN = ROOT / "design" / "icfia_gm.yaml"
+DESIGN = ROOT / "build" / "icfia" / "design.json"
 CASES = pathlib.Path(__file__).parent / "cases"
 
 
@@ -35,7 +36,7 @@ def layer_texts(layout, cell, key):
 
 
 def expected_counts():
-    groups = yaml.safe_load(DESIGN.read_text())["groups"]
+    groups = json.loads(DESIGN.read_text())["cells"]["icfia_gm"]["groups"]
     return {
         "nmos_pair": 2 * groups["nmos_pair"]["fingers"],
         "nmos_pair_dummy": groups["nmos_pair"]["dummies"],
@@ -63,7 +64,7 @@ def test_gates_in_the_gds(built):
 def test_input_pair_fingers_are_tagged(built):
     _, layout, cell = built
     tags = layer_texts(layout, cell, tech.TAG_LAYER)
-    groups = yaml.safe_load(DESIGN.read_text())["groups"]
+    groups = json.loads(DESIGN.read_text())["cells"]["icfia_gm"]["groups"]
     names = sorted(
         f"XM{side}{half}{i}"
         for side, group in (("N", "nmos_pair"), ("P", "pmos_pair"))
@@ -76,7 +77,7 @@ def test_input_pair_fingers_are_tagged(built):
 def test_every_port_of_the_design_file_is_labelled_once_on_metal(built):
     _, layout, cell = built
     labels = layer_texts(layout, cell, ("met3", "pin"))
-    ports = yaml.safe_load(DESIGN.read_text())["ports"]
+    ports = json.loads(DESIGN.read_text())["cells"]["icfia_gm"]["ports"]
     print(f"labels {labels} against ports {ports} of {DESIGN.name}")
     assert sorted(labels) == sorted(ports)
     pins = layer_region(layout, cell, ("met3", "pin"))

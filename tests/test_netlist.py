@@ -3,14 +3,20 @@
 import pathlib
 import re
 
-import pytest
-import yaml
+import json
 
+import pytest
+
+from whitefloor import design as parameters
 from whitefloor import devices, netlist
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
-DESIGN = ROOT / "design" / "icfia_gm.yaml"
+DESIGN = ROOT / "build" / "icfia" / "design.json"
+
+
+def sized():
+    return json.loads(DESIGN.read_text())["cells"]["icfia_gm"]
 
 
 def instances(text):
@@ -18,8 +24,8 @@ def instances(text):
 
 
 def test_every_finger_is_its_own_instance():
-    text = netlist.render(DESIGN)
-    design = yaml.safe_load(DESIGN.read_text())
+    text = netlist.render(DESIGN, "icfia_gm")
+    design = sized()
     rows = instances(text)
     print(f"icfia_gm: {len(rows)} instances")
     assert all("nf=1" in row for row in rows)
@@ -33,14 +39,14 @@ def test_every_finger_is_its_own_instance():
 
 
 def test_subcircuit_ports_follow_the_parameter_file():
-    text = netlist.render(DESIGN)
-    design = yaml.safe_load(DESIGN.read_text())
+    text = netlist.render(DESIGN, "icfia_gm")
+    design = sized()
     header = next(line for line in text.splitlines() if line.startswith(".subckt"))
     assert header.split()[2:] == design["ports"]
 
 
 def test_pair_bodies_are_tied_to_their_sources():
-    rows = instances(netlist.render(DESIGN))
+    rows = instances(netlist.render(DESIGN, "icfia_gm"))
     for row in rows:
         if row[0].startswith(("XMNA", "XMNB")):
             assert row[3] == row[4] == "SN", row
@@ -69,3 +75,15 @@ def test_garbled_or_incomplete_parameter_file_fails():
         netlist.load_design(CASES / "netlist_no_fingers.yaml")
     with pytest.raises(ValueError, match="cannot read"):
         netlist.load_design(CASES / "missing.yaml")
+
+
+def test_sized_file_needs_the_cell_named(tmp_path):
+    with pytest.raises(ValueError, match="name the one to read"):
+        parameters.read(DESIGN)
+    with pytest.raises(ValueError, match="no cell 'nokit_cell'"):
+        parameters.read(DESIGN, "nokit_cell")
+    plain = tmp_path / "icfia_gm.yaml"
+    plain.write_text(json.dumps(sized()))
+    assert parameters.read(plain, "icfia_gm")["groups"] == sized()["groups"]
+    with pytest.raises(ValueError, match="describes 'icfia_gm', not 'finger_mirror'"):
+        parameters.read(plain, "finger_mirror")

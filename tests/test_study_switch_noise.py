@@ -21,7 +21,7 @@ def test_switch_is_on_with_no_drain_voltage(study):
     print(f"VDS {study['vds']} V, Ron {study['ron']} ohm")
     assert abs(study["vds"]) < 1e-9
     assert 100 < study["ron"] < 2000
-    assert study["fourktron"] == pytest.approx(4 * switch_noise.BOLTZMANN * (85 + 273.15) * study["ron"], rel=1e-5)
+    assert study["fourktron"] == pytest.approx(4 * switch_noise.BOLTZMANN * (85 + 273.15) * study["ron"], rel=1e-5, abs=0)
 
 
 def test_fully_on_switch_reports_negative_thermal_noise(study):

@@ -205,7 +205,7 @@ def test_point_on_a_node_beside_a_flagged_node_passes(tmp_path, kit):
 def test_noise_factors_interpolate_on_the_subgrid(folder, kit):
     noise = tables(folder, kit).noise(DEVICE, "tt", 1.0, 5.0, 0.75, 0.55, 0.5)
     assert float(noise.gamma) == pytest.approx(0.8)
-    assert float(noise.nf) == pytest.approx(2e-22, rel=1e-6)
+    assert float(noise.nf) == pytest.approx(2e-22, rel=1e-6, abs=0)
     assert float(noise.exponent) == pytest.approx(0.9)
 
 
@@ -421,7 +421,7 @@ def test_summary_picks_the_largest_flagged_current_in_either_order(tmp_path, kit
     summary = summarise(tables(tmp_path, kit).table(DEVICE, "tt"), SUMMARY_BIAS)
     print(summary.line())
     assert summary.flagged == 2
-    assert summary.largest_flagged_current == pytest.approx(3e-13)
+    assert summary.largest_flagged_current == pytest.approx(3e-13, rel=1e-6, abs=0)
 
 
 def test_summary_ranges_and_gaps(tmp_path, kit):

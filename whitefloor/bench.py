@@ -17,9 +17,10 @@ def main(argv=None):
     parser.add_argument("template", help="jinja2 testbench template")
     parser.add_argument("design", help="parameter file of the cell")
     parser.add_argument("output", help="deck to write")
+    parser.add_argument("--cell", help="cell to read from a file of several")
     args = parser.parse_args(argv)
     try:
-        design = parameters.read(args.design)
+        design = parameters.read(args.design, args.cell)
         text = templating.render(args.template, design=design, dut=dut_nets(design), source=args.design)
     except ValueError as error:
         print(f"bench: error: {error}", file=sys.stderr)

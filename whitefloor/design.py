@@ -9,13 +9,25 @@ from whitefloor import devices
 GROUP_KEYS = ("device", "width_um", "length_um", "fingers")
 
 
-def read(path):
-    """Read a cell's parameter file and check every device group."""
+def read(path, cell=None):
+    """Read a cell's parameter file and check every device group.
+
+    A file that the sizing tool wrote holds its cells under 'cells', and the
+    cell to read must then be named. YAML reads the JSON of that file too.
+    """
     path = pathlib.Path(path)
     try:
         design = yaml.safe_load(path.read_text())
     except (OSError, yaml.YAMLError) as error:
         raise ValueError(f"{path}: cannot read the parameter file: {error}") from error
+    if isinstance(design, dict) and "cells" in design:
+        if cell is None:
+            raise ValueError(f"{path}: the file holds cells {sorted(design['cells'])}, name the one to read")
+        if not isinstance(design["cells"], dict) or cell not in design["cells"]:
+            raise ValueError(f"{path}: no cell {cell!r} in the file")
+        design = design["cells"][cell]
+    elif cell is not None and isinstance(design, dict) and design.get("cell") != cell:
+        raise ValueError(f"{path}: the file describes {design.get('cell')!r}, not {cell!r}")
     if not isinstance(design, dict) or "cell" not in design or not isinstance(design.get("groups"), dict):
         raise ValueError(f"{path}: a parameter file needs 'cell' and 'groups'")
     ports = design.get("ports")

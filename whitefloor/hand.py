@@ -71,9 +71,9 @@ def mid_supply_gm_us(design, corner):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Hand calculation of icfia_gm's Gm.")
-    parser.add_argument("design", help="parameter file of icfia_gm")
+    parser.add_argument("design", help="design.json that the sizing tool wrote")
     args = parser.parse_args(argv)
-    design = parameters.read(args.design)
+    design = parameters.read(args.design, "icfia_gm")
     for corner in TEMPERATURES_C:
         for group in ("nmos_pair", "pmos_pair"):
             values = pair_gm(design, group, corner)

@@ -15,7 +15,7 @@ ROOT = spice.ROOT
 BENCH = ROOT / "benches" / "icfia_gm_gm.spice.j2"
 BENCH_NAME = "gm_bench"
 LIMITS = corner_file.LIMITS
-DESIGN = ROOT / "design" / "icfia_gm.yaml"
+DESIGN = ROOT / "build" / "icfia" / "design.json"
 RUN = ROOT / "build" / "run" / "gm"
 PLOT = ROOT / "doc" / "icfia_gm_gm.png"
 
@@ -91,7 +91,7 @@ class Figures:
 def load_design(path):
     """Read the parameter file and check the bench operating point."""
     try:
-        design = parameters.read(path)
+        design = parameters.read(path, "icfia_gm")
     except (KeyError, ValueError) as error:
         raise GmError(str(error)) from error
     for key in ("switch_reference_v", "bias_current_ua"):
@@ -397,7 +397,7 @@ def main(argv=None):
     parser.add_argument("--corner", action="append", required=True, help="corner name from the limits file")
     parser.add_argument("--out", required=True, help="folder for the CSV files")
     parser.add_argument("--limits", default=LIMITS, help="limits file with the corners")
-    parser.add_argument("--design", default=DESIGN, help="parameter file of icfia_gm")
+    parser.add_argument("--design", default=DESIGN, help="design.json that the sizing tool wrote")
     parser.add_argument("--run", default=RUN, help="scratch folder for the ngspice runs")
     parser.add_argument("--plot", default=PLOT, help="plot to write")
     parser.add_argument("--hand", action="append", help="corner to compare with the hand calculation (default: every corner)")

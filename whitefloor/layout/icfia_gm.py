@@ -40,7 +40,7 @@ SWITCH_STUB_DROP = 2400
 
 def load_design(path):
     """Read the parameter file of icfia_gm and check that it has every device group."""
-    design = parameters.read(path)
+    design = parameters.read(path, CELL)
     if design["cell"] != CELL:
         raise ValueError(f"{path}: cell is {design['cell']!r}, not {CELL}")
     for name in GROUPS:
@@ -335,7 +335,7 @@ def build(design_path):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Generate the icfia_gm layout.")
-    parser.add_argument("design", help="parameter file of icfia_gm")
+    parser.add_argument("design", help="design.json that the sizing tool wrote")
     parser.add_argument("output", help="GDS file to write")
     args = parser.parse_args(argv)
     print(f"layout: reading {args.design}")

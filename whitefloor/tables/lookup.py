@@ -138,8 +138,12 @@ class Table:
             found.append(int(match[0]))
         return tuple(found)
 
-    def point(self, length_um, width_um, vgs, vds, vsb, allow_flagged=False):
-        """Interpolate every stored quantity at the given biases (magnitudes for the PMOS)."""
+    def point(self, length_um, width_um, vgs, vds, vsb, allow_flagged=False, quantities=grid.QUANTITIES):
+        """Interpolate the stored quantities at the given biases (magnitudes for the PMOS).
+
+        Quantities left out of the list come back as NaN, which saves time in
+        a solver that needs only the current.
+        """
         place = self.geometry(length_um, width_um)
         biases = np.broadcast_arrays(*(np.asarray(value, dtype=float) for value in (vgs, vds, vsb)))
         cells = [locate(axis, value, label, self) for axis, value, label in zip(self.axes, biases, ("VGS", "VDS", "VSB"))]
@@ -150,9 +154,15 @@ class Table:
                 f"{self.device} l={length_um:g} w={width_um:g} at {self.corner}: the model's gm/ID exceeds 1/UT"
                 f" next to VGS {where[0]:.4g} V, VDS {where[1]:.4g} V, VSB {where[2]:.4g} V"
             )
+        unknown = sorted(set(quantities) - set(grid.QUANTITIES))
+        if unknown:
+            raise TableError(f"no stored quantity {', '.join(unknown)}, the tables hold {', '.join(grid.QUANTITIES)}")
         values = {}
         for name in grid.QUANTITIES:
-            values[name] = interpolate(self.data[name][place], cells, logarithmic=name in grid.LOGARITHMIC)
+            if name in quantities:
+                values[name] = interpolate(self.data[name][place], cells, logarithmic=name in grid.LOGARITHMIC)
+            else:
+                values[name] = np.full(np.shape(flagged), np.nan)
         return Point(flagged=flagged, **values)
 
     def noise(self, length_um, width_um, vgs, vds, vsb):
@@ -315,9 +325,9 @@ class Tables:
             self.loaded[key] = Table(path, self.kit, device, corner, self.expected(corner))
         return self.loaded[key]
 
-    def lookup(self, device, corner, length_um, width_um, vgs, vds, vsb, allow_flagged=False):
+    def lookup(self, device, corner, length_um, width_um, vgs, vds, vsb, allow_flagged=False, quantities=grid.QUANTITIES):
         """Interpolate a device's quantities at a corner; biases are magnitudes, VSB is |VBS| for the PMOS."""
-        return self.table(device, corner).point(length_um, width_um, vgs, vds, vsb, allow_flagged)
+        return self.table(device, corner).point(length_um, width_um, vgs, vds, vsb, allow_flagged, quantities)
 
     def noise(self, device, corner, length_um, width_um, vgs, vds, vsb):
         return self.table(device, corner).noise(length_um, width_um, vgs, vds, vsb)

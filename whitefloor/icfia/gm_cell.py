@@ -1,0 +1,219 @@
+"""Table model of the rail-to-rail transconductor icfia_gm"""
+
+import dataclasses
+
+import numpy as np
+from scipy.optimize import brentq
+
+from whitefloor import corners as corner_file
+from whitefloor import equations
+from whitefloor.tables import grid
+
+# Bias limits of the tables
+#
+# A device driven below the table's first VGS is off, so its current is read
+# at that first row, where it is below a picoampere.
+VGS_FLOOR = grid.VGS[0]
+VDS_CEILING = grid.VSB[1]
+
+# Root finding
+SOLVE_TOLERANCE = 1e-7
+
+
+class ModelError(ValueError):
+    """A bias point that the model cannot solve."""
+
+
+@dataclasses.dataclass
+class OperatingPoint:
+    """The solved cell at one corner and input common mode, currents in A."""
+
+    corner: str
+    common_mode: float
+    diode_v: float
+    source_p: float
+    source_n: float
+    mirror_v: float
+    bias_current: float
+    tail_current: float
+    switch_current: float
+    nmos_side_current: float
+    pmos_side_current: float
+    gm_nmos: float
+    gm_pmos: float
+    gamma_nmos: float
+    gamma_pmos: float
+    kelvin: float
+
+    @property
+    def gm(self):
+        """Differential transconductance, the gm of one side of each pair added."""
+        return self.gm_nmos + self.gm_pmos
+
+    @property
+    def supply_current(self):
+        """Current drawn from VDD: the tail and the bias diode's branch."""
+        return self.tail_current + self.bias_current
+
+    @property
+    def input_noise(self):
+        """Input-referred white noise of both input pairs, in V^2/Hz."""
+        current = 0.0
+        for gm, gamma in ((self.gm_nmos, self.gamma_nmos), (self.gm_pmos, self.gamma_pmos)):
+            if gm > 0 and gamma > 0:
+                current += 2 * equations.thermal_current_noise(gm, gamma, self.kelvin)
+        return float(current / self.gm**2)
+
+
+class GmCell:
+    """icfia_gm at one corner, solved from the gm/ID tables."""
+
+    def __init__(self, design, tables, corner, limits=corner_file.LIMITS):
+        self.design = design
+        self.groups = design["groups"]
+        self.tables = tables
+        entry = corner_file.load_corners(limits, [corner])[0]
+        self.corner = corner
+        self.vdd = float(entry["vdd"])
+        self.kelvin = equations.kelvin(float(entry["temp"]))
+        self.bias_current = float(design["bias_current_ua"]) * 1e-6
+        self.reference = float(design["switch_reference_v"])
+        self.folding_n = float(design["bench"]["folding_n_v"])
+        self.folding_p = float(design["bench"]["folding_p_v"])
+        self.diode = None
+
+    # Device lookups
+
+    def point(self, group, vgs, vds, quantities=grid.QUANTITIES):
+        """Return one finger's table point; every body of the cell sits on its source."""
+        entry = self.groups[group]
+        vgs = max(float(vgs), VGS_FLOOR)
+        vds = min(max(float(vds), 0.0), VDS_CEILING)
+        return self.tables.lookup(entry["device"], self.corner, entry["length_um"], entry["width_um"], vgs, vds, 0.0, quantities=quantities)
+
+    def current(self, group, vgs, vds):
+        """Return the drain pin current of a whole group."""
+        return float(self.groups[group]["fingers"]) * float(self.point(group, vgs, vds, ("id_terminal",)).id_terminal)
+
+    def gamma(self, group, vgs, vds):
+        entry = self.groups[group]
+        return float(self.tables.noise(entry["device"], self.corner, entry["length_um"], entry["width_um"], vgs, vds, 0.0).gamma)
+
+    # Branches
+
+    def diode_voltage(self):
+        """Solve the bias diode's source-gate voltage at the bias current, once."""
+        if self.diode is None:
+            self.diode = self.solve(lambda v: self.current("pmos_bias", v, v) - self.bias_current, 0.0, self.vdd, "bias diode")
+        return self.diode
+
+    def tail_current(self, diode_v, source_p):
+        return self.current("pmos_tail", diode_v, self.vdd - source_p)
+
+    def switch_branch(self, source_p):
+        """Return the switch current and the mirror diode voltage for a PMOS common source."""
+        switch_vgs = source_p - self.reference
+        if switch_vgs <= VGS_FLOOR:
+            return 0.0, 0.0
+
+        def balance(mirror_v):
+            return self.current("nmos_mirror", mirror_v, mirror_v) - self.current("current_switch", switch_vgs, source_p - mirror_v)
+
+        mirror_v = self.solve(balance, 0.0, source_p, "switch mirror")
+        return self.current("nmos_mirror", mirror_v, mirror_v), mirror_v
+
+    def pmos_pair_current(self, common_mode, source_p):
+        return 2 * self.current("pmos_pair", source_p - common_mode, source_p - self.folding_p)
+
+    def nmos_pair_current(self, common_mode, source_n):
+        return 2 * self.current("nmos_pair", common_mode - source_n, self.folding_n - source_n)
+
+    # Operating point
+
+    def solve(self, function, low, high, what):
+        try:
+            return brentq(function, low, high, xtol=SOLVE_TOLERANCE)
+        except ValueError as error:
+            raise ModelError(f"icfia_gm at {self.corner}: cannot solve the {what} between {low:.3f} V and {high:.3f} V ({error})") from error
+
+    def operating_point(self, common_mode):
+        """Solve both common sources at one input common mode with no differential input."""
+        diode_v = self.diode_voltage()
+
+        # Share the tail between the PMOS pair and the switch
+        def node_p(source_p):
+            return self.tail_current(diode_v, source_p) - self.pmos_pair_current(common_mode, source_p) - self.switch_branch(source_p)[0]
+
+        source_p = self.solve(node_p, self.folding_p, self.vdd, "PMOS common source")
+        switch_current, mirror_v = self.switch_branch(source_p)
+
+        # Balance the mirror output against the NMOS pair
+        def node_n(source_n):
+            return self.current("nmos_mirror", mirror_v, source_n) - self.nmos_pair_current(common_mode, source_n)
+
+        # Leave the node at VSS where the idle NMOS pair carries less than the
+        # mirror's leakage at zero VDS, because no root lies above it.
+        source_n = 0.0
+        if node_n(0.0) < 0:
+            source_n = self.solve(node_n, 0.0, self.folding_n, "NMOS common source")
+
+        nmos_vgs, nmos_vds = common_mode - source_n, self.folding_n - source_n
+        pmos_vgs, pmos_vds = source_p - common_mode, source_p - self.folding_p
+        nmos = self.point("nmos_pair", nmos_vgs, nmos_vds)
+        pmos = self.point("pmos_pair", pmos_vgs, pmos_vds)
+        nmos_side = self.nmos_pair_current(common_mode, source_n) / 2
+        pmos_side = self.pmos_pair_current(common_mode, source_p) / 2
+        return OperatingPoint(
+            corner=self.corner,
+            common_mode=float(common_mode),
+            diode_v=diode_v,
+            source_p=source_p,
+            source_n=source_n,
+            mirror_v=mirror_v,
+            bias_current=self.bias_current,
+            tail_current=self.tail_current(diode_v, source_p),
+            switch_current=switch_current,
+            nmos_side_current=nmos_side,
+            pmos_side_current=pmos_side,
+            gm_nmos=float(self.groups["nmos_pair"]["fingers"]) * float(nmos.gm),
+            gm_pmos=float(self.groups["pmos_pair"]["fingers"]) * float(pmos.gm),
+            gamma_nmos=self.pair_gamma("nmos_pair", nmos_vgs, nmos_vds, nmos_side),
+            gamma_pmos=self.pair_gamma("pmos_pair", pmos_vgs, pmos_vds, pmos_side),
+            kelvin=self.kelvin,
+        )
+
+    def pair_gamma(self, group, vgs, vds, side_current):
+        """Return a pair's noise factor, or zero where the pair carries next to nothing."""
+        fingers = float(self.groups[group]["fingers"])
+        if side_current / fingers < grid.NOISE_CURRENT_FLOOR:
+            return 0.0
+        return self.gamma(group, max(vgs, VGS_FLOOR), vds)
+
+
+# Figures of the sign-off bench
+
+def change_pct(inner, rail):
+    """Return the magnitude of the Gm change from the inner point to the rail, in percent."""
+    return float(100 * abs(rail.gm / inner.gm - 1))
+
+
+def figures(cell, top=None, gap=0.05, gain5_gap=0.33):
+    """Return the predicted Gm, supply and rail figures of one corner."""
+    top = cell.vdd if top is None else top
+    points = {vcm: cell.operating_point(vcm) for vcm in (0.0, gap, gain5_gap, cell.vdd / 2, top - gain5_gap, top - gap, top)}
+    return {
+        "points": points,
+        "gm_mid_us": points[cell.vdd / 2].gm * 1e6,
+        "supply_ua": max(point.supply_current for point in points.values()) * 1e6,
+        "rail_gap_top_pct": change_pct(points[top - gap], points[top]),
+        "rail_gap_bottom_pct": change_pct(points[gap], points[0.0]),
+        "gain5_gap_top_pct": change_pct(points[top - gain5_gap], points[top]),
+        "gain5_gap_bottom_pct": change_pct(points[gain5_gap], points[0.0]),
+        "noise_top_nv2": points[top].input_noise * 1e18,
+    }
+
+
+def sweep(cell, start, stop, step):
+    """Return Gm over a common-mode sweep, for the handover step."""
+    values = np.round(np.arange(start, stop + step / 2, step), 6)
+    return values, np.array([cell.operating_point(vcm).gm for vcm in values])
