@@ -16,7 +16,7 @@ TABLES := build/tables/index.json
 DESIGN := build/icfia/design.json
 KIT_MODELS := $(wildcard $(PDK_ROOT)/sky130A/libs.tech/combined/*.spice $(PDK_ROOT)/sky130A/libs.tech/combined/continuous/*.spice)
 
-.PHONY: all setup tables benchmark mismatch size netlist benches layout extract gm prediction signoff test clean
+.PHONY: all setup tables benchmark mismatch size netlist benches layout extract gm prediction agreement offset-monte-carlo signoff test clean
 
 all: tables signoff
 
@@ -86,6 +86,14 @@ gm: build/extracted/icfia_gm.spice
 # icfia_gm against the sizing tool's prediction
 prediction: build/extracted/icfia_gm.spice $(DESIGN)
 	$(PYTHON) -m whitefloor.characterise.prediction --netlist $< --design $(DESIGN) --out build/characterise/prediction
+
+# Tool against ngspice: ID and gm of every finger, offset sigma of every matched pair
+agreement: build/netlist/icfia_gm.spice $(DESIGN) $(TABLES)
+	$(PYTHON) -m whitefloor.agreement.check --design $(DESIGN) --netlist build/netlist/icfia_gm.spice
+
+# Offset Monte Carlo of the matched pairs, committed in data/ because a rebuild takes about four CPU hours
+offset-monte-carlo: build/netlist/icfia_gm.spice $(DESIGN) $(TABLES)
+	$(PYTHON) -m whitefloor.agreement.check --design $(DESIGN) --netlist build/netlist/icfia_gm.spice --generate
 
 # Sign-off
 signoff: $(NETLISTS) $(LAYOUTS) $(BENCHES)

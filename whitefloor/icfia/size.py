@@ -45,7 +45,7 @@ def read_inputs(path):
         raise SizingError(f"{path}: cannot read the sizing inputs: {error}") from error
     if not isinstance(inputs, dict):
         raise SizingError(f"{path}: the sizing inputs are not a mapping")
-    for key in ("cell", "ports", "bias_current_ua", "switch_reference_v", "bench", "targets", "bias_lengths_um", "groups", "pair_finger_step"):
+    for key in ("cell", "ports", "bias_current_ua", "switch_reference_v", "bench", "targets", "bias_lengths_um", "groups", "pair_finger_step", "matched_pairs"):
         if key not in inputs:
             raise SizingError(f"{path}: the sizing inputs have no {key}")
     for name in gm_cell_groups():
@@ -90,7 +90,7 @@ def noise_allocation(inputs, limits=corner_file.LIMITS):
 
 def start_design(inputs):
     """Return the parameter mapping with the fixed choices of the inputs."""
-    design = {key: copy.deepcopy(inputs[key]) for key in ("cell", "ports", "bias_current_ua", "switch_reference_v", "bench")}
+    design = {key: copy.deepcopy(inputs[key]) for key in ("cell", "ports", "bias_current_ua", "switch_reference_v", "bench", "matched_pairs")}
     design["groups"] = copy.deepcopy(inputs["groups"])
     for group in design["groups"].values():
         group.setdefault("dummies", 0)

@@ -1,0 +1,61 @@
+"""Matched pairs of make agreement"""
+
+import pytest
+
+from whitefloor.agreement import check, offset, operating
+
+DEVICE = "nfet_g5v0d10v5"
+
+
+def point(name, drain, gate, source, body=None, device=DEVICE, length_um=1.0, corner="tt", common_mode=3.3):
+    instance = operating.Instance(0, name, device, 5.0, length_um, "d", "g", "s", "b", 1)
+    return operating.OperatingPoint(instance, corner, common_mode, drain, gate, source, source if body is None else body, 1e-6, -1e-6, 1e-5, 1e-7)
+
+
+class Run:
+    """Operating points of one corner and common mode, as a result gives them."""
+
+    corners = ["tt"]
+
+    def __init__(self, points):
+        self.points = {item.instance.name: item for item in points}
+
+    def operating_points(self, corner, common_mode):
+        return self.points
+
+
+DESIGN = {"matched_pairs": {"nmos_pair": {"a": "XMNA", "b": "XMNB", "common_mode_v": 3.3}}}
+
+
+def test_pair_entry_takes_fingers_and_nodes_from_the_operating_point(tmp_path):
+    points = [point(f"XMNA{i}", 2.9, 3.3, 2.55) for i in range(3)] + [point(f"XMNB{i}", 2.8, 3.3, 2.55) for i in range(2)]
+    points.append(point("XMNAX", 0.0, 0.0, 0.0))
+    entries = check.pair_entries(Run(points), DESIGN)
+    print(entries)
+    assert len(entries) == 1
+    entry = entries[0]
+    assert (entry["fingers_a"], entry["fingers_b"]) == (3, 2)
+    assert (entry["gate_a_v"], entry["drain_a_v"], entry["drain_b_v"], entry["source_v"], entry["body_v"]) == (3.3, 2.9, 2.8, 2.55, 2.55)
+    pairs = offset.read_pairs(check.write_pairs(tmp_path / "pairs.toml", entries, "icfia_gm"))
+    assert (pairs[0].name, pairs[0].corner, pairs[0].fingers_a) == ("nmos_pair", "tt", 3)
+
+
+@pytest.mark.parametrize("points, message", [
+    ([point("XMNA0", 2.9, 3.3, 2.55)], "no instance XMNBN"),
+    ([point("XMNA0", 2.9, 3.3, 2.55), point("XMNA1", 2.8, 3.3, 2.55), point("XMNB0", 2.9, 3.3, 2.55)], "XMNA1 sits on other nodes"),
+    ([point("XMNA0", 2.9, 3.3, 2.55), point("XMNB0", 2.9, 3.3, 2.55, length_um=4.0)], "differ in device or geometry"),
+    ([point("XMNA0", 2.9, 3.3, 2.55), point("XMNA1", 2.9, 3.3, 2.55, length_um=4.0), point("XMNB0", 2.9, 3.3, 2.55)], "XMNA1 has another device"),
+    ([point("XMNA0", 2.9, 3.3, 2.55), point("XMNB0", 2.9, 3.3, 2.50)], "do not share their source"),
+])
+def test_pair_that_the_netlist_does_not_give_fails(points, message):
+    with pytest.raises(check.PairError, match=message):
+        check.pair_entries(Run(points), DESIGN)
+
+
+def test_design_without_matched_pairs_fails(tmp_path, capsys):
+    design = tmp_path / "cell.yaml"
+    design.write_text("cell: icfia_gm\nports: [VDD]\ngroups: {}\nbias_current_ua: 1.0\nswitch_reference_v: 1.65\nbench: {folding_n_v: 2.9, folding_p_v: 0.4}\n")
+    assert check.main(["--design", str(design), "--netlist", str(tmp_path / "missing.spice"), "--out", str(tmp_path / "out")]) == 2
+    message = capsys.readouterr().err
+    print(message)
+    assert "agreement: error" in message

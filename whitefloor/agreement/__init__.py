@@ -1,0 +1,1 @@
+"""Agreement of the sizing tool with ngspice"""
