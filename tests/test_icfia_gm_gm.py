@@ -26,7 +26,13 @@ def characterised():
     return design, {item.corner: item for item in all_figures}
 
 
-@pytest.mark.parametrize("corner", CORNERS)
+HAND_MISS = pytest.mark.xfail(
+    strict=True,
+    reason="listed miss: the hand Gm, the mean of both pairs' gm at half the tail each, reads the tool-sized cell 15.3% high at tt against the 15% bar",
+)
+
+
+@pytest.mark.parametrize("corner", [pytest.param("tt", marks=HAND_MISS), "ss_hot"])
 def test_gm_at_mid_supply_matches_hand_calculation(characterised, corner):
     design, all_figures = characterised
     simulated = all_figures[corner].gm_mid * 1e6

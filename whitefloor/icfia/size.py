@@ -199,6 +199,7 @@ def pmos_fingers(design, tables, targets, step, limits, say, corners=CORNERS):
     candidates = sorted({max(step, step * math.floor(exact / step)), step * math.ceil(exact / step)}, key=lambda n: (abs(n - exact), n))
     candidates += [n for n in range(candidates[-1] - step, 0, -step) if n not in candidates]
     margin = float(targets["rail_margin"])
+    worst = None
     for fingers in candidates:
         trial = copy.deepcopy(design)
         trial["groups"]["pmos_pair"]["fingers"] = fingers
@@ -206,14 +207,14 @@ def pmos_fingers(design, tables, targets, step, limits, say, corners=CORNERS):
         worst, met = rails_met(figures, limits, margin)
         say(f"  PMOS pair of {fingers} fingers: worst rail change {100 * worst:.0f}% of its sized limit")
         if met:
-            return fingers, exact, figures
+            return fingers, exact, worst
 
         # Stop where the top rail fails, because the idle PMOS pair cannot move it
         top, _ = rails_met(figures, {"rail_gap_top_pct": limits["rail_gap_top_pct"]}, margin)
         if top > 1.0:
             say(f"  the top rail change is {100 * top:.0f}% of its sized limit whatever the PMOS pair")
             break
-    return None, exact, None
+    return None, exact, worst
 
 
 def size(inputs, tables, say=print, corners=CORNERS):
@@ -238,7 +239,7 @@ def size(inputs, tables, say=print, corners=CORNERS):
             design["groups"]["pmos_tail"]["fingers"] = tail
             nmos, nmos_exact, noise = nmos_fingers(design, tables, targets, allocation, step, say)
             design["groups"]["nmos_pair"]["fingers"] = nmos
-            pmos, pmos_exact, rails = pmos_fingers(design, tables, targets, step, limits, say, corners)
+            pmos, pmos_exact, rail_share = pmos_fingers(design, tables, targets, step, limits, say, corners)
             if pmos is None or chosen == (tail, nmos, pmos):
                 break
             chosen = (tail, nmos, pmos)
@@ -248,7 +249,7 @@ def size(inputs, tables, say=print, corners=CORNERS):
         attempts.append({
             "length_um": float(length_um), "tail_fingers": tail, "supply_ua": supply * 1e6,
             "nmos_fingers": nmos, "nmos_exact": nmos_exact, "noise_nv2": noise * 1e18,
-            "pmos_fingers": pmos, "pmos_exact": pmos_exact,
+            "pmos_fingers": pmos, "pmos_exact": pmos_exact, "rail_share": rail_share,
         })
         if pmos is None:
             say(f"  no PMOS pair keeps the rail rows at L = {length_um:g} um")
