@@ -1,5 +1,7 @@
 """Matched pairs of make agreement"""
 
+import pathlib
+
 import pytest
 
 from whitefloor.agreement import check, offset, operating
@@ -59,3 +61,20 @@ def test_design_without_matched_pairs_fails(tmp_path, capsys):
     message = capsys.readouterr().err
     print(message)
     assert "agreement: error" in message
+
+
+def test_missing_offset_file_fails_the_whole_check(tmp_path, capsys):
+    root = pathlib.Path(__file__).resolve().parent.parent
+    arguments = [
+        "--design", str(root / "build" / "icfia" / "design.json"),
+        "--netlist", str(root / "build" / "netlist" / "icfia_gm.spice"),
+        "--out", str(tmp_path / "out"),
+        "--offset-file", str(tmp_path / "missing.toml"),
+        "--workers", "2",
+    ]
+    assert check.main(arguments) == 1
+    output = capsys.readouterr().out
+    print(output[-600:])
+    assert "agreement operating points: PASS" in output
+    assert "agreement offset sigma: cannot run" in output
+    assert output.rstrip().endswith("agreement: FAIL on icfia_gm")

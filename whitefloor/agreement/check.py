@@ -105,15 +105,22 @@ def main(argv=None):
         operating.report(result)
         operating.write_reports(result, out)
         pairs_path = write_pairs(out / "pairs.toml", pair_entries(result, design), args.cell)
+    except (operating.AgreementError, PairError, spice.SpiceError, corner_file.CornerError, TableError, ValueError, OSError) as error:
+        print(f"agreement: error: {error}", file=sys.stderr)
+        return 2
+
+    # Judge the offsets even where the operating points failed, and count an
+    # offset part that cannot run as failed.
+    try:
         if args.generate:
             pairs = offset.read_pairs(pairs_path)
             data = offset.generate(pairs, spice.relative(pairs_path), args.offset_file, out / "offset", workers=args.workers)
             verdicts, failures = offset.compare(pairs, data, offset.tables_for(), offset.mismatch_for(spice.models_path()))
         else:
             verdicts, failures = offset.check(pairs_path, args.offset_file)
-    except (operating.AgreementError, offset.OffsetError, PairError, spice.SpiceError, corner_file.CornerError, TableError, ValueError, OSError) as error:
-        print(f"agreement: error: {error}", file=sys.stderr)
-        return 2
+    except (offset.OffsetError, spice.SpiceError, TableError, ValueError, OSError) as error:
+        print(f"agreement offset sigma: cannot run: {error}", flush=True)
+        verdicts, failures = [], [str(error)]
     offsets_passed = offset.passed(verdicts, failures)
     beyond = sum(not verdict.passes for verdict in verdicts)
     print(f"agreement offset sigma: {'PASS' if offsets_passed else 'FAIL'}, {beyond} of {len(verdicts)} comparisons beyond {100 * offset.BAR:g}%, {len(failures)} not compared", flush=True)
