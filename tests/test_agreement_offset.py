@@ -18,7 +18,6 @@ from whitefloor.mismatch import runs as mismatch_runs
 CASES = pathlib.Path(__file__).parent / "cases"
 ICFIA_PAIRS = CASES / "agreement_offset_icfia_gm.toml"
 SMALL_PAIR = CASES / "agreement_offset_small_pair.toml"
-NOT_GENERATED = "data/offset_monte_carlo.toml is written by make offset-monte-carlo once the sizing of icfia_gm is final"
 
 
 @pytest.fixture(scope="module")
@@ -533,7 +532,6 @@ def test_small_block_reruns_to_the_same_sigma(tmp_path, built_tables, mismatch):
     assert data.runs[1][1].sigma_v != listed.sigma_v
 
 
-@pytest.mark.xfail(strict=True, reason=NOT_GENERATED)
 def test_first_block_of_the_committed_file_reruns_to_its_sigma(tmp_path, built_tables):
     data = offset.load(offset.DEFAULT_FILE)
     run, listed = data.runs[0]

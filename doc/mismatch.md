@@ -17,7 +17,7 @@ You read the file through `whitefloor.mismatch.constants.load`, which fails with
 | `threshold_constant(data, device, width_um, length_um)` | C_Vt in mV um |
 | `offset_constant(data, device, width_um, length_um, gm_id)` | C_os in mV um at a gm/ID from 4 /V to 15 /V, interpolated between the file's points |
 
-The offset sigma of a pair of fingers of W x L is C_os / sqrt(n W L) for n fingers a side. For nfet_g5v0d10v5 and pfet_g5v0d10v5 the constants hold for any finger geometry of the tables. The kit scales the native device's threshold draw by a factor of its finger width, so nfet_03v3_nvt has constants only for the six finger geometries of the tables, and any other geometry fails with a named message.
+The offset sigma of a pair of fingers of W x L is C_os / sqrt(n W L) for n fingers a side. For a ratioed mirror with n_a and n_b fingers it is C_os sqrt((1/(n_a W L) + 1/(n_b W L)) / 2), because C_os holds the difference of two equal devices. `whitefloor.equations.offset_sigma` returns either in volts. An input pair in weak inversion can work above 15 /V, the top of the file, and the agreement test then holds C_os at its 15 /V value, where the constants are already flat. For nfet_g5v0d10v5 and pfet_g5v0d10v5 the constants hold for any finger geometry of the tables. The kit scales the native device's threshold draw by a factor of its finger width, so nfet_03v3_nvt has constants only for the six finger geometries of the tables, and any other geometry fails with a named message.
 
 | Key | Unit | Meaning |
 | --- | --- | --- |
