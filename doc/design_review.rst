@@ -51,6 +51,27 @@ The failing cases quote the figures of the review that found them. The two revie
    * - ``build/venv/bin/python -m pytest tests/test_mismatch.py -s``
      - 4e2eaad
      - the mismatch checks, with the slope of the extracted threshold difference against the kit's draw and the offsets against a nulling loop
+   * - ``make size``
+     - 755f91f
+     - the sizing attempts of icfia_gm and the tool's predicted figures at every corner
+   * - ``make prediction``
+     - 92540af
+     - supply current, Gm, rail changes and white noise of the extracted icfia_gm against the tool's prediction
+   * - ``make gm``
+     - 92540af
+     - Gm of the extracted, tool-sized icfia_gm against common mode at every corner
+   * - ``make offset-monte-carlo``
+     - f03318d
+     - the offset Monte Carlo of the matched pairs of icfia_gm in data/offset_monte_carlo.toml
+   * - ``make agreement``
+     - b0f4d5a
+     - ID and gm of every finger of icfia_gm against the tables, and the offset sigma of its matched pairs against the Monte Carlo
+   * - ``make signoff``
+     - b0f4d5a
+     - DRC, LVS and pex of icfia_gm and finger_mirror, the rows of the resized cell's bench at every corner and the wrong_corner fault
+   * - ``build/venv/bin/python -m pytest tests/test_finger_mirror.py -s``
+     - 8c48602
+     - the finger_mirror test structure against the tables and its extraction at sf and fs
    * - ``build/venv/bin/python studies/switch_noise.py``
      - 7aad59a
      - the switch noise study, whose output is given under Studies
@@ -89,7 +110,7 @@ First review of the plan
      - A coarse VSB grid puts 15% to 18% of weak-inversion current error into lookups, and devices without DC current have no defined comparison.
      - high
      - VSB is swept in steps of at most 0.1 V to 3.3 V, and such devices are compared on on-conductance or excluded below a stated current floor.
-     - tests/test_tables_points.py compares table lookups with direct ngspice operating points at every corner, for every finger geometry at the six VSB values 0.25, 0.75, 1.5, 2.05, 2.5 and 3.3 V in weak, moderate and strong inversion. In its run at 3c6c30d the largest error was 1.82% in ID and 1.91% in gm, both at ff_cold, against the 3% bar. The note gm/ID tables gives every corner. The agreement test at 0 V, 1.65 V and 3.3 V common mode, with its on-conductance comparison, is not built yet.
+     - tests/test_tables_points.py compares table lookups with direct ngspice operating points at every corner, for every finger geometry at the six VSB values 0.25, 0.75, 1.5, 2.05, 2.5 and 3.3 V in weak, moderate and strong inversion. In its run at 3c6c30d the largest error was 1.82% in ID and 1.91% in gm, both at ff_cold, against the 3% bar. The note gm/ID tables gives every corner. ``make agreement`` at b0f4d5a compared 146 fingers of icfia_gm at each corner at 0 V, 1.65 V and 3.3 V of common mode, with the worst error 0.48% in ID and 0.78% in gm, both at ff_cold, and excluded 70 below its 10 nA floor. Every compared finger has its body on its source and none works as a switch, so the body-effect lookups and the on-conductance comparison run only in tests/test_agreement_operating.py until a cell with such devices is built, and the row stays open for that.
    * - R5
      - CI does not finish within 60 minutes on a 2-core machine.
      - high
@@ -99,12 +120,12 @@ First review of the plan
      - With 400 samples, the offset-sigma agreement depends on the seed.
      - medium
      - 4,000 pairs per geometry and per check, with two fixed seed sets.
-     - ``make mismatch`` at 4e2eaad takes the constants from 4,000 pairs per geometry under each of two seed sets. tests/test_mismatch.py holds both sets to two standard errors of their difference on every figure and to a joint chi-square test, and fails a C_Vt 12% off the kit's hand figure. The note Mismatch constants gives the figures. The offset-sigma agreement with 4,000 copies of each pair is not built yet.
+     - ``make mismatch`` at 4e2eaad takes the constants from 4,000 pairs per geometry under each of two seed sets. tests/test_mismatch.py holds both sets to two standard errors of their difference on every figure and to a joint chi-square test, and fails a C_Vt 12% off the kit's hand figure. The note Mismatch constants gives the figures. ``make agreement`` at b0f4d5a compares the predicted offset sigma of the four matched pairs of icfia_gm with data/offset_monte_carlo.toml, 4,000 copies of each pair under each of two seed sets at every corner, which ``make offset-monte-carlo`` wrote at f03318d. All 40 comparisons agree within 2.5%. tests/test_agreement_offset.py fails a C_os 12% high and 12% low, one seed set beyond the bar in either order, and a stale file, and reruns the file's first block to its sigma.
    * - R7
      - At sf and fs, one instance with nf = 20 differs from 20 single fingers by about 4 mV of threshold.
      - medium
      - Every netlist writes each finger as its own instance with nf = 1.
-     - tests/test_netlist.py checks that every instance of icfia_gm has nf = 1 and that no m= appears. The 20-finger agreement case is not built yet.
+     - tests/test_netlist.py checks that every instance of icfia_gm has nf = 1 and that no m= appears. tests/test_finger_mirror.py runs the test structure finger_mirror, a 1:20 mirror of nfet_g5v0d10v5 fingers of 5 x 1 um, which is clean in DRC and LVS, at sf and fs. In its run at 8c48602 twenty single fingers gave the tables' current within 0.001% at a grid bias, the mirror ratio agreed with the tables within 0.006% and with the extracted netlist within 0.016%, and the same twenty fingers written as one instance with w = 100 and nf = 20 missed the 1% bar by 6.9% at sf and 7.4% at fs.
    * - R8
      - A CI-length transient record reads the chopped noise floor only to about 11%.
      - medium
@@ -179,7 +200,7 @@ The first-cell review measured the extracted icfia_gm with decks of its own, rea
      - One transconductor gives 533 nV^2/Hz at ss_hot and 3.3 V against the 460 budgeted. The source-tied NMOS device stays at a gm/ID of 15.1 /V to 15.4 /V from W/L = 40/1 to 3200/8, so the noise table adds to 38.7 to 40.6 nV/rtHz, and tails alone would need about 76 uA to close it.
      - high
      - The sizing tool closes the noise table with the levers of the plan (bodies at VSS, lower R1' with the output common mode moved, tails, degeneration) with 10% margin inside the supply budget, or shows with analysis and three recorded attempts that no point does.
-     - Not built yet.
+     - Not built yet. The sizing tool now sizes the NMOS pair to the share of 510 nV^2/Hz that the noise row leaves a cell beside the plan's other lines, without margin, which took it from 8 to 12 fingers a side. ``make prediction`` at 92540af reads 487 nV^2/Hz on the extracted cell at ss_hot and 3.3 V, and the tool predicted 487.
    * - Q3
      - At ss_hot and 3.3 V common mode, Gm falls 1% once the NMOS-pair drains go below 2.72 V, which limits the degeneration of the folding sources.
      - medium
@@ -204,7 +225,7 @@ The first-cell review measured the extracted icfia_gm with decks of its own, rea
      - The hand Gm leaves out the bin terms of the PMOS model and reads the PMOS pair 18% to 20% high. The mean of both pairs passes the 15% bar only because the NMOS error is 4%.
      - medium
      - Each pair is compared alone, with bin terms from the library that ngspice loads.
-     - Not built yet. ``make gm`` at 7aad59a puts the simulated Gm at 1.65 V 11.9% below the mean hand value at tt and 10.7% below at ss_hot.
+     - Not built yet. ``make gm`` at 7aad59a puts the simulated Gm at 1.65 V 11.9% below the mean hand value at tt and 10.7% below at ss_hot. On the resized cell ``make gm`` at 92540af puts it 15.25% below at tt, past the 15% of the cell test, which keeps that case as a listed miss, and 13.9% below at ss_hot. The table model of the tool, which the agreement test checks, reads the same Gm within 0.12% at every corner.
    * - Q8
      - INP carries 45.5 fF of wiring capacitance against 40.1 fF on INN, 13% more, and the A fingers take both row ends next to the dummies.
      - medium
@@ -397,7 +418,7 @@ The tool review checked the tables and the mismatch constants with separate deck
    * - H3
      - The tables stored the channel current only. At high VDS the PMOS drain pin carries impact-ionisation current besides it, 9.3% more at sf and VDS 2.73 V and 2.4% more at fs.
      - medium
-     - The tables store the current into the drain pin as ``id_terminal`` beside the channel current, and the note gm/ID tables says which current a lookup gives and when to use each (8447688). The build checks the sign of the pin current below 1 V of VDS. The agreement test and the supply model are not built yet, and they must read ``id_terminal`` wherever a device runs at high VDS.
+     - The tables store the current into the drain pin as ``id_terminal`` beside the channel current, and the note gm/ID tables says which current a lookup gives and when to use each (8447688). The build checks the sign of the pin current below 1 V of VDS. The agreement test compares ngspice's drain pin current with ``id_terminal``, and the table model of icfia_gm solves its currents with it. The supply model of the whole amplifier is not built yet.
      - ``test_drain_pin_current_holds_where_it_leaves_the_channel_current`` in tests/test_tables_points.py runs a 2 x 0.5 um pfet_g5v0d10v5 finger at sf, VGS 0.9625 V, VDS 2.73 V, where the pin current is 8.0% above the channel current, and the lookup agrees within 3%. Every point of that file compares the pin current as well. tests/test_tables_lookup.py feeds the build's sign check a pin current of the wrong sign and just past 1% either way, which must fail, just inside 1%, which must pass, and 10% more above 1 V, which the check leaves alone.
    * - H4
      - Lookups read low at 98% to 100% of the random points, in moderate inversion by 0.46% in ID and 0.57% in gm on average, because the logarithm of the current is concave between grid steps.
