@@ -78,3 +78,16 @@ def test_missing_offset_file_fails_the_whole_check(tmp_path, capsys):
     assert "agreement operating points: PASS" in output
     assert "agreement offset sigma: cannot run" in output
     assert output.rstrip().endswith("agreement: FAIL on icfia_gm")
+
+
+def test_netlist_that_is_not_the_sized_design_fails(tmp_path, capsys):
+    root = pathlib.Path(__file__).resolve().parent.parent
+    text = (root / "build" / "netlist" / "icfia_gm.spice").read_text()
+    switch = next(line for line in text.splitlines() if line.startswith("XMS0 "))
+    edited = tmp_path / "icfia_gm.spice"
+    edited.write_text(text.replace(switch, switch + "\n" + switch.replace("XMS0 ", "XMS9 ", 1), 1))
+    arguments = ["--design", str(root / "build" / "icfia" / "design.json"), "--netlist", str(edited), "--out", str(tmp_path / "out")]
+    assert check.main(arguments) == 2
+    message = capsys.readouterr().err
+    print(message)
+    assert "is not the netlist that" in message

@@ -450,6 +450,29 @@ def test_other_seed_makes_the_file_stale(written, icfia_pairs):
         offset.check_current(data, icfia_pairs, models)
 
 
+def test_other_deck_or_generator_makes_the_file_stale(written, icfia_pairs, tmp_path):
+    path, models = written
+    data = offset.load(path)
+    offset.check_current(data, icfia_pairs, models)
+    deck = tmp_path / "deck.spice.j2"
+    deck.write_text(offset.DECK.read_text().replace(".temp", ".temp 27\n* .temp", 1))
+    changed = offset.source_digest((deck, offset.SOURCES[1]))
+    assert changed != data.digest
+    path.write_text(path.read_text().replace(data.digest, changed))
+    with pytest.raises(offset.OffsetError, match="is not current: it was made with another deck template or generator"):
+        offset.check_current(offset.load(path), icfia_pairs, models)
+
+
+def test_file_without_digest_or_commit_fails(written):
+    path, _ = written
+    text = path.read_text()
+    for key in ("source_digest", "commit"):
+        line = next(item for item in text.splitlines() if item.startswith(f"{key} = "))
+        path.write_text(text.replace(line + "\n", ""))
+        with pytest.raises(offset.OffsetError, match=f"the file has no {key}"):
+            offset.load(path)
+
+
 def test_other_copy_count_makes_the_file_stale(tmp_path, icfia_pairs):
     models = stand_in_models(tmp_path)
     pairs = icfia_pairs[:1]

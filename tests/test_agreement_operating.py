@@ -243,3 +243,25 @@ def test_icfia_gm_agrees_with_the_tables_at_tt(built_tables, tmp_path):
     assert len(result.comparisons) == 64 and len(compared) == 60
     assert all(item.verdict == "pass" for item in compared)
     assert result.passed
+
+
+def test_pair_bodies_at_the_rails_agree_under_body_effect(built_tables, tmp_path):
+    # Move the input pair bodies to the rails in a testbench copy, so that the
+    # body-effect lookups of a real run reach VSB of about 2 V.
+    lines = []
+    for line in schematic.render(DESIGN).splitlines():
+        fields = line.split()
+        if fields and fields[0].startswith(("XMNA", "XMNB", "XMND")):
+            fields[4] = "VSS"
+        if fields and fields[0].startswith(("XMPA", "XMPB", "XMPD")):
+            fields[4] = "VDD"
+        lines.append(" ".join(fields) if fields else line)
+    netlist = tmp_path / "icfia_gm.spice"
+    netlist.write_text("\n".join(lines) + "\n")
+    result = operating.run(DESIGN, netlist, ["ss_hot", "ff_cold"], [0.0, 3.3], tmp_path / "run", tables=built_tables, workers=2)
+    operating.report(result)
+    compared = [item for item in result.comparisons if item.verdict != "excluded"]
+    largest = max(item.bias.vsb for item in compared)
+    print(f"{len(compared)} fingers compared, largest VSB {largest:.3f} V")
+    assert largest > 1.9
+    assert result.passed

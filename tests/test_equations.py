@@ -209,3 +209,13 @@ def test_other_bad_inputs(name, call):
     with pytest.raises(ValueError, match=name) as caught:
         call()
     print(caught.value)
+
+
+def test_shot_noise_of_a_weakly_inverted_device():
+    # 2 x 1.602176634e-19 C x 4.5e-6 A = 1.44195897e-24 A^2/Hz
+    value = equations.shot_current_noise(4.5e-6)
+    print(f"2qI at 4.5 uA: {value:.6e} A^2/Hz")
+    assert value == pytest.approx(1.44195897e-24, rel=1e-8, abs=0)
+    for bad in (0.0, -1e-6, float("nan")):
+        with pytest.raises(ValueError, match="drain current"):
+            equations.shot_current_noise(bad)

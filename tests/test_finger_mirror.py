@@ -215,6 +215,7 @@ def test_one_instance_misses_the_bar(measured, corner):
           f"past the {TOLERANCE * 100:g} % bar by {(abs(error) - TOLERANCE) * 100:.2f} points; "
           f"mirror ratio {ratio:.4f} against {schematic:.4f}")
     assert not agrees(copy["held"], predicted)
+    assert not agrees(ratio, schematic)
 
 
 # The checks' own inputs and bar

@@ -164,9 +164,36 @@ def test_comparison_bars():
         prediction.compare(predicted, {"ss_hot": inside["tt"]})
 
 
-def test_tool_agrees_with_ngspice_at_tt(tmp_path, sized):
-    simulated = prediction.run(NETLIST, sized, ["tt"], tmp_path)
+@pytest.mark.parametrize("corner", ["tt", "ss_hot", "ff_cold", "sf", "fs"])
+def test_tool_agrees_with_ngspice(tmp_path, sized, corner):
+    simulated = prediction.run(NETLIST, sized, [corner], tmp_path)
     rows = prediction.compare(sized["predicted"], simulated)
     prediction.print_rows(rows)
     assert all(row[-1] for row in rows)
-    assert np.isfinite(simulated["tt"]["noise_nv2"]["0.00"])
+    assert np.isfinite(simulated[corner]["noise_nv2"]["0.00"])
+
+
+def test_shot_noise_floor_against_a_hand_calculation(built_tables, sized):
+    # Below the floor each side adds 2 q ID, so both sides give 4 q ID / Gm^2
+    point = gm_cell.GmCell(sized, built_tables, "ss_hot").operating_point(3.3, noise=True)
+    hand = 4 * 1.602176634e-19 * point.nmos_side_current / point.gm**2
+    print(f"side current {point.nmos_side_current * 1e6:.4f} uA, Gm {point.gm * 1e6:.3f} uS: "
+          f"kit {point.input_noise * 1e18:.1f}, floor {point.input_noise_shot_floor * 1e18:.1f}, hand {hand * 1e18:.1f} nV^2/Hz")
+    assert point.input_noise < point.input_noise_shot_floor
+    assert point.input_noise_shot_floor == pytest.approx(hand, rel=1e-3, abs=0)
+
+
+def test_noise_needs_an_operating_point_solved_with_it(built_tables, sized):
+    point = gm_cell.GmCell(sized, built_tables, "tt").operating_point(3.3)
+    with pytest.raises(gm_cell.ModelError, match="solved without noise"):
+        point.input_noise
+
+
+def test_model_solves_across_the_common_mode_range(built_tables, sized):
+    # Include the bands where the idle pair's noise factor has no subgrid point
+    points = sorted(set(np.round(np.arange(0.0, 3.31, 0.3), 3)) | {1.46, 2.03})
+    for corner in ("tt", "ss_hot", "ff_cold", "sf", "fs"):
+        model = gm_cell.GmCell(sized, built_tables, corner)
+        values = [model.operating_point(vcm).gm * 1e6 for vcm in points]
+        print(f"{corner}: Gm {min(values):.2f} uS to {max(values):.2f} uS over {len(points)} common modes")
+        assert min(values) > 0.9 * max(values)

@@ -62,6 +62,11 @@ def thermal_current_noise(gm, gamma, kelvin):
     return 4 * BOLTZMANN * checked("temperature", kelvin) * checked("gamma", gamma) * checked("gm", gm)
 
 
+def shot_current_noise(drain_current):
+    """Return the shot noise 2 q ID in A^2/Hz, the channel noise of a device in weak inversion."""
+    return 2 * CHARGE * checked("drain current", drain_current)
+
+
 def thesis_gamma(gmb, gm):
     """Return the gamma of the thesis form (8/3) k T gm (1 + gmb/gm), which is (2/3)(1 + gmb/gm)."""
     return 2 / 3 * (1 + checked("gmb", gmb, allow_zero=True) / checked("gm", gm))

@@ -5,6 +5,7 @@ import pathlib
 import re
 import sys
 
+from whitefloor import netlist as schematic
 from whitefloor import spice
 from whitefloor import corners as corner_file
 from whitefloor.agreement import offset, operating
@@ -84,6 +85,36 @@ def write_pairs(path, entries, cell):
     return path
 
 
+# Checks of the inputs
+
+def statements(text):
+    """Return the lines of a netlist that are not comments, which name the file they came from."""
+    return [line for line in text.splitlines() if line.strip() and not line.lstrip().startswith("*")]
+
+
+def check_netlist(design_path, netlist_path, cell):
+    """Fail unless the netlist is what the sized design renders, so that no hand edit goes unseen."""
+    expected = statements(schematic.render(design_path, cell))
+    try:
+        found = statements(pathlib.Path(netlist_path).read_text())
+    except OSError as error:
+        raise PairError(f"cannot read the netlist {netlist_path}: {error}") from error
+    if found != expected:
+        raise PairError(f"{netlist_path} is not the netlist that {design_path} renders for {cell} (run make netlist)")
+
+
+def spot_check(path, folder, tables):
+    """Rerun the last block of the offset file under its seed, and return a failure message or None."""
+    data = offset.load(path)
+    index = len(data.runs) - 1
+    run, listed = data.runs[index]
+    again = offset.rerun(data, index, folder, tables)
+    print(f"agreement offset sigma: last block {run.name} reruns to {1e3 * again.sigma_v:.5f} mV, file {1e3 * listed.sigma_v:.5f} mV", flush=True)
+    if abs(again.sigma_v / listed.sigma_v - 1) > offset.ROUNDING:
+        return f"the last block of {spice.relative(path)} reruns to {1e3 * again.sigma_v:.5f} mV against {1e3 * listed.sigma_v:.5f} mV in the file"
+    return None
+
+
 # Command
 
 def main(argv=None):
@@ -101,6 +132,7 @@ def main(argv=None):
         design = operating.load_design(args.design, args.cell)
         if "matched_pairs" not in design:
             raise PairError(f"{args.design}: the cell lists no matched_pairs")
+        check_netlist(args.design, args.netlist, args.cell)
         result = operating.run(args.design, args.netlist, run_dir=out / "operating", workers=args.workers, cell=args.cell)
         operating.report(result)
         operating.write_reports(result, out)
@@ -118,6 +150,9 @@ def main(argv=None):
             verdicts, failures = offset.compare(pairs, data, offset.tables_for(), offset.mismatch_for(spice.models_path()))
         else:
             verdicts, failures = offset.check(pairs_path, args.offset_file)
+            if not failures:
+                message = spot_check(args.offset_file, out / "rerun", offset.tables_for())
+                failures += [message] if message else []
     except (offset.OffsetError, spice.SpiceError, TableError, ValueError, OSError) as error:
         print(f"agreement offset sigma: cannot run: {error}", flush=True)
         verdicts, failures = [], [str(error)]

@@ -2,11 +2,13 @@
 
 import argparse
 import dataclasses
+import hashlib
 import json
 import math
 import os
 import pathlib
 import re
+import subprocess
 import sys
 import tomllib
 
@@ -28,7 +30,7 @@ DEFAULT_FILE = spice.ROOT / "data" / "offset_monte_carlo.toml"
 DEFAULT_FOLDER = spice.ROOT / "build" / "agreement_offset"
 GENERATOR = "whitefloor.agreement.offset"
 COMMAND = "make offset-monte-carlo"
-FORMAT = 1
+FORMAT = 2
 
 # Sample counts
 # The kit copies its model cards into every instance, so parse time grows with
@@ -41,6 +43,10 @@ SEED_SETS = {"first": 61000, "second": 72000}
 # Nulling loop on side B's gate, in V/A
 # With gm from 10 uS upwards the loop gain is at least 1,000.
 LOOP_GAIN = 1e8
+
+# Sources whose digest the file records, so that a changed deck or generator
+# makes the file stale
+SOURCES = (DECK, pathlib.Path(__file__))
 
 # Largest difference of the prediction from each seed set's Monte Carlo
 BAR = 0.10
@@ -160,6 +166,8 @@ class MonteCarlo:
     path: pathlib.Path
     kit: str
     fingerprint: str
+    digest: str
+    commit: str
     copies: int
     transistors_per_run: int
     loop_gain: float
@@ -495,7 +503,28 @@ def figure_fields(found):
     ]
 
 
-def file_text(pairs, figures, run_figures, kit, fingerprint, settings, source, copies):
+def source_digest(sources=SOURCES):
+    """Return the sha256 of the deck template and the generator, in that order."""
+    digest = hashlib.sha256()
+    for path in sources:
+        try:
+            digest.update(pathlib.Path(path).read_bytes())
+        except OSError as error:
+            raise OffsetError(f"cannot read {spice.relative(path)} for its digest: {error}") from error
+    return digest.hexdigest()
+
+
+def source_commit():
+    """Return the commit that the generator runs from, marked where the tree has uncommitted changes."""
+    try:
+        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=spice.ROOT, capture_output=True, text=True, check=True).stdout.strip()
+        status = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=spice.ROOT, capture_output=True, text=True, check=True).stdout
+    except (OSError, subprocess.CalledProcessError):
+        return "unknown"
+    return f"{head} with uncommitted changes" if status.strip() else head
+
+
+def file_text(pairs, figures, run_figures, kit, fingerprint, settings, source, copies, digest=None, commit=None):
     """Return the text of the offset Monte Carlo file."""
     seeds = {seed_set: [run.seed for run, _ in run_figures if run.seed_set == seed_set] for seed_set in SEED_SETS}
     lines = [
@@ -510,6 +539,8 @@ def file_text(pairs, figures, run_figures, kit, fingerprint, settings, source, c
         f'generator = "{GENERATOR}"',
         f'kit = "{kit}"',
         f'fingerprint = "{fingerprint}"',
+        f'source_digest = "{digest or source_digest()}"',
+        f'commit = "{commit or source_commit()}"',
         f"copies = {copies}",
         f"transistors_per_run = {TRANSISTORS_PER_RUN}",
         f"loop_gain_v_per_a = {LOOP_GAIN:g}",
@@ -582,7 +613,7 @@ def load(path=DEFAULT_FILE):
         fail(path, f"cannot read the offset Monte Carlo file ({error})")
     if data.get("format") != FORMAT:
         fail(path, f"format {data.get('format')!r}, this tool reads format {FORMAT}")
-    for key in ("generator", "kit", "fingerprint"):
+    for key in ("generator", "kit", "fingerprint", "source_digest", "commit"):
         if not isinstance(data.get(key), str):
             fail(path, f"the file has no {key}")
     for key in ("copies", "transistors_per_run"):
@@ -663,6 +694,8 @@ def load(path=DEFAULT_FILE):
         path=path,
         kit=data["kit"],
         fingerprint=data["fingerprint"],
+        digest=data["source_digest"],
+        commit=data["commit"],
         copies=data["copies"],
         transistors_per_run=data["transistors_per_run"],
         loop_gain=float(data["loop_gain_v_per_a"]),
@@ -684,6 +717,8 @@ def check_current(data, pairs, models, kit=spice.KIT):
         stale(data, f"it holds kit {data.kit}, not {kit}")
     if data.fingerprint != spice.model_fingerprint(models):
         stale(data, f"it was made from other model files than {models}")
+    if data.digest != source_digest():
+        stale(data, f"it was made with another deck template or generator than {spice.relative(DECK)} and {spice.relative(SOURCES[1])}")
     settings = {
         "copies": (data.copies, COPIES),
         "transistors_per_run": (data.transistors_per_run, TRANSISTORS_PER_RUN),

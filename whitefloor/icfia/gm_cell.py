@@ -41,9 +41,9 @@ class OperatingPoint:
     pmos_side_current: float
     gm_nmos: float
     gm_pmos: float
-    gamma_nmos: float
-    gamma_pmos: float
     kelvin: float
+    gamma_nmos: float = None
+    gamma_pmos: float = None
 
     @property
     def gm(self):
@@ -57,11 +57,30 @@ class OperatingPoint:
 
     @property
     def input_noise(self):
-        """Input-referred white noise of both input pairs, in V^2/Hz."""
+        """Input-referred white noise of both input pairs, in V^2/Hz, as the kit's model gives it."""
+        return self.pair_noise(shot_floor=False)
+
+    @property
+    def input_noise_shot_floor(self):
+        """The same with each side's channel noise at least the shot noise 2 q ID of its current.
+
+        The kit's nfet_g5v0d10v5 reads 0.6 to 0.8 of 2 q ID in weak
+        inversion at ss_hot, so this figure shows what the noise share
+        would be if the silicon follows shot noise instead.
+        """
+        return self.pair_noise(shot_floor=True)
+
+    def pair_noise(self, shot_floor):
+        if self.gamma_nmos is None or self.gamma_pmos is None:
+            raise ModelError(f"icfia_gm at {self.corner}: the operating point at {self.common_mode:g} V was solved without noise")
         current = 0.0
-        for gm, gamma in ((self.gm_nmos, self.gamma_nmos), (self.gm_pmos, self.gamma_pmos)):
+        sides = ((self.gm_nmos, self.gamma_nmos, self.nmos_side_current), (self.gm_pmos, self.gamma_pmos, self.pmos_side_current))
+        for gm, gamma, side_current in sides:
             if gm > 0 and gamma > 0:
-                current += 2 * equations.thermal_current_noise(gm, gamma, self.kelvin)
+                thermal = equations.thermal_current_noise(gm, gamma, self.kelvin)
+                if shot_floor:
+                    thermal = max(thermal, equations.shot_current_noise(side_current))
+                current += 2 * thermal
         return float(current / self.gm**2)
 
 
@@ -136,8 +155,13 @@ class GmCell:
         except ValueError as error:
             raise ModelError(f"icfia_gm at {self.corner}: cannot solve the {what} between {low:.3f} V and {high:.3f} V ({error})") from error
 
-    def operating_point(self, common_mode):
-        """Solve both common sources at one input common mode with no differential input."""
+    def operating_point(self, common_mode, noise=False):
+        """Solve both common sources at one input common mode with no differential input.
+
+        The noise factors are read only when asked for, because the noise
+        subgrid has no point near some biases of the idle pair inside the
+        handover band.
+        """
         diode_v = self.diode_voltage()
 
         # Share the tail between the PMOS pair and the switch
@@ -177,9 +201,9 @@ class GmCell:
             pmos_side_current=pmos_side,
             gm_nmos=float(self.groups["nmos_pair"]["fingers"]) * float(nmos.gm),
             gm_pmos=float(self.groups["pmos_pair"]["fingers"]) * float(pmos.gm),
-            gamma_nmos=self.pair_gamma("nmos_pair", nmos_vgs, nmos_vds, nmos_side),
-            gamma_pmos=self.pair_gamma("pmos_pair", pmos_vgs, pmos_vds, pmos_side),
             kelvin=self.kelvin,
+            gamma_nmos=self.pair_gamma("nmos_pair", nmos_vgs, nmos_vds, nmos_side) if noise else None,
+            gamma_pmos=self.pair_gamma("pmos_pair", pmos_vgs, pmos_vds, pmos_side) if noise else None,
         )
 
     def pair_gamma(self, group, vgs, vds, side_current):
@@ -200,7 +224,7 @@ def change_pct(inner, rail):
 def figures(cell, top=None, gap=0.05, gain5_gap=0.33):
     """Return the predicted Gm, supply and rail figures of one corner."""
     top = cell.vdd if top is None else top
-    points = {vcm: cell.operating_point(vcm) for vcm in (0.0, gap, gain5_gap, cell.vdd / 2, top - gain5_gap, top - gap, top)}
+    points = {vcm: cell.operating_point(vcm, noise=vcm == top) for vcm in (0.0, gap, gain5_gap, cell.vdd / 2, top - gain5_gap, top - gap, top)}
     return {
         "points": points,
         "gm_mid_us": points[cell.vdd / 2].gm * 1e6,
@@ -210,6 +234,7 @@ def figures(cell, top=None, gap=0.05, gain5_gap=0.33):
         "gain5_gap_top_pct": change_pct(points[top - gain5_gap], points[top]),
         "gain5_gap_bottom_pct": change_pct(points[gain5_gap], points[0.0]),
         "noise_top_nv2": points[top].input_noise * 1e18,
+        "noise_top_shot_floor_nv2": points[top].input_noise_shot_floor * 1e18,
     }
 
 

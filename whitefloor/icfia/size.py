@@ -140,7 +140,7 @@ def nmos_fingers(design, tables, targets, allocation, step, say):
     common_mode = float(targets["noise_common_mode_v"])
 
     def noise(fingers):
-        return cell(design, tables, corner, nmos_pair=fingers).operating_point(common_mode).input_noise
+        return cell(design, tables, corner, nmos_pair=fingers).operating_point(common_mode, noise=True).input_noise
 
     low, high = FINGER_RANGE
     if noise(high) > allocation:
@@ -285,7 +285,7 @@ def predictions(design, tables, corners=CORNERS, say=print):
             for vcm, point in points.items()
         }
         found[corner] = figures
-        say(f"{corner}: Gm {figures['gm_mid_us']:.1f} uS at mid-supply, supply {figures['supply_ua']:.2f} uA, rail changes {figures['rail_gap_top_pct']:.3f}% top and {figures['rail_gap_bottom_pct']:.3f}% bottom, noise {figures['noise_top_nv2']:.0f} nV^2/Hz at the top rail")
+        say(f"{corner}: Gm {figures['gm_mid_us']:.1f} uS at mid-supply, supply {figures['supply_ua']:.2f} uA, rail changes {figures['rail_gap_top_pct']:.3f}% top and {figures['rail_gap_bottom_pct']:.3f}% bottom, noise {figures['noise_top_nv2']:.0f} nV^2/Hz at the top rail, {figures['noise_top_shot_floor_nv2']:.0f} with the shot-noise floor")
     return found
 
 
