@@ -62,6 +62,12 @@ The accuracy tests kept their bars. The worst errors over all corners before and
 
 CI does not rebuild the constants, which are committed in data/mismatch.toml. Its tests rerun the first pair block and the first array block with their seeds, read the kit's draw on 600 fingers and null 200 pairs with a loop. tests/test_mismatch.py took 61 s on 8 cores at 4e2eaad.
 
+## Offset Monte Carlo
+
+`make offset-monte-carlo` runs 1,310 decks of about 2,000 transistors, 4,000 copies of each of the four matched pairs of icfia_gm under each of two seed sets at each of the five corners. At f03318d on the 8-core machine it ran six decks at a time and took 42 minutes of wall time, and the decks' own wall times add up to 4.2 hours, 11.4 s a deck on average. CI does not rerun it. The file is committed in data/offset_monte_carlo.toml, and tests/test_agreement_offset.py reruns its first block, 125 copies of the NMOS pair at tt, which took 11.6 s.
+
+`make agreement` itself runs one operating point deck per corner and reads the committed file. At b0f4d5a it took 8.7 s on the 8-core machine. Sign-off's faults check runs it twice, once in a clean copy of the project and once with the wrong_corner fault, where the faulted lookup also re-sizes icfia_gm, and took 57 s in `make signoff` at b0f4d5a.
+
 ## CI on two cores
 
 .ci/run on a fresh clone, pinned to two cores with `taskset -c 0,1` and run with an empty HOME, passed in 13 min 21 s at 6b2b81b, with nothing else running on the machine. The build step ran the table corners three at a time, and the tables took about 7 min 25 s of it. The earlier run at 3c6c30d is beside it.
