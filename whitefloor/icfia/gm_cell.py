@@ -2,7 +2,6 @@
 
 import dataclasses
 
-import numpy as np
 from scipy.optimize import brentq
 
 from whitefloor import corners as corner_file
@@ -237,8 +236,3 @@ def figures(cell, top=None, gap=0.05, gain5_gap=0.33):
         "noise_top_shot_floor_nv2": points[top].input_noise_shot_floor * 1e18,
     }
 
-
-def sweep(cell, start, stop, step):
-    """Return Gm over a common-mode sweep, for the handover step."""
-    values = np.round(np.arange(start, stop + step / 2, step), 6)
-    return values, np.array([cell.operating_point(vcm).gm for vcm in values])
