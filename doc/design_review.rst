@@ -1,7 +1,7 @@
 Design review
 =============
 
-These tables follow each finding of the six reviews into the project: the first review of the plan, the second review of the plan, the review after the first cell, the review of the gm/ID tables, the review of the mismatch constants and the tool review. For each finding a row gives the failing case, the severity, the fix or the reason for none, and the test or run that covers it. Where that test is not built yet, the row says so, and the matching row of signoff/pending stays until it is.
+These tables follow each finding of the seven reviews into the project: the first review of the plan, the second review of the plan, the review after the first cell, the review of the gm/ID tables, the review of the mismatch constants, the tool review and the review of the sized cell. For each finding a row gives the failing case, the severity, the fix or the reason for none, and the test or run that covers it. Where that test is not built yet, the row says so, and the matching row of signoff/pending stays until it is.
 
 The failing cases quote the figures of the review that found them. The two reviews of the plan worked by reading and hand calculation, and the first-cell review ran decks of its own, which the project does not hold. Every figure that a run of this project made names its command and the commit it ran at. The runs named here are listed below.
 
@@ -61,10 +61,10 @@ The failing cases quote the figures of the review that found them. The two revie
      - 92540af
      - Gm of the extracted, tool-sized icfia_gm against common mode at every corner
    * - ``make offset-monte-carlo``
-     - f03318d
-     - the offset Monte Carlo of the matched pairs of icfia_gm in data/offset_monte_carlo.toml
+     - f03318d, 34fd600
+     - the offset Monte Carlo of the matched pairs of icfia_gm in data/offset_monte_carlo.toml, the second time with the digest of its sources
    * - ``make agreement``
-     - b0f4d5a
+     - b0f4d5a, c7e7a26
      - ID and gm of every finger of icfia_gm against the tables, and the offset sigma of its matched pairs against the Monte Carlo
    * - ``make signoff``
      - b0f4d5a
@@ -447,6 +447,73 @@ The tool review checked the tables and the mismatch constants with separate deck
      - The saturation, triode and random points of tests/test_tables_points.py cover the 20 um fingers at every corner, and the noise gap test takes 20 x 4 um fingers. The layout tests draw every offered geometry. No cell uses a 20 um finger yet, so none has passed DRC or LVS.
 
 The review also found that the kit's combined models vary delvto alone, so the current factor has no draw of its own. The note Mismatch constants now says that the fitted current-factor spread follows the threshold draw and is never added to the offset constant.
+
+Review of the sized cell
+------------------------
+
+The sizing tool changes the plan's first cell, so a separate review, which had no part in building the tool, read the sizing of icfia_gm, ``make prediction`` and ``make agreement`` at 26c437c. It read the code, the tests, the design file and the note Sizing of icfia_gm, ran decks of its own at single fingers and on the cell, planted bugs in copies of the project and edited copies of the offset Monte Carlo file. Those decks and copies are not in the project, so the failing cases below quote the review's figures. The fixes are in 955a526.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 30 32
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - The kit's channel noise of one 5 x 1 um nfet_g5v0d10v5 finger at ss_hot and 0.3 V of VDS is 0.60 to 0.81 of the shot noise 2qI from 0.55 V to 0.70 V of VGS. The NMOS pair's noise factor falls from 0.925 to 0.658 as it widens from 8 to 64 fingers while gm/ID stays at 15.4 /V to 15.5 /V, so the cell meets its 510 nV^2/Hz share only through that effect. With a 2qI floor it gives 598 nV^2/Hz at 12 fingers and no width meets the share.
+     - high
+     - Sign-off measures noise with the kit's model, so the sizing keeps it as its target. The table model now prints the noise with a 2qI floor on each pair side beside the kit's figure, and the pending rows of the noise row and of Q2 carry both. The noise closure of the plan's levers must close against the floored figure too.
+     - ``make size`` at 955a526 prints 487 nV^2/Hz with the kit's model and 598 with the floor at ss_hot. ``test_shot_noise_floor_against_a_hand_calculation`` in tests/test_icfia_size.py holds the floored figure to 4qI/Gm^2 within 0.1%. The closure stays open under Q2.
+   * - G2
+     - With kT taken at 27 C at every corner in the table model, the tool sized an 8-finger NMOS pair that it predicted at 447 nV^2/Hz against 533 in the cell, and the operating part of ``make agreement`` and every test still passed.
+     - medium
+     - The comparison of the tool's figures with ngspice runs at every corner in the tests.
+     - ``test_tool_agrees_with_ngspice`` in tests/test_icfia_size.py compares Gm, supply current, noise and both rail changes at all five corners on the schematic.
+   * - G3
+     - The offset Monte Carlo file's currency check did not cover the deck template or the generator, the file named no commit, and a copy with 1,309 of its 1,310 blocks doubled passed with a prediction doubled in step, because only the first block is ever rerun.
+     - medium
+     - The file records the sha256 of the deck template and the generator and the commit it was made from, and ``make agreement`` fails when the digest differs. ``make agreement`` also reruns the file's last block under its seed, while the tests rerun its first.
+     - Tests that change the deck and drop the digest or the commit and expect a named message. ``make offset-monte-carlo`` wrote the file again at 34fd600 with the same figures to the last digit, and ``make agreement`` at c7e7a26 reran its last block to its sigma.
+   * - G4
+     - The table model read the noise factor at every operating point, and it raised inside the handover band at 7 of 331 common modes at tt, where the noise subgrid has no point near the idle pair's bias.
+     - medium
+     - The noise factor is read only where noise is asked for.
+     - ``test_model_solves_across_the_common_mode_range`` solves every corner from 0 V to 3.3 V, with 1.46 V and 2.03 V among the points.
+   * - G5
+     - Every compared finger sat at VSB = 0, so a planted sign error of VSB on the PMOS passed ``make agreement`` and only a unit test caught it.
+     - medium
+     - A testbench copy of icfia_gm with the pair bodies at the rails runs through the agreement.
+     - ``test_pair_bodies_at_the_rails_agree_under_body_effect`` in tests/test_agreement_operating.py compares 140 fingers up to 2.03 V of VSB at ss_hot and ff_cold. The on-conductance comparison stays open under R4.
+   * - G6
+     - The cell draws 10.225 uA at fs against the booking of 10.2 uA, which the tool checks at ff_cold only.
+     - low
+     - None. The plan books the supply current at ff_cold, and the note Sizing of icfia_gm prints the fs figure.
+     - ``make prediction`` at 92540af.
+   * - G7
+     - A netlist with six switch fingers against four in design.json passed ``make agreement``.
+     - low
+     - ``make agreement`` fails unless the netlist is what design.json renders.
+     - ``test_netlist_that_is_not_the_sized_design_fails`` in tests/test_agreement_check.py.
+   * - G8
+     - The sized NMOS pair has its 1/f corner at 151 kHz at ss_hot and 187 kHz at tt, and the PMOS pair at 19 kHz to 23 kHz, against 5 kHz. The pairs give 1.495 mV and 2.236 mV of offset before chopping against 0.5 mV. The note said that nothing in the cell was sized by hand, while the pair length, the widths and the switch and mirror counts are fixed inputs.
+     - low
+     - The pending rows Q1 and Q4 give the sized cell's figures, and the note names the fixed inputs.
+     - Open under Q1 and Q4.
+   * - G9
+     - The fault's message, ``agreement: FAIL on icfia_gm``, is also printed when only the offset part cannot run.
+     - low
+     - The fault expects ``agreement operating points: FAIL``.
+     - The faults check of ``make signoff``.
+   * - G10
+     - The finger_mirror test printed the ratio of the one-instance mirror, 19.16 against 20.57 at sf and 21.92 against 20.43 at fs, without checking it.
+     - low
+     - The test also requires that ratio to miss the 1% bar.
+     - ``test_one_instance_misses_the_bar`` in tests/test_finger_mirror.py.
+
+The review found the planted wrong_corner fault caught at every corner but tt, with the smallest device error 17.8%, and caught a factor of 2 in the offset prediction, a ratioed mirror counted as 1:1, C_os 12% high, a pair file missing a corner and a change of the pair bodies. Its own decks agreed with the table model's Gm at 3.3 V within 0.25% at tt, ss_hot and ff_cold, and put the 1% Gm drop at ss_hot at 2.71 V of the NMOS-pair drains, against 2.72 V for the first cell. It did not run sign-off, the layout or CI.
 
 Studies
 -------

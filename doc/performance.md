@@ -64,9 +64,9 @@ CI does not rebuild the constants, which are committed in data/mismatch.toml. It
 
 ## Offset Monte Carlo
 
-`make offset-monte-carlo` runs 1,310 decks of about 2,000 transistors, 4,000 copies of each of the four matched pairs of icfia_gm under each of two seed sets at each of the five corners. At f03318d on the 8-core machine it ran six decks at a time and took 42 minutes of wall time, and the decks' own wall times add up to 4.2 hours, 11.4 s a deck on average. CI does not rerun it. The file is committed in data/offset_monte_carlo.toml, and tests/test_agreement_offset.py reruns its first block, 125 copies of the NMOS pair at tt, which took 11.6 s.
+`make offset-monte-carlo` runs 1,310 decks of about 2,000 transistors, 4,000 copies of each of the four matched pairs of icfia_gm under each of two seed sets at each of the five corners. At f03318d on the 8-core machine it ran six decks at a time and took 42 minutes of wall time, and the decks' own wall times add up to 4.2 hours, 11.4 s a deck on average. At 34fd600 it ran again on six cores pinned with `taskset -c 2-7`, while CI ran on the other two, and took 41 minutes. CI does not rerun it. The file is committed in data/offset_monte_carlo.toml, and tests/test_agreement_offset.py reruns its first block, 125 copies of the NMOS pair at tt, which took 11.6 s.
 
-`make agreement` itself runs one operating point deck per corner and reads the committed file. At b0f4d5a it took 8.7 s on the 8-core machine. Sign-off's faults check runs it twice, once in a clean copy of the project and once with the wrong_corner fault, where the faulted lookup also re-sizes icfia_gm, and took 57 s in `make signoff` at b0f4d5a.
+`make agreement` runs one operating point deck per corner, reads the committed file and reruns its last block. At c7e7a26 it took 20 s on the 8-core machine. Sign-off's faults check runs it twice, once in a clean copy of the project and once with the wrong_corner fault, where the faulted lookup also re-sizes icfia_gm.
 
 ## CI on two cores
 

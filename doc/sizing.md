@@ -1,6 +1,6 @@
 # Sizing of icfia_gm
 
-This note describes the rail-to-rail transconductor icfia_gm and how the sizing tool sizes it from the gm/ID tables. You give the tool its targets and fixed choices in design/icfia_gm.yaml. `make size` runs `whitefloor.icfia.size`, which writes build/icfia/design.json, and the netlist, the sign-off benches and the layout are all generated from that file. Nothing in the cell is sized by hand any more.
+This note describes the rail-to-rail transconductor icfia_gm and how the sizing tool sizes it from the gm/ID tables. You give the tool its targets and fixed choices in design/icfia_gm.yaml. `make size` runs `whitefloor.icfia.size`, which writes build/icfia/design.json, and the netlist, the sign-off benches and the layout are all generated from that file. The tool sets the finger counts of both pairs and of the tail, and the length of the tail, its bias diode and the switch mirror. The pair length, the finger widths and the finger counts of the switch and the mirror are fixed inputs.
 
 ## Circuit
 
@@ -45,6 +45,8 @@ whitefloor/equations.py holds the equations that the tool and its checks share, 
 | Gm of the PMOS pair at 0 V against the NMOS pair at 3.3 V | equal at tt | the step of Gm at the pair handover |
 
 The noise target is a share without margin. Closing the noise row with 10% margin needs the levers of the plan (bodies at VSS, lower R1', larger tails, folding degeneration), which this procedure does not weigh yet.
+
+The noise share is met with the kit's noise model, which sign-off also uses. In weak inversion that model gives the NMOS pair less channel noise than the shot noise 2qI of its current, and the review of the sized cell measured 0.6 to 0.8 of it at ss_hot on a single finger. The wider pair gains only through that, because its gm/ID stays at 15.4 /V to 15.5 /V. The tool therefore also prints the noise with each pair side's channel noise held at 2qI or more. At ss_hot and 3.3 V the sized cell gives 487 nV^2/Hz with the kit's model and 598 nV^2/Hz with that floor, and the review found no width of the pair that brings the floored figure under the share.
 
 ## Procedure
 
@@ -106,7 +108,7 @@ Gm agrees within 0.12%, the supply current within 0.01% and the noise within 0.4
 | sf | 0.36% | 0.59% |
 | fs | 0.36% | 0.59% |
 
-`make agreement` also compares the predicted offset sigma of each matched pair with a Monte Carlo of 4,000 copies of that pair at its operating point, under each of two seed sets, at every corner. The prediction is C_os at the pair's gm/ID from the table, over the square root of its gate area (see the note Mismatch constants). Each copy holds every terminal of the pair at the cell's operating point and nulls the current difference with a loop on the gate of side B. The Monte Carlo takes about four CPU hours, so `make offset-monte-carlo` writes it into data/offset_monte_carlo.toml, which is committed, and `make agreement` fails unless the file was made from the installed models, the same pairs and operating points within 1 mV, and the same seeds and copy counts. The file was made at f03318d, and the comparison below is from `make agreement` at b0f4d5a.
+`make agreement` also compares the predicted offset sigma of each matched pair with a Monte Carlo of 4,000 copies of that pair at its operating point, under each of two seed sets, at every corner. The prediction is C_os at the pair's gm/ID from the table, over the square root of its gate area (see the note Mismatch constants). Each copy holds every terminal of the pair at the cell's operating point and nulls the current difference with a loop on the gate of side B. The Monte Carlo takes about four CPU hours, so `make offset-monte-carlo` writes it into data/offset_monte_carlo.toml, which is committed. `make agreement` fails unless the file was made from the installed models, the same deck template and generator, the same pairs and operating points within 1 mV, and the same seeds and copy counts, and it reruns the file's last block under its seed. The file was written at 34fd600, and its commit field adds that the tree had uncommitted changes when the file was written, which were in documents and in the table model, not in the deck or the generator that its digest covers. Its figures equal those of the first file, made at f03318d, to the last digit. The comparison below is from `make agreement` at c7e7a26.
 
 | Pair | Sides | Common mode | Predicted sigma (mV) | Monte Carlo, 20 figures (mV) | Worst difference |
 | --- | --- | --- | --- | --- | --- |
