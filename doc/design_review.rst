@@ -31,7 +31,7 @@ The failing cases quote the figures of the review that found them. The two revie
      - 08decbf, 13bb87a
      - the same with random points, pin currents and noise points inside the VDS gaps, before and after the change of the noise blend
    * - ``taskset -c 0,1 .ci/run`` on a fresh clone with an empty HOME
-     - 3c6c30d, 6b2b81b
+     - 3c6c30d, 6b2b81b, 26c437c, fa24beb
      - the wall time of each CI step on two cores
    * - ``taskset -c 0,1 build/venv/bin/python -m whitefloor.tables.build``, timed with ``/usr/bin/time``
      - 73c2828, 08decbf
@@ -115,7 +115,7 @@ First review of the plan
      - CI does not finish within 60 minutes on a 2-core machine.
      - high
      - Chopped runs are shared across rows and target 30 s, and the budget is written for two cores.
-     - .ci/run prints the wall time of each step. Pinned to two cores at 3c6c30d it passed in 21 min 44 s, and the note Performance gives each step. The tables and the tests are over their lines of the budget, and the parts not built yet are not in the run, so the row stays open.
+     - .ci/run prints the wall time of each step. Pinned to two cores at 3c6c30d it passed in 21 min 44 s, and at fa24beb, with the sized cell, the agreement and the finger_mirror structure, in 17 min 28 s. The note Performance gives each step. The tables and the tests are over their lines of the budget, and the parts not built yet are not in the run, so the row stays open.
    * - R6
      - With 400 samples, the offset-sigma agreement depends on the seed.
      - medium

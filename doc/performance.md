@@ -70,16 +70,16 @@ CI does not rebuild the constants, which are committed in data/mismatch.toml. It
 
 ## CI on two cores
 
-.ci/run on a fresh clone, pinned to two cores with `taskset -c 0,1` and run with an empty HOME, passed in 13 min 21 s at 6b2b81b, with nothing else running on the machine. The build step ran the table corners three at a time, and the tables took about 7 min 25 s of it. The earlier run at 3c6c30d is beside it.
+.ci/run on a fresh clone, pinned to two cores with `taskset -c 0,1` and run with an empty HOME, passed in 17 min 28 s at fa24beb, with nothing else running on the machine. The build step ran the table corners three at a time, sized icfia_gm, drew both cells and ran sign-off, whose spec check took 74 s and whose faults check, two runs of `make agreement`, took 74 s. The earlier runs are beside it. The run at 26c437c passed in 19 min 46 s while the offset Monte Carlo ran on the other six cores, so its build step is not comparable.
 
-| Step | 3c6c30d | 6b2b81b | What it runs |
-| --- | --- | --- | --- |
-| tools | 0 s | 0 s | the check for the required tools and the kit |
-| setup | 30 s | 17 s | the Python environment |
-| build | 935 s | 506 s | the tables, netlists, benches, layout and sign-off |
-| test | 339 s | 278 s | the extraction and the tests, 329 at 3c6c30d and 554 at 6b2b81b |
-| total | 21 min 44 s | 13 min 21 s | |
+| Step | 3c6c30d | 6b2b81b | 26c437c | fa24beb | What it runs |
+| --- | --- | --- | --- | --- | --- |
+| tools | 0 s | 0 s | 0 s | 0 s | the check for the required tools and the kit |
+| setup | 30 s | 17 s | 23 s | 19 s | the Python environment |
+| build | 935 s | 506 s | 827 s | 686 s | the tables, sizing, netlists, benches, layout and sign-off |
+| test | 339 s | 278 s | 336 s | 343 s | the extraction and the tests, 329 at 3c6c30d, 554 at 6b2b81b, 783 at 26c437c and 795 at fa24beb |
+| total | 21 min 44 s | 13 min 21 s | 19 min 46 s | 17 min 28 s | |
 
-The two runs did not see the same machine speed. The grid of 3c6c30d is the grid of 73c2828, whose tables took about 13 minutes in the CI run at 3c6c30d and 7 min 22 s in the table above. Compare figures of the same day only.
+The runs did not all see the same machine speed. The grid of 3c6c30d is the grid of 73c2828, whose tables took about 13 minutes in the CI run at 3c6c30d and 7 min 22 s in the table above. Compare figures of the same day only.
 
-The plan's CI budget gives 9 minutes on two cores to the install, the tables and the mismatch constants together, and 3 minutes to the unit tests. In the run at 6b2b81b the install and the tables took about 7.7 minutes and the tests 4.6 minutes, so the test line is still over its budget. The whole run stays inside the 60 minutes that CI must keep, but the static and chopped benches and the faults that the budget also counts are not built yet. A rebuild of the mismatch constants, which the first line counts, would add about 25 minutes on two cores, so CI uses the committed file.
+The plan's CI budget gives 9 minutes on two cores to the install, the tables and the mismatch constants together, 3 minutes to sizing, netlists, layout and views, and 3 minutes to the unit tests. In the run at fa24beb the tests took 5.6 minutes, so the test line is still over its budget. The new tests of this step, the finger_mirror structure, the agreement and the sizing, take about a minute of it. The whole run stays inside the 60 minutes that CI must keep, but the static and chopped benches and the faults that the budget also counts are not built yet. A rebuild of the mismatch constants would add about 25 minutes on two cores and a rebuild of the offset Monte Carlo about two hours, so CI uses the committed files.
