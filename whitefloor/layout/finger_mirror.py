@@ -4,7 +4,7 @@ import argparse
 import sys
 
 from whitefloor import design as parameters
-from whitefloor.layout import floorplan, gds, rings, templates
+from whitefloor.layout import floorplan, rings, templates
 from whitefloor.layout.templates import Gate
 
 CELL = "finger_mirror"
@@ -111,14 +111,7 @@ class Builder(floorplan.Floorplan):
 def finger_counts(design):
     """Count the diode, off, output and dummy fingers in a built laygo2 design, from the row instance."""
     prefixes = {"XMDD": "diode_dummy", "XMD": "diode", "XMOD": "output_dummy", "XMO": "output"}
-    counts = {}
-    for inst in design.virtual_instances.values():
-        for gate in (inst.params or {}).get("gates", []):
-            for prefix in sorted(prefixes, key=len, reverse=True):
-                if gate.name.startswith(prefix):
-                    counts[prefixes[prefix]] = counts.get(prefixes[prefix], 0) + 1
-                    break
-    return counts
+    return floorplan.count_gates(design, prefixes)
 
 
 def build(design_path):
@@ -132,11 +125,7 @@ def main(argv=None):
     parser.add_argument("output", help="GDS file to write")
     args = parser.parse_args(argv)
     print(f"layout: reading {args.design}")
-    dsn = build(args.design)
-    layout, cell = gds.write(dsn, args.output, CELL)
-    bbox = cell.bbox()
-    print(f"layout: {CELL} is {bbox.width() * layout.dbu:.1f} um x {bbox.height() * layout.dbu:.1f} um")
-    print(f"layout: wrote {args.output}")
+    floorplan.write_cell(build(args.design), args.output, CELL)
     return 0
 
 

@@ -199,3 +199,27 @@ class Floorplan:
             pins={}, transform="R0",
         ))
         return self.dsn
+
+
+# Reports of a built cell
+
+def count_gates(design, prefixes):
+    """Count the gates of a built laygo2 design by the longest instance-name prefix that each starts with."""
+    counts = {}
+    for inst in design.virtual_instances.values():
+        for gate in (inst.params or {}).get("gates", []):
+            for prefix in sorted(prefixes, key=len, reverse=True):
+                if gate.name.startswith(prefix):
+                    group = prefixes[prefix]
+                    counts[group] = counts.get(group, 0) + 1
+                    break
+    return counts
+
+
+def write_cell(dsn, output, cell_name):
+    """Write a built cell to GDS and report its size."""
+    layout, cell = gds.write(dsn, output, cell_name)
+    bbox = cell.bbox()
+    print(f"layout: {cell_name} is {bbox.width() * layout.dbu:.1f} um x {bbox.height() * layout.dbu:.1f} um")
+    print(f"layout: wrote {output}")
+    return layout, cell

@@ -4,7 +4,7 @@ import argparse
 import sys
 
 from whitefloor import design as parameters
-from whitefloor.layout import floorplan, gds, rings, templates
+from whitefloor.layout import floorplan, rings, templates
 from whitefloor.layout.floorplan import ROW_GAP_X, ROW_GAP_Y
 from whitefloor.layout.templates import Gate, RULES
 
@@ -311,21 +311,13 @@ class Builder(floorplan.Floorplan):
 
 def finger_counts(design):
     """Count the fingers of each device group in a built laygo2 design, from the row instances."""
-    counts = {}
     prefixes = {
         "XMNA": "nmos_pair", "XMNB": "nmos_pair", "XMND": "nmos_pair_dummy",
         "XMPA": "pmos_pair", "XMPB": "pmos_pair", "XMPD": "pmos_pair_dummy",
         "XMT": "pmos_tail", "XMB": "pmos_bias", "XMS": "current_switch",
         "XMMD": "nmos_mirror", "XMMO": "nmos_mirror",
     }
-    for name, inst in design.virtual_instances.items():
-        for gate in (inst.params or {}).get("gates", []):
-            for prefix in sorted(prefixes, key=len, reverse=True):
-                if gate.name.startswith(prefix):
-                    group = prefixes[prefix]
-                    counts[group] = counts.get(group, 0) + 1
-                    break
-    return counts
+    return floorplan.count_gates(design, prefixes)
 
 
 def build(design_path):
@@ -339,11 +331,7 @@ def main(argv=None):
     parser.add_argument("output", help="GDS file to write")
     args = parser.parse_args(argv)
     print(f"layout: reading {args.design}")
-    dsn = build(args.design)
-    layout, cell = gds.write(dsn, args.output, CELL)
-    bbox = cell.bbox()
-    print(f"layout: {CELL} is {bbox.width() * layout.dbu:.1f} um x {bbox.height() * layout.dbu:.1f} um")
-    print(f"layout: wrote {args.output}")
+    floorplan.write_cell(build(args.design), args.output, CELL)
     return 0
 
 
