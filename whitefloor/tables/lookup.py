@@ -160,7 +160,8 @@ class Table:
         values = {}
         for name in grid.QUANTITIES:
             if name in quantities:
-                values[name] = interpolate(self.data[name][place], cells, logarithmic=name in grid.LOGARITHMIC)
+                guide = self.data["id"][place] if name == "id_terminal" else None
+                values[name] = interpolate(self.data[name][place], cells, logarithmic=name in grid.LOGARITHMIC, guide=guide)
             else:
                 values[name] = np.full(np.shape(flagged), np.nan)
         return Point(flagged=flagged, **values)
@@ -276,13 +277,22 @@ def clip(corner, shape):
     return tuple(np.minimum(index, size - 1) for index, size in zip(corner, shape))
 
 
-def interpolate(table, cells, logarithmic):
-    """Interpolate trilinearly, in the logarithm where every corner of a cell is positive."""
+def interpolate(table, cells, logarithmic, guide=None):
+    """Interpolate trilinearly, in the logarithm where every corner of a cell is positive.
+
+    A guide table, if given, must be positive at every corner of the cell as
+    well. The drain pin current takes the channel current as its guide,
+    because at VDS = 0 the pin carries a few pA of junction leakage where the
+    channel carries nothing, and a blend of logarithms between that leakage
+    and the channel current one VDS step up reads nearly 100% low.
+    """
     gathered = [(table[clip(corner, table.shape)].astype(np.float64), weight) for corner, weight in neighbours(cells)]
     linear = sum(value * weight for value, weight in gathered)
     if not logarithmic:
         return linear
     positive = np.all([value > 0 for value, _ in gathered], axis=0)
+    if guide is not None:
+        positive &= np.all([guide[clip(corner, guide.shape)] > 0 for corner, _ in neighbours(cells)], axis=0)
     with np.errstate(divide="ignore", invalid="ignore"):
         logs = sum(np.log(np.where(positive, value, 1.0)) * weight for value, weight in gathered)
     return np.where(positive, np.exp(logs), linear)
