@@ -88,12 +88,14 @@ prediction: build/extracted/icfia_gm.spice $(DESIGN)
 	$(PYTHON) -m whitefloor.characterise.prediction --netlist $< --design $(DESIGN) --out build/characterise/prediction
 
 # Tool against ngspice: ID and gm of every finger, offset sigma of every matched pair
+# WORKERS sets the ngspice runs at a time, which default to the cores that taskset leaves.
 agreement: build/netlist/icfia_gm.spice $(DESIGN) $(TABLES)
-	$(PYTHON) -m whitefloor.agreement.check --design $(DESIGN) --netlist build/netlist/icfia_gm.spice
+	$(PYTHON) -m whitefloor.agreement.check --design $(DESIGN) --netlist build/netlist/icfia_gm.spice $(if $(WORKERS),--workers $(WORKERS))
 
-# Offset Monte Carlo of the matched pairs, committed in data/ because a rebuild takes about four CPU hours
+# Offset Monte Carlo of the matched pairs, committed in data/ because a whole rebuild takes about four CPU hours
+# Only the blocks that are stale or missing run again.
 offset-monte-carlo: build/netlist/icfia_gm.spice $(DESIGN) $(TABLES)
-	$(PYTHON) -m whitefloor.agreement.check --design $(DESIGN) --netlist build/netlist/icfia_gm.spice --generate
+	$(PYTHON) -m whitefloor.agreement.check --design $(DESIGN) --netlist build/netlist/icfia_gm.spice --generate $(if $(WORKERS),--workers $(WORKERS))
 
 # Sign-off
 signoff: $(NETLISTS) $(LAYOUTS) $(BENCHES)

@@ -107,7 +107,7 @@ def spot_check(path, folder, tables):
     """Rerun the last block of the offset file under its seed, and return a failure message or None."""
     data = offset.load(path)
     index = len(data.runs) - 1
-    run, listed = data.runs[index]
+    run, listed = data.runs[index].run, data.runs[index].figure
     again = offset.rerun(data, index, folder, tables)
     print(f"agreement offset sigma: last block {run.name} reruns to {1e3 * again.sigma_v:.5f} mV, file {1e3 * listed.sigma_v:.5f} mV", flush=True)
     if abs(again.sigma_v / listed.sigma_v - 1) > offset.ROUNDING:
@@ -126,8 +126,19 @@ def main(argv=None):
     parser.add_argument("--offset-file", default=offset.DEFAULT_FILE, help="offset Monte Carlo file")
     parser.add_argument("--generate", action="store_true", help="run the offset Monte Carlo and write the offset file in place of comparing with it")
     parser.add_argument("--workers", type=int, help="ngspice runs at a time")
+    parser.add_argument("--allow-uncommitted", action="store_true", help="generate although the files that make the offset decks have uncommitted changes, and say so in the file")
     args = parser.parse_args(argv)
     out = pathlib.Path(args.out)
+
+    # Name the commit before the operating points run, so that a tree with
+    # uncommitted deck inputs fails at once.
+    commit = None
+    if args.generate:
+        try:
+            commit = offset.generator_commit(args.allow_uncommitted)
+        except offset.OffsetError as error:
+            print(f"agreement: error: {error}", file=sys.stderr)
+            return 2
     try:
         design = operating.load_design(args.design, args.cell)
         if "matched_pairs" not in design:
@@ -146,7 +157,7 @@ def main(argv=None):
     try:
         if args.generate:
             pairs = offset.read_pairs(pairs_path)
-            data = offset.generate(pairs, spice.relative(pairs_path), args.offset_file, out / "offset", workers=args.workers)
+            data = offset.generate(pairs, spice.relative(pairs_path), args.offset_file, out / "offset", workers=args.workers, commit=commit)
             verdicts, failures = offset.compare(pairs, data, offset.tables_for(), offset.mismatch_for(spice.models_path()))
         else:
             verdicts, failures = offset.check(pairs_path, args.offset_file)

@@ -2,19 +2,17 @@
 
 import argparse
 import dataclasses
-import hashlib
 import json
 import math
-import os
 import pathlib
 import re
-import subprocess
 import sys
 import tomllib
 
 import numpy as np
 
-from whitefloor import devices, equations, spice, templating
+from whitefloor import data_file, devices, equations, spice, templating
+from whitefloor.data_file import exact, inline, is_count, is_number, number, quoted
 from whitefloor import corners as corner_file
 from whitefloor.mismatch import constants as mismatch_constants
 from whitefloor.mismatch import runs as mismatch_runs
@@ -30,7 +28,10 @@ DEFAULT_FILE = spice.ROOT / "data" / "offset_monte_carlo.toml"
 DEFAULT_FOLDER = spice.ROOT / "build" / "agreement_offset"
 GENERATOR = "whitefloor.agreement.offset"
 COMMAND = "make offset-monte-carlo"
-FORMAT = 2
+FORMAT = 3
+
+# Format 2 files hold no digest of each deck, so every one of their blocks is stale
+FORMATS = (2, 3)
 
 # Sample counts
 # The kit copies its model cards into every instance, so parse time grows with
@@ -40,13 +41,26 @@ COPIES = 4000
 TRANSISTORS_PER_RUN = 2000
 SEED_SETS = {"first": 61000, "second": 72000}
 
+# Seeds of one pair and corner in each seed set
+# Each pair and corner draws its seeds from its own range, so that a resize of
+# one pair leaves the seeds of every other block as they were.
+SEED_STRIDE = 250
+
 # Nulling loop on side B's gate, in V/A
 # With gm from 10 uS upwards the loop gain is at least 1,000.
 LOOP_GAIN = 1e8
 
-# Sources whose digest the file records, so that a changed deck or generator
-# makes the file stale
-SOURCES = (DECK, pathlib.Path(__file__))
+# Files that make the decks, which must be committed before a run
+DECK_INPUTS = (
+    DECK,
+    pathlib.Path(__file__),
+    spice.ROOT / "whitefloor" / "agreement" / "check.py",
+    spice.ROOT / "whitefloor" / "agreement" / "operating.py",
+    spice.ROOT / "whitefloor" / "templating.py",
+    spice.ROOT / "whitefloor" / "devices.py",
+    spice.ROOT / "design" / "icfia_gm.yaml",
+    corner_file.LIMITS,
+)
 
 # Largest difference of the prediction from each seed set's Monte Carlo
 BAR = 0.10
@@ -67,7 +81,12 @@ GEOMETRY_KEYS = ("device", "width_um", "length_um", "fingers_a", "fingers_b")
 VOLTAGE_KEYS = ("gate_a_v", "drain_a_v", "drain_b_v", "source_v", "body_v")
 PAIR_KEYS = ("name", "corner") + GEOMETRY_KEYS + VOLTAGE_KEYS
 FIGURE_KEYS = ("copies", "sigma_mv", "sigma_error_mv", "mean_mv", "residual_uv")
-RUN_KEYS = ("seed_set", "seed", "pair", "corner", "block", "count", "sigma_mv", "mean_mv", "residual_uv")
+RUN_KEYS = ("seed_set", "seed", "pair", "corner", "block", "count", "sigma_v", "mean_v", "residual_v", "deck_sha256")
+FORMAT_2_RUN_KEYS = ("seed_set", "seed", "pair", "corner", "block", "count", "sigma_mv", "mean_mv", "residual_uv")
+DIGEST = re.compile(r"^[0-9a-f]{64}$")
+
+# Stale blocks named in full before the list is cut short
+NAMED_BLOCKS = 10
 
 
 class OffsetError(Exception):
@@ -155,8 +174,67 @@ class Run:
     def folder_name(self):
         return f"{self.seed_set}_{self.pair.name}_{self.pair.corner}_{self.block}"
 
+    @property
+    def key(self):
+        return (self.seed_set, self.pair.name, self.pair.corner, self.block)
+
+    @property
+    def label(self):
+        return f"{self.pair.name} at {self.pair.corner}, {self.seed_set} set, block {self.block}"
+
     def listing(self):
         return (self.seed_set, self.seed, self.pair.name, self.pair.corner, self.block, self.count)
+
+
+@dataclasses.dataclass(frozen=True)
+class Record:
+    """A run of the file with its figure and the sha256 of its deck, which a format 2 file lacks."""
+
+    run: Run
+    figure: Figure
+    deck_sha256: str | None
+
+
+@dataclasses.dataclass(frozen=True)
+class Block:
+    """A planned run with the file's record that stands for it, or the reason that it runs again."""
+
+    run: Run
+    record: Record | None
+    reason: str
+
+    @property
+    def kept(self):
+        return self.record is not None and not self.reason
+
+
+@dataclasses.dataclass(frozen=True)
+class Survey:
+    """Every planned run against the file, and the file's runs that the plan no longer holds."""
+
+    pairs: list
+    blocks: list
+    dropped: list
+
+    @property
+    def stale(self):
+        return [block for block in self.blocks if not block.kept]
+
+    @property
+    def kept(self):
+        return [block for block in self.blocks if block.kept]
+
+    @property
+    def current(self):
+        return not self.stale and not self.dropped
+
+    def named(self, limit=NAMED_BLOCKS):
+        """Return one line per stale block, the first ones only and a count of the rest where there are many."""
+        lines = [f"{block.run.label}: {block.reason}" for block in self.stale]
+        lines += [f"{record.run.label}: the plan no longer holds it" for record in self.dropped]
+        if len(lines) > limit:
+            lines = lines[:limit] + [f"and {len(lines) - limit} more"]
+        return lines
 
 
 @dataclasses.dataclass
@@ -164,9 +242,9 @@ class MonteCarlo:
     """The contents of an offset Monte Carlo file."""
 
     path: pathlib.Path
+    format: int
     kit: str
     fingerprint: str
-    digest: str
     commit: str
     copies: int
     transistors_per_run: int
@@ -222,14 +300,6 @@ class Verdict:
 
 
 # Pair biases
-
-def is_number(value):
-    return not isinstance(value, bool) and isinstance(value, (int, float)) and math.isfinite(value)
-
-
-def is_count(value):
-    return not isinstance(value, bool) and isinstance(value, int) and value >= 1
-
 
 def make_pair(entry, where):
     """Return a checked pair from a table of the pair file or the Monte Carlo file."""
@@ -334,13 +404,22 @@ def blocks(copies, transistors):
 
 
 def plan(pairs, copies=COPIES):
-    """Return every run in a fixed order, each seed set numbered upwards from its base."""
-    layout = [(pair, block, count) for pair in pairs for block, count in enumerate(blocks(copies, pair.transistors), 1)]
-    return [
-        Run(seed_set, base + number, pair, block, count)
-        for seed_set, base in SEED_SETS.items()
-        for number, (pair, block, count) in enumerate(layout, 1)
-    ]
+    """Return every run in a fixed order, by seed set, then pair and corner, then block from 1.
+
+    A block's seed is its seed set's base, SEED_STRIDE for each pair and corner
+    before it, and its block number.
+    """
+    bases = sorted(SEED_SETS.values())
+    room = min(high - low for low, high in zip(bases, bases[1:]))
+    if len(pairs) * SEED_STRIDE > room:
+        raise OffsetError(f"{len(pairs)} pairs and corners need {len(pairs) * SEED_STRIDE} seeds a set, but the seed sets lie {room} apart")
+    layout = []
+    for slot, pair in enumerate(pairs):
+        counts = blocks(copies, pair.transistors)
+        if len(counts) > SEED_STRIDE:
+            raise OffsetError(f"{pair.label} needs {len(counts)} runs, more than the {SEED_STRIDE} seeds of a pair and corner")
+        layout += [(slot * SEED_STRIDE + block, pair, block, count) for block, count in enumerate(counts, 1)]
+    return [Run(seed_set, base + step, pair, block, count) for seed_set, base in SEED_SETS.items() for step, pair, block, count in layout]
 
 
 # Decks
@@ -368,6 +447,11 @@ def render(run, models, settings):
         loop_gain=f"{LOOP_GAIN:g}",
         **{key: repr(getattr(pair, key)) for key in VOLTAGE_KEYS},
     )
+
+
+def deck_digest(run, settings, kit=spice.KIT):
+    """Return the sha256 of a run's deck, with the model library named by its path under PDK_ROOT."""
+    return data_file.sha256(render(run, (pathlib.PurePosixPath(kit) / spice.LIBRARY).as_posix(), settings))
 
 
 def job(run, models, settings, folder):
@@ -453,8 +537,16 @@ def combine(parts):
     return Figure(count, math.sqrt(squares / (count - 1)), mean, max(part.residual_v for part in parts))
 
 
+def pooled(records, pair, seed_set):
+    """Return the figure of one pair and seed set, pooled from its blocks in the order of the run list."""
+    parts = [record.figure for record in records if (record.run.pair.key, record.run.seed_set) == (pair.key, seed_set)]
+    if not parts:
+        raise OffsetError(f"no blocks of {pair.label} in seed set {seed_set}")
+    return combine(parts)
+
+
 def run_blocks(run_list, models, settings, folder, tables, workers=None, environ=None):
-    """Run the decks side by side and return each run's figure and each pair's figure per seed set."""
+    """Run the decks side by side and return each run's figure in the order of the list."""
     jobs = [job(run, models, settings, folder) for run in run_list]
     workers = workers or workers_for_memory(spice.cores())
     print(f"offset: {len(jobs)} runs, {workers} side by side", flush=True)
@@ -463,35 +555,21 @@ def run_blocks(run_list, models, settings, folder, tables, workers=None, environ
     except spice.SpiceError as error:
         raise OffsetError(str(error)) from error
     gm_ids = {}
-    offsets = {}
-    run_figures = []
+    found_list = []
     for run in run_list:
         if run.pair.key not in gm_ids:
             gm_ids[run.pair.key] = gm_id(run.pair, tables)
-        values, residuals, found = read_block(run, folder, gm_ids[run.pair.key])
-        offsets.setdefault((run.pair.key, run.seed_set), []).append((values, residuals))
-        run_figures.append((run, found))
+        found = read_block(run, folder, gm_ids[run.pair.key])[2]
+        found_list.append(found)
         print(
             f"offset {run.name}: sigma {1e3 * found.sigma_v:.4f} mV, mean {1e3 * found.mean_v:+.4f} mV over"
             f" {found.count} copies, nulled to {1e6 * found.residual_v:.3g} uV",
             flush=True,
         )
-    figures = {
-        key: figure(np.concatenate([item[0] for item in parts]), np.concatenate([item[1] for item in parts]))
-        for key, parts in offsets.items()
-    }
-    return run_figures, figures
+    return found_list
 
 
 # File
-
-def number(value):
-    return f"{value:.6g}"
-
-
-def inline(fields):
-    return "{ " + ", ".join(f"{key} = {value}" for key, value in fields) + " }"
-
 
 def figure_fields(found):
     return [
@@ -503,48 +581,42 @@ def figure_fields(found):
     ]
 
 
-def source_digest(sources=SOURCES):
-    """Return the sha256 of the deck template and the generator, in that order."""
-    digest = hashlib.sha256()
-    for path in sources:
-        try:
-            digest.update(pathlib.Path(path).read_bytes())
-        except OSError as error:
-            raise OffsetError(f"cannot read {spice.relative(path)} for its digest: {error}") from error
-    return digest.hexdigest()
+def run_fields(record):
+    run, found = record.run, record.figure
+    return [
+        ("seed_set", quoted(run.seed_set)),
+        ("seed", run.seed),
+        ("pair", quoted(run.pair.name)),
+        ("corner", quoted(run.pair.corner)),
+        ("block", run.block),
+        ("count", run.count),
+        ("sigma_v", exact(found.sigma_v)),
+        ("mean_v", exact(found.mean_v)),
+        ("residual_v", exact(found.residual_v)),
+        ("deck_sha256", quoted(record.deck_sha256)),
+    ]
 
 
-def source_commit():
-    """Return the commit that the generator runs from, marked where the tree has uncommitted changes."""
-    try:
-        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=spice.ROOT, capture_output=True, text=True, check=True).stdout.strip()
-        status = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=spice.ROOT, capture_output=True, text=True, check=True).stdout
-    except (OSError, subprocess.CalledProcessError):
-        return "unknown"
-    return f"{head} with uncommitted changes" if status.strip() else head
-
-
-def file_text(pairs, figures, run_figures, kit, fingerprint, settings, source, copies, digest=None, commit=None):
-    """Return the text of the offset Monte Carlo file."""
-    seeds = {seed_set: [run.seed for run, _ in run_figures if run.seed_set == seed_set] for seed_set in SEED_SETS}
+def file_text(pairs, records, kit, fingerprint, settings, source, copies, commit):
+    """Return the text of the offset Monte Carlo file, each pair's figures pooled from its blocks."""
     lines = [
         f"# Offset-sigma Monte Carlo of matched pairs at {len(pairs)} operating points, {kit}",
         f"# Generated by {GENERATOR} ({COMMAND}) from benches/agreement_offset.spice.j2",
         f"# and the pair file {source}. Do not edit.",
-        "# Seeds: " + ", ".join(f"{seed_set} set {min(seeds[seed_set])} to {max(seeds[seed_set])}" for seed_set in SEED_SETS)
-        + ", one per run in the order of the run list at the end.",
+        "# Seeds: the seed set's base (" + ", ".join(f"{seed_set} {base}" for seed_set, base in SEED_SETS.items())
+        + f"), plus {SEED_STRIDE} for each pair and corner above,",
+        "# plus the block number.",
         f"# Copies per seed set: {copies} of each pair at each corner, in runs of about {TRANSISTORS_PER_RUN} transistors.",
         "",
         f"format = {FORMAT}",
-        f'generator = "{GENERATOR}"',
-        f'kit = "{kit}"',
-        f'fingerprint = "{fingerprint}"',
-        f'source_digest = "{digest or source_digest()}"',
-        f'commit = "{commit or source_commit()}"',
+        f"generator = {quoted(GENERATOR)}",
+        f"kit = {quoted(kit)}",
+        f"fingerprint = {quoted(fingerprint)}",
+        f"commit = {quoted(commit)}",
         f"copies = {copies}",
         f"transistors_per_run = {TRANSISTORS_PER_RUN}",
         f"loop_gain_v_per_a = {LOOP_GAIN:g}",
-        "seed_sets = [" + ", ".join(f'"{seed_set}"' for seed_set in SEED_SETS) + "]",
+        "seed_sets = [" + ", ".join(quoted(seed_set) for seed_set in SEED_SETS) + "]",
         "seed_bases = [" + ", ".join(str(base) for base in SEED_SETS.values()) + "]",
     ]
 
@@ -554,44 +626,30 @@ def file_text(pairs, figures, run_figures, kit, fingerprint, settings, source, c
         lines += [
             "",
             "[[pair]]",
-            f'name = "{pair.name}"',
-            f'corner = "{pair.corner}"',
-            f'library = "{library}"',
+            f"name = {quoted(pair.name)}",
+            f"corner = {quoted(pair.corner)}",
+            f"library = {quoted(library)}",
             f"temp = {number(temp)}",
-            f'device = "{pair.device}"',
+            f"device = {quoted(pair.device)}",
             f"width_um = {pair.width_um!r}",
             f"length_um = {pair.length_um!r}",
             f"fingers_a = {pair.fingers_a}",
             f"fingers_b = {pair.fingers_b}",
         ]
         lines += [f"{key} = {getattr(pair, key)!r}" for key in VOLTAGE_KEYS]
-        lines += [f"{seed_set} = " + inline(figure_fields(figures[(pair.key, seed_set)])) for seed_set in SEED_SETS]
+        lines += [f"{seed_set} = " + inline(figure_fields(pooled(records, pair, seed_set))) for seed_set in SEED_SETS]
 
     # Runs
-    lines += ["", "# Runs, with the sigma, mean and worst nulling residual of each block", "[monte_carlo]", "runs = ["]
-    for run, found in run_figures:
-        lines.append("  " + inline([
-            ("seed_set", f'"{run.seed_set}"'),
-            ("seed", run.seed),
-            ("pair", f'"{run.pair.name}"'),
-            ("corner", f'"{run.pair.corner}"'),
-            ("block", run.block),
-            ("count", run.count),
-            ("sigma_mv", number(1e3 * found.sigma_v)),
-            ("mean_mv", number(1e3 * found.mean_v)),
-            ("residual_uv", number(1e6 * found.residual_v)),
-        ]) + ",")
+    lines += [
+        "",
+        "# Runs, with the sigma, mean and worst nulling residual of each block in volts and in full,",
+        "# and the sha256 of its deck, whose model library is named by its path under PDK_ROOT",
+        "[monte_carlo]",
+        "runs = [",
+    ]
+    lines += ["  " + inline(run_fields(record)) + "," for record in records]
     lines.append("]")
     return "\n".join(lines) + "\n"
-
-
-def write(path, text):
-    path = pathlib.Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    partial = path.with_suffix(".partial")
-    partial.write_text(text)
-    os.replace(partial, path)
-    print(f"offset: wrote {spice.relative(path)}", flush=True)
 
 
 def fail(path, message):
@@ -606,14 +664,12 @@ def load(path=DEFAULT_FILE):
     """Read the offset Monte Carlo file, check its form, and check that its figures follow from its runs."""
     path = pathlib.Path(path)
     try:
-        data = tomllib.loads(path.read_text())
-    except FileNotFoundError:
-        fail(path, "no offset Monte Carlo file")
-    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
-        fail(path, f"cannot read the offset Monte Carlo file ({error})")
-    if data.get("format") != FORMAT:
-        fail(path, f"format {data.get('format')!r}, this tool reads format {FORMAT}")
-    for key in ("generator", "kit", "fingerprint", "source_digest", "commit"):
+        data = data_file.read(path)
+    except data_file.DataFileError as error:
+        fail(path, "no offset Monte Carlo file" if error.missing else f"cannot read the offset Monte Carlo file ({error})")
+    if data.get("format") not in FORMATS:
+        fail(path, f"format {data.get('format')!r}, this tool reads formats {', '.join(map(str, FORMATS))}")
+    for key in ("generator", "kit", "fingerprint", "commit"):
         if not isinstance(data.get(key), str):
             fail(path, f"the file has no {key}")
     for key in ("copies", "transistors_per_run"):
@@ -655,28 +711,39 @@ def load(path=DEFAULT_FILE):
 
     # Runs
     by_key = {pair.key: pair for pair in pairs}
-    run_list = []
+    records, seen = [], set()
+    keys = RUN_KEYS if data["format"] == FORMAT else FORMAT_2_RUN_KEYS
     for entry in monte_carlo["runs"]:
-        if not isinstance(entry, dict) or not all(key in entry for key in RUN_KEYS):
-            fail(path, f"a run of the run list lacks one of {', '.join(RUN_KEYS)}: {entry}")
+        if not isinstance(entry, dict) or not all(key in entry for key in keys):
+            fail(path, f"a run of the run list lacks one of {', '.join(keys)}: {entry}")
         key = (entry["pair"], entry["corner"])
         if key not in by_key:
             fail(path, f"the run list names pair {entry['pair']} at corner {entry['corner']}, which the file does not hold")
         if entry["seed_set"] not in names or not all(is_count(entry[item]) for item in ("seed", "block", "count")):
             fail(path, f"a run of the run list has a garbled seed set, seed, block or count: {entry}")
-        if not all(is_number(entry[item]) for item in ("sigma_mv", "mean_mv", "residual_uv")):
+        if not all(is_number(entry[item]) for item in keys[6:9]):
             fail(path, f"a run of the run list has no figures: {entry}")
-        found = Figure(entry["count"], 1e-3 * entry["sigma_mv"], 1e-3 * entry["mean_mv"], 1e-6 * entry["residual_uv"])
-        run_list.append((Run(entry["seed_set"], entry["seed"], by_key[key], entry["block"], entry["count"]), found))
+        digest = entry.get("deck_sha256")
+        if data["format"] == FORMAT and not (isinstance(digest, str) and DIGEST.match(digest)):
+            fail(path, f"a run of the run list has no deck_sha256 of 64 hex digits: {entry}")
+        run = Run(entry["seed_set"], entry["seed"], by_key[key], entry["block"], entry["count"])
+        if run.key in seen:
+            fail(path, f"the run list holds {run.label} twice")
+        seen.add(run.key)
+        if data["format"] == FORMAT:
+            found = Figure(entry["count"], float(entry["sigma_v"]), float(entry["mean_v"]), float(entry["residual_v"]))
+        else:
+            found = Figure(entry["count"], 1e-3 * entry["sigma_mv"], 1e-3 * entry["mean_mv"], 1e-6 * entry["residual_uv"])
+        records.append(Record(run, found, digest if data["format"] == FORMAT else None))
 
-    # Recompute each pair's figures from its blocks
+    # Pool each pair's figures from its blocks
     for pair in pairs:
         for seed_set in names:
-            parts = [found for run, found in run_list if run.pair.key == pair.key and run.seed_set == seed_set]
             where = f"pair {pair.label} seed set {seed_set}"
-            if not parts:
+            try:
+                expected = pooled(records, pair, seed_set)
+            except OffsetError:
                 fail(path, f"the run list has no blocks of {where}")
-            expected = combine(parts)
             table = figures[(pair.key, seed_set)]
             if table["copies"] != expected.count:
                 fail(path, f"{where} has {table['copies']} copies, but its blocks hold {expected.count}")
@@ -692,9 +759,9 @@ def load(path=DEFAULT_FILE):
             figures[(pair.key, seed_set)] = Figure(expected.count, 1e-3 * table["sigma_mv"], 1e-3 * table["mean_mv"], 1e-6 * table["residual_uv"])
     return MonteCarlo(
         path=path,
+        format=data["format"],
         kit=data["kit"],
         fingerprint=data["fingerprint"],
-        digest=data["source_digest"],
         commit=data["commit"],
         copies=data["copies"],
         transistors_per_run=data["transistors_per_run"],
@@ -703,58 +770,94 @@ def load(path=DEFAULT_FILE):
         pairs=pairs,
         corners=corners,
         figures=figures,
-        runs=run_list,
+        runs=records,
     )
 
 
-def stale(data, message):
-    raise OffsetError(f"{spice.relative(data.path)} is not current: {message}, run {COMMAND}")
+# Currency
 
-
-def check_current(data, pairs, models, kit=spice.KIT):
-    """Fail unless the file was made from the installed models, these pairs and operating points, and this tool's plan."""
+def file_reason(data, fingerprint, kit, copies):
+    """Return why every block of the file is stale, or an empty string."""
     if data.kit != kit:
-        stale(data, f"it holds kit {data.kit}, not {kit}")
-    if data.fingerprint != spice.model_fingerprint(models):
-        stale(data, f"it was made from other model files than {models}")
-    if data.digest != source_digest():
-        stale(data, f"it was made with another deck template or generator than {spice.relative(DECK)} and {spice.relative(SOURCES[1])}")
+        return f"the file holds kit {data.kit}, not {kit}"
+    if data.fingerprint != fingerprint:
+        return "the file was made from other model files"
     settings = {
-        "copies": (data.copies, COPIES),
+        "copies": (data.copies, copies),
         "transistors_per_run": (data.transistors_per_run, TRANSISTORS_PER_RUN),
         "loop_gain_v_per_a": (data.loop_gain, LOOP_GAIN),
         "seed sets": (data.seed_sets, SEED_SETS),
     }
     for key, (found, expected) in settings.items():
         if found != expected:
-            stale(data, f"it has {key} {found!r}, but the tool now uses {expected!r}")
+            return f"the file has {key} {found!r}, but the tool now uses {expected!r}"
+    return ""
 
-    # Pairs
-    held = {pair.key: pair for pair in data.pairs}
-    wanted = {pair.key: pair for pair in pairs}
-    for key in wanted.keys() - held.keys():
-        stale(data, f"it has no pair {key[0]} at corner {key[1]}")
-    for key in held.keys() - wanted.keys():
-        stale(data, f"it holds pair {key[0]} at corner {key[1]}, which the pair file no longer lists")
+
+def pair_reason(found, pair, recorded, setting):
+    """Return why the blocks of a pair at a corner are stale, or an empty string."""
+    if found is None:
+        return "the file does not hold this pair at this corner"
+    for item in GEOMETRY_KEYS:
+        if getattr(found, item) != getattr(pair, item):
+            return f"{item} {getattr(found, item)!r} in the file, {getattr(pair, item)!r} now"
+    for item in VOLTAGE_KEYS:
+        if abs(getattr(found, item) - getattr(pair, item)) > VOLTAGE_TOLERANCE:
+            return f"{item} {getattr(found, item):.6g} V in the file, {getattr(pair, item):.6g} V now"
+    if recorded != setting:
+        return f"library and temp {recorded} in the file, {setting} now"
+    return ""
+
+
+def run_reason(run, record, settings, kit):
+    """Return why one block is stale, or an empty string."""
+    if record is None:
+        return "not in the file"
+    if (record.run.seed, record.run.count) != (run.seed, run.count):
+        return f"seed {record.run.seed} and {record.run.count} copies in the file, seed {run.seed} and {run.count} copies now"
+    if record.deck_sha256 is None:
+        return f"no digest of its deck in a format {min(FORMATS)} file"
+    if record.deck_sha256 != deck_digest(run, settings, kit):
+        return "its deck renders to another digest now"
+    return ""
+
+
+def survey(data, pairs, fingerprint, kit=spice.KIT, copies=COPIES):
+    """Return every planned run of the pairs against the file, None for a missing file.
+
+    A pair whose recorded geometry is the same and whose recorded voltages lie
+    within VOLTAGE_TOLERANCE keeps its recorded operating point, so that a block
+    rerun for another reason matches the blocks kept beside it.
+    """
     settings = corner_settings([pair.corner for pair in pairs])
-    for key, pair in wanted.items():
-        found = held[key]
-        for item in GEOMETRY_KEYS:
-            if getattr(found, item) != getattr(pair, item):
-                stale(data, f"pair {pair.label} has {item} {getattr(found, item)!r}, but now {getattr(pair, item)!r}")
-        for item in VOLTAGE_KEYS:
-            if abs(getattr(found, item) - getattr(pair, item)) > VOLTAGE_TOLERANCE:
-                stale(data, f"pair {pair.label} has {item} {getattr(found, item):.6g} V, but now {getattr(pair, item):.6g} V")
-        if data.corners[key] != settings[pair.corner]:
-            stale(data, f"pair {pair.label} ran with library and temp {data.corners[key]}, but the corner now gives {settings[pair.corner]}")
+    general = file_reason(data, fingerprint, kit, copies) if data else ""
+    held = {pair.key: pair for pair in data.pairs} if data else {}
+    reasons, wanted = {}, []
+    for pair in pairs:
+        found = held.get(pair.key)
+        recorded = data.corners.get(pair.key) if data else None
+        reasons[pair.key] = general or (pair_reason(found, pair, recorded, settings[pair.corner]) if data else "")
+        wanted.append(found if found is not None and not reasons[pair.key] else pair)
+    records = {record.run.key: record for record in data.runs} if data else {}
+    found_blocks = []
+    for run in plan(wanted, copies):
+        record = records.pop(run.key, None)
+        reason = reasons[run.pair.key] or run_reason(run, record, settings, kit)
+        found_blocks.append(Block(run, record, reason))
+    return Survey(wanted, found_blocks, list(records.values()))
 
-    # Seeds and copy counts
-    planned = plan(pairs, COPIES)
-    if len(planned) != len(data.runs):
-        stale(data, f"it lists {len(data.runs)} runs, but the tool now plans {len(planned)}")
-    for (run, _), expected in zip(data.runs, planned):
-        if run.listing() != expected.listing():
-            stale(data, f"it lists run {run.listing()}, but the tool now plans {expected.listing()}")
+
+def check_current(data, pairs, models, kit=spice.KIT, copies=COPIES):
+    """Fail unless every block of the file is current, naming the stale ones, and return the survey."""
+    found = survey(data, pairs, spice.model_fingerprint(models), kit, copies)
+    if not found.current:
+        count = len(found.stale) + len(found.dropped)
+        lines = "\n".join(f"  {line}" for line in found.named())
+        raise OffsetError(
+            f"{spice.relative(data.path)} is not current: {count} of {len(found.blocks) + len(found.dropped)} blocks are stale,"
+            f" run {COMMAND}\n{lines}"
+        )
+    return found
 
 
 # Comparison
@@ -804,25 +907,102 @@ def passed(verdicts, failures):
 
 # Generator and rerun
 
-def generate(pairs, source, out_file=DEFAULT_FILE, folder=DEFAULT_FOLDER, copies=COPIES, workers=None, tables=None, environ=None, kit=spice.KIT):
-    """Run every block of both seed sets and write the offset Monte Carlo file."""
+def generator_commit(allow_changes=False, inputs=DECK_INPUTS):
+    """Return the commit that the generator runs from, or fail where the files that make the decks have uncommitted changes."""
+    try:
+        head, changed = data_file.commit(inputs)
+    except data_file.DataFileError as error:
+        raise OffsetError(str(error)) from error
+    if not changed:
+        return head
+    if not allow_changes:
+        raise OffsetError(
+            f"the files that make the decks differ from commit {head}: {', '.join(changed)}."
+            " Commit them first, so that the file's commit names the code that made it"
+        )
+    return f"{head} with uncommitted changes to {', '.join(changed)}"
+
+
+def earlier(path):
+    """Return the file that a run starts from, None where there is none yet."""
+    try:
+        return load(path)
+    except OffsetError as error:
+        if not pathlib.Path(path).exists():
+            return None
+        raise OffsetError(f"{error}. Move the file aside to run every block") from error
+
+
+def spans(numbers):
+    """Return block numbers as runs of consecutive numbers, such as 1 to 4, 7."""
+    parts, start = [], None
+    for index, value in enumerate(numbers):
+        if start is None:
+            start = value
+        if index + 1 == len(numbers) or numbers[index + 1] != value + 1:
+            parts.append(str(start) if start == value else f"{start} to {value}")
+            start = None
+    return ", ".join(parts)
+
+
+def report(found):
+    """Print which blocks of each pair, corner and seed set run again and which the file keeps."""
+    groups = {}
+    for block in found.blocks:
+        groups.setdefault((block.run.seed_set, block.run.pair.label), []).append(block)
+    for (seed_set, label), members in groups.items():
+        kept = [block.run.block for block in members if block.kept]
+        stale = [block for block in members if not block.kept]
+        if kept:
+            print(f"offset: keep {label}, {seed_set} set, blocks {spans(kept)}", flush=True)
+        if stale:
+            print(f"offset: rerun {label}, {seed_set} set, blocks {spans([block.run.block for block in stale])}: {stale[0].reason}", flush=True)
+    for record in found.dropped:
+        print(f"offset: drop {record.run.label}, which the plan no longer holds", flush=True)
+    print(f"offset: {len(found.stale)} blocks to run, {len(found.kept)} kept, {len(found.dropped)} dropped", flush=True)
+
+
+def generate(
+    pairs, source, out_file=DEFAULT_FILE, folder=DEFAULT_FOLDER, copies=COPIES, workers=None, tables=None,
+    environ=None, kit=spice.KIT, commit=None, allow_changes=False,
+):
+    """Run the stale and missing blocks of both seed sets, keep the current ones, and write the offset Monte Carlo file."""
     try:
         models = spice.models_path(environ, kit)
     except spice.SpiceError as error:
         raise OffsetError(str(error)) from error
-    tables = tables or tables_for(kit, environ)
-    settings = corner_settings([pair.corner for pair in pairs])
-    run_list = plan(pairs, copies)
-    print(f"offset: {len(pairs)} pairs, {copies} copies each in both seed sets", flush=True)
-    run_figures, figures = run_blocks(run_list, models, settings, pathlib.Path(folder) / "runs", tables, workers, environ)
-    text = file_text(pairs, figures, run_figures, kit, spice.model_fingerprint(models), settings, source, copies)
-    write(out_file, text)
+    commit = commit or generator_commit(allow_changes)
+    fingerprint = spice.model_fingerprint(models)
+    data = earlier(out_file)
+    if data is None:
+        print(f"offset: no {spice.relative(out_file)} yet, every block runs", flush=True)
+    found = survey(data, pairs, fingerprint, kit, copies)
+    print(f"offset: {len(pairs)} pairs, {copies} copies each in both seed sets, {len(found.blocks)} blocks", flush=True)
+    if found.current:
+        print(f"offset: all {len(found.blocks)} blocks of {spice.relative(out_file)} are current, nothing runs and the file stays as it is", flush=True)
+        return data
+    report(found)
+
+    # Run the stale blocks
+    settings = corner_settings([pair.corner for pair in found.pairs])
+    stale = [block.run for block in found.stale]
+    fresh = {}
+    if stale:
+        tables = tables or tables_for(kit, environ)
+        fresh = dict(zip((run.key for run in stale), run_blocks(stale, models, settings, pathlib.Path(folder) / "runs", tables, workers, environ)))
+
+    # Write the kept and fresh blocks in the order of the plan
+    records = [
+        block.record if block.kept else Record(block.run, fresh[block.run.key], deck_digest(block.run, settings, kit))
+        for block in found.blocks
+    ]
+    data_file.write(out_file, file_text(found.pairs, records, kit, fingerprint, settings, source, copies, commit), "offset")
     return load(out_file)
 
 
 def rerun(data, index, folder, tables, environ=None, kit=spice.KIT):
     """Run one block of the file again under its seed and return its figure."""
-    run, _ = data.runs[index]
+    run = data.runs[index].run
     try:
         models = spice.models_path(environ, kit)
     except spice.SpiceError as error:
@@ -889,6 +1069,7 @@ def main(argv=None):
     generator.add_argument("--folder", default=str(DEFAULT_FOLDER), help="folder of the run folders")
     generator.add_argument("--copies", type=int, default=COPIES, help="copies of each pair in each seed set")
     generator.add_argument("--workers", type=int, default=None, help="ngspice runs side by side")
+    generator.add_argument("--allow-uncommitted", action="store_true", help="run although the files that make the decks have uncommitted changes, and say so in the file's commit")
     comparison = commands.add_parser("compare", help="compare the tool's offset sigma with the offset Monte Carlo file")
     comparison.add_argument("--pairs", required=True, help="pair file, TOML or JSON")
     comparison.add_argument("--file", default=str(DEFAULT_FILE), help="offset Monte Carlo file to read")
@@ -897,7 +1078,10 @@ def main(argv=None):
     try:
         if arguments.command == "generate":
             pairs = read_pairs(arguments.pairs)
-            data = generate(pairs, spice.relative(arguments.pairs), arguments.out, arguments.folder, arguments.copies, arguments.workers)
+            data = generate(
+                pairs, spice.relative(arguments.pairs), arguments.out, arguments.folder, arguments.copies, arguments.workers,
+                allow_changes=arguments.allow_uncommitted,
+            )
             models = spice.models_path()
             compare(pairs, data, tables_for(), mismatch_for(models))
             return 0

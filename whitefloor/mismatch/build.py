@@ -2,13 +2,13 @@
 
 import argparse
 import collections
-import os
 import pathlib
 import sys
 
 import numpy as np
 
 from whitefloor import spice
+from whitefloor.data_file import inline, number, numbers, write
 from whitefloor import corners as corner_file
 from whitefloor.mismatch import constants, extract, runs
 from whitefloor.mismatch.errors import MismatchError
@@ -118,18 +118,6 @@ def summarise(gathered, unit):
 
 
 # File
-
-def number(value):
-    return f"{value:.6g}"
-
-
-def numbers(values):
-    return "[" + ", ".join(number(value) for value in values) + "]"
-
-
-def inline(fields):
-    return "{ " + ", ".join(f"{key} = {value}" for key, value in fields) + " }"
-
 
 def file_text(summary, run_figures, kit, fingerprint, corner):
     """Return the text of data/mismatch.toml."""
@@ -266,13 +254,8 @@ def build(out_file=constants.DEFAULT_FILE, folder=DEFAULT_FOLDER, kit=spice.KIT,
     gathered = run_and_gather(run_list, corner, models, unit, pathlib.Path(folder) / "runs", workers, environ)
     summary = summarise(gathered, unit)
     text = file_text(summary, gathered.run_figures, kit, spice.model_fingerprint(models), corner)
-    out_file = pathlib.Path(out_file)
-    out_file.parent.mkdir(parents=True, exist_ok=True)
-    partial = out_file.with_suffix(".partial")
-    partial.write_text(text)
-    os.replace(partial, out_file)
-    print(f"mismatch: wrote {spice.relative(out_file)}", flush=True)
-    return out_file, Kit(models)
+    write(out_file, text, "mismatch")
+    return pathlib.Path(out_file), Kit(models)
 
 
 def main(argv=None):

@@ -4,9 +4,8 @@ import bisect
 import dataclasses
 import math
 import pathlib
-import tomllib
 
-from whitefloor import spice
+from whitefloor import data_file, spice
 from whitefloor import corners as corner_file
 from whitefloor.mismatch import extract, runs
 from whitefloor.mismatch.errors import MismatchError
@@ -79,20 +78,16 @@ def fail(path, message):
     raise MismatchError(f"{spice.relative(path)}: {message}")
 
 
-def is_number(value):
-    return not isinstance(value, bool) and isinstance(value, (int, float)) and math.isfinite(value)
-
-
 def numbers(path, table, keys, where, lists=(), length=0):
     """Check that a table holds every key as a finite number, and every list key as that many numbers."""
     if not isinstance(table, dict):
         fail(path, f"{where} is not a table")
     for key in keys:
-        if not is_number(table.get(key)):
+        if not data_file.is_number(table.get(key)):
             fail(path, f"{where} has no number {key}")
     for key in lists:
         values = table.get(key)
-        if not isinstance(values, list) or len(values) != length or not all(is_number(value) for value in values):
+        if not isinstance(values, list) or len(values) != length or not all(data_file.is_number(value) for value in values):
             fail(path, f"{where} has no list of {length} numbers {key}")
 
 
@@ -104,11 +99,9 @@ def load(path=DEFAULT_FILE):
     """Read the mismatch file, check its form, and check that its figures follow from each other."""
     path = pathlib.Path(path)
     try:
-        data = tomllib.loads(path.read_text())
-    except FileNotFoundError:
-        fail(path, "no mismatch file, run make mismatch")
-    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
-        fail(path, f"cannot read the mismatch file: {error}")
+        data = data_file.read(path)
+    except data_file.DataFileError as error:
+        fail(path, "no mismatch file, run make mismatch" if error.missing else f"cannot read the mismatch file: {error}")
     if data.get("format") != FORMAT:
         fail(path, f"format {data.get('format')!r}, this tool reads format {FORMAT}")
     for key in ("generator", "kit", "fingerprint", "corner", "library"):
@@ -116,7 +109,7 @@ def load(path=DEFAULT_FILE):
             fail(path, f"no {key}")
     numbers(path, data, ("temp", "drain_v"), "the file", ("window_gm_id",), 2)
     targets = data.get("offset_gm_id")
-    if not isinstance(targets, list) or len(targets) < 2 or not all(is_number(value) for value in targets):
+    if not isinstance(targets, list) or len(targets) < 2 or not all(data_file.is_number(value) for value in targets):
         fail(path, "the file has no list of numbers offset_gm_id")
     seed_sets = data.get("seed_sets")
     if not isinstance(seed_sets, list) or len(seed_sets) != 2 or not all(isinstance(name, str) for name in seed_sets):
