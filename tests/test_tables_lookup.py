@@ -244,8 +244,12 @@ def test_noise_on_a_node_ignores_a_neighbour_without_weight(folder, kit):
     """At VSB 0 V the node at 1 V puts the overdrive off the subgrid, but it carries no weight."""
     noise = tables(folder, kit).noise(DEVICE, "tt", 1.0, 5.0, 1.0, 0.55, 0.0)
     assert float(noise.gamma) == pytest.approx(0.8)
-    with pytest.raises(TableError, match="node's threshold 1.15 V is outside the grid"):
-        tables(folder, kit).noise(DEVICE, "tt", 1.0, 5.0, 1.0, 0.55, 0.5)
+
+
+def test_noise_near_the_top_of_the_gate_drive_holds_the_node_on_the_grid(folder, kit):
+    """At VSB 0.5 V the node at 1 V would ask for VGS 1.15 V, and is read at the top row of 1 V instead."""
+    noise = tables(folder, kit).noise(DEVICE, "tt", 1.0, 5.0, 1.0, 0.55, 0.5)
+    assert float(noise.gamma) == pytest.approx(0.8)
 
 
 def test_noise_below_the_current_floor_fails(tmp_path, kit):
@@ -271,8 +275,19 @@ def test_noise_next_to_a_point_without_model_noise_fails(tmp_path, kit):
     gamma = np.full((2, 1, 2, 2, 2), 0.8)
     gamma[0, 0, 1, 1, 1] = np.nan
     build.save_table(build.table_path(tmp_path, DEVICE, "tt"), **table_arrays(noise_valid=valid, gamma=gamma))
-    with pytest.raises(TableError, match="the model gives no noise next to VGS 0.75 V"):
+    with pytest.raises(TableError, match="VGS 0.75 V, .* the kit's noise model gives no number at its subgrid node at VGS 1 V, VDS 1 V, VSB 1 V"):
         tables(tmp_path, kit).noise(DEVICE, "tt", 1.0, 5.0, 0.75, 0.55, 0.5)
+
+
+def test_noise_next_to_a_node_below_the_current_floor_names_it(tmp_path, kit):
+    current = table_arrays()["id"].copy()
+    current[0, 0, 1, :, :] = 0.9e-9
+    valid = np.ones((2, 1, 2, 2, 2), dtype=bool)
+    valid[0, 0, 0, :, :] = False
+    build.save_table(build.table_path(tmp_path, DEVICE, "tt"), **table_arrays(id=current, noise_valid=valid))
+    with pytest.raises(TableError, match="its subgrid node at VGS 0.5 V, VDS 0.1 V, VSB 0 V carries 9e-10 A, below the noise current floor"):
+        tables(tmp_path, kit).noise(DEVICE, "tt", 1.0, 5.0, 0.75, 0.55, 0.5)
+
 
 
 # Damaged files
@@ -441,6 +456,25 @@ def test_summary_ranges_and_gaps(tmp_path, kit):
     assert summary.exponent_range == pytest.approx((0.85, 1.02))
     assert summary.threshold_range == pytest.approx((0.65, 0.81))
     assert (summary.noise_kept_out, summary.noise_points) == (1, 16)
+    assert (summary.kit_gaps, summary.conducting) == (1, 16)
+    assert summary.gap_vgs == (1.0, 1.0) and summary.gap_vds == (1.0, 1.0)
+
+
+@pytest.mark.parametrize("first, second", [(0, 1), (1, 0)])
+def test_summary_spans_the_nodes_without_kit_noise_in_either_order(tmp_path, kit, first, second):
+    """Two gaps at opposite corners of the subgrid, the lower one in either length, and one gap below the floor."""
+    valid = np.ones((2, 1, 2, 2, 2), dtype=bool)
+    valid[first, 0, 0, 1, 0] = False
+    valid[second, 0, 1, 0, 1] = False
+    current = table_arrays()["id"].copy()
+    current[second, 0, 1, 1, 0] = 0.5e-9
+    valid[second, 0, 0, 0, 0] = False
+    build.save_table(build.table_path(tmp_path, DEVICE, "tt"), **table_arrays(noise_valid=valid, id=current))
+    summary = summarise(tables(tmp_path, kit).table(DEVICE, "tt"), SUMMARY_BIAS)
+    print(summary.line())
+    assert (summary.kit_gaps, summary.conducting, summary.noise_kept_out) == (2, 15, 3)
+    assert summary.gap_vgs == (0.5, 1.0) and summary.gap_vds == (0.1, 1.0)
+    assert "no kit noise at 2 of 15 conducting noise points (13.3%), VGS 0.5 V to 1 V, VDS 0.1 V to 1 V" in summary.line()
 
 
 def test_summary_at_a_bias_off_the_axis_fails(folder, kit):

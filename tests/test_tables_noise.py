@@ -64,14 +64,14 @@ def plan_gaps(tables, corner):
             if device == "nfet_03v3_nvt":
                 points.append(point_at(device, length, width, "full", FULL_DRIVE, vds, GAP_BODY_BIAS))
 
-    # Keep out the points that the tables refuse for want of model noise,
-    # because the second run cannot give them a density either.
+    # Keep out the points that the tables refuse beside a node where the
+    # kit's noise is not a number. The edge cases test that refusal.
     kept = []
     for point in points:
         try:
             tables.noise(point["device"], corner, point["length_um"], point["width_um"], point["vgs"], point["vds"], point["vsb"])
         except TableError as error:
-            if "gives no noise" not in str(error):
+            if "gives no number" not in str(error):
                 raise
             print(f"{corner} {point['device']} VGS {point['vgs']:.4f} VDS {point['vds']:.4f}: no model noise, not simulated")
             continue

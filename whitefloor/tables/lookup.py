@@ -198,6 +198,7 @@ class Table:
         exponent = self.data["flicker_exponent"][place]
         totals = {"conductance": 0.0, "gm": 0.0, "nf": 0.0, "exponent": 0.0}
         invalid = np.zeros(np.shape(overdrive), dtype=bool)
+        missing_node = np.full(np.shape(overdrive) + (3,), np.nan)
 
         # Blend the nodes' noise conductance and gm in value, and take gamma
         # as their ratio. The native device's channel noise at ff_cold and
@@ -211,14 +212,19 @@ class Table:
                 threshold = self.point(length_um, width_um, biases[0], drains[column], bodies[layer], allow_flagged=True).vth
 
                 # Place nodes without weight on the subgrid's first row, so
-                # that a node that adds nothing cannot refuse the point.
-                target = np.where(weight > 0, threshold + overdrive, gates[0])
+                # that a node that adds nothing cannot refuse the point. Hold
+                # a node whose threshold lies above the point's at the top
+                # row, because near full drive its shifted VGS would leave
+                # the grid, and the factors barely move there.
+                target = np.where(weight > 0, np.minimum(threshold + overdrive, gates[-1]), gates[0])
                 (i, s) = locate(gates, target, "VGS of the noise subgrid at the node's threshold", self)
                 node = {"conductance": 0.0, "gm": 0.0}
                 for a in (0, 1):
                     share = weight * (s if a else 1 - s)
                     row = np.minimum(i + a, len(gates) - 1)
-                    invalid |= ~valid[row, column, layer] & (share > 0)
+                    missing = ~valid[row, column, layer] & (share > 0) & ~invalid
+                    missing_node[missing] = np.stack(np.broadcast_arrays(gates[row], drains[column], bodies[layer]), axis=-1)[missing]
+                    invalid |= missing
                     node["conductance"] = node["conductance"] + (s if a else 1 - s) * conductance[row, column, layer]
                     node["gm"] = node["gm"] + (s if a else 1 - s) * transconductance[row, column, layer]
                     totals["nf"] = totals["nf"] + share * flicker[row, column, layer]
@@ -226,9 +232,21 @@ class Table:
                 totals["conductance"] = totals["conductance"] + weight * np.exp(node["conductance"])
                 totals["gm"] = totals["gm"] + weight * np.exp(node["gm"])
         if np.any(invalid):
-            where = first_point(biases, invalid)
-            raise TableError(f"{label}: the model gives no noise next to VGS {where[0]:.4g} V, VDS {where[1]:.4g} V, VSB {where[2]:.4g} V")
+            first = tuple(np.argwhere(invalid)[0]) if np.ndim(invalid) else ()
+            where = [float(bias[first]) for bias in biases]
+            node = [float(value) for value in missing_node[first]]
+            raise TableError(f"{label}: VGS {where[0]:.4g} V, VDS {where[1]:.4g} V, VSB {where[2]:.4g} V has no noise factor, because {self.missing_cause(place, node)}")
         return Noise(gamma=totals["conductance"] / totals["gm"], nf=np.exp(totals["nf"]), exponent=totals["exponent"])
+
+    def missing_cause(self, place, node):
+        """Say why a noise subgrid node of a finger carries no factor."""
+        gates, drains, bodies = self.noise_axes
+        index = (grid.index_on(gates, node[0]), grid.index_on(drains, node[1]), grid.index_on(bodies, node[2]))
+        position = f"VGS {node[0]:g} V, VDS {node[1]:g} V, VSB {node[2]:g} V"
+        current = grid.subgrid(self.data["id"][place], self.axes, self.noise_axes)[index]
+        if current < grid.NOISE_CURRENT_FLOOR:
+            return f"its subgrid node at {position} carries {current:.3g} A, below the noise current floor of {grid.NOISE_CURRENT_FLOOR:g} A"
+        return f"the kit's noise model gives no number at its subgrid node at {position}"
 
     def noise_gm(self):
         """Return gm at every noise subgrid point, read from the main grid."""

@@ -26,6 +26,10 @@ class Summary:
     threshold_range: tuple
     noise_kept_out: int
     noise_points: int
+    conducting: int
+    kit_gaps: int
+    gap_vgs: tuple
+    gap_vds: tuple
 
     def line(self):
         largest = "none" if self.flagged == 0 else f"the largest current among them {self.largest_flagged_current:.3g} A"
@@ -33,7 +37,16 @@ class Summary:
             f"{self.device} {self.corner}: {self.flagged} points flagged, {largest};"
             f" flicker exponent {self.exponent_range[0]:.3f} to {self.exponent_range[1]:.3f};"
             f" threshold {self.threshold_range[0]:.3f} V to {self.threshold_range[1]:.3f} V;"
-            f" {self.noise_kept_out} of {self.noise_points} noise points kept out"
+            f" {self.noise_kept_out} of {self.noise_points} noise points kept out;"
+            f" {self.gap_line()}"
+        )
+
+    def gap_line(self):
+        if self.kit_gaps == 0:
+            return f"kit noise at all {self.conducting} conducting noise points"
+        return (
+            f"no kit noise at {self.kit_gaps} of {self.conducting} conducting noise points ({self.kit_gaps / self.conducting:.1%}),"
+            f" VGS {self.gap_vgs[0]:g} V to {self.gap_vgs[1]:g} V, VDS {self.gap_vds[0]:g} V to {self.gap_vds[1]:g} V"
         )
 
 
@@ -53,6 +66,9 @@ def summarise(table, bias=THRESHOLD_BIAS):
     exponents = data["flicker_exponent"][valid]
     if exponents.size == 0:
         raise TableError(f"{table.source}: no noise point has a noise factor")
+    conducting = grid.subgrid(data["id"], table.axes, table.noise_axes) >= grid.NOISE_CURRENT_FLOOR
+    gaps = np.argwhere(conducting & ~valid)
+    gates, drains, _ = table.noise_axes
     vgs, vds, vsb = table.axes
     thresholds = data["vth"][:, :, index_of(vgs, bias["vgs"]), index_of(vds, bias["vds"]), index_of(vsb, bias["vsb"])]
     return Summary(
@@ -64,7 +80,18 @@ def summarise(table, bias=THRESHOLD_BIAS):
         threshold_range=(float(thresholds.min()), float(thresholds.max())),
         noise_kept_out=int(np.count_nonzero(~valid)),
         noise_points=int(valid.size),
+        conducting=int(np.count_nonzero(conducting)),
+        kit_gaps=len(gaps),
+        gap_vgs=span(gates, gaps[:, 2]),
+        gap_vds=span(drains, gaps[:, 3]),
     )
+
+
+def span(axis, indices):
+    """Return the lowest and highest axis value at the given indices, or NaN for none."""
+    if len(indices) == 0:
+        return (float("nan"), float("nan"))
+    return (float(axis[indices.min()]), float(axis[indices.max()]))
 
 
 def main(argv=None):
