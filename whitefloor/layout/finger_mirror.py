@@ -1,6 +1,5 @@
 """finger_mirror layout generator."""
 
-import argparse
 import sys
 
 from whitefloor import design as parameters
@@ -120,13 +119,7 @@ def build(design_path):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Generate the finger_mirror layout.")
-    parser.add_argument("design", help="parameter file of finger_mirror")
-    parser.add_argument("output", help="GDS file to write")
-    args = parser.parse_args(argv)
-    print(f"layout: reading {args.design}")
-    floorplan.write_cell(build(args.design), args.output, CELL)
-    return 0
+    return floorplan.main(CELL, build, "parameter file of finger_mirror", argv)
 
 
 if __name__ == "__main__":

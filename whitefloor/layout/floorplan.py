@@ -1,5 +1,7 @@
 """Placement and routing helpers for cell floorplans."""
 
+import argparse
+
 import numpy as np
 import laygo2
 from laygo2.object.physical import Pin, VirtualInstance
@@ -223,3 +225,16 @@ def write_cell(dsn, output, cell_name):
     print(f"layout: {cell_name} is {bbox.width() * layout.dbu:.1f} um x {bbox.height() * layout.dbu:.1f} um")
     print(f"layout: wrote {output}")
     return layout, cell
+
+
+# Command line
+
+def main(cell_name, build, design_help, argv=None):
+    """Read a cell's design file, build the cell and write its GDS."""
+    parser = argparse.ArgumentParser(description=f"Generate the {cell_name} layout.")
+    parser.add_argument("design", help=design_help)
+    parser.add_argument("output", help="GDS file to write")
+    args = parser.parse_args(argv)
+    print(f"layout: reading {args.design}")
+    write_cell(build(args.design), args.output, cell_name)
+    return 0

@@ -1,6 +1,5 @@
 """icfia_gm layout generator."""
 
-import argparse
 import sys
 
 from whitefloor import design as parameters
@@ -326,13 +325,7 @@ def build(design_path):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Generate the icfia_gm layout.")
-    parser.add_argument("design", help="design.json that the sizing tool wrote")
-    parser.add_argument("output", help="GDS file to write")
-    args = parser.parse_args(argv)
-    print(f"layout: reading {args.design}")
-    floorplan.write_cell(build(args.design), args.output, CELL)
-    return 0
+    return floorplan.main(CELL, build, "design.json that the sizing tool wrote", argv)
 
 
 if __name__ == "__main__":

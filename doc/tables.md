@@ -64,11 +64,33 @@ The VDS nodes lie at most 0.15 V apart up to 0.35 V and at most 0.2 V apart up t
 
 Each subgrid point lies on the main grid, so gm is a stored table value. The run reads each finger's noise parts from ngspice. gamma comes from the sum of all parts except the flicker part at 10 kHz. That sum holds the channel, the gate-current parts and the series and body resistances. Nf comes from the flicker part at 1 kHz, and EF from the flicker part at 100 Hz and 10 kHz. EF is 1.00 for the native device, 0.89 for nfet_g5v0d10v5 and 0.88 for pfet_g5v0d10v5 at every corner.
 
-gamma moves from weak to strong inversion within a few hundred millivolts of VGS, and a VSB step moves the threshold by a comparable amount. A noise lookup therefore follows the threshold. At each of the four subgrid nodes around the point's VDS and VSB, it reads the factors at the node's threshold plus the point's overdrive VGS - vth, and then blends the four nodes. Only nodes that carry weight are read, so a point on a node is never refused for a neighbour whose threshold shift would leave the grid. Along VGS the white noise is read as the noise conductance gamma gm, in its logarithm, and gm beside it. In triode gm falls with VDS while the noise conductance stays smooth, so gamma alone would interpolate badly there. Across the four nodes the noise conductance and gm are blended in value, and gamma is their ratio. The kit's channel noise of the native device at ff_cold and full drive rises from nothing near 0.9 V of VDS, roughly in proportion to VDS, and a blend of logarithms read it 34% low in the middle of a 0.3 V gap.
+gamma moves from weak to strong inversion within a few hundred millivolts of VGS, and a VSB step moves the threshold by a comparable amount. A noise lookup therefore follows the threshold. At each of the four subgrid nodes around the point's VDS and VSB, it reads the factors at the node's threshold plus the point's overdrive VGS - vth, and then blends the four nodes. Only nodes that carry weight are read, so a point on a node is never refused for a neighbour whose threshold shift would leave the grid. Near full drive a node whose threshold lies above the point's would ask for a VGS above 3.3 V, and that node is read at the top row of 3.3 V instead, where the factors barely move. Along VGS the white noise is read as the noise conductance gamma gm, in its logarithm, and gm beside it. In triode gm falls with VDS while the noise conductance stays smooth, so gamma alone would interpolate badly there. Across the four nodes the noise conductance and gm are blended in value, and gamma is their ratio. The kit's channel noise of the native device at ff_cold and full drive rises from nothing near 0.9 V of VDS, roughly in proportion to VDS, and a blend of logarithms read it 34% low in the middle of a 0.3 V gap.
 
 The factors are the model's own. In weak inversion the model's channel noise lies below shot noise, for example gamma 0.41 for a 5 x 4 um pfet_g5v0d10v5 finger at tt and gm/ID 18.3 /V, where shot noise gives 1.06 (design review finding T9). Sign-off uses the same model.
 
-Some subgrid points carry no noise factor, and lookups that touch them fail. At 0.5 V of VDS and high VGS, mostly on the native device, the kit's channel noise model returns a value that is not a number. Below 1 nA per finger, where gm is a leakage slope and gamma runs to absurd values, the factors are kept out as well. A noise lookup also fails wherever the DC lookup is flagged. The build prints how many points of each kind every table has.
+### Subgrid points without a noise factor
+
+Some subgrid points carry no noise factor, and a lookup that puts weight on one of them fails with a message that names the point and the cause. There are two causes.
+
+- Below 1 nA per finger, gm is a leakage slope and gamma runs to absurd values, so the factors are kept out.
+- In triode at high VGS, the kit's channel thermal noise (the part ngspice names `id`) is not a number, while the flicker, gate and resistance parts stay finite. A direct .noise a little further up in VDS gives a finite channel noise that rises from nothing, roughly in proportion to VDS. For example, a 2 x 0.5 um native finger at ff_cold, VGS 3.3 V and VSB 2.5 V has no channel noise at 0.75 V and 0.8 V of VDS, and 3.0 pA/rtHz at 0.85 V rising to 6.2 pA/rtHz at 1.0 V. The lookup refuses a point between such a node and the next, because no blend of the two follows that rise.
+
+A noise lookup also fails wherever the DC lookup is flagged. The build prints how many points of each kind every table has. `build/venv/bin/python -m whitefloor.tables.summary` counts the conducting subgrid points (1 nA or more) without kit noise and gives the span of VGS and VDS that they cover. Every such point lies at VDS of 1.0 V or less. Its run at 921c89a, on tables whose grid and deck are those of that commit, gave the counts below. The pfet_g5v0d10v5 has kit noise at every conducting point at every corner, and each span of VSB is the whole axis except at ss_hot for nfet_g5v0d10v5, which stops at 2.0 V.
+
+| Device | Corner | Points without kit noise | Share of conducting points | VGS | VDS |
+| --- | --- | --- | --- | --- | --- |
+| nfet_g5v0d10v5 | tt | 714 | 1.1% | 2.4 V to 3.3 V | 0.1 V to 0.6 V |
+| nfet_g5v0d10v5 | ss_hot | 109 | 0.2% | 2.8 V to 3.3 V | 0.1 V to 0.35 V |
+| nfet_g5v0d10v5 | ff_cold | 2095 | 3.5% | 1.95 V to 3.3 V | 0.1 V to 0.7 V |
+| nfet_g5v0d10v5 | sf | 1012 | 1.5% | 2.2 V to 3.3 V | 0.1 V to 0.7 V |
+| nfet_g5v0d10v5 | fs | 461 | 0.7% | 2.5 V to 3.3 V | 0.1 V to 0.6 V |
+| nfet_03v3_nvt | tt | 3837 | 9.9% | 1.0 V to 3.3 V | 0.1 V to 0.8 V |
+| nfet_03v3_nvt | ss_hot | 1824 | 4.6% | 1.45 V to 3.3 V | 0.1 V to 0.8 V |
+| nfet_03v3_nvt | ff_cold | 6667 | 17.7% | 0.6 V to 3.3 V | 0.1 V to 1.0 V |
+| nfet_03v3_nvt | sf | 4478 | 11.3% | 0.85 V to 3.3 V | 0.1 V to 0.8 V |
+| nfet_03v3_nvt | fs | 3241 | 8.6% | 1.15 V to 3.3 V | 0.1 V to 0.8 V |
+
+A switch that conducts near VDS = 0 lies below the subgrid's first VDS point of 0.1 V, so its noise does not come from these factors at all. The noise bench gives such a switch the thermal noise 4kT x gds of its own operating point.
 
 ## Flagged points
 
@@ -101,7 +123,8 @@ The biases may be numpy arrays, which are looked up together. Every request that
 | a table built with another grid, other model files or another corner definition | table was built with ... (run make tables) |
 | a point next to a flagged grid point | `UnphysicalPoint`, the model's gm/ID exceeds 1/UT |
 | noise below 1 nA per finger | below the noise current floor |
-| noise next to a subgrid point without a factor | the model gives no noise |
+| noise next to a subgrid point without kit noise | ... has no noise factor, because the kit's noise model gives no number at its subgrid node at ... |
+| noise next to a subgrid point below 1 nA | ... has no noise factor, because its subgrid node at ... carries ... A, below the noise current floor |
 
 ## Building
 
@@ -152,5 +175,14 @@ Two tests compare stored figures with a second kind of simulation. Their results
 | --- | --- | --- | --- | --- |
 | tests/test_tables_noise.py | drain noise from the noise factors against a .noise run with each drain behind a noiseless 1 ohm resistor, 10 Hz to 100 MHz | 216 per corner off the subgrid, and 102 to 111 per corner inside the VDS gaps | 5% where white noise dominates, 10% where flicker does | 2.94% and 8.00% off the subgrid, 4.60% and 5.30% inside the gaps |
 | tests/test_tables_caps.py | cgg and cgd against the gate current of an .ac run at 1 MHz, with the gate and then the drain driven | 30 per corner | 5% of cgg | 0.66% for cgg, 0.03% of cgg for cgd |
+
+Two more tests hold the edges of the grid, with their points committed in tests/cases. Their results are from `build/venv/bin/python -m pytest tests/test_tables_pin_current.py tests/test_tables_noise_edges.py -s` at 921c89a.
+
+| Test | Points | Result |
+| --- | --- | --- |
+| tests/test_tables_pin_current.py | five fingers of all three devices at fs and ff_cold with VDS from 2.1 mV to 3.5 mV, below the first VDS step, and the same five at VDS = 0 | the pin current within 1.12% of a direct operating point, and at VDS = 0 the junction leakage exactly, with zero channel current |
+| tests/test_tables_noise_edges.py | two fingers near VGS = 3.3 V whose neighbouring nodes would need a VGS above the grid, and three native fingers at ff_cold inside the VDS gap above a node without kit noise | the first two within 0.46% of a direct .noise from 10 Hz to 100 MHz, the three native fingers refused with the node named, although a direct .noise gives them finite noise |
+
+The drain pin current is blended in value, like the channel current, wherever the channel current is zero at a corner of the grid cell. At VDS = 0 the pin carries a few pA of junction leakage, and a blend of logarithms between that and the current one VDS step up read the pin current 99.8% to 99.99% low below the first step.
 
 The first set of noise points is six fingers at the six VSB values of R4, in weak, moderate and strong inversion, at 0.3 V and 1.55 V of VDS. The second set puts a point in the middle of every VDS gap of the subgrid, for a 20 x 4 um finger of each 5 V device and a 2 x 0.9 um native finger at VSB 1.782 V, in moderate and strong inversion and, for the native finger, at VGS 3.265 V. Points where the kit gives no channel noise are left out of the second set, and no point was refused by the lookup.
