@@ -91,3 +91,43 @@ def test_netlist_that_is_not_the_sized_design_fails(tmp_path, capsys):
     message = capsys.readouterr().err
     print(message)
     assert "is not the netlist that" in message
+
+
+# Offset file in make agreement
+
+class Loaded:
+    """A loaded offset file of one block."""
+
+    def __init__(self, sigma_v):
+        pair = offset.Pair("pair", DEVICE, 5.0, 1.0, 2, 2, "tt", 1.0, 1.65, 1.65, 0.0, 0.0)
+        self.runs = [offset.Record(offset.Run("second", 72001, pair, 1, 100), offset.Figure(100, sigma_v, 0.0, 1e-7), "0" * 64)]
+
+
+@pytest.mark.parametrize("ratio, passes", [(1 + 0.99 * offset.ROUNDING, True), (1 + 1.01 * offset.ROUNDING, False), (1 - 1.01 * offset.ROUNDING, False)])
+def test_spot_check_of_the_last_block_at_its_rounding(monkeypatch, ratio, passes):
+    monkeypatch.setattr(offset, "load", lambda path: Loaded(1e-3))
+    monkeypatch.setattr(offset, "rerun", lambda data, index, folder, tables: offset.Figure(100, ratio * 1e-3, 0.0, 1e-7))
+    message = check.spot_check(pathlib.Path("offset.toml"), pathlib.Path("rerun"), None)
+    print(message)
+    assert (message is None) is passes
+
+
+def test_stale_offset_file_fails_the_whole_check_naming_its_block(tmp_path, capsys):
+    root = pathlib.Path(__file__).resolve().parent.parent
+    text = offset.DEFAULT_FILE.read_text()
+    start = text.index('deck_sha256 = "') + len('deck_sha256 = "')
+    stale = tmp_path / "offset.toml"
+    stale.write_text(text[:start] + "0" * 64 + text[start + 64:])
+    arguments = [
+        "--design", str(root / "build" / "icfia" / "design.json"),
+        "--netlist", str(root / "build" / "netlist" / "icfia_gm.spice"),
+        "--out", str(tmp_path / "out"),
+        "--offset-file", str(stale),
+        "--workers", "2",
+    ]
+    assert check.main(arguments) == 1
+    output = capsys.readouterr().out
+    print(output[-1500:])
+    assert "blocks are stale, run make offset-monte-carlo" in output
+    assert "  nmos_pair at tt, first set, block 1: its deck renders to another digest now" in output
+    assert output.rstrip().endswith("agreement: FAIL on icfia_gm")

@@ -41,23 +41,22 @@ def stand_in_models(folder, text="* stand-in\n"):
     return models
 
 
-def synthetic_file(path, pairs, models, sigmas_v, copies=offset.COPIES, seed=5):
+# Copies of the synthetic files whose currency the tests check, few enough
+# that rendering every deck for its digest stays quick
+FEW_COPIES = 500
+
+
+def synthetic_file(path, pairs, models, sigmas_v, copies=FEW_COPIES, seed=5):
     """Write a Monte Carlo file of normal offsets with the given sigma per pair, without ngspice."""
     generator = np.random.default_rng(seed)
-    run_figures, samples = [], {}
+    settings = offset.corner_settings([pair.corner for pair in pairs])
+    records = []
     for run in offset.plan(pairs, copies):
         values = generator.normal(2e-5, sigmas_v[run.pair.key], run.count)
-        residuals = 1e-4 * values
-        run_figures.append((run, offset.figure(values, residuals)))
-        samples.setdefault((run.pair.key, run.seed_set), []).append((values, residuals))
-    figures = {
-        key: offset.figure(np.concatenate([item[0] for item in parts]), np.concatenate([item[1] for item in parts]))
-        for key, parts in samples.items()
-    }
-    settings = offset.corner_settings([pair.corner for pair in pairs])
-    text = offset.file_text(pairs, figures, run_figures, spice.KIT, spice.model_fingerprint(models), settings, "tests/cases", copies)
+        records.append(offset.Record(run, offset.figure(values, 1e-4 * values), offset.deck_digest(run, settings)))
+    text = offset.file_text(pairs, records, spice.KIT, spice.model_fingerprint(models), settings, "tests/cases", copies, "test")
     pathlib.Path(path).write_text(text)
-    print(f"wrote a synthetic Monte Carlo file of {len(run_figures)} runs", flush=True)
+    print(f"wrote a synthetic Monte Carlo file of {len(records)} runs", flush=True)
     return path
 
 
@@ -146,14 +145,50 @@ def test_runs_stay_near_two_thousand_transistors(icfia_pairs):
     assert offset.blocks(offset.COPIES, 16) == [125] * 32
 
 
-def test_seeds_count_up_from_each_base_and_differ_from_the_mismatch_seeds(icfia_pairs):
+def test_each_pair_and_corner_takes_its_own_range_of_seeds(icfia_pairs):
     run_list = offset.plan(icfia_pairs)
     per_set = len(run_list) // 2
-    assert [run.seed for run in run_list[:per_set]] == list(range(61001, 61001 + per_set))
-    assert [run.seed for run in run_list[per_set:]] == list(range(72001, 72001 + per_set))
+    for run in run_list:
+        slot = icfia_pairs.index(run.pair)
+        assert run.seed == offset.SEED_SETS[run.seed_set] + slot * offset.SEED_STRIDE + run.block
+    assert [run.seed for run in run_list[:3]] == [61001, 61002, 61003]
     assert [run.listing()[2:] for run in run_list[:per_set]] == [run.listing()[2:] for run in run_list[per_set:]]
+    seeds = [run.seed for run in run_list]
+    assert len(set(seeds)) == len(seeds)
+    assert max(run.seed for run in run_list[:per_set]) < offset.SEED_SETS["second"]
     mismatch_seeds = {run.seed for run in mismatch_runs.plan()}
-    assert not mismatch_seeds & {run.seed for run in run_list}
+    assert not mismatch_seeds & set(seeds)
+
+
+def test_resize_of_one_pair_leaves_the_seeds_of_the_others(icfia_pairs):
+    before = {run.key: run.listing() for run in offset.plan(icfia_pairs)}
+    resized = [dataclasses.replace(pair, fingers_a=20, fingers_b=20) if pair.key == ("nmos_pair_3v3", "tt") else pair for pair in icfia_pairs]
+    after = offset.plan(resized)
+    for run in after:
+        if run.pair.key != ("nmos_pair_3v3", "tt"):
+            assert before[run.key] == run.listing()
+    assert sum(run.pair.key == ("nmos_pair_3v3", "tt") for run in after) == 2 * math.ceil(4000 / (2000 // 40))
+
+
+@pytest.mark.parametrize("fingers, passes", [(62, True), (63, False)])
+def test_pair_needing_more_runs_than_its_seeds_fails(icfia_pairs, fingers, passes):
+    pair = dataclasses.replace(icfia_pairs[0], fingers_a=fingers, fingers_b=fingers)
+    print(f"{pair.transistors} transistors: {len(offset.blocks(offset.COPIES, pair.transistors))} runs")
+    if passes:
+        assert len(offset.plan([pair])) == 2 * offset.SEED_STRIDE
+        return
+    with pytest.raises(offset.OffsetError, match="needs 267 runs, more than the 250 seeds of a pair and corner"):
+        offset.plan([pair])
+
+
+@pytest.mark.parametrize("count, passes", [(44, True), (45, False)])
+def test_more_pairs_than_the_seed_sets_have_room_for_fails(icfia_pairs, count, passes):
+    pairs = [dataclasses.replace(icfia_pairs[0], name=f"pair_{index}") for index in range(count)]
+    if passes:
+        offset.plan(pairs, 100)
+        return
+    with pytest.raises(offset.OffsetError, match="45 pairs and corners need 11250 seeds a set, but the seed sets lie 11000 apart"):
+        offset.plan(pairs, 100)
 
 
 def test_deck_writes_every_finger_as_its_own_instance(icfia_pairs):
@@ -309,16 +344,17 @@ def test_written_file_reads_back(written, icfia_pairs):
     path, models = written
     text = path.read_text()
     assert text.startswith("# Offset-sigma Monte Carlo of matched pairs at 6 operating points, sky130A")
-    assert "# Seeds: first set 61001 to 61188, second set 72001 to 72188" in text
-    assert "# Copies per seed set: 4000 of each pair" in text
+    assert "# Seeds: the seed set's base (first 61000, second 72000), plus 250 for each pair and corner above," in text
+    assert "# Copies per seed set: 500 of each pair" in text
     data = offset.load(path)
+    assert data.format == offset.FORMAT == 3
     assert data.pairs == icfia_pairs
-    assert len(data.runs) == 376
+    assert len(data.runs) == 2 * (4 + 7 + 2) * 2
     found = data.figures[(("pmos_pair_0v", "tt"), "second")]
-    assert found.count == 4000
-    assert found.sigma_v == pytest.approx(1.1e-3, rel=0.05)
-    assert found.error_v == pytest.approx(found.sigma_v / math.sqrt(2 * 3999))
-    offset.check_current(data, icfia_pairs, models)
+    assert found.count == 500
+    assert found.sigma_v == pytest.approx(1.1e-3, rel=0.15)
+    assert found.error_v == pytest.approx(found.sigma_v / math.sqrt(2 * 499))
+    assert offset.check_current(data, icfia_pairs, models, copies=FEW_COPIES).current
 
 
 def test_combined_blocks_match_the_pooled_copies():
@@ -329,6 +365,35 @@ def test_combined_blocks_match_the_pooled_copies():
     assert combined.count == whole.count
     assert combined.sigma_v == pytest.approx(whole.sigma_v, rel=1e-12)
     assert combined.mean_v == pytest.approx(whole.mean_v, rel=1e-12)
+
+
+def test_blocks_read_back_from_the_file_pool_to_the_figure_of_all_copies(tmp_path, icfia_pairs):
+    """Write made-up offsets of unequal blocks, read the file and pool its blocks against all copies at once."""
+    models = stand_in_models(tmp_path)
+    pair = pick(icfia_pairs, "pmos_pair_0v")
+    settings = offset.corner_settings([pair.corner])
+    generator = np.random.default_rng(23)
+    records, everything = [], {}
+    for run in offset.plan([pair], 290):
+        values = generator.normal(4e-4 if run.block % 2 else -3e-4, 1.2e-3, run.count)
+        residuals = generator.uniform(0, 1e-7, run.count)
+        records.append(offset.Record(run, offset.figure(values, residuals), offset.deck_digest(run, settings)))
+        everything.setdefault(run.seed_set, []).append((values, residuals))
+    print(f"blocks of {[record.run.count for record in records]} copies")
+    assert len({record.run.count for record in records}) == 2
+    path = tmp_path / "offset.toml"
+    path.write_text(offset.file_text([pair], records, spice.KIT, spice.model_fingerprint(models), settings, "tests/cases", 290, "test"))
+    data = offset.load(path)
+    assert [record.figure for record in data.runs] == [record.figure for record in records]
+    for seed_set, parts in everything.items():
+        whole = offset.figure(np.concatenate([item[0] for item in parts]), np.concatenate([item[1] for item in parts]))
+        found = offset.pooled(data.runs, pair, seed_set)
+        print(f"{seed_set}: pooled {found.sigma_v:.12e} V, whole {whole.sigma_v:.12e} V")
+        assert found.count == whole.count == 290
+        assert found.sigma_v == pytest.approx(whole.sigma_v, rel=1e-12)
+        assert found.mean_v == pytest.approx(whole.mean_v, rel=1e-12)
+        assert found.residual_v == whole.residual_v
+        assert data.figures[(pair.key, seed_set)].sigma_v == pytest.approx(whole.sigma_v, rel=5e-6)
 
 
 def test_missing_file_fails(tmp_path):
@@ -387,7 +452,28 @@ def test_block_left_out_of_the_run_list_fails(written):
     lines = path.read_text().splitlines(keepends=True)
     first_run = next(number for number, line in enumerate(lines) if line.startswith("  { seed_set"))
     path.write_text("".join(lines[:first_run] + lines[first_run + 1:]))
-    with pytest.raises(offset.OffsetError, match="seed set first has 4000 copies, but its blocks hold 3875"):
+    with pytest.raises(offset.OffsetError, match="seed set first has 500 copies, but its blocks hold 375"):
+        offset.load(path)
+
+
+def test_block_listed_twice_fails(written):
+    path, _ = written
+    lines = path.read_text().splitlines(keepends=True)
+    first_run = next(number for number, line in enumerate(lines) if line.startswith("  { seed_set"))
+    path.write_text("".join(lines[:first_run + 1] + lines[first_run:]))
+    with pytest.raises(offset.OffsetError, match="the run list holds nmos_pair_3v3 at tt, first set, block 1 twice"):
+        offset.load(path)
+
+
+def test_run_without_its_deck_digest_fails(written):
+    path, _ = written
+    text = path.read_text()
+    start = text.index(', deck_sha256 = "')
+    path.write_text(text[:start] + text[start + len(', deck_sha256 = "') + 65:])
+    with pytest.raises(offset.OffsetError, match="a run of the run list lacks one of .*deck_sha256"):
+        offset.load(path)
+    path.write_text(text.replace(text[start:start + 30], ', deck_sha256 = "0123', 1))
+    with pytest.raises(offset.OffsetError, match="no deck_sha256 of 64 hex digits"):
         offset.load(path)
 
 
@@ -400,26 +486,53 @@ def test_garbled_pair_in_the_file_fails(written):
 
 # Currency
 
-def test_other_model_files_make_the_file_stale(written, icfia_pairs):
+def stale_lines(error):
+    """Return the named blocks of a stale-file message."""
+    return [line.strip() for line in str(error).splitlines()[1:]]
+
+
+def test_other_model_files_make_every_block_stale(written, icfia_pairs):
     path, models = written
     data = offset.load(path)
     models.write_text("* another stand-in\n")
-    with pytest.raises(offset.OffsetError, match="is not current: it was made from other model files .*run make offset-monte-carlo"):
-        offset.check_current(data, icfia_pairs, models)
+    message = "is not current: the file was made from other model files, so all its blocks are stale, run make offset-monte-carlo"
+    with pytest.raises(offset.OffsetError, match=message):
+        offset.check_current(data, icfia_pairs, models, copies=FEW_COPIES)
+    found = offset.survey(data, icfia_pairs, spice.model_fingerprint(models), copies=FEW_COPIES)
+    assert len(found.stale) == 52 and not found.kept
 
 
-@pytest.mark.parametrize("change, message", [
-    ({"fingers_b": 9}, "pair nmos_pair_3v3 at tt has fingers_b 8, but now 9"),
-    ({"length_um": 2.0}, "pair nmos_pair_3v3 at tt has length_um 1.0, but now 2.0"),
-    ({"source_v": 2.525292 + 1.5e-3}, "pair nmos_pair_3v3 at tt has source_v 2.52529 V, but now 2.52679 V"),
-    ({"gate_a_v": 3.3 - 1.5e-3}, "pair nmos_pair_3v3 at tt has gate_a_v 3.3 V, but now 3.2985 V"),
+def test_many_stale_blocks_name_the_first_ten_and_a_count(written, icfia_pairs):
+    path, models = written
+    data = offset.load(path)
+    pairs = [dataclasses.replace(pair, length_um=2.0) if pair.name == "pmos_pair_0v" else pair for pair in icfia_pairs]
+    with pytest.raises(offset.OffsetError, match="is not current: 28 of 52 blocks are stale") as caught:
+        offset.check_current(data, pairs, models, copies=FEW_COPIES)
+    lines = stale_lines(caught.value)
+    print("\n".join(lines))
+    assert lines[0] == "pmos_pair_0v at tt, first set, block 1: length_um 1.0 in the file, 2.0 now"
+    assert len(lines) == offset.NAMED_BLOCKS + 1
+    assert lines[-1] == "and 18 more"
+
+
+@pytest.mark.parametrize("change, reason", [
+    ({"fingers_b": 9}, "fingers_b 8 in the file, 9 now"),
+    ({"length_um": 2.0}, "length_um 1.0 in the file, 2.0 now"),
+    ({"source_v": 2.525292 + 1.001e-3}, "source_v 2.52529 V in the file, 2.52629 V now"),
+    ({"gate_a_v": 3.3 - 1.001e-3}, "gate_a_v 3.3 V in the file, 3.299 V now"),
+    ({"drain_b_v": 2.9 + 1.001e-3}, "drain_b_v 2.9 V in the file, 2.901 V now"),
 ])
-def test_other_pair_or_operating_point_makes_the_file_stale(written, icfia_pairs, change, message):
+def test_other_geometry_or_operating_point_names_the_pair_blocks(written, icfia_pairs, change, reason):
     path, models = written
     data = offset.load(path)
     pairs = [dataclasses.replace(pair, **change) if pair.key == ("nmos_pair_3v3", "tt") else pair for pair in icfia_pairs]
-    with pytest.raises(offset.OffsetError, match=message + ", run make offset-monte-carlo"):
-        offset.check_current(data, pairs, models)
+    with pytest.raises(offset.OffsetError, match="blocks are stale, run make offset-monte-carlo") as caught:
+        offset.check_current(data, pairs, models, copies=FEW_COPIES)
+    lines = stale_lines(caught.value)
+    print("\n".join(lines))
+    assert f"nmos_pair_3v3 at tt, first set, block 1: {reason}" in lines
+    assert f"nmos_pair_3v3 at tt, second set, block 4: {reason}" in lines
+    assert all(line.startswith("nmos_pair_3v3 at tt, ") for line in lines)
 
 
 @pytest.mark.parametrize("key", offset.VOLTAGE_KEYS)
@@ -427,50 +540,88 @@ def test_operating_point_within_a_millivolt_is_current(written, icfia_pairs, key
     path, models = written
     data = offset.load(path)
     pair = pick(icfia_pairs, "pmos_pair_0v")
-    for shift in (0.9e-3, -0.9e-3):
+    for shift in (0.999e-3, -0.999e-3):
         moved = dataclasses.replace(pair, **{key: getattr(pair, key) + shift})
-        offset.check_current(data, [moved if item.key == pair.key else item for item in icfia_pairs], models)
+        found = offset.check_current(data, [moved if item.key == pair.key else item for item in icfia_pairs], models, copies=FEW_COPIES)
+        assert all(block.run.pair == pair for block in found.blocks if block.run.pair.key == pair.key)
+
+
+@pytest.mark.parametrize("shift", [1.001e-3, -1.001e-3])
+def test_operating_point_just_past_a_millivolt_is_stale(written, icfia_pairs, shift):
+    path, models = written
+    data = offset.load(path)
+    pair = pick(icfia_pairs, "pmos_pair_0v")
+    moved = dataclasses.replace(pair, body_v=pair.body_v + shift)
+    with pytest.raises(offset.OffsetError, match="14 of 52 blocks are stale") as caught:
+        offset.check_current(data, [moved if item.key == pair.key else item for item in icfia_pairs], models, copies=FEW_COPIES)
+    assert stale_lines(caught.value)[0].startswith("pmos_pair_0v at tt, first set, block 1: body_v ")
+
+
+def test_few_stale_blocks_are_all_named(written, icfia_pairs):
+    path, models = written
+    data = offset.load(path)
+    pairs = [dataclasses.replace(pair, fingers_a=4) if pair.key == ("switch_mirror_3v3", "ss_hot") else pair for pair in icfia_pairs]
+    with pytest.raises(offset.OffsetError, match="4 of 52 blocks are stale") as caught:
+        offset.check_current(data, pairs, models, copies=FEW_COPIES)
+    lines = stale_lines(caught.value)
+    print("\n".join(lines))
+    assert lines == [
+        f"switch_mirror_3v3 at ss_hot, {seed_set} set, block {block}: fingers_a 3 in the file, 4 now"
+        for seed_set in ("first", "second") for block in (1, 2)
+    ]
 
 
 def test_pair_missing_from_the_file_or_from_the_pair_file_makes_it_stale(written, icfia_pairs):
     path, models = written
     data = offset.load(path)
     extra = dataclasses.replace(icfia_pairs[0], corner="fs")
-    with pytest.raises(offset.OffsetError, match="it has no pair nmos_pair_3v3 at corner fs"):
-        offset.check_current(data, icfia_pairs + [extra], models)
-    with pytest.raises(offset.OffsetError, match="it holds pair switch_mirror_3v3 at corner ss_hot, which the pair file no longer lists"):
-        offset.check_current(data, icfia_pairs[:-1], models)
+    with pytest.raises(offset.OffsetError, match="8 of 60 blocks are stale") as caught:
+        offset.check_current(data, icfia_pairs + [extra], models, copies=FEW_COPIES)
+    assert stale_lines(caught.value)[0] == "nmos_pair_3v3 at fs, first set, block 1: the file does not hold this pair at this corner"
+    with pytest.raises(offset.OffsetError, match="4 of 52 blocks are stale") as caught:
+        offset.check_current(data, icfia_pairs[:-1], models, copies=FEW_COPIES)
+    assert stale_lines(caught.value)[0] == "switch_mirror_3v3 at ss_hot, first set, block 1: the plan no longer holds it"
 
 
-def test_other_seed_makes_the_file_stale(written, icfia_pairs):
+def test_other_seed_makes_its_block_stale(written, icfia_pairs):
     path, models = written
     path.write_text(path.read_text().replace("seed = 61002,", "seed = 61902,", 1))
     data = offset.load(path)
-    with pytest.raises(offset.OffsetError, match=r"it lists run \('first', 61902, .* but the tool now plans \('first', 61002"):
-        offset.check_current(data, icfia_pairs, models)
+    with pytest.raises(offset.OffsetError, match="1 of 52 blocks are stale") as caught:
+        offset.check_current(data, icfia_pairs, models, copies=FEW_COPIES)
+    assert stale_lines(caught.value) == [
+        "nmos_pair_3v3 at tt, first set, block 2: seed 61902 and 125 copies in the file, seed 61002 and 125 copies now"
+    ]
 
 
-def test_other_deck_or_generator_makes_the_file_stale(written, icfia_pairs, tmp_path):
+def test_other_deck_template_makes_every_block_stale(written, icfia_pairs, tmp_path, monkeypatch):
     path, models = written
     data = offset.load(path)
-    offset.check_current(data, icfia_pairs, models)
     deck = tmp_path / "deck.spice.j2"
     deck.write_text(offset.DECK.read_text().replace(".temp", ".temp 27\n* .temp", 1))
-    changed = offset.source_digest((deck, offset.SOURCES[1]))
-    assert changed != data.digest
-    path.write_text(path.read_text().replace(data.digest, changed))
-    with pytest.raises(offset.OffsetError, match="is not current: it was made with another deck template or generator"):
-        offset.check_current(offset.load(path), icfia_pairs, models)
+    monkeypatch.setattr(offset, "DECK", deck)
+    with pytest.raises(offset.OffsetError, match="52 of 52 blocks are stale") as caught:
+        offset.check_current(data, icfia_pairs, models, copies=FEW_COPIES)
+    assert stale_lines(caught.value)[0] == "nmos_pair_3v3 at tt, first set, block 1: its deck renders to another digest now"
 
 
-def test_file_without_digest_or_commit_fails(written):
+def test_edited_deck_digest_makes_its_block_stale(written, icfia_pairs):
+    path, models = written
+    text = path.read_text()
+    start = text.index('deck_sha256 = "', text.index("seed = 72003,")) + len('deck_sha256 = "')
+    path.write_text(text[:start] + "0" * 64 + text[start + 64:])
+    with pytest.raises(offset.OffsetError, match="1 of 52 blocks are stale") as caught:
+        offset.check_current(offset.load(path), icfia_pairs, models, copies=FEW_COPIES)
+    assert stale_lines(caught.value) == ["nmos_pair_3v3 at tt, second set, block 3: its deck renders to another digest now"]
+
+
+def test_file_without_commit_fails(written):
     path, _ = written
     text = path.read_text()
-    for key in ("source_digest", "commit"):
-        line = next(item for item in text.splitlines() if item.startswith(f"{key} = "))
-        path.write_text(text.replace(line + "\n", ""))
-        with pytest.raises(offset.OffsetError, match=f"the file has no {key}"):
-            offset.load(path)
+    line = next(item for item in text.splitlines() if item.startswith("commit = "))
+    path.write_text(text.replace(line + "\n", ""))
+    with pytest.raises(offset.OffsetError, match="the file has no commit"):
+        offset.load(path)
 
 
 def test_other_copy_count_makes_the_file_stale(tmp_path, icfia_pairs):
@@ -478,15 +629,66 @@ def test_other_copy_count_makes_the_file_stale(tmp_path, icfia_pairs):
     pairs = icfia_pairs[:1]
     path = synthetic_file(tmp_path / "offset.toml", pairs, models, {pairs[0].key: 1e-3}, copies=250)
     data = offset.load(path)
-    with pytest.raises(offset.OffsetError, match="it has copies 250, but the tool now uses 4000, run make offset-monte-carlo"):
+    with pytest.raises(offset.OffsetError, match="is not current: the file has copies 250, but the tool now uses 4000, so all its blocks are stale"):
         offset.check_current(data, pairs, models)
 
 
 def test_order_of_the_pairs_sets_the_seeds(written, icfia_pairs):
     path, models = written
     data = offset.load(path)
-    with pytest.raises(offset.OffsetError, match="it lists run"):
-        offset.check_current(data, icfia_pairs[::-1], models)
+    with pytest.raises(offset.OffsetError, match="blocks are stale") as caught:
+        offset.check_current(data, icfia_pairs[::-1], models, copies=FEW_COPIES)
+    assert "switch_mirror_3v3 at ss_hot, first set, block 1: seed 62251 and 250 copies in the file, seed 61001 and 250 copies now" in stale_lines(caught.value)
+
+
+def test_format_2_file_is_stale_in_every_block(tmp_path, icfia_pairs):
+    """Write a format 2 file, whose runs hold figures in mV and no deck digest."""
+    models = stand_in_models(tmp_path)
+    pairs = icfia_pairs[:1]
+    path = synthetic_file(tmp_path / "offset.toml", pairs, models, {pairs[0].key: 1e-3})
+    text = path.read_text().replace("format = 3", "format = 2")
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("  { seed_set"):
+            fields = dict(item.split(" = ", 1) for item in line.strip()[2:-3].split(", "))
+            fields["sigma_mv"] = repr(1e3 * float(fields.pop("sigma_v")))
+            fields["mean_mv"] = repr(1e3 * float(fields.pop("mean_v")))
+            fields["residual_uv"] = repr(1e6 * float(fields.pop("residual_v")))
+            fields.pop("deck_sha256")
+            line = "  { " + ", ".join(f"{key} = {value}" for key, value in fields.items()) + " },"
+        lines.append(line)
+    path.write_text("\n".join(lines) + "\n")
+    data = offset.load(path)
+    assert data.format == 2 and all(record.deck_sha256 is None for record in data.runs)
+    with pytest.raises(offset.OffsetError, match="8 of 8 blocks are stale") as caught:
+        offset.check_current(data, pairs, models, copies=FEW_COPIES)
+    assert stale_lines(caught.value)[0] == "nmos_pair_3v3 at tt, first set, block 1: no digest of its deck in a format 2 file"
+
+
+def test_format_1_file_fails(written):
+    path, _ = written
+    path.write_text(path.read_text().replace("format = 3", "format = 1"))
+    with pytest.raises(offset.OffsetError, match="format 1, this tool reads formats 2, 3"):
+        offset.load(path)
+
+
+# Committed file
+
+def test_committed_run_list_follows_the_plan():
+    """Read the committed file's runs against the plan of its own pairs: seeds, blocks, copy counts and pairs."""
+    data = offset.load(offset.DEFAULT_FILE)
+    planned = offset.plan(data.pairs, data.copies)
+    print(f"{spice.relative(data.path)}: format {data.format}, {len(data.runs)} runs, {len(planned)} planned")
+    assert (data.format, data.copies, data.seed_sets) == (offset.FORMAT, offset.COPIES, offset.SEED_SETS)
+    assert len(data.runs) == len(planned)
+    for record, run in zip(data.runs, planned):
+        assert record.run.listing() == run.listing()
+        assert record.run.pair == run.pair
+    for pair in data.pairs:
+        for seed_set in data.seed_sets:
+            numbers = [record.run.block for record in data.runs if (record.run.pair.key, record.run.seed_set) == (pair.key, seed_set)]
+            assert numbers == list(range(1, len(numbers) + 1))
+            assert data.figures[(pair.key, seed_set)].count == offset.COPIES
 
 
 # Whole check
@@ -498,7 +700,7 @@ def test_check_passes_and_fails_with_the_offset_constant(tmp_path, monkeypatch, 
     pairs_path = tmp_path / "pairs.json"
     pairs_path.write_text(json.dumps({"pair": [dataclasses.asdict(pair) for pair in pairs]}))
     sigmas = {pair.key: offset.predict(pair, built_tables, mismatch).sigma_v for pair in pairs}
-    path = synthetic_file(tmp_path / "offset.toml", pairs, spice.models_path(), sigmas)
+    path = synthetic_file(tmp_path / "offset.toml", pairs, spice.models_path(), sigmas, offset.COPIES)
     monkeypatch.setattr(offset, "tables_for", lambda *arguments: built_tables)
     verdicts, failures = offset.check(pairs_path, path)
     assert len(verdicts) == 10 and not failures
@@ -516,7 +718,7 @@ def test_check_passes_and_fails_with_the_offset_constant(tmp_path, monkeypatch, 
 def test_check_fails_on_a_missing_corner(tmp_path, monkeypatch, built_tables, mismatch, icfia_pairs):
     pairs = [pick(icfia_pairs, "switch_mirror_3v3")]
     sigmas = {pairs[0].key: offset.predict(pairs[0], built_tables, mismatch).sigma_v}
-    path = synthetic_file(tmp_path / "offset.toml", pairs, spice.models_path(), sigmas)
+    path = synthetic_file(tmp_path / "offset.toml", pairs, spice.models_path(), sigmas, offset.COPIES)
     pairs_path = tmp_path / "pairs.json"
     pairs_path.write_text(json.dumps({"pair": [dataclasses.asdict(pairs[0])]}))
     monkeypatch.setattr(offset, "tables_for", lambda *arguments: built_tables)
@@ -538,8 +740,8 @@ def test_compare_command_fails_without_the_file(tmp_path, capsys):
 def test_small_block_reruns_to_the_same_sigma(tmp_path, built_tables, mismatch):
     """Run 100 copies of a small pair under both seeds, then the first block again."""
     pairs = offset.read_pairs(SMALL_PAIR)
-    data = offset.generate(pairs, "tests/cases", tmp_path / "offset.toml", tmp_path / "first", 100, 2, built_tables)
-    run, listed = data.runs[0]
+    data = offset.generate(pairs, "tests/cases", tmp_path / "offset.toml", tmp_path / "first", 100, 2, built_tables, commit="test")
+    run, listed = data.runs[0].run, data.runs[0].figure
     pair_gm_id = offset.gm_id(run.pair, built_tables)
     original = offset.read_block(run, tmp_path / "first" / "runs", pair_gm_id)[2]
     again = offset.rerun(data, 0, tmp_path / "second", built_tables)
@@ -551,13 +753,13 @@ def test_small_block_reruns_to_the_same_sigma(tmp_path, built_tables, mismatch):
     assert again == original
     assert 1e3 * listed.sigma_v == pytest.approx(1e3 * original.sigma_v, rel=1e-5)
     assert again.residual_v < 1e-3 * again.sigma_v
-    assert data.runs[1][0].seed == 72001
-    assert data.runs[1][1].sigma_v != listed.sigma_v
+    assert data.runs[1].run.seed == 72001
+    assert data.runs[1].figure.sigma_v != listed.sigma_v
 
 
 def test_first_block_of_the_committed_file_reruns_to_its_sigma(tmp_path, built_tables):
     data = offset.load(offset.DEFAULT_FILE)
-    run, listed = data.runs[0]
+    run, listed = data.runs[0].run, data.runs[0].figure
     again = offset.rerun(data, 0, tmp_path, built_tables)
     print(f"{run.name}: sigma {1e3 * again.sigma_v:.5f} mV, file {1e3 * listed.sigma_v:.5f} mV")
     assert 1e3 * again.sigma_v == pytest.approx(1e3 * listed.sigma_v, rel=1e-5)

@@ -79,20 +79,20 @@ def write(path, text, label):
 
 # Commit of the generator
 
-def git(*arguments):
-    return subprocess.run(["git", *arguments], cwd=spice.ROOT, capture_output=True, text=True, check=True).stdout
+def git(root, *arguments):
+    return subprocess.run(["git", *arguments], cwd=root, capture_output=True, text=True, check=True).stdout
 
 
-def commit(inputs):
+def commit(inputs, root=spice.ROOT):
     """Return the short commit of HEAD and the inputs among those given that differ from it.
 
     An input counts as changed when it is modified, staged or not yet tracked.
     """
-    relative = [spice.relative(path) for path in inputs]
     try:
-        head = git("rev-parse", "--short", "HEAD").strip()
-        status = git("status", "--porcelain", "--untracked-files=all", "--", *relative)
-    except (OSError, subprocess.CalledProcessError) as error:
+        relative = [pathlib.Path(path).resolve().relative_to(pathlib.Path(root).resolve()).as_posix() for path in inputs]
+        head = git(root, "rev-parse", "--short", "HEAD").strip()
+        status = git(root, "status", "--porcelain", "--untracked-files=all", "--", *relative)
+    except (OSError, ValueError, subprocess.CalledProcessError) as error:
         raise DataFileError(f"cannot read the commit of the generator from git: {error}") from error
     changed = sorted({line[3:].strip() for line in status.splitlines() if line.strip()})
     return head, changed

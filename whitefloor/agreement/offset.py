@@ -210,11 +210,12 @@ class Block:
 
 @dataclasses.dataclass(frozen=True)
 class Survey:
-    """Every planned run against the file, and the file's runs that the plan no longer holds."""
+    """Every planned run against the file, the file's runs that the plan no longer holds, and why the whole file is stale."""
 
     pairs: list
     blocks: list
     dropped: list
+    reason: str = ""
 
     @property
     def stale(self):
@@ -844,19 +845,19 @@ def survey(data, pairs, fingerprint, kit=spice.KIT, copies=COPIES):
         record = records.pop(run.key, None)
         reason = reasons[run.pair.key] or run_reason(run, record, settings, kit)
         found_blocks.append(Block(run, record, reason))
-    return Survey(wanted, found_blocks, list(records.values()))
+    return Survey(wanted, found_blocks, list(records.values()), general)
 
 
 def check_current(data, pairs, models, kit=spice.KIT, copies=COPIES):
     """Fail unless every block of the file is current, naming the stale ones, and return the survey."""
     found = survey(data, pairs, spice.model_fingerprint(models), kit, copies)
+    where = spice.relative(data.path)
+    if found.reason:
+        raise OffsetError(f"{where} is not current: {found.reason}, so all its blocks are stale, run {COMMAND}")
     if not found.current:
         count = len(found.stale) + len(found.dropped)
         lines = "\n".join(f"  {line}" for line in found.named())
-        raise OffsetError(
-            f"{spice.relative(data.path)} is not current: {count} of {len(found.blocks) + len(found.dropped)} blocks are stale,"
-            f" run {COMMAND}\n{lines}"
-        )
+        raise OffsetError(f"{where} is not current: {count} of {len(found.blocks) + len(found.dropped)} blocks are stale, run {COMMAND}\n{lines}")
     return found
 
 
@@ -1032,7 +1033,7 @@ def mismatch_for(models, path=mismatch_constants.DEFAULT_FILE):
     return data
 
 
-def check(pairs_path, file_path=DEFAULT_FILE, tables_folder=table_build.DEFAULT_FOLDER, environ=None, kit=spice.KIT):
+def check(pairs_path, file_path=DEFAULT_FILE, tables_folder=table_build.DEFAULT_FOLDER, environ=None, kit=spice.KIT, copies=COPIES):
     """Compare the tool with the offset Monte Carlo file for every pair of a pair file and return whether all agree."""
     pairs = read_pairs(pairs_path)
     try:
@@ -1040,7 +1041,7 @@ def check(pairs_path, file_path=DEFAULT_FILE, tables_folder=table_build.DEFAULT_
     except spice.SpiceError as error:
         raise OffsetError(str(error)) from error
     data = load(file_path)
-    check_current(data, pairs, models, kit)
+    check_current(data, pairs, models, kit, copies)
     missing = missing_corners(pairs)
     for name, corner in missing:
         print(f"offset {name}: no operating point at corner {corner}", flush=True)
