@@ -55,7 +55,7 @@ The machine image provides these, and the build does not install them.
 | `gm` | transconductance of icfia_gm against common mode, with its plot in doc/ |
 | `prediction` | supply current, Gm, rail changes and white noise of the extracted icfia_gm against the tool's prediction |
 | `agreement` | ID and gm of every finger against the tables at every corner and common mode, and offset sigma of every matched pair against data/offset_monte_carlo.toml |
-| `offset-monte-carlo` | data/offset_monte_carlo.toml, 4,000 copies of each matched pair under two seed sets at every corner, committed because a rebuild takes about four CPU hours |
+| `offset-monte-carlo` | data/offset_monte_carlo.toml, 4,000 copies of each matched pair under two seed sets at every corner (the note Offset Monte Carlo), committed because a whole rebuild takes about four CPU hours, of which it reruns only the blocks that a change of the design or the deck makes stale |
 | `signoff` | `signoff run signoff/icfia.toml` |
 | `test` | the tests |
 
@@ -68,7 +68,7 @@ The machine image provides these, and the build does not install them.
 | whitefloor | the tool: gm/ID tables, design equations, sizing, netlists, the ngspice runner, layout technology and generators, characterisation and the agreement with ngspice |
 | benches | templates of the characterisation and sign-off testbenches |
 | signoff | sign-off configuration, the locked limits and the pending list |
-| doc | sizing notes, the gm/ID tables, the mismatch constants, performance, the design review table and plots |
+| doc | sizing notes, the gm/ID tables, the mismatch constants, the offset Monte Carlo, performance, the design review table and plots |
 | studies | one-off studies that settled a design question, run with `build/venv/bin/python studies/NAME.py` |
 | tests | tests, with our own inputs in tests/cases and the planted faults in tests/faults |
 
@@ -76,4 +76,4 @@ The machine image provides these, and the build does not install them.
 
 signoff/icfia.limits.toml holds the specification's limits and corners, copied unchanged from the locked set. signoff/pending lists every check, row and part that is not met or not built yet, with its reason. CI prints that list at the end of every run.
 
-Sign-off also plants each fault of the specification that is built so far in a copy of the project and checks that it is caught. The fault wrong_corner, tests/faults/wrong_corner.patch, makes the table lookup read the tt table at every corner, and `make agreement` must fail on it.
+Sign-off also plants each fault of the specification that is built so far in a copy of the project and checks that it is caught. The fault wrong_corner, tests/faults/wrong_corner.patch, makes the table lookup read the tt table at every corner, and `make agreement` must fail on it. Eleven more faults, the patches in tests/faults/mutants, each change one comparison, sign or search step of the sizing tool or its checks, and the unit test that guards that step must fail on it.

@@ -30,7 +30,7 @@ The offset sigma of a pair of fingers of W x L is C_os / sqrt(n W L) for n finge
 | `resistor.res_high_po` | | the unit geometry, the array shape, the mean resistances of a unit and an array, and their relative sigmas |
 | `monte_carlo.runs` | | every run with its seed, its block and the sigma of that block |
 
-The first lines of the file name its generator, the seeds and the sample counts.
+The first lines of the file name its generator, the seeds and the sample counts. The file is read and written through whitefloor/data_file.py, which the offset Monte Carlo shares.
 
 ## Results
 
