@@ -7,6 +7,7 @@ import pytest
 from whitefloor.agreement import check, offset, operating
 
 DEVICE = "nfet_g5v0d10v5"
+ROOT = pathlib.Path(__file__).resolve().parent.parent
 
 
 def point(name, drain, gate, source, body=None, device=DEVICE, length_um=1.0, corner="tt", common_mode=3.3):
@@ -63,11 +64,20 @@ def test_design_without_matched_pairs_fails(tmp_path, capsys):
     assert "agreement: error" in message
 
 
-def test_missing_offset_file_fails_the_whole_check(tmp_path, capsys):
-    root = pathlib.Path(__file__).resolve().parent.parent
+@pytest.fixture(scope="module")
+def sized_operating_points(tmp_path_factory):
+    """Run the operating points of the sized cell once for the whole-check tests."""
+    return operating.run(
+        ROOT / "build" / "icfia" / "design.json", ROOT / "build" / "netlist" / "icfia_gm.spice",
+        run_dir=tmp_path_factory.mktemp("operating"), workers=2, cell="icfia_gm",
+    )
+
+
+def test_missing_offset_file_fails_the_whole_check(tmp_path, capsys, monkeypatch, sized_operating_points):
+    monkeypatch.setattr(operating, "run", lambda *args, **kwargs: sized_operating_points)
     arguments = [
-        "--design", str(root / "build" / "icfia" / "design.json"),
-        "--netlist", str(root / "build" / "netlist" / "icfia_gm.spice"),
+        "--design", str(ROOT / "build" / "icfia" / "design.json"),
+        "--netlist", str(ROOT / "build" / "netlist" / "icfia_gm.spice"),
         "--out", str(tmp_path / "out"),
         "--offset-file", str(tmp_path / "missing.toml"),
         "--workers", "2",
@@ -81,12 +91,11 @@ def test_missing_offset_file_fails_the_whole_check(tmp_path, capsys):
 
 
 def test_netlist_that_is_not_the_sized_design_fails(tmp_path, capsys):
-    root = pathlib.Path(__file__).resolve().parent.parent
-    text = (root / "build" / "netlist" / "icfia_gm.spice").read_text()
+    text = (ROOT / "build" / "netlist" / "icfia_gm.spice").read_text()
     switch = next(line for line in text.splitlines() if line.startswith("XMS0 "))
     edited = tmp_path / "icfia_gm.spice"
     edited.write_text(text.replace(switch, switch + "\n" + switch.replace("XMS0 ", "XMS9 ", 1), 1))
-    arguments = ["--design", str(root / "build" / "icfia" / "design.json"), "--netlist", str(edited), "--out", str(tmp_path / "out")]
+    arguments = ["--design", str(ROOT / "build" / "icfia" / "design.json"), "--netlist", str(edited), "--out", str(tmp_path / "out")]
     assert check.main(arguments) == 2
     message = capsys.readouterr().err
     print(message)
@@ -112,15 +121,15 @@ def test_spot_check_of_the_last_block_at_its_rounding(monkeypatch, ratio, passes
     assert (message is None) is passes
 
 
-def test_stale_offset_file_fails_the_whole_check_naming_its_block(tmp_path, capsys):
-    root = pathlib.Path(__file__).resolve().parent.parent
+def test_stale_offset_file_fails_the_whole_check_naming_its_block(tmp_path, capsys, monkeypatch, sized_operating_points):
+    monkeypatch.setattr(operating, "run", lambda *args, **kwargs: sized_operating_points)
     text = offset.DEFAULT_FILE.read_text()
     start = text.index('deck_sha256 = "') + len('deck_sha256 = "')
     stale = tmp_path / "offset.toml"
     stale.write_text(text[:start] + "0" * 64 + text[start + 64:])
     arguments = [
-        "--design", str(root / "build" / "icfia" / "design.json"),
-        "--netlist", str(root / "build" / "netlist" / "icfia_gm.spice"),
+        "--design", str(ROOT / "build" / "icfia" / "design.json"),
+        "--netlist", str(ROOT / "build" / "netlist" / "icfia_gm.spice"),
         "--out", str(tmp_path / "out"),
         "--offset-file", str(stale),
         "--workers", "2",
