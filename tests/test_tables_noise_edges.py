@@ -18,8 +18,8 @@ POINTS = tomllib.loads(CASES.read_text())["point"]
 
 @pytest.fixture(scope="module")
 def simulated():
-    """Run one direct noise deck per corner and return the drain noise densities of every point."""
-    densities = {}
+    """Run one direct noise deck per corner, side by side, and return the drain noise densities of every point."""
+    plans, jobs = {}, []
     for corner in sorted({point["corner"] for point in POINTS}):
         entry = corner_file.load_corners(corner_file.LIMITS, [corner])[0]
         members = [
@@ -30,9 +30,16 @@ def simulated():
             DECK, corner=corner, process=entry["process"], temp=entry["temp"],
             models=spice.models_path().as_posix(), points=members, band=BAND,
         )
-        output = spice.run(spice.Job(f"noise edges {corner}", "noise", deck, RUNS / corner, ("density",), FREQUENCIES * len(members)))
+        plans[corner] = members
+        jobs.append(spice.Job(f"noise edges {corner}", "noise", deck, RUNS / corner, ("density",), FREQUENCIES * len(members)))
+    outputs = spice.run_all(jobs)
+
+    # Sort each corner's densities by point
+    densities = {}
+    for corner, members in plans.items():
+        records = outputs[f"noise edges {corner}"].records["density"]
         for index, point in enumerate(members):
-            densities[label(point)] = [(frequency, density) for number, frequency, density in output.records["density"] if int(number) == index]
+            densities[label(point)] = [(frequency, density) for number, frequency, density in records if int(number) == index]
     return densities
 
 

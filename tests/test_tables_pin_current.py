@@ -24,9 +24,9 @@ def planned_points():
 
 @pytest.fixture(scope="module")
 def measured(built_tables):
-    """Run one direct operating point deck per corner and return each point with its pin and channel current."""
-    results = []
+    """Run one direct operating point deck per corner, side by side, and return each point with its pin and channel current."""
     points = planned_points()
+    plans, jobs = {}, []
     for corner in sorted({point["corner"] for point in points}):
         entry = corner_file.load_corners(corner_file.LIMITS, [corner])[0]
         members = [
@@ -37,9 +37,14 @@ def measured(built_tables):
             DECK, corner=corner, process=entry["process"], temp=entry["temp"],
             models=spice.models_path().as_posix(), points=members, names=NAMES,
         )
-        folder = RUNS / corner
-        spice.run(spice.Job(f"pin current {corner}", "points", deck, folder, ("written",), 1))
-        vectors = spice.read_raw(folder / "points.raw")
+        plans[corner] = members
+        jobs.append(spice.Job(f"pin current {corner}", "points", deck, RUNS / corner, ("written",), 1))
+    spice.run_all(jobs)
+
+    # Read each corner's pin and channel currents
+    results = []
+    for corner, members in plans.items():
+        vectors = spice.read_raw(RUNS / corner / "points.raw")
         for point in members:
             pin = build.TERMINAL_SIGN[point["polarity"]] * vectors[f"i(vd{point['index']})"][0]
             channel = abs(vectors[build.vector_name(point["index"], "m" + point["model"], "id")][0])
