@@ -1,7 +1,7 @@
 Design review
 =============
 
-These tables follow each finding of the seven reviews into the project: the first review of the plan, the second review of the plan, the review after the first cell, the review of the gm/ID tables, the review of the mismatch constants, the tool review and the review of the sized cell. For each finding a row gives the failing case, the severity, the fix or the reason for none, and the test or run that covers it. Where that test is not built yet, the row says so, and the matching row of signoff/pending stays until it is.
+These tables follow each finding of the eight reviews into the project: the first review of the plan, the second review of the plan, the review after the first cell, the review of the gm/ID tables, the review of the mismatch constants, the tool review, the review of the sized cell and the review of the tables and the tool's code. For each finding a row gives the failing case, the severity, the fix or the reason for none, and the test or run that covers it. Where that test is not built yet, the row says so, and the matching row of signoff/pending stays until it is.
 
 The failing cases quote the figures of the review that found them. The two reviews of the plan worked by reading and hand calculation, and the first-cell review ran decks of its own, which the project does not hold. Every figure that a run of this project made names its command and the commit it ran at. The runs named here are listed below.
 
@@ -72,6 +72,21 @@ The failing cases quote the figures of the review that found them. The two revie
    * - ``build/venv/bin/python -m pytest tests/test_finger_mirror.py -s``
      - 8c48602
      - the finger_mirror test structure against the tables and its extraction at sf and fs
+   * - ``build/venv/bin/python -m whitefloor.tables.summary``
+     - 921c89a
+     - the conducting subgrid points without kit noise, per device and corner
+   * - ``taskset -c 2-7 make offset-monte-carlo WORKERS=6``
+     - 0d21435
+     - the offset Monte Carlo in format 3, committed at 574837f
+   * - ``make agreement``
+     - 574837f
+     - the agreement of icfia_gm with the tables and with the offset Monte Carlo in format 3
+   * - ``signoff run signoff/icfia.toml --only faults``
+     - 574837f
+     - the wrong_corner fault and the eleven mutants, each caught
+   * - ``taskset -c 0,1 .ci/run`` on a fresh clone with an empty HOME
+     - 574837f, a77f4f1, ea64123
+     - the wall time of each CI step on two cores
    * - ``build/venv/bin/python studies/switch_noise.py``
      - 7aad59a
      - the switch noise study, whose output is given under Studies
@@ -514,6 +529,60 @@ The sizing tool changes the plan's first cell, so a separate review, which had n
      - ``test_one_instance_misses_the_bar`` in tests/test_finger_mirror.py.
 
 The review found the planted wrong_corner fault caught at every corner but tt, with the smallest device error 17.8%, and caught a factor of 2 in the offset prediction, a ratioed mirror counted as 1:1, C_os 12% high, a pair file missing a corner and a change of the pair bodies. Its own decks agreed with the table model's Gm at 3.3 V within 0.25% at tt, ss_hot and ff_cold, and put the 1% Gm drop at ss_hot at 2.71 V of the NMOS-pair drains, against 2.72 V for the first cell. It did not run sign-off, the layout or CI.
+
+Review of the tables and the tool's code
+----------------------------------------
+
+A further review checked the gm/ID tables, the tool-sized icfia_gm and the code of the sizing tool again, with decks of its own, mutants drawn with seed 20261223 and a random draw of four faults from the templates, the design inputs and the sizing code. Most of it held. Its 150 random operating points agreed with direct operating points within 1.07% in ID and 1.24% in gm, its 60 random noise points within 1.83% white and 1.70% flicker, and its decks on the extracted icfia_gm reproduced the cell's white noise, Gm, 1/f corners and offset sigma. Those decks and mutants are not in the project, so the failing cases below quote the review's figures. Each surviving mutant is now a patch in tests/faults/mutants that sign-off plants in a copy of the project, where the unit test named in the row must fail.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 30 32
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - K1
+     - The drain pin current ``id_terminal`` read 99.8% to 99.99% low below the first VDS step of the tables, for example -99.76% for a 20 x 0.5 um pfet_g5v0d10v5 finger at fs and 3.5 mV of VDS. At VDS = 0 the stored pin current is junction leakage of a few pA, and the lookup blended logarithms between pA and uA. This is the bias region of every switch.
+     - high
+     - The lookup blends the pin current in value, as it does the channel current, wherever the channel current is at or below zero at any corner of the cell (9252b59).
+     - tests/test_tables_pin_current.py compares the review's five cases at fs and ff_cold with committed direct operating points, tests/cases/tables_pin_current.toml, and they agree within 1.12% against the 3% bar. At VDS = 0 the lookup gives the leakage exactly.
+   * - K2
+     - The noise lookup refused conducting biases. Near the top of VGS the subgrid that follows the threshold asked for a node above 3.3 V, in two cases. Beside nodes where the kit gives no channel noise it refused three native cases at ff_cold, where a direct .noise is finite. The tables did not say how many such nodes there are.
+     - medium
+     - The subgrid node is held at the top of the VGS grid. A refusal names the subgrid node and its cause, either no kit noise at that node or a current below the noise floor. ``python -m whitefloor.tables.summary`` counts the conducting nodes without kit noise and their VGS and VDS spans for each device and corner (921c89a). The note The gm/ID tables gives the counts, from 0.2% of the conducting nodes of nfet_g5v0d10v5 at ss_hot to 17.7% of the native device's at ff_cold.
+     - tests/test_tables_noise_edges.py with tests/cases/tables_noise_edges.toml. The two cases at the top of VGS agree with a direct .noise within 0.46%. The three native cases are refused with a message that names the node at 0.8 V of VDS where the kit's channel noise is not a number.
+   * - K3
+     - The sizing path was tested only through its output file. Three mutants survived: ``top - gap`` and ``top - gain5_gap`` turned to ``+`` in ``gm_cell.figures``, and the stop of the PMOS pair search moved from 100% to 110% of its rail limit.
+     - medium
+     - Tests of the sizing search, and the mutants as patches (2278309). Sign-off plants them as faults (5a63439).
+     - ``test_figures_reproduce_the_predictions_of_design_json`` in tests/test_icfia_size_search.py calls ``figures`` on the sized design at tt, and ``test_search_stops_where_the_top_rail_is_just_past_its_limit`` drives the PMOS search with rail figures just past the limit. The faults rail_gap_sign, gain5_gap_sign and pmos_stop_late of ``make signoff``.
+   * - K4
+     - Seven more mutants survived: block numbering from 2 in the offset Monte Carlo plan, the pair-offset bisection starting one sweep point lower, a netlist error one line too far, a corner with exactly one compared finger that passes now failing, the run time with its sign swapped, and two comparisons turned from ``<=`` to ``<`` exactly at the rail bar and the common-mode tolerance.
+     - medium
+     - One short test for each, and each mutant as a patch (2278309, 1d8f54c). Sign-off plants them as faults (5a63439, c2ee027).
+     - tests/test_mismatch_bisection.py, tests/test_agreement_operating_edges.py, tests/test_spice_run_time.py, tests/test_prediction_bars.py and ``test_committed_run_list_follows_the_plan`` in tests/test_agreement_offset.py. The faults block_numbering, bisection_start_low, netlist_line_off, single_finger_fails, run_time_sign, rail_bar_strict and common_mode_bar_strict of ``make signoff``.
+   * - K5
+     - The offset Monte Carlo kept its own copies of the mismatch file's helpers, because its digest covered the generator's text and any edit would make the committed file stale. The two layout generators repeated their command line.
+     - low
+     - Each block records the sha256 of its rendered deck, and the file carries the sweep settings, so the digest no longer covers the generator's text (1e8a298). whitefloor/data_file.py reads and writes both committed data files. ``floorplan.main`` is the one command line of the layout generators, and both GDS files came out the same byte for byte (d7782d1).
+     - tests/test_data_file.py, tests/test_agreement_offset_rerun.py and the layout tests. The new digest made every block stale, and ``make offset-monte-carlo`` wrote the file again from the code of 0d21435 in 46 min 27 s on six cores. The file was committed at 574837f, and ``make agreement`` passes on it.
+   * - K6
+     - The pending row R5 gave the unit tests 3 minutes, while the plan's CI budget gives them 8.
+     - low
+     - The row states the plan's budget and names the budget lines that are not built yet (d7782d1).
+     - The R5 row of signoff/pending, with the run of .ci/run at ea64123, whose tests took 7.7 minutes.
+   * - K7
+     - A fault that drops the mid-supply point from the tail's supply check survived, because this design's current peaks at the bottom rail. Every resize made the whole offset Monte Carlo file stale, so ``make agreement`` and the wrong_corner fault would fail on any new size until a rebuild of about four CPU hours.
+     - medium
+     - A unit test of the tail search with a stub model whose current peaks at mid-supply (2278309), planted as the fault tail_mid_supply_dropped. The offset Monte Carlo reruns only the blocks whose pair geometry, operating point, seed, copy count or deck changed, with the same copies and seeds, and ``make agreement`` names the stale blocks (1e8a298, fb07d2c).
+     - ``test_tail_is_limited_where_the_supply_current_peaks`` in tests/test_icfia_size_search.py. tests/test_agreement_offset_rerun.py reruns only a resized pair and writes what a whole run writes. ``test_stale_offset_file_fails_the_whole_check_naming_its_block`` in tests/test_agreement_check.py. The note Performance gives the time of one block and of a whole rebuild on two cores.
+
+Three of the review's four drawn faults were caught before these fixes. The review's random operating points and noise points are not in the project's tests, which keep their own cases.
+
+The bisection mutant of K4 has two readings. If only the lower end of the first bracket moves one sweep point down, the bisection still reads the slope on the spline piece of the crossing and ends on the same gate voltage to far below 1e-9 V, so no test can tell it from the product. The planted patch also reads the slope from the piece below the crossing, and that moves the operating point of each pair offset.
 
 Studies
 -------

@@ -55,7 +55,7 @@ The machine image provides these, and the build does not install them.
 | `gm` | transconductance of icfia_gm against common mode, with its plot in doc/ |
 | `prediction` | supply current, Gm, rail changes and white noise of the extracted icfia_gm against the tool's prediction |
 | `agreement` | ID and gm of every finger against the tables at every corner and common mode, and offset sigma of every matched pair against data/offset_monte_carlo.toml |
-| `offset-monte-carlo` | data/offset_monte_carlo.toml, 4,000 copies of each matched pair under two seed sets at every corner (the note Offset Monte Carlo), committed because a whole rebuild takes about four CPU hours, of which it reruns only the blocks that a change of the design or the deck makes stale |
+| `offset-monte-carlo` | data/offset_monte_carlo.toml, 4,000 copies of each matched pair under two seed sets at every corner (the note Offset Monte Carlo), committed because a whole rebuild takes about 4.6 CPU hours, of which it reruns only the blocks that a change of the design or the deck makes stale |
 | `signoff` | `signoff run signoff/icfia.toml` |
 | `test` | the tests |
 

@@ -2,7 +2,7 @@
 
 `make agreement` compares the offset sigma that the sizing tool predicts for each matched pair of icfia_gm with a Monte Carlo of that pair at its operating point (see the note Sizing of icfia_gm for the comparison). The Monte Carlo holds 4,000 copies of each of the four matched pairs under each of two seed sets at each of the five corners. Each copy holds every terminal of the pair at the cell's operating point, writes every finger as its own instance, and nulls the current difference with a loop on the gate of side B. The deck is benches/agreement_offset.spice.j2.
 
-A whole rebuild takes about four CPU hours, so the result is committed in data/offset_monte_carlo.toml. CI does not rebuild it. The work is split into blocks of about 2,000 transistors, one ngspice run each, and the file records every block. When the design changes, only the blocks that the change touches run again.
+A whole rebuild takes about 4.6 CPU hours, so the result is committed in data/offset_monte_carlo.toml. CI does not rebuild it. The work is split into blocks of about 2,000 transistors, one ngspice run each, and the file records every block. When the design changes, only the blocks that the change touches run again.
 
 ## Blocks and seeds
 
@@ -42,6 +42,8 @@ For example, `taskset -c 2,3 make offset-monte-carlo WORKERS=2` runs two blocks 
 The command reads the commit of HEAD before it starts and writes it into the file. It refuses to run while the files that make the decks have uncommitted changes, because the commit would then not name the code that made the file. These files are the generator whitefloor/agreement/offset.py, the pair extraction in whitefloor/agreement/check.py and operating.py, whitefloor/templating.py, whitefloor/devices.py, the deck template, design/icfia_gm.yaml and signoff/icfia.limits.toml. Changes elsewhere in the tree do not count. `--allow-uncommitted` on `python -m whitefloor.agreement.check --generate` runs anyway and writes the changed files into the commit field.
 
 Results of a block are read once every block of the run has finished, so a run that you stop writes nothing, and the file stays as it was.
+
+The note Performance gives the time of one block and of a whole rebuild.
 
 ## When a block is stale
 

@@ -64,22 +64,47 @@ CI does not rebuild the constants, which are committed in data/mismatch.toml. It
 
 ## Offset Monte Carlo
 
-`make offset-monte-carlo` runs 1,310 decks of about 2,000 transistors, 4,000 copies of each of the four matched pairs of icfia_gm under each of two seed sets at each of the five corners. At f03318d on the 8-core machine it ran six decks at a time and took 42 minutes of wall time, and the decks' own wall times add up to 4.2 hours, 11.4 s a deck on average. At 34fd600 it ran again on six cores pinned with `taskset -c 2-7`, while CI ran on the other two, and took 41 minutes. CI does not rerun it. The file is committed in data/offset_monte_carlo.toml, and tests/test_agreement_offset.py reruns its first block, 125 copies of the NMOS pair at tt, which took 11.6 s.
+`make offset-monte-carlo` runs 1,310 decks of about 2,000 transistors, 4,000 copies of each of the four matched pairs of icfia_gm under each of two seed sets at each of the five corners. It runs only the blocks that are stale or missing, so a resize of one pair costs that pair's blocks alone (see the note Offset Monte Carlo). CI does not rerun it. The file is committed in data/offset_monte_carlo.toml.
 
-`make agreement` runs one operating point deck per corner, reads the committed file and reruns its last block. At c7e7a26 it took 20 s on the 8-core machine. Sign-off's faults check runs it twice, once in a clean copy of the project and once with the wrong_corner fault, where the faulted lookup also re-sizes icfia_gm.
+Format 3 of the file added a digest of every deck and moved the seeds into a range of their own for each pair and corner, so every block was stale once. The rebuild ran from the code of 0d21435 and its file was committed at 574837f. It ran on the 8-core machine, pinned to six cores with `taskset -c 2-7 make offset-monte-carlo WORKERS=6` and timed with `/usr/bin/time -v`, while only a text editor ran on the other two cores. It took 46 min 27 s of wall time and 4.57 hours of CPU time, and the decks' own wall times add up to 4.56 hours, 12.5 s a deck on average and 20.2 s at most.
+
+For two cores, a script outside the project passed the 131 blocks of the first seed set at tt to the generator's own runner, `offset.run_blocks`, two at a time and pinned with `taskset -c 0,1`, with nothing else running. It took 13 min 17 s, 6.08 s a block, and every block gave the committed sigma to the last digit. Every other corner and seed set runs the same 131 blocks with other seeds and models, so a whole rebuild on two cores takes about 1,310 times that figure, 2 h 13 min. That figure is computed from the sample and was not measured as one run.
+
+| Run | Cores | Blocks | Wall time | Wall time a block |
+| --- | --- | --- | --- | --- |
+| whole rebuild at 574837f | 6 | 1,310 | 46 min 27 s | 2.13 s |
+| first seed set at tt, at 574837f | 2 | 131 | 13 min 17 s | 6.08 s |
+| whole rebuild on two cores, computed | 2 | 1,310 | 2 h 13 min | 6.08 s |
+
+Earlier files took 42 minutes at f03318d and 41 minutes at 34fd600, both on six decks at a time. tests/test_agreement_offset.py reruns the first block of the committed file, and `make agreement` reruns its last block.
+
+`make agreement` runs one operating point deck per corner, reads the committed file and reruns its last block. At 574837f it took 36 s on the 8-core machine. Sign-off's faults check runs it twice, once in a clean copy of the project and once with the wrong_corner fault, where the faulted lookup also re-sizes icfia_gm. It also runs the unit test file of each of the eleven mutants in a copy with the mutant planted. `signoff run signoff/icfia.toml --only faults` at 574837f caught all 12 faults in 155 s on the 8-core machine.
 
 ## CI on two cores
 
-.ci/run on a fresh clone, pinned to two cores with `taskset -c 0,1` and run with an empty HOME, passed in 17 min 28 s at fa24beb, with nothing else running on the machine. The build step ran the table corners three at a time, sized icfia_gm, drew both cells and ran sign-off, whose spec check took 74 s and whose faults check, two runs of `make agreement`, took 74 s. The earlier runs are beside it. The run at 26c437c passed in 19 min 46 s while the offset Monte Carlo ran on the other six cores, so its build step is not comparable.
+.ci/run on a fresh clone, pinned to two cores with `taskset -c 0,1` and run with an empty HOME, passed in 23 min 57 s at ea64123, with nothing else running on the machine. The build step ran the table corners three at a time, sized icfia_gm, drew both cells and ran sign-off, whose spec check took 108 s and whose faults check took 117 s. The faults check runs `make agreement` twice for wrong_corner and the unit test file of each of the eleven mutants once. The earlier runs are beside it. The run at 26c437c passed while the offset Monte Carlo ran on the other six cores, so its build step is not comparable.
 
-| Step | 3c6c30d | 6b2b81b | 26c437c | fa24beb | What it runs |
-| --- | --- | --- | --- | --- | --- |
-| tools | 0 s | 0 s | 0 s | 0 s | the check for the required tools and the kit |
-| setup | 30 s | 17 s | 23 s | 19 s | the Python environment |
-| build | 935 s | 506 s | 827 s | 686 s | the tables, sizing, netlists, benches, layout and sign-off |
-| test | 339 s | 278 s | 336 s | 343 s | the extraction and the tests, 329 at 3c6c30d, 554 at 6b2b81b, 783 at 26c437c and 795 at fa24beb |
-| total | 21 min 44 s | 13 min 21 s | 19 min 46 s | 17 min 28 s | |
+| Step | 3c6c30d | 6b2b81b | 26c437c | fa24beb | 574837f | a77f4f1 | ea64123 | What it runs |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| tools | 0 s | 0 s | 0 s | 0 s | 0 s | 0 s | 0 s | the check for the required tools and the kit |
+| setup | 30 s | 17 s | 23 s | 19 s | 27 s | 22 s | 27 s | the Python environment |
+| build | 935 s | 506 s | 827 s | 686 s | 784 s | 684 s | 939 s | the tables, sizing, netlists, benches, layout and sign-off |
+| test | 339 s | 278 s | 336 s | 343 s | 510 s | 444 s | 471 s | the extraction and the tests, 329 at 3c6c30d, 554 at 6b2b81b, 783 at 26c437c, 795 at fa24beb, 905 at 574837f and 911 at a77f4f1 and ea64123 |
+| total | 21 min 44 s | 13 min 21 s | 19 min 46 s | 17 min 28 s | 22 min 2 s | 19 min 10 s | 23 min 57 s | |
 
-The runs did not all see the same machine speed. The grid of 3c6c30d is the grid of 73c2828, whose tables took about 13 minutes in the CI run at 3c6c30d and 7 min 22 s in the table above. Compare figures of the same day only.
+The runs did not all see the same machine speed. The grid of 3c6c30d is the grid of 73c2828, whose tables took about 13 minutes in the CI run at 3c6c30d and 7 min 22 s in the table above. The build steps of 574837f, a77f4f1 and ea64123 ran the same tables and the same sign-off, but took 784 s, 684 s and 939 s in runs less than two hours apart, and the spec check alone took 73 s, 82 s and 108 s. Compare figures of the same day only.
 
-The plan's CI budget gives 9 minutes on two cores to the install, the tables and the mismatch constants together, 3 minutes to sizing, netlists, layout and views, and 3 minutes to the unit tests. In the run at fa24beb the tests took 5.6 minutes, so the test line is still over its budget. The new tests of this step, the finger_mirror structure, the agreement and the sizing, take about a minute of it. The whole run stays inside the 60 minutes that CI must keep, but the static and chopped benches and the faults that the budget also counts are not built yet. A rebuild of the mismatch constants would add about 25 minutes on two cores and a rebuild of the offset Monte Carlo about two hours, so CI uses the committed files.
+The tests took 503 s of pytest at 574837f, 438 s at a77f4f1 and 463 s at ea64123. At a77f4f1 each template is compiled once per folder, not once per deck, which cut the survey of the 1,310 deck digests from 14.2 s to 3.3 s in a single process, and the two whole-check tests of `make agreement` share one run of the operating points. At ea64123 the direct decks of the pin-current and noise-edge tests run side by side. Of the new tests of the review of the tables and the tool's code, the slowest at 574837f were the whole-check test of a stale offset file (26 s), the noise-edge decks (14 s) and the pin-current decks (9 s), in a `pytest --durations` run of the new test files pinned to two cores.
+
+The CI budget of the plan, Chopper ICFIA on SKY130 and its sizing tool, section 6, and the figures of the run at ea64123 are these.
+
+| Line of the budget | Budget on two cores | At ea64123 |
+| --- | --- | --- |
+| install | 1 min | 0.5 min |
+| tables, sizing, netlists, layout and views, DRC, LVS and extraction | 18 min | 11.9 min, the build step without its spec and faults checks |
+| static benches | 6 min | 1.8 min for the cell bench of icfia_gm |
+| chopped bench and the noisetran run | 16 min | not built |
+| faults | 6 min | 2.0 min for wrong_corner and the eleven mutants |
+| unit tests | 8 min | 7.7 min of pytest |
+
+The whole run stays inside the 60 minutes that CI must keep, but the static and chopped benches and the faults divider_2pct, open_chopper_switch and no_guard_ring that the budget also counts are not built yet. A rebuild of the mismatch constants would add about 25 minutes on two cores and a rebuild of the offset Monte Carlo about 2 h 13 min, so CI uses the committed files.

@@ -108,16 +108,16 @@ Gm agrees within 0.12%, the supply current within 0.01% and the noise within 0.4
 | sf | 0.36% | 0.59% |
 | fs | 0.36% | 0.59% |
 
-`make agreement` also compares the predicted offset sigma of each matched pair with a Monte Carlo of 4,000 copies of that pair at its operating point, under each of two seed sets, at every corner. The prediction is C_os at the pair's gm/ID from the table, over the square root of its gate area (see the note Mismatch constants). Each copy holds every terminal of the pair at the cell's operating point and nulls the current difference with a loop on the gate of side B. The Monte Carlo takes about four CPU hours, so `make offset-monte-carlo` writes it into data/offset_monte_carlo.toml, which is committed. `make agreement` fails unless the file was made from the installed models, the same deck template and generator, the same pairs and operating points within 1 mV, and the same seeds and copy counts, and it reruns the file's last block under its seed. The file was written at 34fd600, and its commit field adds that the tree had uncommitted changes when the file was written, which were in documents and in the table model, not in the deck or the generator that its digest covers. Its figures equal those of the first file, made at f03318d, to the last digit. The comparison below is from `make agreement` at c7e7a26.
+`make agreement` also compares the predicted offset sigma of each matched pair with a Monte Carlo of 4,000 copies of that pair at its operating point, under each of two seed sets, at every corner. The prediction is C_os at the pair's gm/ID from the table, over the square root of its gate area (see the note Mismatch constants). Each copy holds every terminal of the pair at the cell's operating point and nulls the current difference with a loop on the gate of side B. The Monte Carlo takes about 4.6 CPU hours, so `make offset-monte-carlo` writes it into data/offset_monte_carlo.toml, which is committed, and runs again only the blocks that a change makes stale (see the note Offset Monte Carlo). `make agreement` fails unless every block of the file is current, which means made from the installed models and the same deck, for the same pairs and operating points within 1 mV, with the same seeds and copy counts. It names the stale blocks, and it reruns the file's last block under its seed. The file was written again at 574837f from the code of 0d21435, because the digest of each deck and the new seed ranges made every block stale. The comparison below is from `make agreement` at 574837f.
 
 | Pair | Sides | Common mode | Predicted sigma (mV) | Monte Carlo, 20 figures (mV) | Worst difference |
 | --- | --- | --- | --- | --- | --- |
-| NMOS input pair | 12 and 12 fingers of 5 x 1 um | 3.3 V | 1.495 | 1.485 to 1.532 | -2.4% |
-| PMOS input pair | 12 and 12 fingers of 5 x 1 um | 0 V | 2.236 | 2.188 to 2.257 | +2.2% |
-| Switch mirror | 3 diode and 3 output fingers of 5 x 4 um | 3.3 V | 1.498 to 1.505 | 1.484 to 1.535 | -2.0% |
-| Tail mirror | 1 diode and 9 tail fingers of 5 x 4 um | 0 V | 2.911 to 2.929 | 2.852 to 2.965 | +2.5% |
+| NMOS input pair | 12 and 12 fingers of 5 x 1 um | 3.3 V | 1.495 | 1.475 to 1.532 | -2.4% |
+| PMOS input pair | 12 and 12 fingers of 5 x 1 um | 0 V | 2.236 | 2.172 to 2.265 | +3.0% |
+| Switch mirror | 3 diode and 3 output fingers of 5 x 4 um | 3.3 V | 1.498 to 1.505 | 1.500 to 1.529 | -1.8% |
+| Tail mirror | 1 diode and 9 tail fingers of 5 x 4 um | 0 V | 2.911 to 2.929 | 2.876 to 2.976 | -1.6% |
 
-All 40 comparisons agree within 2.5% against the bar of 10%, and each Monte Carlo figure has a standard error of about 1.1%. The input pairs work at gm/ID 15.5 /V to 23.7 /V, above the 15 /V top of the offset constants, where the prediction holds C_os at its 15 /V value. The mirrors show a systematic offset of -0.7 mV to -1.1 mV and +1.9 mV to +2.7 mV, because their two sides sit at different drain voltages, which the sigma does not include.
+All 40 comparisons agree within 3.0% against the bar of 10%, and each Monte Carlo figure has a standard error of about 1.1%. The input pairs work at gm/ID 15.5 /V to 23.7 /V, above the 15 /V top of the offset constants, where the prediction holds C_os at its 15 /V value. The mirrors show a systematic offset of -0.7 mV to -1.1 mV and +1.9 mV to +2.7 mV, because their two sides sit at different drain voltages, which the sigma does not include.
 
 ## Hand calculation of Gm
 
