@@ -85,7 +85,7 @@ The failing cases quote the figures of the review that found them. The two revie
      - 574837f
      - the wrong_corner fault and the eleven mutants, each caught
    * - ``taskset -c 0,1 .ci/run`` on a fresh clone with an empty HOME
-     - 574837f, a77f4f1, ea64123
+     - 574837f, a77f4f1, ea64123, c7a6b7a
      - the wall time of each CI step on two cores
    * - ``build/venv/bin/python studies/switch_noise.py``
      - 7aad59a
@@ -573,7 +573,7 @@ A further review checked the gm/ID tables, the tool-sized icfia_gm and the code 
      - The pending row R5 gave the unit tests 3 minutes, while the plan's CI budget gives them 8.
      - low
      - The row states the plan's budget and names the budget lines that are not built yet (d7782d1).
-     - The R5 row of signoff/pending, with the run of .ci/run at ea64123, whose tests took 7.7 minutes.
+     - The R5 row of signoff/pending, with the runs of .ci/run at ea64123 and c7a6b7a, whose tests took 7.7 and 9.0 minutes on the same code.
    * - K7
      - A fault that drops the mid-supply point from the tail's supply check survived, because this design's current peaks at the bottom rail. Every resize made the whole offset Monte Carlo file stale, so ``make agreement`` and the wrong_corner fault would fail on any new size until a rebuild of about four CPU hours.
      - medium

@@ -82,29 +82,29 @@ Earlier files took 42 minutes at f03318d and 41 minutes at 34fd600, both on six 
 
 ## CI on two cores
 
-.ci/run on a fresh clone, pinned to two cores with `taskset -c 0,1` and run with an empty HOME, passed in 23 min 57 s at ea64123, with nothing else running on the machine. The build step ran the table corners three at a time, sized icfia_gm, drew both cells and ran sign-off, whose spec check took 108 s and whose faults check took 117 s. The faults check runs `make agreement` twice for wrong_corner and the unit test file of each of the eleven mutants once. The earlier runs are beside it. The run at 26c437c passed while the offset Monte Carlo ran on the other six cores, so its build step is not comparable.
+.ci/run on a fresh clone, pinned to two cores with `taskset -c 0,1` and run with an empty HOME, passed in 25 min 34 s at c7a6b7a, with nothing else running on the machine. The build step ran the table corners three at a time, sized icfia_gm, drew both cells and ran sign-off, whose spec check took 93 s and whose faults check took 131 s. The faults check runs `make agreement` twice for wrong_corner and the unit test file of each of the eleven mutants once. The earlier runs are beside it. The run at 26c437c passed while the offset Monte Carlo ran on the other six cores, so its build step is not comparable.
 
-| Step | 3c6c30d | 6b2b81b | 26c437c | fa24beb | 574837f | a77f4f1 | ea64123 | What it runs |
-| --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tools | 0 s | 0 s | 0 s | 0 s | 0 s | 0 s | 0 s | the check for the required tools and the kit |
-| setup | 30 s | 17 s | 23 s | 19 s | 27 s | 22 s | 27 s | the Python environment |
-| build | 935 s | 506 s | 827 s | 686 s | 784 s | 684 s | 939 s | the tables, sizing, netlists, benches, layout and sign-off |
-| test | 339 s | 278 s | 336 s | 343 s | 510 s | 444 s | 471 s | the extraction and the tests, 329 at 3c6c30d, 554 at 6b2b81b, 783 at 26c437c, 795 at fa24beb, 905 at 574837f and 911 at a77f4f1 and ea64123 |
-| total | 21 min 44 s | 13 min 21 s | 19 min 46 s | 17 min 28 s | 22 min 2 s | 19 min 10 s | 23 min 57 s | |
+| Step | 3c6c30d | 6b2b81b | 26c437c | fa24beb | 574837f | a77f4f1 | ea64123 | c7a6b7a | What it runs |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| tools | 0 s | 0 s | 0 s | 0 s | 0 s | 0 s | 0 s | 0 s | the check for the required tools and the kit |
+| setup | 30 s | 17 s | 23 s | 19 s | 27 s | 22 s | 27 s | 27 s | the Python environment |
+| build | 935 s | 506 s | 827 s | 686 s | 784 s | 684 s | 939 s | 958 s | the tables, sizing, netlists, benches, layout and sign-off |
+| test | 339 s | 278 s | 336 s | 343 s | 510 s | 444 s | 471 s | 549 s | the extraction and the tests, 329 at 3c6c30d, 554 at 6b2b81b, 783 at 26c437c, 795 at fa24beb, 905 at 574837f and 911 from a77f4f1 on |
+| total | 21 min 44 s | 13 min 21 s | 19 min 46 s | 17 min 28 s | 22 min 2 s | 19 min 10 s | 23 min 57 s | 25 min 34 s | |
 
-The runs did not all see the same machine speed. The grid of 3c6c30d is the grid of 73c2828, whose tables took about 13 minutes in the CI run at 3c6c30d and 7 min 22 s in the table above. The build steps of 574837f, a77f4f1 and ea64123 ran the same tables and the same sign-off, but took 784 s, 684 s and 939 s in runs less than two hours apart, and the spec check alone took 73 s, 82 s and 108 s. Compare figures of the same day only.
+The runs did not all see the same machine speed. The grid of 3c6c30d is the grid of 73c2828, whose tables took about 13 minutes in the CI run at 3c6c30d and 7 min 22 s in the table above. The build steps of 574837f, a77f4f1, ea64123 and c7a6b7a ran the same tables and the same sign-off, but took 784 s, 684 s, 939 s and 958 s in runs less than two hours apart, and the spec check alone took 73 s, 82 s, 108 s and 93 s. The tests of ea64123 and c7a6b7a are the same, and c7a6b7a changed only documents and the reasons of the pending list. Compare figures of the same day only.
 
-The tests took 503 s of pytest at 574837f, 438 s at a77f4f1 and 463 s at ea64123. At a77f4f1 each template is compiled once per folder, not once per deck, which cut the survey of the 1,310 deck digests from 14.2 s to 3.3 s in a single process, and the two whole-check tests of `make agreement` share one run of the operating points. At ea64123 the direct decks of the pin-current and noise-edge tests run side by side. Of the new tests of the review of the tables and the tool's code, the slowest at 574837f were the whole-check test of a stale offset file (26 s), the noise-edge decks (14 s) and the pin-current decks (9 s), in a `pytest --durations` run of the new test files pinned to two cores.
+The tests took 503 s of pytest at 574837f, 438 s at a77f4f1, 463 s at ea64123 and 538 s at c7a6b7a. At a77f4f1 each template is compiled once per folder, not once per deck, which cut the survey of the 1,310 deck digests from 14.2 s to 3.3 s in a single process, and the two whole-check tests of `make agreement` share one run of the operating points. At ea64123 the direct decks of the pin-current and noise-edge tests run side by side. Of the new tests of the review of the tables and the tool's code, the slowest at 574837f were the whole-check test of a stale offset file (26 s), the noise-edge decks (14 s) and the pin-current decks (9 s), in a `pytest --durations` run of the new test files pinned to two cores.
 
-The CI budget of the plan, Chopper ICFIA on SKY130 and its sizing tool, section 6, and the figures of the run at ea64123 are these.
+The CI budget of the plan, Chopper ICFIA on SKY130 and its sizing tool, section 6, and the figures of the two last runs are these.
 
-| Line of the budget | Budget on two cores | At ea64123 |
-| --- | --- | --- |
-| install | 1 min | 0.5 min |
-| tables, sizing, netlists, layout and views, DRC, LVS and extraction | 18 min | 11.9 min, the build step without its spec and faults checks |
-| static benches | 6 min | 1.8 min for the cell bench of icfia_gm |
-| chopped bench and the noisetran run | 16 min | not built |
-| faults | 6 min | 2.0 min for wrong_corner and the eleven mutants |
-| unit tests | 8 min | 7.7 min of pytest |
+| Line of the budget | Budget on two cores | At ea64123 | At c7a6b7a |
+| --- | --- | --- | --- |
+| install | 1 min | 0.5 min | 0.5 min |
+| tables, sizing, netlists, layout and views, DRC, LVS and extraction | 18 min | 11.9 min | 12.2 min |
+| static benches, so far the cell bench of icfia_gm | 6 min | 1.8 min | 1.6 min |
+| chopped bench and the noisetran run | 16 min | not built | not built |
+| faults, so far wrong_corner and the eleven mutants | 6 min | 2.0 min | 2.2 min |
+| unit tests, pytest alone | 8 min | 7.7 min | 9.0 min |
 
-The whole run stays inside the 60 minutes that CI must keep, but the static and chopped benches and the faults divider_2pct, open_chopper_switch and no_guard_ring that the budget also counts are not built yet. A rebuild of the mismatch constants would add about 25 minutes on two cores and a rebuild of the offset Monte Carlo about 2 h 13 min, so CI uses the committed files.
+The second line is the build step without its spec and faults checks. The unit tests are over their budget in the slower of the two runs, on the same tests, so that line is not met with any margin. The whole run stays inside the 60 minutes that CI must keep, but the static and chopped benches and the faults divider_2pct, open_chopper_switch and no_guard_ring that the budget also counts are not built yet. A rebuild of the mismatch constants would add about 25 minutes on two cores and a rebuild of the offset Monte Carlo about 2 h 13 min, so CI uses the committed files.
