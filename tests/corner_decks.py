@@ -13,12 +13,12 @@ def off_grid(value):
     return round(math.floor(value / step) * step + step / 2, 6)
 
 
-def run_corner_decks(tables, template, bench, kind, plan, records_per_point, runs, **context):
+def run_corner_decks(tables, template, bench, kind, plan, records_per_point, runs, corner_names=build.CORNERS, **context):
     """Render one deck per corner from its planned points, run them side by side and return each corner's records.
 
     A records_per_point of 0 means a deck that prints one record in all.
     """
-    corner_list = corner_file.load_corners(corner_file.LIMITS, list(build.CORNERS))
+    corner_list = corner_file.load_corners(corner_file.LIMITS, list(corner_names))
     models = spice.models_path().as_posix()
     plans, jobs = {}, []
     for corner in corner_list:

@@ -5,9 +5,10 @@ import tomllib
 
 import pytest
 
+from corner_decks import run_corner_decks
 from test_tables_noise import BAND, DECK, FLICKER_TOLERANCE, FREQUENCIES, WHITE_TOLERANCE
 from whitefloor import corners as corner_file
-from whitefloor import devices, spice, templating
+from whitefloor import devices, spice
 from whitefloor.tables import build, grid
 from whitefloor.tables.errors import TableError
 
@@ -19,26 +20,17 @@ POINTS = tomllib.loads(CASES.read_text())["point"]
 @pytest.fixture(scope="module")
 def simulated():
     """Run one direct noise deck per corner, side by side, and return the drain noise densities of every point."""
-    plans, jobs = {}, []
-    for corner in sorted({point["corner"] for point in POINTS}):
-        entry = corner_file.load_corners(corner_file.LIMITS, [corner])[0]
-        members = [
+
+    def members(tables, corner):
+        return [
             dict(point, model=devices.model_name(point["device"]), polarity=grid.POLARITY[point["device"]])
             for point in POINTS if point["corner"] == corner
         ]
-        deck = templating.render(
-            DECK, corner=corner, process=entry["process"], temp=entry["temp"],
-            models=spice.models_path().as_posix(), points=members, band=BAND,
-        )
-        plans[corner] = members
-        jobs.append(spice.Job(f"noise edges {corner}", "noise", deck, RUNS / corner, ("density",), FREQUENCIES * len(members)))
-    outputs = spice.run_all(jobs)
 
-    # Sort each corner's densities by point
+    corners = sorted({point["corner"] for point in POINTS})
     densities = {}
-    for corner, members in plans.items():
-        records = outputs[f"noise edges {corner}"].records["density"]
-        for index, point in enumerate(members):
+    for _, chosen, records in run_corner_decks(None, DECK, "noise", "density", members, FREQUENCIES, RUNS, corners, band=BAND).values():
+        for index, point in enumerate(chosen):
             densities[label(point)] = [(frequency, density) for number, frequency, density in records if int(number) == index]
     return densities
 

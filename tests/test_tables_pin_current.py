@@ -5,8 +5,8 @@ import tomllib
 
 import pytest
 
-from whitefloor import corners as corner_file
-from whitefloor import devices, spice, templating
+from corner_decks import run_corner_decks
+from whitefloor import devices, spice
 from whitefloor.tables import build, grid
 
 DECK = pathlib.Path(__file__).parent / "cases" / "tables_points.spice.j2"
@@ -26,26 +26,20 @@ def planned_points():
 def measured(built_tables):
     """Run one direct operating point deck per corner, side by side, and return each point with its pin and channel current."""
     points = planned_points()
-    plans, jobs = {}, []
-    for corner in sorted({point["corner"] for point in points}):
-        entry = corner_file.load_corners(corner_file.LIMITS, [corner])[0]
-        members = [
-            dict(point, index=index, model=devices.model_name(point["device"]), polarity=grid.POLARITY[point["device"]])
-            for index, point in enumerate(item for item in points if item["corner"] == corner)
-        ]
-        deck = templating.render(
-            DECK, corner=corner, process=entry["process"], temp=entry["temp"],
-            models=spice.models_path().as_posix(), points=members, names=NAMES,
-        )
-        plans[corner] = members
-        jobs.append(spice.Job(f"pin current {corner}", "points", deck, RUNS / corner, ("written",), 1))
-    spice.run_all(jobs)
 
-    # Read each corner's pin and channel currents
+    def members(tables, corner):
+        chosen = [point for point in points if point["corner"] == corner]
+        return [
+            dict(point, index=index, model=devices.model_name(point["device"]), polarity=grid.POLARITY[point["device"]])
+            for index, point in enumerate(chosen)
+        ]
+
+    corners = sorted({point["corner"] for point in points})
     results = []
-    for corner, members in plans.items():
-        vectors = spice.read_raw(RUNS / corner / "points.raw")
-        for point in members:
+    for name, (_, chosen, records) in run_corner_decks(built_tables, DECK, "points", "written", members, 0, RUNS, corners, names=NAMES).items():
+        assert records == [(float(len(chosen)),)]
+        vectors = spice.read_raw(RUNS / name / "points.raw")
+        for point in chosen:
             pin = build.TERMINAL_SIGN[point["polarity"]] * vectors[f"i(vd{point['index']})"][0]
             channel = abs(vectors[build.vector_name(point["index"], "m" + point["model"], "id")][0])
             results.append((point, pin, channel))
