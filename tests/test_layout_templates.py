@@ -100,3 +100,75 @@ def test_narrow_row_raises_its_top_head_above_its_straps():
     assert strap_top > narrow["width"]
     assert narrow["heads"]["top"] - templates.GATE_LINE_HALF - strap_top >= tech.RULES["m2.2"]
     assert all(y1 - y0 >= templates.STRAP_MIN_HEIGHT for _, y0, _, y1 in narrow["straps"].values())
+
+
+# Symmetric rows
+
+def symmetric_params(device, width_um, length_um):
+    gates = [Gate("D0", "S", side="bottom", tie="right")]
+    drains = ["S"]
+    for index, unit in enumerate("ABBABAAB"):
+        for _ in range(2):
+            gates.append(Gate(f"{unit}{index}", "G" if unit == "A" else "H", "top" if unit == "A" else "bottom", tag=True))
+            drains.append("DA" if unit == "A" else "DB")
+    gates.append(Gate("D1", "S", side="top", tie="left"))
+    drains.append("S")
+    strips = templates.plan_strips(gates, drains, "S")
+    return {
+        "device": device, "width_um": width_um, "length_um": length_um,
+        "gates": gates, "strips": strips, "straps": ["DA", "S", "DB"], "symmetric": True,
+    }
+
+
+def turned(box, frame):
+    x0, y0, x1, y1 = box
+    length, centre = frame["diff_length"], frame["centre"]
+    return (length - x1, 2 * centre - y1, length - x0, 2 * centre - y0)
+
+
+def layer_regions(boxes):
+    regions = {}
+    for key, (x0, y0, x1, y1) in boxes:
+        regions.setdefault(key, kdb.Region()).insert(kdb.Box(x0, y0, x1, y1))
+    return {key: region.merged() for key, region in regions.items()}
+
+
+@pytest.mark.parametrize("device,width_um,length_um", [
+    ("nfet_g5v0d10v5", 5.0, 1.0), ("pfet_g5v0d10v5", 5.0, 1.0),
+    ("nfet_g5v0d10v5", 20.0, 4.0), ("pfet_g5v0d10v5", 20.0, 4.0), ("nfet_g5v0d10v5", 20.0, 0.5),
+])
+def test_symmetric_row_is_its_own_half_turn_with_the_sides_swapped(device, width_um, length_um):
+    params = symmetric_params(device, width_um, length_um)
+    frame = templates.row_frame(params)
+    shapes = templates.mos_row_shapes(params)
+    drawn = layer_regions(shapes.boxes)
+    turned_over = layer_regions([(key, turned(box, frame)) for key, box in shapes.boxes])
+    print(f"{device} W={width_um} L={length_um}: centre {frame['centre']}, {len(shapes.boxes)} shapes")
+    assert sorted(drawn) == sorted(turned_over)
+    for key in drawn:
+        assert (drawn[key] ^ turned_over[key]).is_empty(), f"{key} is not its own half turn"
+    pins = {key: box for key, (_, box, _) in shapes.pins.items()}
+    assert turned(pins["strap_DA"], frame) == pins["strap_DB"]
+    assert turned(pins["strap_S"], frame) == pins["strap_S"]
+    assert turned(pins["gate_top"], frame) == pins["gate_bottom"]
+
+
+def test_symmetric_row_centres_its_diffusion_on_a_track():
+    track = tech.PLACEMENT_PITCH[1]
+    for width_um in (1.0, 2.0, 5.0, 20.0):
+        params = symmetric_params("nfet_g5v0d10v5", width_um, 1.0)
+        if width_um < 5.0:
+            params["straps"] = ["S"]
+        frame = templates.row_frame(params)
+        low, high = templates.row_diffusion(params)[1::2]
+        print(f"W={width_um}: diffusion {low} to {high}, centre {frame['centre']}, heads {frame['heads']}")
+        assert frame["centre"] % track == 0
+        assert low + high == 2 * frame["centre"]
+        assert frame["heads"]["top"] + frame["heads"]["bottom"] == 2 * frame["centre"]
+        assert frame["heads"]["bottom"] <= low - templates.HEAD_REACH
+        assert frame["heads"]["top"] >= high + templates.HEAD_REACH
+
+
+def test_symmetric_row_without_room_for_its_straps_is_refused():
+    with pytest.raises(ValueError, match="too short for 3 symmetric straps"):
+        templates.row_frame(symmetric_params("nfet_g5v0d10v5", 2.0, 1.0))

@@ -97,11 +97,11 @@ class Floorplan:
         xy = np.sort(np.asarray(inst.pins[key].xy), axis=0)
         return tuple(int(v) for v in (xy[0, 0], xy[0, 1], xy[1, 0], xy[1, 1]))
 
-    def row(self, key, group, gates, strips, straps, origin):
+    def row(self, key, group, gates, strips, straps, origin, symmetric=False):
         """Place a mos_row of a device group's geometry."""
         params = {
             "device": group["device"], "width_um": group["width_um"], "length_um": group["length_um"],
-            "gates": gates, "strips": strips, "straps": straps,
+            "gates": gates, "strips": strips, "straps": straps, "symmetric": symmetric,
         }
         inst = self.place("mos_row", key, origin, params)
         print(f"layout: row {key}: {len(gates)} fingers of {group['device']} W={group['width_um']} L={group['length_um']}")

@@ -167,41 +167,60 @@ def row_frame(params):
 
     Straps share the strip metal over the diffusion where it is tall enough.
     A narrow row runs its strip metal on above the diffusion instead, and its
-    top head band moves up with it.
+    top head band moves up with it. A symmetric row lifts its diffusion so
+    that its centre line is a met2 track, and sets its straps and head bands
+    in mirror pairs about that line.
     """
     width, length, pitch, diff_length = row_dimensions(params["device"], params["width_um"], params["length_um"], len(params["gates"]))
     straps = params["straps"]
-    licons = cut_array(RULES["licon.5c"], width - RULES["licon.5c"], RULES["licon.1"], RULES["licon.2"])
+    track = tech.PLACEMENT_PITCH[1]
+    symmetric = bool(params.get("symmetric", False))
+    offset = 0
+    if symmetric:
+        if width % (2 * tech.MANUFACTURING_GRID):
+            raise ValueError(f"a symmetric row needs a width in steps of {2 * tech.MANUFACTURING_GRID} nm, not {width} nm")
+        offset = ceil_to(width // 2, track) - width // 2
+    centre = offset + width // 2
+
+    # Strip contacts and metal, lifted with the diffusion
+    licons = [offset + y for y in cut_array(RULES["licon.5c"], width - RULES["licon.5c"], RULES["licon.1"], RULES["licon.2"])]
     li_low = licons[0] - RULES["li.5"]
     li_high = licons[-1] + RULES["licon.1"] + RULES["li.5"]
     mcons = cut_array(li_low, li_high, RULES["ct.1"], RULES["ct.2"])
     m1_low = mcons[0] - RULES["m1.5"]
     m1_high = mcons[-1] + RULES["ct.1"] + RULES["m1.5"]
-    boxes = wide_straps(straps, m1_low, m1_high, diff_length)
-    if boxes is None:
-        boxes = narrow_straps(straps, m1_low, diff_length)
-        m1_high = max(m1_high, max(box[3] for box in boxes.values()))
+    if symmetric:
+        boxes = symmetric_straps(straps, m1_low, m1_high, centre, diff_length)
+    else:
+        boxes = wide_straps(straps, m1_low, m1_high, diff_length)
+        if boxes is None:
+            boxes = narrow_straps(straps, m1_low, diff_length)
+            m1_high = max(m1_high, max(box[3] for box in boxes.values()))
     strap_low = min(box[1] for box in boxes.values())
     strap_high = max(box[3] for box in boxes.values())
-    track = tech.PLACEMENT_PITCH[1]
 
     # Clear the strip contacts, strip metal and straps with each gate head
-    below = max(
-        HEAD_REACH,
-        LI_BAND_HALF + RULES["li.3"] - li_low,
-        METAL1_HALF + RULES["m1.2"] - m1_low,
-        GATE_LINE_HALF + RULES["m2.2"] - strap_low,
-    )
-    above = max(
-        width + HEAD_REACH,
+    lowest_top = max(
+        offset + width + HEAD_REACH,
         li_high + LI_BAND_HALF + RULES["li.3"],
         m1_high + METAL1_HALF + RULES["m1.2"],
         strap_high + GATE_LINE_HALF + RULES["m2.2"],
     )
-    bottom = -ceil_to(below, track)
-    top = ceil_to(above, track)
+    highest_bottom = min(
+        offset - HEAD_REACH,
+        li_low - LI_BAND_HALF - RULES["li.3"],
+        m1_low - METAL1_HALF - RULES["m1.2"],
+        strap_low - GATE_LINE_HALF - RULES["m2.2"],
+    )
+    if symmetric:
+        top = ceil_to(max(lowest_top, 2 * centre - highest_bottom), track)
+        bottom = 2 * centre - top
+    else:
+        top = ceil_to(lowest_top, track)
+        bottom = tech.floor_to(highest_bottom, track)
     return {
         "width": width, "length": length, "pitch": pitch, "diff_length": diff_length,
+        "offset": offset, "centre": centre,
         "licons": licons, "li": (li_low, li_high), "mcons": mcons, "m1": (m1_low, m1_high),
         "straps": boxes, "heads": {"top": top, "bottom": bottom},
         "poly": (bottom - HEAD_POLY_HALF, top + HEAD_POLY_HALF),
@@ -236,8 +255,48 @@ def narrow_straps(nets, low, length):
     return {net: (0, first + k * pitch - half, length, first + k * pitch + half) for k, net in enumerate(nets)}
 
 
+def symmetric_straps(nets, low, high, centre, length):
+    """Set straps in mirror pairs about a centre track, as far apart as gives the tallest straps.
+
+    An odd count puts the middle strap on the centre track, and an even one
+    keeps every strap on a track by spacing them two tracks at a time.
+    """
+    track = tech.PLACEMENT_PITCH[1]
+    count = len(nets)
+    step = track if count % 2 else 2 * track
+    grid = 2 * tech.MANUFACTURING_GRID
+    best = None
+    spacing = step
+    while True:
+        reach = (count - 1) * spacing // 2
+        room = 2 * min(centre - reach - low, high - centre - reach)
+        if room <= 0:
+            break
+        height = room if count == 1 else min(room, spacing - STRAP_SPACE)
+        height = height // grid * grid
+        if best is None or height > best[0]:
+            best = (height, spacing)
+        if count == 1:
+            break
+        spacing += step
+    if best is None or best[0] < STRAP_MIN_HEIGHT:
+        raise ValueError(f"strip metal from {low} to {high} nm is too short for {count} symmetric straps")
+    height, spacing = best
+    reach = (count - 1) * spacing // 2
+    return {
+        net: (0, centre - reach + k * spacing - height // 2, length, centre - reach + k * spacing + height // 2)
+        for k, net in enumerate(nets)
+    }
+
+
+def row_diffusion(params):
+    """Return the diffusion box of a row in its own coordinates."""
+    frame = row_frame(params)
+    return (0, frame["offset"], frame["diff_length"], frame["offset"] + frame["width"])
+
+
 def mos_row_shapes(params):
-    """Draw a row of 5 V fingers with shared diffusion; the origin is the lower left of the diffusion."""
+    """Draw a row of 5 V fingers with shared diffusion; the origin is the lower left of the diffusion, or below it in a symmetric row."""
     device = params["device"]
     gates = params["gates"]
     strips = params["strips"]
@@ -254,12 +313,13 @@ def mos_row_shapes(params):
     nmos = device.startswith("nfet")
 
     # Diffusion, implants and thick-oxide marker
-    shapes.add("diff", (0, 0, diff_length, width))
+    low, high = frame["offset"], frame["offset"] + width
+    shapes.add("diff", (0, low, diff_length, high))
     implant = IMPLANT_DIFF["n" if nmos else "p"]
-    shapes.add("nsdm" if nmos else "psdm", (-implant, -implant, diff_length + implant, width + implant))
+    shapes.add("nsdm" if nmos else "psdm", (-implant, low - implant, diff_length + implant, high + implant))
     tip = HVNTM_TIP
     if nmos:
-        shapes.add("hvntm", (-tip, -tip, diff_length + tip, width + tip))
+        shapes.add("hvntm", (-tip, low - tip, diff_length + tip, high + tip))
     keep_low, keep_high = frame["keepout"]
     margin = RULES["hvdifftap.22"]
     shapes.add("hvi", (-margin, keep_low, diff_length + margin, keep_high))
@@ -315,7 +375,7 @@ def mos_row_shapes(params):
             li[3] = max(li[3], band_high)
         if gate.tag:
             tag_name, tag_purpose = tech.TAG_LAYER
-            shapes.text(tag_name, x0 + length // 2, width // 2, gate.name, purpose=tag_purpose)
+            shapes.text(tag_name, x0 + length // 2, frame["centre"], gate.name, purpose=tag_purpose)
     for j in strip_li:
         shapes.add("li1", strip_li[j])
 
