@@ -13,15 +13,28 @@ from whitefloor.layout.floorplan import FloorplanError
 ROOT = pathlib.Path(__file__).parent.parent
 DESIGN = ROOT / "build" / "icfia" / "design.json"
 CASES = pathlib.Path(__file__).parent / "cases"
+TRIAL = CASES / "layout_trial_sizes.yaml"
+PAIRS = (("INP", "INN"), ("ONP", "ONN"), ("OPP", "OPN"))
+
+
+def build_gds(design, folder):
+    path = folder / "icfia_gm.gds"
+    assert icfia_gm.main([str(design), str(path)]) == 0
+    layout = kdb.Layout()
+    layout.read(str(path))
+    return path, layout, layout.top_cell()
 
 
 @pytest.fixture(scope="module")
 def built(tmp_path_factory):
-    path = tmp_path_factory.mktemp("layout") / "icfia_gm.gds"
-    assert icfia_gm.main([str(DESIGN), str(path)]) == 0
-    layout = kdb.Layout()
-    layout.read(str(path))
-    return path, layout, layout.top_cell()
+    return build_gds(DESIGN, tmp_path_factory.mktemp("layout"))
+
+
+@pytest.fixture(scope="module", params=["design", "trial"])
+def either(request, tmp_path_factory):
+    design = DESIGN if request.param == "design" else TRIAL
+    print(f"building {design.name}")
+    return design, build_gds(design, tmp_path_factory.mktemp(request.param))
 
 
 def layer_region(layout, cell, key):
@@ -90,7 +103,7 @@ def test_input_stage_sits_in_closed_rings(built):
     taps = layer_region(layout, cell, ("tap", "drawing"))
     holes = [polygon for polygon in taps.each() if polygon.holes() == 1]
     print(f"{len(holes)} closed tap rings")
-    assert len(holes) == 7
+    assert len(holes) == 8
 
 
 def test_same_input_gives_same_bytes(built, tmp_path):
@@ -98,6 +111,71 @@ def test_same_input_gives_same_bytes(built, tmp_path):
     again = tmp_path / "again.gds"
     icfia_gm.main([str(DESIGN), str(again)])
     assert again.read_bytes() == path.read_bytes()
+
+
+# Pair rows
+
+@pytest.mark.parametrize("units", range(8, 33, 4))
+def test_pair_order_has_one_centroid_and_gives_each_side_one_end(units):
+    order = icfia_gm.pair_order(units)
+    print(f"{units} units: {''.join(order)}")
+    assert len(order) == units
+    assert (order[0], order[-1]) == ("A", "B")
+    assert [{"A": "B", "B": "A"}[side] for side in reversed(order)] == order
+    a = [k for k, side in enumerate(order) if side == "A"]
+    b = [k for k, side in enumerate(order) if side == "B"]
+    assert len(a) == len(b)
+    assert sum(a) == sum(b)
+
+
+def test_pair_order_of_eight_and_sixteen_units_repeats_abba_baab():
+    assert "".join(icfia_gm.pair_order(8)) == "ABBABAAB"
+    assert "".join(icfia_gm.pair_order(16)) == "ABBABAAB" * 2
+
+
+@pytest.mark.parametrize("units,message", [
+    (4, "at least 8 two-finger units in fours, not 4"),
+    (10, "in fours, not 10"),
+    (36, "past the 32"),
+])
+def test_pair_order_outside_its_range_is_refused(units, message):
+    with pytest.raises(ValueError, match=message):
+        icfia_gm.pair_order(units)
+
+
+def tagged_rows(layout, cell):
+    index = layout.find_layer(*tech.LAYERS[tech.TAG_LAYER])
+    texts = sorted((shape.text.x, shape.text.string) for shape in cell.shapes(index).each() if shape.is_text())
+    return {prefix: [name for _, name in texts if name.startswith(prefix)] for prefix in ("XMN", "XMP")}
+
+
+def test_pair_rows_follow_the_pair_order_from_a_at_one_end_to_b_at_the_other(either):
+    design, (_, layout, cell) = either
+    groups = icfia_gm.load_design(design)["groups"]
+    for prefix, names in tagged_rows(layout, cell).items():
+        fingers = groups["nmos_pair" if prefix == "XMN" else "pmos_pair"]["fingers"]
+        sides = [name[len(prefix)] for name in names]
+        print(f"{design.name} {prefix}: {names[0]} ... {names[-1]}")
+        assert sides[::2] == sides[1::2]
+        assert sides[::2] == icfia_gm.pair_order(fingers)
+
+
+def test_each_pair_of_nets_leaves_on_tracks_of_one_length(either):
+    design, (_, layout, cell) = either
+    tracks = layer_region(layout, cell, ("met3", "drawing"))
+    index = layout.find_layer(*tech.LAYERS[("met3", "pin")])
+    labels = {shape.text.string: shape.text for shape in cell.shapes(index).each() if shape.is_text()}
+    for first, second in PAIRS:
+        boxes = []
+        for net in (first, second):
+            point = kdb.Point(labels[net].x, labels[net].y)
+            touching = [polygon for polygon in tracks.each() if polygon.inside(point)]
+            assert len(touching) == 1, f"{net} label sits on {len(touching)} met3 shapes"
+            boxes.append(touching[0].bbox())
+        print(f"{design.name} {first} {boxes[0]}, {second} {boxes[1]}")
+        assert boxes[0].height() == boxes[1].height()
+        assert boxes[0].width() == boxes[1].width()
+        assert (boxes[0].bottom, boxes[0].top) == (boxes[1].bottom, boxes[1].top)
 
 
 @pytest.mark.parametrize("case,message", [

@@ -115,12 +115,6 @@ class Floorplan:
         tip = templates.HVNTM_TIP
         return (x + x0 + tip - ROW_GAP_X, y + y0 - ROW_GAP_Y, x + x1 - tip + ROW_GAP_X, y + y1 + ROW_GAP_Y)
 
-    @staticmethod
-    def row_size(group, count):
-        """Return the diffusion length and width in nm of a row of a device group."""
-        _, _, _, length = templates.row_dimensions(group["device"], group["width_um"], group["length_um"], count)
-        return length, int(round(group["width_um"] * tech.NM_PER_UM))
-
     # Routing
 
     def exit(self, box, x_to):
