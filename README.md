@@ -68,7 +68,7 @@ The machine image provides these, and the build does not install them.
 | whitefloor | the tool: gm/ID tables, design equations, sizing, netlists, the ngspice runner, layout technology and generators, characterisation and the agreement with ngspice |
 | benches | templates of the characterisation and sign-off testbenches |
 | signoff | sign-off configuration, the locked limits and the pending list |
-| doc | sizing notes, the gm/ID tables, the mismatch constants, the offset Monte Carlo, performance, the design review table and plots |
+| doc | sizing notes, the gm/ID tables, the mismatch constants, the offset Monte Carlo, performance, the layout of the input pairs, the design review table and plots |
 | studies | one-off studies that settled a design question, run with `build/venv/bin/python studies/NAME.py` |
 | tests | tests, with our own inputs in tests/cases and the planted faults in tests/faults |
 
