@@ -16,7 +16,7 @@ TABLES := build/tables/index.json
 DESIGN := build/icfia/design.json
 KIT_MODELS := $(wildcard $(PDK_ROOT)/sky130A/libs.tech/combined/*.spice $(PDK_ROOT)/sky130A/libs.tech/combined/continuous/*.spice)
 
-.PHONY: all setup tables benchmark mismatch size netlist benches layout extract gm prediction agreement offset-monte-carlo signoff test clean
+.PHONY: all setup tables benchmark mismatch size netlist benches layout extract gm pairs prediction agreement offset-monte-carlo signoff test clean
 
 all: tables signoff
 
@@ -82,6 +82,10 @@ build/extracted/%.spice: build/netlist/%.spice build/gds/%.gds
 # Transconductance of icfia_gm
 gm: build/extracted/icfia_gm.spice
 	$(PYTHON) -m whitefloor.characterise.gm --netlist $< --design $(DESIGN) $(GM_CORNERS:%=--corner %) --hand tt --hand ss_hot --out build/characterise/gm
+
+# Gm of each input pair alone against the hand calculation
+pairs: build/extracted/icfia_gm.spice $(DESIGN)
+	$(PYTHON) -m whitefloor.characterise.pairs --netlist $< --design $(DESIGN) $(GM_CORNERS:%=--corner %)
 
 # icfia_gm against the sizing tool's prediction
 prediction: build/extracted/icfia_gm.spice $(DESIGN)

@@ -53,6 +53,7 @@ The machine image provides these, and the build does not install them.
 | `layout` | build/gds/CELL.gds from the same file as the netlist |
 | `extract` | build/extracted/CELL.spice, the netlist that `signoff extract` writes |
 | `gm` | transconductance of icfia_gm against common mode, with its plot in doc/ |
+| `pairs` | Gm of each input pair alone at its rail, the NMOS pair at 3.3 V and the PMOS pair at 0 V, against the hand calculation with the model bins of the kit |
 | `prediction` | supply current, Gm, rail changes and white noise of the extracted icfia_gm against the tool's prediction |
 | `agreement` | ID and gm of every finger against the tables at every corner and common mode, and offset sigma of every matched pair against data/offset_monte_carlo.toml |
 | `offset-monte-carlo` | data/offset_monte_carlo.toml, 4,000 copies of each matched pair under two seed sets at every corner (the note Offset Monte Carlo), committed because a whole rebuild takes about 4.6 CPU hours, of which it reruns only the blocks that a change of the design or the deck makes stale |
