@@ -46,7 +46,7 @@ mismatch: $(VENV)/.installed
 # Sizing of icfia_gm from the tables
 size: $(DESIGN)
 
-$(DESIGN): design/icfia_gm.yaml $(wildcard whitefloor/icfia/*.py) whitefloor/equations.py whitefloor/hand.py whitefloor/model_cards.py whitefloor/tables/lookup.py signoff/icfia.toml signoff/icfia.limits.toml $(TABLES)
+$(DESIGN): design/icfia_gm.yaml design/icfia_amplifier.yaml benches/divider_unit.spice.j2 data/mismatch.toml $(wildcard whitefloor/icfia/*.py) whitefloor/equations.py whitefloor/hand.py whitefloor/model_cards.py whitefloor/tables/lookup.py signoff/icfia.toml signoff/icfia.limits.toml $(TABLES)
 	$(PYTHON) -m whitefloor.icfia.size design/icfia_gm.yaml --out $@
 
 # Schematic netlists

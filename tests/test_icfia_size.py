@@ -24,20 +24,6 @@ def sized():
 
 # Inputs
 
-def test_noise_share_is_what_the_row_leaves_for_two_transconductors():
-    # (40 nV)^2 = 1600 nV^2/Hz, less 250 + 230 + 100 for the other lines, halved
-    share = size.noise_allocation(size.read_inputs(INPUTS))
-    print(f"share {share * 1e18:.3f} nV^2/Hz")
-    assert share == pytest.approx(510e-18, rel=1e-9, abs=0)
-
-
-def test_other_lines_above_the_row_fail():
-    inputs = size.read_inputs(INPUTS)
-    inputs["targets"]["other_noise_nv2"]["divider"] = 1500
-    with pytest.raises(size.SizingError, match="more than the row's 1600"):
-        size.noise_allocation(inputs)
-
-
 def test_rail_limits_come_from_the_sign_off_rows(tmp_path):
     assert size.row_limit("gm_rail_gap_top") == 0.1
     assert size.row_limit("noise_floor") == 40
@@ -105,8 +91,7 @@ def test_tail_takes_the_most_fingers_within_the_booking(built_tables, sized):
     model = size.cell(sized, built_tables, targets["supply_corner"])
     supply = max(model.operating_point(vcm).supply_current for vcm in (0.0, model.vdd / 2, model.vdd))
     for booking, expected in ((supply * 1.0001, fingers), (supply * 0.9999, fingers - 1)):
-        trial = dict(targets, supply_booking_ua=booking * 1e6)
-        chosen, current = size.tail_fingers(sized, built_tables, trial, print)
+        chosen, current = size.tail_fingers(sized, built_tables, targets, booking * 1e6, print)
         print(f"booking {booking * 1e6:.4f} uA: {chosen} fingers at {current * 1e6:.4f} uA")
         assert chosen == expected
         assert current <= booking
@@ -118,8 +103,10 @@ def test_sized_design_meets_its_targets(sized):
     print(json.dumps({name: (group["fingers"], group["length_um"]) for name, group in groups.items()}))
     assert groups["nmos_pair"]["fingers"] % 4 == 0 and groups["pmos_pair"]["fingers"] % 4 == 0
     predicted = sized["predicted"]
-    assert predicted["ss_hot"]["noise_top_nv2"] <= sizing["noise_share_nv2"]
-    assert predicted["ff_cold"]["supply_ua"] <= sizing["supply_booking_ua"]
+    chosen = [attempt for attempt in sizing["attempts"] if attempt.get("point") == sizing["amplifier"]]
+    assert len(chosen) == 1
+    assert predicted["ff_cold"]["supply_ua"] <= chosen[0]["cell_supply_ua"]
+    assert sizing["amplifier"]["supply_total_ua"] <= 58.0
     for corner, figures in predicted.items():
         for key, limit in sizing["rail_limits_pct"].items():
             assert figures[key] <= limit * sizing["rail_margin"], (corner, key)

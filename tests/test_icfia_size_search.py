@@ -54,11 +54,11 @@ def stub_rails(monkeypatch, shares):
     return tried
 
 
-def search(monkeypatch, shares):
+def search(monkeypatch, shares, least=None):
     tried = stub_rails(monkeypatch, shares)
     design = {"groups": {"pmos_pair": {"fingers": STEP}}}
     targets = {"match_corner": "tt", "rail_margin": MARGIN}
-    found = size.pmos_fingers(design, None, targets, STEP, LIMITS, print, corners=("tt",))
+    found = size.pmos_fingers(design, None, targets, STEP, LIMITS, print, corners=("tt",), least=least)
     print(f"tried {tried}, found {found[0]}", flush=True)
     return tried, found
 
@@ -85,6 +85,18 @@ def test_search_stops_where_the_top_rail_is_just_past_its_limit(monkeypatch, top
     assert worst == pytest.approx(top)
 
 
+def test_pairs_below_the_rule_count_are_left_out(monkeypatch):
+    tried, (fingers, _, _) = search(monkeypatch, {8: (0.5, 1.2), 12: (0.5, 1.1), 4: (0.5, 0.9)}, least=8)
+    assert tried == [8, 12]
+    assert fingers is None
+
+
+def test_match_below_the_rule_count_tries_the_rule_count_alone(monkeypatch):
+    tried, (fingers, _, _) = search(monkeypatch, {16: (0.5, 0.9)}, least=16)
+    assert tried == [16]
+    assert fingers == 16
+
+
 # Tail search
 
 class PeakedSupply:
@@ -109,8 +121,8 @@ def tail_search(monkeypatch, peak, booking_ua=10.2, rise=1.25):
         return PeakedSupply(pmos_tail, peak, rise)
 
     monkeypatch.setattr(size, "cell", cell)
-    targets = {"supply_booking_ua": booking_ua, "supply_corner": "ff_cold"}
-    return size.tail_fingers({"bias_current_ua": 1.0}, None, targets, print), asked
+    targets = {"supply_corner": "ff_cold"}
+    return size.tail_fingers({"bias_current_ua": 1.0}, None, targets, booking_ua, print), asked
 
 
 @pytest.mark.parametrize("peak", [0.0, 0.5, 1.0], ids=["bottom", "mid_supply", "top"])

@@ -18,6 +18,16 @@ VDS_CEILING = grid.VSB[1]
 # Root finding
 SOLVE_TOLERANCE = 1e-7
 
+# Body connections of the NMOS pair
+BODIES = ("source", "vss")
+
+# Folding-node headroom
+#
+# A headroom limit is the drain voltage at which Gm has fallen this far
+# from its value with the drains 0.1 V from the far rail.
+HEADROOM_DROP = 0.01
+HEADROOM_REFERENCE = 0.1
+
 
 class ModelError(ValueError):
     """A bias point that the model cannot solve."""
@@ -43,6 +53,8 @@ class OperatingPoint:
     kelvin: float
     gamma_nmos: float = None
     gamma_pmos: float = None
+    nmos_bias: tuple = None
+    pmos_bias: tuple = None
 
     @property
     def gm(self):
@@ -98,24 +110,39 @@ class GmCell:
         self.reference = float(design["switch_reference_v"])
         self.folding_n = float(design["bench"]["folding_n_v"])
         self.folding_p = float(design["bench"]["folding_p_v"])
+        self.body = self.groups["nmos_pair"].get("body", "source")
+        if self.body not in BODIES:
+            raise ModelError(f"icfia_gm: NMOS pair body {self.body!r} is not one of {', '.join(BODIES)}")
         self.diode = None
 
     # Device lookups
 
-    def point(self, group, vgs, vds, quantities=grid.QUANTITIES):
-        """Return one finger's table point; every body of the cell sits on its source."""
+    def point(self, group, vgs, vds, quantities=grid.QUANTITIES, vsb=0.0, allow_flagged=False):
+        """Return one finger's table point, with its body VSB below its source."""
         entry = self.groups[group]
         vgs = max(float(vgs), VGS_FLOOR)
         vds = min(max(float(vds), 0.0), VDS_CEILING)
-        return self.tables.lookup(entry["device"], self.corner, entry["length_um"], entry["width_um"], vgs, vds, 0.0, quantities=quantities)
+        return self.tables.lookup(entry["device"], self.corner, entry["length_um"], entry["width_um"], vgs, vds, float(vsb), allow_flagged, quantities)
 
-    def current(self, group, vgs, vds):
-        """Return the drain pin current of a whole group."""
-        return float(self.groups[group]["fingers"]) * float(self.point(group, vgs, vds, ("id_terminal",)).id_terminal)
+    def current(self, group, vgs, vds, vsb=0.0):
+        """Return the drain pin current of a whole group.
 
-    def gamma(self, group, vgs, vds):
+        Flagged grid points are let through here, because the flag marks an
+        unphysical gm/ID far below threshold, where the root searches pass
+        through picoampere currents that decide nothing.
+        """
+        return float(self.groups[group]["fingers"]) * float(self.point(group, vgs, vds, ("id_terminal",), vsb, allow_flagged=True).id_terminal)
+
+    def noise(self, group, vgs, vds, vsb=0.0):
         entry = self.groups[group]
-        return float(self.tables.noise(entry["device"], self.corner, entry["length_um"], entry["width_um"], vgs, vds, 0.0).gamma)
+        return self.tables.noise(entry["device"], self.corner, entry["length_um"], entry["width_um"], max(float(vgs), VGS_FLOOR), vds, float(vsb))
+
+    def gamma(self, group, vgs, vds, vsb=0.0):
+        return float(self.noise(group, vgs, vds, vsb).gamma)
+
+    def nmos_body(self, source_n):
+        """Return the NMOS pair's VSB, which is zero unless its body sits at VSS."""
+        return float(source_n) if self.body == "vss" else 0.0
 
     # Branches
 
@@ -126,7 +153,19 @@ class GmCell:
         return self.diode
 
     def tail_current(self, diode_v, source_p):
-        return self.current("pmos_tail", diode_v, self.vdd - source_p)
+        """Return the current of the tail through its cascode into a PMOS common source."""
+        return self.current("pmos_tail", diode_v, self.vdd - self.tail_node(diode_v, source_p))
+
+    def tail_node(self, diode_v, source_p):
+        """Return the voltage between the tail and its cascode, whose gate sits at VREF and body at VDD."""
+        if source_p >= self.vdd:
+            return self.vdd
+
+        def balance(node):
+            cascode = self.current("tail_cascode", node - self.reference, node - source_p, self.vdd - node)
+            return self.current("pmos_tail", diode_v, self.vdd - node) - cascode
+
+        return self.solve(balance, source_p, self.vdd, "tail cascode")
 
     def switch_branch(self, source_p):
         """Return the switch current and the mirror diode voltage for a PMOS common source."""
@@ -144,7 +183,7 @@ class GmCell:
         return 2 * self.current("pmos_pair", source_p - common_mode, source_p - self.folding_p)
 
     def nmos_pair_current(self, common_mode, source_n):
-        return 2 * self.current("nmos_pair", common_mode - source_n, self.folding_n - source_n)
+        return 2 * self.current("nmos_pair", common_mode - source_n, self.folding_n - source_n, self.nmos_body(source_n))
 
     # Operating point
 
@@ -175,14 +214,20 @@ class GmCell:
             return self.current("nmos_mirror", mirror_v, source_n) - self.nmos_pair_current(common_mode, source_n)
 
         # Leave the node at VSS where the idle NMOS pair carries less than the
-        # mirror's leakage at zero VDS, because no root lies above it.
+        # mirror's leakage at zero VDS, because no root lies above it. Put it
+        # at the drains where the idle pair's leakage exceeds the mirror's
+        # over the whole range, which a pair with its body at VSS can do.
         source_n = 0.0
         if node_n(0.0) < 0:
-            source_n = self.solve(node_n, 0.0, self.folding_n, "NMOS common source")
+            if node_n(self.folding_n) < 0:
+                source_n = self.folding_n
+            else:
+                source_n = self.solve(node_n, 0.0, self.folding_n, "NMOS common source")
 
         nmos_vgs, nmos_vds = common_mode - source_n, self.folding_n - source_n
         pmos_vgs, pmos_vds = source_p - common_mode, source_p - self.folding_p
-        nmos = self.point("nmos_pair", nmos_vgs, nmos_vds)
+        nmos_vsb = self.nmos_body(source_n)
+        nmos = self.point("nmos_pair", nmos_vgs, nmos_vds, vsb=nmos_vsb)
         pmos = self.point("pmos_pair", pmos_vgs, pmos_vds)
         nmos_side = self.nmos_pair_current(common_mode, source_n) / 2
         pmos_side = self.pmos_pair_current(common_mode, source_p) / 2
@@ -201,16 +246,93 @@ class GmCell:
             gm_nmos=float(self.groups["nmos_pair"]["fingers"]) * float(nmos.gm),
             gm_pmos=float(self.groups["pmos_pair"]["fingers"]) * float(pmos.gm),
             kelvin=self.kelvin,
-            gamma_nmos=self.pair_gamma("nmos_pair", nmos_vgs, nmos_vds, nmos_side) if noise else None,
+            gamma_nmos=self.pair_gamma("nmos_pair", nmos_vgs, nmos_vds, nmos_side, nmos_vsb) if noise else None,
             gamma_pmos=self.pair_gamma("pmos_pair", pmos_vgs, pmos_vds, pmos_side) if noise else None,
+            nmos_bias=(nmos_vgs, nmos_vds, nmos_vsb),
+            pmos_bias=(pmos_vgs, pmos_vds, 0.0),
         )
 
-    def pair_gamma(self, group, vgs, vds, side_current):
+    def pair_gamma(self, group, vgs, vds, side_current, vsb=0.0):
         """Return a pair's noise factor, or zero where the pair carries next to nothing."""
         fingers = float(self.groups[group]["fingers"])
         if side_current / fingers < grid.NOISE_CURRENT_FLOOR:
             return 0.0
-        return self.gamma(group, max(vgs, VGS_FLOOR), vds)
+        return self.gamma(group, max(vgs, VGS_FLOOR), vds, vsb)
+
+    # Flicker noise
+
+    def pair_flicker(self, group, bias, side_current):
+        """Return one side's flicker current density at 1 kHz, in A^2/Hz, and its exponent."""
+        entry = self.groups[group]
+        fingers = float(entry["fingers"])
+        if side_current / fingers < grid.NOISE_CURRENT_FLOOR:
+            return 0.0, 1.0
+        vgs, vds, vsb = bias
+        finger = self.point(group, vgs, vds, vsb=vsb)
+        found = self.noise(group, vgs, vds, vsb)
+        density = fingers * equations.flicker_current_noise(float(finger.gm), float(found.nf), entry["width_um"] * 1e-6, entry["length_um"] * 1e-6, grid.FLICKER_REFERENCE_HZ, float(found.exponent))
+        return float(density), float(found.exponent)
+
+    def flicker_corner(self, point):
+        """Return the input-referred 1/f corner of the cell at a solved point, in Hz.
+
+        Both sides of each conducting pair add their flicker and their
+        thermal noise. The tail and the switch mirror move both sides
+        together, so they do not reach the differential output.
+        """
+        if point.gamma_nmos is None:
+            raise ModelError(f"icfia_gm at {self.corner}: the operating point at {point.common_mode:g} V was solved without noise")
+        parts = [
+            self.pair_flicker("nmos_pair", point.nmos_bias, point.nmos_side_current),
+            self.pair_flicker("pmos_pair", point.pmos_bias, point.pmos_side_current),
+        ]
+        white = point.input_noise * point.gm**2
+
+        def excess(log_frequency):
+            frequency = 10.0**log_frequency
+            flicker = sum(2 * density * (grid.FLICKER_REFERENCE_HZ / frequency) ** exponent for density, exponent in parts)
+            return flicker - white
+
+        if excess(0.0) <= 0:
+            return 1.0
+        return float(10.0 ** self.solve(excess, 0.0, 9.0, "1/f corner"))
+
+    # Gate capacitance
+
+    def input_capacitance(self, point):
+        """Return the gate capacitance of one input, both pairs' sides together, in F."""
+        nmos = self.point("nmos_pair", *point.nmos_bias[:2], vsb=point.nmos_bias[2])
+        pmos = self.point("pmos_pair", *point.pmos_bias[:2])
+        return float(self.groups["nmos_pair"]["fingers"] * nmos.cgg + self.groups["pmos_pair"]["fingers"] * pmos.cgg)
+
+    # Folding-node headroom
+
+    def with_folding(self, folding_n=None, folding_p=None):
+        """Return the same cell with its folding nodes held elsewhere."""
+        design = dict(self.design, bench=dict(self.design["bench"]))
+        if folding_n is not None:
+            design["bench"]["folding_n_v"] = float(folding_n)
+        if folding_p is not None:
+            design["bench"]["folding_p_v"] = float(folding_p)
+        return GmCell(design, self.tables, self.corner)
+
+    def headroom_top(self):
+        """Return the lowest NMOS-pair drain voltage at the top rail that keeps Gm within its drop."""
+        reference = self.with_folding(folding_n=self.vdd - HEADROOM_REFERENCE).operating_point(self.vdd).gm
+
+        def shortfall(drain_v):
+            return self.with_folding(folding_n=drain_v).operating_point(self.vdd).gm - (1 - HEADROOM_DROP) * reference
+
+        return self.solve(shortfall, self.vdd / 2, self.vdd - HEADROOM_REFERENCE, "top headroom")
+
+    def headroom_bottom(self):
+        """Return the highest PMOS-pair drain voltage at the bottom rail that keeps Gm within its drop."""
+        reference = self.with_folding(folding_p=HEADROOM_REFERENCE).operating_point(0.0).gm
+
+        def shortfall(drain_v):
+            return self.with_folding(folding_p=drain_v).operating_point(0.0).gm - (1 - HEADROOM_DROP) * reference
+
+        return self.solve(shortfall, HEADROOM_REFERENCE, self.vdd / 2, "bottom headroom")
 
 
 # Figures of the sign-off bench
