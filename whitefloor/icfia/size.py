@@ -286,7 +286,9 @@ def size_cell(inputs, tables, mismatch, rules, body, pair_length_um, booking_ua,
             design["groups"]["pmos_tail"]["fingers"] = tail
             reason = supply_check(design) if supply_check else None
             if reason:
-                return None, {"reason": reason}
+                pmos, pmos_exact, rail_share = None, None, None
+                say(f"  {reason}")
+                break
             nmos, nmos_rules = rule_fingers(design, tables, mismatch, "nmos_pair", design_vdd(design, tables), rules, step, say, corners, cache)
             design["groups"]["nmos_pair"]["fingers"] = nmos
 
@@ -305,7 +307,7 @@ def size_cell(inputs, tables, mismatch, rules, body, pair_length_um, booking_ua,
         else:
             raise SizingError(f"the finger counts do not settle in {PASSES} passes at L = {length_um:g} um")
         if pmos is None:
-            reasons.append(f"L = {length_um:g} um: worst rail change {100 * rail_share:.0f}% of its sized limit")
+            reasons.append(f"L = {length_um:g} um: " + (reason or f"worst rail change {100 * rail_share:.0f}% of its sized limit"))
             say(f"  no PMOS pair keeps the rail rows at L = {length_um:g} um")
             continue
         design["tail_current_ua"] = tail * float(design["bias_current_ua"])
