@@ -4,7 +4,11 @@
 .include {{ netlist }}
 .temp {{ temp }}
 {% set bench = design.bench %}
-.options reltol=1e-4
+
+* Tolerances
+* Keep ngspice's default tolerances. With reltol at 1e-4 the first operating
+* point of the cascoded cell at 0 V converged to a false state that drew
+* 8.9 uA to 10.6 uA from VDD instead of 9.79 uA.
 
 * Supply, bias and switch reference
 VDD vdd 0 {{ vdd }}
