@@ -1,6 +1,5 @@
 """Noise and supply model of the whole amplifier"""
 
-import copy
 import dataclasses
 import math
 import pathlib
@@ -220,7 +219,7 @@ def degeneration(cell, stage):
     return cell.vdd - cell.headroom_top_v - saturation, cell.headroom_bottom_v - saturation
 
 
-def divider_ohm(inputs, resistance, units):
+def divider_ohm(resistance, units):
     return float(units) * resistance
 
 
@@ -262,8 +261,8 @@ def evaluate(cell, inputs, resistances, scale, shift, levers):
 
     # Noise at the noise corner, at the common mode where the total is worst
     unit = resistances[noise_corner][scale]
-    r1 = divider_ohm(inputs, unit, divider["r1_units"])
-    r2 = divider_ohm(inputs, unit, divider["r2_units"])
+    r1 = divider_ohm(unit, divider["r1_units"])
+    r2 = divider_ohm(unit, divider["r2_units"])
     feedback = r1 / (r1 + 2 * r2)
     divider_noise = 4 * equations.BOLTZMANN * kelvin * r1 * (1 - feedback) * 1e18
     worst = None
@@ -286,7 +285,7 @@ def evaluate(cell, inputs, resistances, scale, shift, levers):
     common_modes = list(cell.noise_nv2)
     transconductors = 2 * max(cell.supply_ua[(supply_corner, vcm)] for vcm in common_modes)
     summing = 2 * max(cascode * 1e6 + cell.top_current_ua[(supply_corner, vcm)] for vcm in common_modes)
-    half = divider_ohm(inputs, resistances[supply_corner][scale], float(divider["r2_units"]) + 1)
+    half = divider_ohm(resistances[supply_corner][scale], float(divider["r2_units"]) + 1)
     shift_voltage = cell.vdd / 2 - shift
     supply = {"transconductors": transconductors, "summing_stage": summing}
     supply.update({key: float(value) for key, value in inputs["supply_bookings_ua"].items()})
@@ -354,35 +353,40 @@ def best_point(cell, inputs, resistances, levers):
 
 # Report
 
-def noise_table(point):
-    names = {
-        "gm_input": "Transconductor on the input port",
-        "gm_feedback": "Transconductor on the feedback port",
-        "folding": "Summing-stage folding sources, referred to the input",
-        "divider": "Divider, R1'",
-        "ota1_cmda_switches": "OTA1, CMDA injector, switches (booked)",
-    }
+NOISE_NAMES = {
+    "gm_input": "Transconductor on the input port",
+    "gm_feedback": "Transconductor on the feedback port",
+    "folding": "Summing-stage folding sources, referred to the input",
+    "divider": "Divider, R1'",
+    "ota1_cmda_switches": "OTA1, CMDA injector, switches (booked)",
+}
+
+SUPPLY_NAMES = {
+    "transconductors": "Two transconductors with their IBP branches",
+    "summing_stage": "Summing-stage folding sources",
+    "ota1_input": "OTA1 input stage (booked)",
+    "ota1_output": "Class-AB Miller output stage (booked)",
+    "cmfb": "CMFB (booked)",
+    "cmda_amplifier": "CMDA amplifier (booked)",
+    "cmda_shift": "CMDA shift current",
+    "bias": "Bias (booked)",
+    "clock": "Clock block (booked)",
+}
+
+
+def noise_table_of(found):
+    """Return the noise lines of a recorded point as a table."""
     lines = ["| Source | nV^2/Hz |", "| --- | --- |"]
-    lines += [f"| {names[key]} | {point.noise_nv2[key]:.0f} |" for key in NOISE_LINES]
-    lines.append(f"| Total | {point.noise_total_nv2:.0f}, so {point.noise_nv:.2f} nV/rtHz |")
+    lines += [f"| {NOISE_NAMES[key]} | {found['noise_nv2'][key]:.0f} |" for key in NOISE_LINES]
+    lines.append(f"| Total | {found['noise_total_nv2']:.0f}, so {found['noise_nv']:.2f} nV/rtHz |")
     return "\n".join(lines)
 
 
-def supply_table(point):
-    names = {
-        "transconductors": "Two transconductors with their IBP branches",
-        "summing_stage": "Summing-stage folding sources",
-        "ota1_input": "OTA1 input stage (booked)",
-        "ota1_output": "Class-AB Miller output stage (booked)",
-        "cmfb": "CMFB (booked)",
-        "cmda_amplifier": "CMDA amplifier (booked)",
-        "cmda_shift": "CMDA shift current",
-        "bias": "Bias (booked)",
-        "clock": "Clock block (booked)",
-    }
+def supply_table_of(found):
+    """Return the supply lines of a recorded point as a table."""
     lines = ["| Part | uA |", "| --- | --- |"]
-    lines += [f"| {names[key]} | {point.supply_ua[key]:.2f} |" for key in SUPPLY_LINES]
-    lines.append(f"| Total | {point.supply_total_ua:.2f} |")
+    lines += [f"| {SUPPLY_NAMES[key]} | {found['supply_ua'][key]:.2f} |" for key in SUPPLY_LINES]
+    lines.append(f"| Total | {found['supply_total_ua']:.2f} |")
     return "\n".join(lines)
 
 
@@ -400,7 +404,3 @@ def record(point):
         "tap_corner": point.tap_corner,
         "degeneration_v": {"top": point.degeneration_v[0], "bottom": point.degeneration_v[1]},
     }
-
-
-def copy_design(design):
-    return copy.deepcopy(design)

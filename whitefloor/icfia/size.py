@@ -469,6 +469,10 @@ def main(argv=None):
         design = size(inputs, tables, model_inputs, mismatch, resistances, say)
         for name, group in design["groups"].items():
             say(f"{name}: {group['fingers']} x {group['width_um']:g}/{group['length_um']:g} um {group['device']}")
+        chosen = design["sizing"]["amplifier"]
+        say(f"amplifier at the chosen levers {chosen['levers']}:")
+        say(amplifier.noise_table_of(chosen))
+        say(amplifier.supply_table_of(chosen))
         predicted = predictions(design, tables, say=say)
         design["offset_sigma"] = offsets(design, tables, mismatch)
     except (SizingError, TableError, gm_cell.ModelError, amplifier.ModelError, corner_file.CornerError, mismatch_constants.MismatchError, spice.SpiceError) as error:
