@@ -1,6 +1,6 @@
 # Sizing of icfia_gm
 
-This note describes the rail-to-rail transconductor icfia_gm and how the sizing tool sizes it from the gm/ID tables. You give the tool its targets and fixed choices in design/icfia_gm.yaml. `make size` runs `whitefloor.icfia.size`, which writes build/icfia/design.json, and the netlist, the sign-off benches and the layout are all generated from that file. The tool sets the finger counts of both pairs and of the tail, and the length of the tail, its bias diode and the switch mirror. The pair length, the finger widths and the finger counts of the switch and the mirror are fixed inputs.
+This note describes the rail-to-rail transconductor icfia_gm, how the sizing tool weighs the noise and supply of the whole amplifier to choose its operating point, and how it sizes the cell there from the gm/ID tables. You give the tool the cell's fixed choices in design/icfia_gm.yaml and the amplifier's bookings and levers in design/icfia_amplifier.yaml. `make size` runs `whitefloor.icfia.size`, which writes build/icfia/design.json, and the netlist, the sign-off benches and the layout are all generated from that file. The tool sets the length and finger counts of both pairs, the body connection of the NMOS pair, the tail's finger count, and the length of the tail, its bias diode and the switch mirror. The finger widths and the finger counts of the switch, the tail cascode and the mirror are fixed inputs.
 
 ## Circuit
 
@@ -14,6 +14,8 @@ The cell has two input pairs that share one tail current. A PMOS tail, mirrored 
 | OPP, OPN | output | PMOS pair drains, to the NMOS folding nodes of the summing stage |
 | IBP | bias | bias diode, 1 uA drawn out of the pin by the bias block |
 | VREF | bias | switch reference, 1.65 V |
+
+The tail drives the PMOS common source through a cascode whose gate sits at VREF, beside the current switch. The cascode holds the tail's drain about 0.4 V below VDD, so the tail current no longer follows the common source at the bottom rail. Without it, the tail's output conductance moved Gm by 0.08% to 0.12% over the 50 mV gap at the bottom rail once the PMOS pair had grown to the offset rule, against the 0.1% of the row gm_rail_gap_bottom. Near the handover the cascode leaves saturation, where the switch already carries most of the tail.
 
 Both input pairs have their bodies tied to their common source. The NMOS pair sits in an isolated p-well over deep n-well, and the PMOS pair and the switch share an n-well on their common source. With the bodies at the rails, the transconductance would follow the common mode through the body effect, and at gain 5 the feedback port can sit 0.33 V from the input port at a rail (see the project's design review). Tying the bodies removes that term at the cost of a higher slope factor and so more noise.
 
@@ -33,39 +35,98 @@ whitefloor/equations.py holds the equations that the tool and its checks share, 
 
 ## Table model of the cell
 
-`whitefloor.icfia.gm_cell` solves the cell at one corner and input common mode from the tables alone. It finds the bias diode's voltage at the bias current, shares the tail between the PMOS pair and the current switch at the PMOS common source, balances the switch mirror against the NMOS pair at the NMOS common source, and reads every device at its own VGS and VDS. Currents are the drain pin currents of the tables. Gm is the gm of one side of each pair added, the supply current is the tail and the bias diode's branch, and the white noise is the thermal noise of both pairs referred to the input. The folding nodes and VREF are held where the cell bench holds them.
+`whitefloor.icfia.gm_cell` solves the cell at one corner and input common mode from the tables alone. It finds the bias diode's voltage at the bias current, solves the node between the tail and its cascode, shares the tail between the PMOS pair and the current switch at the PMOS common source, balances the switch mirror against the NMOS pair at the NMOS common source, and reads every device at its own VGS, VDS and VSB. Currents are the drain pin currents of the tables. Gm is the gm of one side of each pair added, the supply current is the tail and the bias diode's branch, and the white noise is the thermal noise of both pairs referred to the input. The model also gives the input-referred 1/f corner of the cell (the frequency where both pairs' flicker noise equals their white noise), the gate capacitance of one input with both pairs' sides, and the two folding-node headroom limits: the lowest NMOS-pair drain voltage at 3.3 V and the highest PMOS-pair drain voltage at 0 V at which Gm is still within 1% of its value with the drains 0.1 V from the far rail. The folding nodes and VREF are held where the cell bench holds them.
 
-## Targets
+## Noise and supply of the amplifier
 
-| Target | Value | Where it comes from |
+`whitefloor.icfia.amplifier` adds the lines of the plan's noise table at ss_hot and of its supply table at ff_cold, at 0 V, 1.65 V and 3.3 V of input common mode, and takes the worst common mode of each. The transconductor lines come from the table model of the sized cell. The other cells are not built yet, so their lines follow the inputs in design/icfia_amplifier.yaml, and each becomes the allocation that its cell must meet.
+
+| Line | How the model takes it |
+| --- | --- |
+| Transconductors, noise | the cell's white noise, once for the input port and once for the feedback port |
+| Folding sources, noise | 4 k T (I / V_deg)(1 + gamma / (gm/ID x V_deg)) for each of the four sources, over the cell's Gm squared. The sources on the working pair's rail carry the tail and a 1 uA cascode current, the others the cascode current. V_deg is what the cell's headroom limit leaves after 0.15 V for the source's device |
+| Divider, noise | 4 k T R1' (1 - beta) with R1' of two units and each R2 of 99 units, the unit's resistance from an ngspice run of res_high_po at the corner |
+| OTA1, CMDA injector, switches | booked at 100 nV^2/Hz |
+| Transconductors, supply | the cell's supply current at ff_cold, twice |
+| Summing stage, supply | twice the top folding source's current |
+| CMDA shift current | 2 (VDD/2 - shift) / R_half, with R_half of 100 units at ff_cold and the shift of the output common mode toward the input common mode |
+| OTA1, output stage, CMFB, CMDA amplifier, bias, clock | booked as the plan books them |
+
+The output common mode may move at most 0.2 V toward the input common mode, because each output swings 1.25 V at the gain-100 full scale and must stay 0.2 V from a rail. The model also gives the phase that the gain-5 feedback tap's pole costs at the loop crossover. The tap sees R2 beside half of R1', 80 units beside 20, and the cell's input capacitance at its worst common mode. C_M sets the gain-100 bandwidth to 4 kHz at tt, so the gain-5 loop crosses over at 80 kHz scaled by the corner's Gm.
+
+### Levers
+
+The tool weighs the plan's levers together. It sizes a cell for each body connection, pair length and supply booking, and then tries every unit length and output shift for that cell.
+
+| Lever | Values tried | Gain | Cost |
+| --- | --- | --- | --- |
+| NMOS pair body | at its source, at VSS | 12% less transconductor noise with the body at VSS, and 0.6 V more headroom at the top folding node | the top rail change rises to 0.225% at ff_cold, three times its sized limit |
+| Pair length | 2 um, 4 um | longer pairs meet the 1/f rule with less area | 2 um pairs need more than 64 fingers a side |
+| Cell supply booking | 9.2 uA to 12.2 uA | tail current, so transconductor and folding lines fall | about 2 uA of amplifier supply for each uA of tail |
+| Unit length | 0.5 to 1.2 times 43 um | divider noise falls with R1' | shift current rises as 1/R1' |
+| Output shift | 0 V to 0.2 V | shift current falls | output swing, within the full scale |
+
+Folding degeneration is taken as large as the headroom limits allow, because more of it only lowers the folding line.
+
+### Chosen point
+
+The point with the most noise margin within 58 uA has the NMOS pair's body at its source, 4 um pairs, a 10.2 uA booking and so a tail of 9 fingers, a unit of 0.9 times 43 um and the output common mode 0.2 V toward the input. These are its lines from `make size` at cd46b39.
+
+| Source at ss_hot, 3.3 V | nV^2/Hz |
+| --- | --- |
+| Transconductor on the input port | 472 |
+| Transconductor on the feedback port | 472 |
+| Summing-stage folding sources, referred to the input, with 0.40 V of degeneration | 280 |
+| Divider, R1' | 209 |
+| OTA1, CMDA injector, switches (booked) | 100 |
+| Total | 1533, so 39.16 nV/rtHz |
+
+| Part at ff_cold | uA |
+| --- | --- |
+| Two transconductors with their IBP branches | 19.49 |
+| Summing-stage folding sources | 19.61 |
+| OTA1 input stage (booked) | 2.00 |
+| Class-AB Miller output stage (booked) | 4.00 |
+| CMFB (booked) | 1.50 |
+| CMDA amplifier (booked) | 1.50 |
+| CMDA shift current | 7.68 |
+| Bias (booked) | 1.50 |
+| Clock block (booked) | 0.50 |
+| Total | 57.78 |
+
+No point reaches the 36 nV/rtHz of the 10% margin. These are the three attempts that came nearest, from the same run.
+
+| Attempt | Levers | Result |
 | --- | --- | --- |
-| White noise of one transconductor at ss_hot and 3.3 V | at most 510 nV^2/Hz | the noise row of 40 nV/rtHz, less the plan's estimates of the other lines (folding sources 250, divider 230, OTA1, CMDA and switches 100 nV^2/Hz), shared by the two transconductors |
-| Supply current at ff_cold, at 0 V, 1.65 V and 3.3 V | at most 10.2 uA | the booking of each transconductor with its IBP branch in the plan's supply table |
+| 1, chosen | body at source, 4 um pairs, 10.2 uA, unit 0.9, shift 0.2 V | 39.16 nV/rtHz at 57.78 uA |
+| 2 | body at source, 4 um pairs, 9.2 uA (tail of 8), unit 0.6, shift 0.15 V | 40.13 nV/rtHz at 57.94 uA |
+| 3 | body at VSS, 4 um pairs, 9.2 uA | refused, the top rail change at 322% of its sized limit |
+
+The 11.2 uA booking already draws at least 59.8 uA at any unit length, so more tail is out of reach. The two transconductors give 62% of the total. With the bodies tied, the NMOS pair stays at gm/ID of about 15.4 /V, and the kit's channel noise of the 4 um fingers is close to 2qI. The folding line is held by the 0.40 V of degeneration that the top headroom limit of 2.75 V leaves at ss_hot. To reach 36 nV/rtHz the total must fall by 237 nV^2/Hz, which a tail of 11 uA would give only at about 4 uA more supply. The row noise_floor therefore stays in signoff/pending with this figure.
+
+The gate capacitance of one input is 9.2 pF to 9.6 pF at 3.3 V, of which the idle PMOS pair in accumulation takes about 6 pF. The tap pole then costs 20.5 degrees at ff_cold against the 5 degrees that the plan allows. The offset rule sets the PMOS pair's area and the 1/f rule the NMOS pair's, so no size meets all three. The loop bench measures the phase margin that results.
+
+## Rules and targets
+
+| Rule or target | Value | Where it comes from |
+| --- | --- | --- |
+| 1/f corner of each pair, every corner | at most 90% of 5 kHz | f_chop/10 at f_chop = 50 kHz, with 10% left for the model |
+| Offset of each pair at tt | at most 0.5 mV one sigma | the ripple at the OTA1 output, from C_os at the pair's gm/ID |
 | Gm change for a 50 mV gap at either rail, every corner | at most 70% of the 0.1% of the rows gm_rail_gap_top and gm_rail_gap_bottom | the rows of the sign-off bench, with 30% left for the model, which read the first cell's rail changes 9% to 24% low |
+| Supply current at ff_cold, at 0 V, 1.65 V and 3.3 V | at most the cell's booking | a lever of the amplifier model |
 | Gm of the PMOS pair at 0 V against the NMOS pair at 3.3 V | equal at tt | the step of Gm at the pair handover |
-
-The noise target is a share without margin. Closing the noise row with 10% margin needs the levers of the plan (bodies at VSS, lower R1', larger tails, folding degeneration), which this procedure does not weigh yet.
-
-The noise share is met with the kit's noise model, which sign-off also uses. In weak inversion that model gives the NMOS pair less channel noise than the shot noise 2qI of its current, and the review of the sized cell measured 0.6 to 0.8 of it at ss_hot on a single finger. The wider pair gains only through that, because its gm/ID stays at 15.4 /V to 15.5 /V. The tool therefore also prints the noise with each pair side's channel noise held at 2qI or more. At ss_hot and 3.3 V the sized cell gives 487 nV^2/Hz with the kit's model and 598 nV^2/Hz with that floor, and the review found no width of the pair that brings the floored figure under the share.
+| Amplifier supply at ff_cold | at most 58 uA | the supply row's 60 uA, less 2 uA for the lines not built |
+| Amplifier noise at ss_hot | least | the noise row's 40 nV/rtHz, with 36 nV/rtHz as the target of 10% margin |
 
 ## Procedure
 
-The pair length of 1 um and every finger width of 5 um are fixed in the inputs, because the flicker and offset rules that will set the pair length are not part of the procedure yet. The tool tries the lengths 0.5, 1, 2 and 4 um for the tail, its bias diode and the switch mirror, shortest first. At each length it repeats three steps until the finger counts settle.
+For each body connection, pair length and supply booking, the tool tries the lengths 4, 2, 1 and 0.5 um for the tail, its bias diode and the switch mirror, longest first, because their output resistance sets the rail changes. At each length it repeats these steps until the finger counts settle.
 
-1. The tail takes the most fingers whose supply current at ff_cold stays within 10.2 uA at all three common modes.
-2. The NMOS pair width that meets the noise share is solved with `scipy.optimize.brentq` over a continuous finger count, and rounded up to a multiple of four, because the layout draws the pairs as ABBA rows of two-finger units.
-3. The PMOS pair width whose Gm at 0 V equals the NMOS pair's at 3.3 V is solved the same way. The tool takes the nearer multiple of four that keeps both rail targets at every corner, and smaller pairs after it, because a narrower PMOS pair runs with more drain-source voltage at the bottom rail.
+1. The tail takes the most fingers whose supply current at ff_cold stays within the booking at all three common modes. A tail whose amplifier would draw more than 58 uA at any unit length ends the candidate.
+2. The NMOS pair takes the fewest fingers, in steps of eight, that keep its 1/f corner at 3.3 V within the rule at every corner and its offset within 0.5 mV. The top rail change is checked here, because the idle PMOS pair cannot move it.
+3. The PMOS pair takes the same rules at 0 V for its least size. Above that it takes the width whose Gm at 0 V matches the NMOS pair's at 3.3 V, the nearer multiple of eight that keeps both rail targets at every corner, and smaller pairs after it.
 
-The first length at which a PMOS pair keeps the rail targets is taken. These are the attempts of `make size` at 755f91f.
-
-| Length (um) | Tail fingers | Supply at ff_cold (uA) | NMOS fingers, solved and taken | Noise at ss_hot (nV^2/Hz) | PMOS fingers, solved | Outcome |
-| --- | --- | --- | --- | --- | --- | --- |
-| 0.5 | 5 | 9.90 | 7.7, 8 | 505 | above 64 | top rail change 26 times its sized limit |
-| 1 | 8 | 9.71 | 16.3, 20 | 493 | 5.8 | top rail change 2.4 times its sized limit |
-| 2 | 8 | 9.50 | 17.2, 20 | 498 | 6.5 | top rail change 1.01 times its sized limit |
-| 4 | 9 | 10.19 | 9.7, 12 | 487 | 11.1 | 12 fingers keep the rails at 91% of their sized limit |
-
-At short lengths the tail and mirror carry more current per finger, so fewer tail fingers fit the booking and the NMOS pair must grow to meet the noise share. The mirror's output conductance then moves the NMOS tail, and with it Gm, too much when the common mode moves by 50 mV at the top rail.
+The first length at which both pairs keep every rule and target is taken, and the amplifier model then picks the unit length and output shift. At 4 um the pairs take 24 fingers a side: the NMOS pair for its 1/f corner of 4.47 kHz at ff_cold, and the PMOS pair for the Gm match, above the 16 fingers of its offset rule. `make size` takes 3 min 51 s on two cores.
 
 ## Devices
 
@@ -73,14 +134,23 @@ All devices are 5 V thick-oxide devices, drawn as single fingers with nf = 1. Th
 
 | Group | Device | Finger W x L (um) | Fingers | Set by |
 | --- | --- | --- | --- | --- |
-| NMOS pair | nfet_g5v0d10v5 | 5 x 1 | 12 per side, 2 dummies | noise share |
-| PMOS pair | pfet_g5v0d10v5 | 5 x 1 | 12 per side, 2 dummies | Gm match and rail targets |
-| PMOS tail | pfet_g5v0d10v5 | 5 x 4 | 9 | supply booking and rail targets |
+| NMOS pair | nfet_g5v0d10v5 | 20 x 4 | 24 per side, 2 dummies | 1/f rule |
+| PMOS pair | pfet_g5v0d10v5 | 20 x 4 | 24 per side, 2 dummies | Gm match, above the offset rule |
+| PMOS tail | pfet_g5v0d10v5 | 5 x 4 | 9 | supply booking |
+| Tail cascode | pfet_g5v0d10v5 | 5 x 1 | 4 | inputs |
 | Bias diode | pfet_g5v0d10v5 | 5 x 4 | 1 | inputs, length with the tail |
 | Current switch | pfet_g5v0d10v5 | 5 x 1 | 4 | inputs |
 | Switch mirror | nfet_g5v0d10v5 | 5 x 4 | 3 diode, 3 output | inputs, length with the tail |
 
-Against the hand-sized first cell, the NMOS pair grew from 8 to 12 fingers a side. Every other size came out as before.
+The cell has 124 instances, against 72 before the resize. The table model gives these figures of the sized cell.
+
+| Corner | 1/f corner at 3.3 V (Hz) | Input capacitance at 3.3 V (pF) | Top headroom (V) | Bottom headroom (V) | Offset at tt, NMOS and PMOS (mV) |
+| --- | --- | --- | --- | --- | --- |
+| tt | 3441 | 9.44 | 2.666 | 0.900 | 0.264, 0.395 |
+| ss_hot | 2865 | 9.19 | 2.752 | 0.829 | |
+| ff_cold | 4473 | 9.62 | 2.570 | 0.989 | |
+| sf | 3439 | 9.57 | 2.714 | 0.984 | |
+| fs | 3440 | 9.13 | 2.618 | 0.822 | |
 
 ## Prediction against ngspice
 
