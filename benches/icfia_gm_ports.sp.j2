@@ -1,12 +1,7 @@
-icfia_gm Gm change for a port common-mode gap
+icfia_gm Gm change for a port common-mode gap, and folding-node headroom
 * Rendered by whitefloor.bench from {{ source }}. Do not edit.
 {% set bench = design.bench %}
-{% set half = "%.6e" | format(bench.differential_mv * 0.5e-3) %}
-
-* Tolerances
-* Keep reltol at 1e-4. Tighter settings let single sweep points converge
-* short, and those show up as steps of 0.3% to 1% in Gm.
-.options reltol=1e-4
+{% set points = 331 %}
 
 * Supply, bias and switch reference
 VDD vdd 0 {vdd}
@@ -22,24 +17,46 @@ VOPN opn vss {{ bench.folding_p_v }}
 
 * Input common mode and differential input
 VCM cm vss 0
-VINP inp cm {{ half }}
-VINN inn cm -{{ half }}
+VINP inp cm dc 0 ac 0.5
+VINN inn cm dc 0 ac -0.5
 
 XDUT {{ dut }} {{ design.cell }}
 
 .control
-* Sweep the common mode in 10 mV steps at each sign of the input
-dc vcm 0 3.3 0.01
-let ipos = -i(vonp) + i(vonn) + i(vopn) - i(vopp)
-alter vinp dc = -{{ half }}
-alter vinn dc = {{ half }}
-dc vcm 0 3.3 0.01
-let ineg = -i(vonp) + i(vonn) + i(vopn) - i(vopp)
-let gm = (dc1.ipos - ineg) / {{ "%.6e" | format(bench.differential_mv * 2e-3) }}
+* Declare every result before the first analysis
+* Vectors made after an analysis belong to its plot, which destroy all removes.
+let gm = vector({{ points }})
+let k = 0
+let top = 0
+let bottom = 0
+let top5 = 0
+let bottom5 = 0
+let lower = 0
+let upper = 0
+let smaller = 0
+let step = 0
+let reference = 0
+let change = 0
+let trial = 0
+let passed = 0
+let failed = 0
+let found = 0
 
-* Fail the run unless the sweep has every point
-if length(gm) ne 331
-  echo sweep_points = $&{length(gm)}
+* Gm from .ac at every 10 mV of common mode, with default tolerances
+* A .dc central difference converges to false points on the floating source
+* of the idle pair at tight tolerances, and a loose reltol only hides them.
+* ngspice counts a source's current as flowing from the circuit into its
+* positive node, so the current into ONP is -i(vonp) and out of OPN is i(vopn).
+let k = 0
+while k lt {{ points }}
+  alter vcm dc = k / 100
+  ac lin 1 1 1
+  let gm[k] = real(-i(vonp) + i(vonn) + i(vopn) - i(vopp))
+  destroy all
+  let k = k + 1
+end
+if vecmin(gm) le 0
+  echo Gm is not positive at every common mode
   quit 1
 end
 
@@ -56,10 +73,74 @@ echo gain5_gap_top_pct = $&top5
 echo gain5_gap_bottom_pct = $&bottom5
 
 * Largest change over one 10 mV step
-let lower = gm[0,329]
-let upper = gm[1,330]
+let lower = gm[0,{{ points - 2 }}]
+let upper = gm[1,{{ points - 1 }}]
 let smaller = (lower + upper - abs(upper - lower)) / 2
 let step = 100 * vecmax(abs(upper - lower) / smaller)
 echo handover_step_pct = $&step
+{% for search in (
+    {"name": "headroom_top_v", "pair": "NMOS", "rail": "VDD", "common_mode": "@vdd[dc]", "sources": ("vonp", "vonn"),
+     "reference": "@vdd[dc] - 0.1", "label": "VDD - 0.1 V", "direction": -1, "rest": bench.folding_n_v},
+    {"name": "headroom_bottom_v", "pair": "PMOS", "rail": "0 V", "common_mode": "0", "sources": ("vopp", "vopn"),
+     "reference": "0.1", "label": "0.1 V", "direction": 1, "rest": bench.folding_p_v},
+) %}
+
+* Headroom of the {{ search.pair }}-pair drains at a common mode of {{ search.rail }}
+* Find the {{ "lowest" if search.direction < 0 else "highest" }} drain voltage at which Gm stays within 1% of its value at {{ search.label }}.
+alter vcm dc = {{ search.common_mode }}
+let passed = {{ search.reference }}
+{% for source in search.sources %}
+alter {{ source }} dc = passed
+{% endfor %}
+ac lin 1 1 1
+let reference = real(-i(vonp) + i(vonn) + i(vopn) - i(vopp))
+destroy all
+
+* Step 100 mV at a time until Gm leaves the 1% band
+let found = 0
+let k = 1
+while k le 30
+  let trial = passed {{ "+" if search.direction > 0 else "-" }} 0.1
+{% for source in search.sources %}
+  alter {{ source }} dc = trial
+{% endfor %}
+  ac lin 1 1 1
+  let change = abs(real(-i(vonp) + i(vonn) + i(vopn) - i(vopp)) / reference - 1)
+  destroy all
+  if change gt 0.01
+    let failed = trial
+    let found = 1
+    break
+  end
+  let passed = trial
+  let k = k + 1
+end
+if found eq 0
+  echo {{ search.pair }}-pair drains keep Gm within 1% over 3 V
+  quit 1
+end
+
+* Halve the bracket five times, to 3.1 mV
+let k = 0
+while k lt 5
+  let trial = (passed + failed) / 2
+{% for source in search.sources %}
+  alter {{ source }} dc = trial
+{% endfor %}
+  ac lin 1 1 1
+  let change = abs(real(-i(vonp) + i(vonn) + i(vopn) - i(vopp)) / reference - 1)
+  destroy all
+  if change gt 0.01
+    let failed = trial
+  else
+    let passed = trial
+  end
+  let k = k + 1
+end
+echo {{ search.name }} = $&passed
+{% for source in search.sources %}
+alter {{ source }} dc = {{ search.rest }}
+{% endfor %}
+{% endfor %}
 .endc
 .end
