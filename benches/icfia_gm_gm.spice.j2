@@ -5,11 +5,6 @@
 .temp {{ temp }}
 {% set bench = design.bench %}
 
-* Tolerances
-* Keep reltol at 1e-4. Tighter settings let single sweep points converge
-* short, and those show up as steps of 0.3% to 1% in Gm.
-.options reltol=1e-4
-
 * Supply, bias and switch reference
 VDD vdd 0 {{ vdd }}
 VSS vss 0 0
@@ -32,38 +27,44 @@ XDUT {{ dut }} {{ design.cell }}
 .control
 echo gm_bench begin {{ corner }} {{ process }} {{ temp }}
 
+* Declare every result before the first analysis
+* Vectors made after an analysis belong to its plot, which destroy all removes.
+let k = 0
+let x = 0
+let y = 0
+
 * Differential output current
 * ngspice counts a source's current as flowing from the circuit into its
 * positive node, so the current into ONP is -i(vonp) and out of OPN is i(vopn).
 {% for sweep in sweeps %}
 
-* Sweep {{ sweep.name }} at each sign of the differential input
-{% for sign, vd in (("pos", differential_v), ("neg", -differential_v)) %}
-alter vinp dc = {{ "%.6e" | format(vd / 2) }}
-alter vinn dc = {{ "%.6e" | format(-vd / 2) }}
-dc vcm {{ sweep.start }} {{ sweep.stop }} {{ sweep.step }}
-let idiff = -i(vonp) + i(vonn) + i(vopn) - i(vopp)
-let common = v(cm)
-let count = length(idiff)
+* Gm from .ac at every point of the {{ sweep.name }} sweep, with default tolerances
+* A .dc central difference converges to false points on the floating source
+* of the idle pair at tight tolerances, and a loose reltol only hides them.
 let k = 0
-while k < count
-  let x = common[k]
-  let y = idiff[k]
-  echo {{ sweep.name }}_{{ sign }} $&x $&y
+while k lt {{ sweep.points() | length }}
+  let x = {{ sweep.start }} + k * {{ sweep.step }}
+  alter vcm dc = x
+  ac lin 1 {{ ac_frequency }} {{ ac_frequency }}
+  let y = real(-i(vonp) + i(vonn) + i(vopn) - i(vopp))
+  destroy all
+  echo {{ sweep.name }} $&x $&y
   let k = k + 1
 end
 {% endfor %}
-{% endfor %}
 
-* Small-signal Gm at a few common modes
-alter vinp dc = 0
-alter vinn dc = 0
-{% for point in ac_points %}
+* Operating points at each sign of the differential input, for a check of the .ac Gm
+{% for point in dc_points %}
 alter vcm dc = {{ point }}
-ac lin 1 {{ ac_frequency }} {{ ac_frequency }}
+{% for sign, vd in (("pos", differential_v), ("neg", -differential_v)) %}
+alter vinp dc = {{ "%.6e" | format(vd / 2) }}
+alter vinn dc = {{ "%.6e" | format(-vd / 2) }}
+op
 let x = {{ point }}
-let y = real(-i(vonp) + i(vonn) + i(vopn) - i(vopp))
-echo ac $&x $&y
+let y = -i(vonp) + i(vonn) + i(vopn) - i(vopp)
+destroy all
+echo dc_{{ sign }} $&x $&y
+{% endfor %}
 {% endfor %}
 
 echo gm_bench end

@@ -15,7 +15,7 @@ CASES = ROOT / "tests" / "cases"
 # Grids of the ngspice output samples
 PLAN = gm.Plan(
     sweeps=(gm.Sweep("coarse", 0.0, 3.3, 1.1), gm.Sweep("fine", 3.0, 3.3, 0.1)),
-    ac_points=(3.0,),
+    dc_points=(3.0,),
 )
 CORNER = {"name": "tt", "process": "tt", "temp": 27, "vdd": 3.3}
 DESIGN = {
@@ -42,7 +42,8 @@ def test_good_output_gives_gm_per_common_mode():
     assert [vcm for vcm, _ in coarse] == [0.0, 1.1, 2.2, 3.3]
     assert [value for _, value in coarse] == pytest.approx([79e-6, 80.1e-6, 81.2e-6, 82.3e-6], rel=1e-5)
     assert gm.gm_at(result.sweeps["fine"], 3.1) == pytest.approx(82.1e-6, rel=1e-5)
-    assert result.ac[3.0] == pytest.approx(82.0e-6, rel=1e-4)
+    assert result.dc[3.0] == pytest.approx(82.0e-6, rel=1e-6)
+    assert gm.gm_at(result.sweeps["fine"], 3.0) == pytest.approx(82.0008e-6, rel=1e-6)
 
 
 @pytest.mark.parametrize(
@@ -51,7 +52,7 @@ def test_good_output_gives_gm_per_common_mode():
         ("gm_truncated.out", "truncated"),
         ("gm_garbled.out", "unparsed line"),
         ("gm_nan.out", "not a finite number"),
-        ("gm_missing_point.out", "printed 16 points, expected 17"),
+        ("gm_missing_point.out", "printed 9 points, expected 10"),
         ("gm_error.out", "ngspice reported: Error: no such vector"),
     ],
 )
@@ -66,8 +67,20 @@ def test_negative_gm_fails():
 
 
 def test_point_in_the_wrong_sweep_fails():
-    text = (CASES / "gm_good.out").read_text().replace("fine_neg 3 ", "fine_pos 3 ", 1)
-    with pytest.raises(gm.GmError, match="fine_pos has 5 points, expected 4"):
+    text = (CASES / "gm_good.out").read_text().replace("fine 3 ", "coarse 3 ", 1)
+    with pytest.raises(gm.GmError, match="coarse has 5 points, expected 4"):
+        gm.parse_log(text, PLAN, "tt", DIFFERENTIAL)
+
+
+def test_point_off_the_grid_fails():
+    text = (CASES / "gm_good.out").read_text().replace("fine 3.2 ", "fine 3.25 ", 1)
+    with pytest.raises(gm.GmError, match="fine has a point at 3.25 V where 3.2 V was expected"):
+        gm.parse_log(text, PLAN, "tt", DIFFERENTIAL)
+
+
+def test_repeated_dc_point_fails():
+    text = (CASES / "gm_good.out").read_text().replace("dc_neg 3 ", "dc_pos 3 ", 1)
+    with pytest.raises(gm.GmError, match="repeated dc_pos point at 3.0 V"):
         gm.parse_log(text, PLAN, "tt", DIFFERENTIAL)
 
 
@@ -126,8 +139,8 @@ def test_hand_agreement_limit(simulated, passes):
 
 
 @pytest.mark.parametrize("dc, passes", [(101.9, True), (102.1, False), (98.1, True), (97.9, False)])
-def test_ac_agreement_limit(dc, passes):
-    assert gm.ac_passes(dc, 100.0) is passes
+def test_dc_agreement_limit(dc, passes):
+    assert gm.dc_passes(dc, 100.0) is passes
 
 
 # Figures
@@ -180,7 +193,8 @@ def test_bench_renders_the_corner():
     assert ".temp 85" in text
     assert "alter vinp dc = 2.500000e-04" in text
     assert "alter vinp dc = -2.500000e-04" in text
-    assert "dc vcm 0.0 3.3 0.01" in text
+    assert "while k lt 331\n  let x = 0.0 + k * 0.01\n  alter vcm dc = x\n  ac lin 1 1.0 1.0" in text
+    assert ".options" not in text
     assert "XDUT vdd vss inp inn onp onn opp opn ibp vref icfia_gm" in text
     assert "VONP onp vss 2.9" in text and "VOPN opn vss 0.4" in text
 

@@ -4,6 +4,7 @@ import pathlib
 
 import pytest
 
+from whitefloor import corners as corner_file
 from whitefloor.characterise import gm
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -11,6 +12,11 @@ EXTRACTED = ROOT / "build" / "extracted" / "icfia_gm.spice"
 OUT = ROOT / "build" / "characterise" / "gm"
 RUN = ROOT / "build" / "run" / "gm" / "test"
 CORNERS = ("tt", "ss_hot")
+
+
+@pytest.fixture(scope="module")
+def design():
+    return gm.load_design(gm.DESIGN)
 
 
 @pytest.fixture(scope="module")
@@ -43,10 +49,31 @@ def test_gm_at_mid_supply_matches_hand_calculation(characterised, corner):
 
 
 @pytest.mark.parametrize("corner", CORNERS)
-def test_dc_gm_matches_ac_gm(characterised, corner):
+def test_ac_gm_matches_a_dc_central_difference(characterised, corner):
     _, all_figures = characterised
-    checks = all_figures[corner].ac_checks
+    checks = all_figures[corner].dc_checks
     assert [vcm for vcm, _, _ in checks] == [0.5, 3.0]
     for vcm, dc, ac in checks:
         print(f"{corner}: {vcm} V dc {dc * 1e6:.3f} uS, ac {ac * 1e6:.3f} uS, {(dc / ac - 1) * 100:+.3f} %")
-        assert gm.ac_passes(dc, ac)
+        assert gm.dc_passes(dc, ac)
+
+
+# Window around the false .dc points of the first-cell review, extracted at tt
+WINDOW = gm.Plan(sweeps=(gm.Sweep("window", 1.05, 1.13, 0.01),), dc_points=(1.09,))
+WINDOW_STEP_PCT = 0.1
+
+
+def test_ac_gm_is_smooth_where_tight_dc_points_stepped(design):
+    corner = corner_file.load_corners(gm.LIMITS, ["tt"])
+    result = gm.run_corners(corner, EXTRACTED, design, RUN / "window", WINDOW)["tt"]
+    points = result.sweeps["window"]
+    for (low, first), (high, second) in zip(points, points[1:]):
+        print(f"tt: {low:.2f} V {first * 1e6:.4f} uS to {high:.2f} V {second * 1e6:.4f} uS, "
+              f"step {gm.step_pct(first, second):.4f} %")
+    step, low, high = gm.worst_step(points)
+    print(f"largest step {step:.4f} % between {low:.2f} V and {high:.2f} V, bar {WINDOW_STEP_PCT} %")
+    assert step < WINDOW_STEP_PCT
+    dc = result.dc[1.09]
+    ac = gm.gm_at(points, 1.09)
+    print(f"1.09 V: dc {dc * 1e6:.4f} uS, ac {ac * 1e6:.4f} uS")
+    assert gm.dc_passes(dc, ac)

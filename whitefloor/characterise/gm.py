@@ -33,7 +33,7 @@ RAIL_STEPS = (
 
 # Limits
 HAND_TOLERANCE = 0.15
-AC_TOLERANCE = 0.02
+DC_TOLERANCE = 0.02
 
 VCM_TOLERANCE = 1e-6
 
@@ -52,19 +52,21 @@ class Sweep:
 
 @dataclasses.dataclass(frozen=True)
 class Plan:
+    """Common-mode sweeps of .ac Gm, and the points of the .dc central difference that checks them."""
+
     sweeps: tuple
-    ac_points: tuple
+    dc_points: tuple
 
     def kinds(self):
-        return tuple(f"{sweep.name}_{sign}" for sweep in self.sweeps for sign in ("pos", "neg")) + ("ac",)
+        return tuple(sweep.name for sweep in self.sweeps) + ("dc_pos", "dc_neg")
 
     def point_count(self):
-        return 2 * sum(len(sweep.points()) for sweep in self.sweeps) + len(self.ac_points)
+        return sum(len(sweep.points()) for sweep in self.sweeps) + 2 * len(self.dc_points)
 
 
 PLAN = Plan(
     sweeps=(Sweep("coarse", 0.0, 3.3, 0.1), Sweep("fine", 0.0, 3.3, 0.01)),
-    ac_points=(0.5, 3.0),
+    dc_points=(0.5, 3.0),
 )
 
 
@@ -74,7 +76,7 @@ class Result:
 
     corner: str
     sweeps: dict
-    ac: dict
+    dc: dict
 
 
 @dataclasses.dataclass
@@ -83,7 +85,7 @@ class Figures:
     gm_mid: float
     rail_changes: list
     worst_step: tuple
-    ac_checks: list
+    dc_checks: list
 
 
 # Inputs
@@ -151,7 +153,7 @@ def bench_context(design, plan=PLAN):
         "dut": bench.dut_nets(design),
         "differential_v": differential_v(design),
         "sweeps": plan.sweeps,
-        "ac_points": plan.ac_points,
+        "dc_points": plan.dc_points,
         "ac_frequency": AC_FREQUENCY_HZ,
     }
 
@@ -167,8 +169,8 @@ def run_corners(corner_list, netlist, design, run_dir=RUN, plan=PLAN, environ=No
     for name, output in outputs.items():
         source = spice.relative(output.log)
         results[name] = gm_from_output(output, plan, name, differential_v(design), source)
-        print(f"{name}: read {sum(len(points) for points in results[name].sweeps.values())} sweep points "
-              f"and {len(results[name].ac)} ac points", flush=True)
+        print(f"{name}: read {sum(len(points) for points in results[name].sweeps.values())} ac points "
+              f"and {len(results[name].dc)} dc points", flush=True)
     return results
 
 
@@ -181,51 +183,51 @@ def parse_log(text, plan, corner, differential, source="ngspice output"):
 
 
 def gm_from_output(output, plan, corner, differential, source):
-    """Turn the echoed differential currents of one run into Gm per common mode."""
+    """Turn the echoed .ac Gm and .dc currents of one run into Gm per common mode."""
     if corner is not None and output.header[:1] != [corner]:
         raise GmError(f"{source}: output of corner {' '.join(output.header[:1])}, expected {corner}")
     for kind, points in output.records.items():
         for values in points:
             if len(values) != 2:
-                raise GmError(f"{source}: {kind} record {values} needs a common mode and a current")
+                raise GmError(f"{source}: {kind} record {values} needs a common mode and a value")
 
-    # Central difference per sweep
+    # Small-signal Gm per sweep
     sweeps = {}
     for sweep in plan.sweeps:
         grid = sweep.points()
-        currents = {}
-        for sign in ("pos", "neg"):
-            kind = f"{sweep.name}_{sign}"
-            points = output.records[kind]
-            if len(points) != len(grid):
-                raise GmError(f"{source}: {kind} has {len(points)} points, expected {len(grid)}")
-            for (vcm, _), expected in zip(points, grid):
-                if abs(vcm - expected) > VCM_TOLERANCE:
-                    raise GmError(f"{source}: {kind} has a point at {vcm} V where {expected} V was expected")
-            currents[sign] = [current for _, current in points]
-        gm = [(pos - neg) / (2 * differential) for pos, neg in zip(currents["pos"], currents["neg"])]
-        sweeps[sweep.name] = list(zip(grid, gm))
+        points = output.records[sweep.name]
+        if len(points) != len(grid):
+            raise GmError(f"{source}: {sweep.name} has {len(points)} points, expected {len(grid)}")
+        for (vcm, _), expected in zip(points, grid):
+            if abs(vcm - expected) > VCM_TOLERANCE:
+                raise GmError(f"{source}: {sweep.name} has a point at {vcm} V where {expected} V was expected")
+        sweeps[sweep.name] = [(expected, gm) for (_, gm), expected in zip(points, grid)]
 
-    # Small-signal points
-    ac = {}
-    for vcm, value in output.records["ac"]:
-        match = [point for point in plan.ac_points if abs(point - vcm) <= VCM_TOLERANCE]
-        if not match or match[0] in ac:
-            raise GmError(f"{source}: unexpected or repeated ac point at {vcm} V")
-        ac[match[0]] = value
-    missing = [point for point in plan.ac_points if point not in ac]
-    if missing:
-        raise GmError(f"{source}: no ac point at {missing} V")
+    # Central difference of .dc operating points
+    currents = {}
+    for sign in ("pos", "neg"):
+        kind = f"dc_{sign}"
+        found = {}
+        for vcm, value in output.records[kind]:
+            match = [point for point in plan.dc_points if abs(point - vcm) <= VCM_TOLERANCE]
+            if not match or match[0] in found:
+                raise GmError(f"{source}: unexpected or repeated {kind} point at {vcm} V")
+            found[match[0]] = value
+        missing = [point for point in plan.dc_points if point not in found]
+        if missing:
+            raise GmError(f"{source}: no {kind} point at {missing} V")
+        currents[sign] = found
+    dc = {point: (currents["pos"][point] - currents["neg"][point]) / (2 * differential) for point in plan.dc_points}
 
     # Sign convention
     for name, points in sweeps.items():
         for vcm, gm in points:
             if gm <= 0:
                 raise GmError(f"{source}: {name} Gm is {gm:.4g} S at {vcm} V, not positive")
-    for vcm, gm in ac.items():
+    for vcm, gm in dc.items():
         if gm <= 0:
-            raise GmError(f"{source}: ac Gm is {gm:.4g} S at {vcm} V, not positive")
-    return Result(corner=corner, sweeps=sweeps, ac=ac)
+            raise GmError(f"{source}: dc Gm is {gm:.4g} S at {vcm} V, not positive")
+    return Result(corner=corner, sweeps=sweeps, dc=dc)
 
 
 # Figures
@@ -268,20 +270,20 @@ def hand_passes(simulated, hand, tolerance=HAND_TOLERANCE):
     return abs(hand_error(simulated, hand)) <= tolerance
 
 
-def ac_passes(dc, ac, tolerance=AC_TOLERANCE):
+def dc_passes(dc, ac, tolerance=DC_TOLERANCE):
     return abs(dc / ac - 1) <= tolerance
 
 
 def figures(result):
     fine = result.sweeps["fine"]
     rail_changes = [(label, inner, rail, change_pct(fine, inner, rail)) for label, inner, rail in RAIL_STEPS]
-    ac_checks = [(vcm, gm_at(fine, vcm), ac) for vcm, ac in sorted(result.ac.items())]
+    dc_checks = [(vcm, dc, gm_at(fine, vcm)) for vcm, dc in sorted(result.dc.items())]
     return Figures(
         corner=result.corner,
         gm_mid=gm_at(fine, MID_VCM),
         rail_changes=rail_changes,
         worst_step=worst_step(fine),
-        ac_checks=ac_checks,
+        dc_checks=dc_checks,
     )
 
 
@@ -313,7 +315,7 @@ def write_csv(results, all_figures, out):
             rows.append([item.corner, f"change_{inner:.2f}v_to_{rail:.2f}v", f"{change:.4f}", "%"])
         step, low, high = item.worst_step
         rows.append([item.corner, f"worst_10mv_step_{low:.2f}v_{high:.2f}v", f"{step:.4f}", "%"])
-        for vcm, dc, ac in item.ac_checks:
+        for vcm, dc, ac in item.dc_checks:
             rows.append([item.corner, f"dc_over_ac_{vcm:.2f}v", f"{(dc / ac - 1) * 100:.4f}", "%"])
     corners.write_table(out / "gm_figures.csv", ["corner", "figure", "value", "unit"], rows)
 
@@ -346,11 +348,11 @@ def print_figures(all_figures):
         step, low, high = item.worst_step
         print(f"{item.corner:>8}  {step:.3f} % between {low:.2f} V and {high:.2f} V")
 
-    print(f"\nDC central difference against ac Gm, limit {AC_TOLERANCE * 100:.0f} %")
+    print(f"\nac Gm against a dc central difference, limit {DC_TOLERANCE * 100:.0f} %")
     passed = True
     for item in all_figures:
-        for vcm, dc, ac in item.ac_checks:
-            ok = ac_passes(dc, ac)
+        for vcm, dc, ac in item.dc_checks:
+            ok = dc_passes(dc, ac)
             passed &= ok
             print(f"{item.corner:>8}  {vcm:.2f} V  dc {dc * 1e6:8.3f} uS  ac {ac * 1e6:8.3f} uS  "
                   f"{(dc / ac - 1) * 100:+.3f} %  {'pass' if ok else 'FAIL'}")
@@ -387,8 +389,8 @@ def characterise(netlist, corner_names, out, limits=LIMITS, design_path=DESIGN, 
     all_figures = [figures(result) for result in results.values()]
     write_csv(results, all_figures, out)
     plot(results, plot_path, netlist)
-    ac_ok = print_figures(all_figures)
-    return design, all_figures, ac_ok
+    dc_ok = print_figures(all_figures)
+    return design, all_figures, dc_ok
 
 
 def main(argv=None):
@@ -403,14 +405,14 @@ def main(argv=None):
     parser.add_argument("--hand", action="append", help="corner to compare with the hand calculation (default: every corner)")
     args = parser.parse_args(argv)
     try:
-        design, all_figures, ac_ok = characterise(
+        design, all_figures, dc_ok = characterise(
             args.netlist, args.corner, args.out, args.limits, args.design, args.run, args.plot
         )
         rows = check_hand(all_figures, design, args.design, args.hand)
     except (GmError, corner_file.CornerError, spice.SpiceError, ValueError) as error:
         print(f"gm: error: {error}", file=sys.stderr)
         return 2
-    passed = ac_ok and all(ok for *_, ok in rows)
+    passed = dc_ok and all(ok for *_, ok in rows)
     print(f"\ngm: {'PASS' if passed else 'FAIL'}")
     return 0 if passed else 1
 
