@@ -8,7 +8,7 @@ SIGNOFF_CONFIG := signoff/icfia.toml
 GM_CORNERS := tt ss_hot ff_cold sf fs
 
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
-BENCHES := build/benches/icfia_gm_ports.sp
+BENCHES := build/benches/icfia_gm_ports.sp build/benches/icfia_gm_cell.sp
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 
