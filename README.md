@@ -49,10 +49,10 @@ The machine image provides these, and the build does not install them.
 | `mismatch` | data/mismatch.toml, the mismatch constants from fixed-seed Monte Carlo (the note Mismatch constants), committed because a rebuild takes about 50 CPU minutes |
 | `size` | build/icfia/design.json, the sizes of icfia_gm from its inputs in design/icfia_gm.yaml and the tables, with the tool's predicted figures |
 | `netlist` | build/netlist/CELL.spice from design.json, or from design/CELL.yaml for a test structure, and whitefloor/templates |
-| `benches` | build/benches/*.sp, the sign-off testbenches rendered from benches/*.sp.j2 and design.json |
+| `benches` | build/benches/*.sp, the sign-off testbenches rendered from benches/*.sp.j2 and design.json: gmcell for Gm against common mode and the folding-node headroom, and cell for white noise, flicker corner, supply current, offset and large-signal Gm |
 | `layout` | build/gds/CELL.gds from the same file as the netlist |
 | `extract` | build/extracted/CELL.spice, the netlist that `signoff extract` writes |
-| `gm` | transconductance of icfia_gm against common mode, with its plot in doc/ |
+| `gm` | transconductance of icfia_gm from .ac at every 10 mV of common mode, with its plot in doc/ |
 | `prediction` | supply current, Gm, rail changes and white noise of the extracted icfia_gm against the tool's prediction |
 | `agreement` | ID and gm of every finger against the tables at every corner and common mode, and offset sigma of every matched pair against data/offset_monte_carlo.toml |
 | `offset-monte-carlo` | data/offset_monte_carlo.toml, 4,000 copies of each matched pair under two seed sets at every corner (the note Offset Monte Carlo), committed because a whole rebuild takes about 4.6 CPU hours, of which it reruns only the blocks that a change of the design or the deck makes stale |
@@ -76,4 +76,4 @@ The machine image provides these, and the build does not install them.
 
 signoff/icfia.limits.toml holds the specification's limits and corners, copied unchanged from the locked set. signoff/pending lists every check, row and part that is not met or not built yet, with its reason. CI prints that list at the end of every run.
 
-Sign-off also plants each fault of the specification that is built so far in a copy of the project and checks that it is caught. The fault wrong_corner, tests/faults/wrong_corner.patch, makes the table lookup read the tt table at every corner, and `make agreement` must fail on it. Eleven more faults, the patches in tests/faults/mutants, each change one comparison, sign or search step of the sizing tool or its checks, and the unit test that guards that step must fail on it.
+Sign-off also plants each fault of the specification that is built so far in a copy of the project and checks that it is caught. The fault wrong_corner, tests/faults/wrong_corner.patch, makes the table lookup read the tt table at every corner, and `make agreement` must fail on it. Eleven more faults, the patches in tests/faults/mutants, each change one comparison, sign or search step of the sizing tool or its checks, and the unit test that guards that step must fail on it. The fault tail_finger, tests/faults/tail_finger.patch, gives icfia_gm one tail finger more than design.json holds in both the schematic and the layout, and the row gm_supply must fail on it.
