@@ -28,6 +28,7 @@ BASE = {
     "resistance": 100e3,
     "held_v": 1.9,
     "corner_hz": 2e3,
+    "filter_henry": 0,
 }
 
 
@@ -153,6 +154,16 @@ def test_offset_that_the_chord_steps_cannot_settle_fails(deck, tmp_path):
     assert "offset_mv" not in output
 
 
+def test_noise_falling_faster_than_one_over_f_fails(deck, tmp_path):
+    # A series inductor puts a pole at 100 kHz on the noise currents, which leaves a hundredth of the
+    # 1 MHz density at 10 MHz, so the 1/f correction goes negative
+    (code, output, _), _ = run_bench(deck, tmp_path, filter_henry=BASE["resistance"] / (2 * math.pi * 100e3))
+    print(output[-300:])
+    assert code != 0
+    assert "white noise estimate is not positive" in output
+    assert "noise_nv2" not in output
+
+
 def test_deck_without_the_common_mode_parameter_fails(deck, tmp_path):
     netlist, _ = stand_in(tmp_path)
     text = sign_off_decks.compose(deck, netlist)
@@ -160,3 +171,18 @@ def test_deck_without_the_common_mode_parameter_fails(deck, tmp_path):
     print((output + errors)[-400:])
     with pytest.raises(sign_off_decks.DeckError):
         sign_off_decks.figures(text, tmp_path, "cell")
+
+
+# Reading the printed figures
+
+@pytest.mark.parametrize(
+    "text, message",
+    [
+        ("noise_nv2 = 1\nnoise_nv2 = 2\n", "noise_nv2 printed twice"),
+        ("noise_nv2 = 1.2.3\n", "unparsed figure"),
+        ("Error: no such vector out\n", "ngspice reported"),
+    ],
+)
+def test_repeated_garbled_or_faulty_output_fails(text, message):
+    with pytest.raises(sign_off_decks.DeckError, match=message):
+        sign_off_decks.read_figures(text, "case")
