@@ -190,3 +190,40 @@ def test_model_solves_across_the_common_mode_range(built_tables, sized):
         values = [model.operating_point(vcm).gm * 1e6 for vcm in points]
         print(f"{corner}: Gm {min(values):.2f} uS to {max(values):.2f} uS over {len(points)} common modes")
         assert min(values) > 0.9 * max(values)
+
+
+# Cell rows
+
+def predicted_rows(noise=400.0, corner=4000.0, supply=9.5):
+    entry = {"noise_nv2": noise, "flicker_corner_hz": corner, "supply_ua": supply}
+    quiet = {"noise_nv2": 100.0, "flicker_corner_hz": 500.0, "supply_ua": 9.0}
+    return {"tt": {"rows": {"common_modes": {"0.00": quiet, "3.30": entry}}}, "fs": {"rows": {"common_modes": {"0.00": entry, "3.30": quiet}}}}
+
+
+def test_cell_rows_take_the_worst_corner_and_common_mode():
+    checked = size.check_rows(predicted_rows(), {"nmos_pair_mv": 0.3, "pmos_pair_mv": 0.45})
+    print(checked)
+    assert checked["gm_noise"]["predicted"] == 400.0
+    assert checked["gm_supply"]["predicted"] == 9.5
+    assert checked["gm_offset"]["predicted"] == pytest.approx(1.35)
+    assert checked["gm_noise"]["limit"] == size.row_limit("gm_noise")
+
+
+@pytest.mark.parametrize("row, changes", [
+    ("gm_noise", {"noise": "limit"}),
+    ("gm_flicker_corner", {"corner": "limit"}),
+    ("gm_supply", {"supply": "limit"}),
+])
+def test_cell_row_just_past_its_limit_fails(row, changes):
+    limit = size.row_limit(row)
+    key = next(iter(changes))
+    assert size.check_rows(predicted_rows(**{key: limit}), {"nmos_pair_mv": 0.3})[row]["predicted"] == limit
+    with pytest.raises(size.SizingError, match=f"{row} figure"):
+        size.check_rows(predicted_rows(**{key: limit * 1.0001}), {"nmos_pair_mv": 0.3})
+
+
+def test_offset_just_past_a_third_of_its_row_fails():
+    limit = size.row_limit("gm_offset")
+    size.check_rows(predicted_rows(), {"pmos_pair_mv": limit / 3})
+    with pytest.raises(size.SizingError, match="gm_offset figure"):
+        size.check_rows(predicted_rows(), {"pmos_pair_mv": limit / 3 * 1.0001})

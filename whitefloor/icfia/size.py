@@ -424,6 +424,23 @@ def cell_rows(design, tables, corner, common_modes=ROW_COMMON_MODES):
     return rows
 
 
+def check_rows(predicted, offset_sigma):
+    """Return the predicted figure of each cell row beside its limit, and fail if one is past it."""
+    found = {
+        "gm_noise": max(entry["noise_nv2"] for rows in predicted.values() for entry in rows["rows"]["common_modes"].values()),
+        "gm_flicker_corner": max(entry["flicker_corner_hz"] for rows in predicted.values() for entry in rows["rows"]["common_modes"].values()),
+        "gm_supply": max(entry["supply_ua"] for rows in predicted.values() for entry in rows["rows"]["common_modes"].values()),
+        "gm_offset": 3 * max(offset_sigma.values()),
+    }
+    checked = {}
+    for row, value in found.items():
+        limit = row_limit(row)
+        checked[row] = {"predicted": value, "limit": limit}
+        if value > limit:
+            raise SizingError(f"the sized cell's {row} figure {value:.4g} is past the row's {limit:g}; set the allocation in {spice.relative(CONFIG)} or size again")
+    return checked
+
+
 def offsets(design, tables, mismatch, common_modes=ROW_COMMON_MODES):
     """Return the one-sigma offset of each pair at tt, where it carries the tail."""
     return {
@@ -475,6 +492,8 @@ def main(argv=None):
         say(amplifier.supply_table_of(chosen))
         predicted = predictions(design, tables, say=say)
         design["offset_sigma"] = offsets(design, tables, mismatch)
+        design["rows"] = check_rows(predicted, design["offset_sigma"])
+        say("cell rows: " + ", ".join(f"{row} {entry['predicted']:.4g} against {entry['limit']:g}" for row, entry in design["rows"].items()))
     except (SizingError, TableError, gm_cell.ModelError, amplifier.ModelError, corner_file.CornerError, mismatch_constants.MismatchError, spice.SpiceError) as error:
         print(f"size: error: {error}", file=sys.stderr)
         return 2
