@@ -57,6 +57,7 @@ def expected_counts():
         "pmos_pair_dummy": groups["pmos_pair"]["dummies"],
         "pmos_tail": groups["pmos_tail"]["fingers"],
         "pmos_bias": groups["pmos_bias"]["fingers"],
+        "tail_cascode": groups["tail_cascode"]["fingers"],
         "current_switch": groups["current_switch"]["fingers"],
         "nmos_mirror": 2 * groups["nmos_mirror"]["fingers"],
     }

@@ -27,6 +27,11 @@ groups:
     width_um: 5.0
     length_um: 4.0
     fingers: 1
+  tail_cascode:
+    device: pfet_g5v0d10v5
+    width_um: 5.0
+    length_um: 1.0
+    fingers: 4
   current_switch:
     device: pfet_g5v0d10v5
     width_um: 5.0

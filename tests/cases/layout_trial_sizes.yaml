@@ -1,4 +1,4 @@
-# icfia_gm at trial sizes: 20 x 4 um pair fingers, 24 a side in the NMOS pair and 20 in the PMOS pair, and 12 tail fingers
+# icfia_gm at trial sizes: 20 x 4 um pair fingers, 24 a side in the NMOS pair and 20 in the PMOS pair, and 12 tail fingers under a 4-finger cascode
 cell: icfia_gm
 ports:
 - VDD
@@ -37,6 +37,11 @@ groups:
     width_um: 5.0
     length_um: 4.0
     fingers: 1
+  tail_cascode:
+    device: pfet_g5v0d10v5
+    width_um: 5.0
+    length_um: 1.0
+    fingers: 4
   current_switch:
     device: pfet_g5v0d10v5
     width_um: 5.0

@@ -9,7 +9,7 @@ from whitefloor.layout.floorplan import ROW_GAP_X, ROW_GAP_Y
 from whitefloor.layout.templates import Gate, RULES
 
 CELL = "icfia_gm"
-GROUPS = ("nmos_pair", "pmos_pair", "pmos_tail", "pmos_bias", "current_switch", "nmos_mirror")
+GROUPS = ("nmos_pair", "pmos_pair", "pmos_tail", "pmos_bias", "tail_cascode", "current_switch", "nmos_mirror")
 
 # Isolated p-well
 #
@@ -30,6 +30,7 @@ CHANNEL_GAP = 1000     # outer well or ring implant to the first channel track
 EDGE_MARGIN = 1500     # outer well to the port ends of the channel tracks
 ROUTE_GAP = 1000       # input stage's VDD n-well to the VM route above it
 RING_ROUTE_GAP = 1200  # VM route to the mirror ring's implant
+CASCODE_GAP = 1200     # tail diffusion to cascode diffusion, above npc.2 between their gate heads
 
 # Supply stubs on met2, by their drop below the row they serve
 SUPPLY_STUB_WIDTH = 600
@@ -217,7 +218,21 @@ class Builder(floorplan.Floorplan):
         t_names = [f"XMT{i}" for i in range(int(tail["fingers"]))]
         if len(b_names) != 1:
             raise ValueError("the tail row starts with one bias finger")
-        t_gates, t_strips = single_plan(b_names + t_names, "IBP", ["IBP"] + ["SP"] * len(t_names), "VDD", "bottom")
+        t_gates, t_strips = single_plan(b_names + t_names, "IBP", ["IBP"] + ["ST"] * len(t_names), "VDD", "bottom")
+        t_straps = ["IBP", "ST", "VDD"]
+
+        # Tail cascode row to the right of the tail, in the tail's well
+        #
+        # The cascode's ST side takes the outer strips and its SP side the
+        # inner ones, which keeps the diffusion on SP small. Its row carries
+        # a VDD strap without strips at the height of the tail's, through
+        # which the tail's sources reach the right channel.
+        cascode = g["tail_cascode"]
+        c_count = int(cascode["fingers"])
+        if c_count % 2:
+            raise ValueError(f"tail cascode: a row with ST at both ends needs an even finger count, not {c_count}")
+        c_gates, c_strips = single_plan([f"XMC{i}" for i in range(c_count)], "VREF", ["ST"] * c_count, "SP", "bottom")
+        c_straps = ["SP", "ST", "VDD"]
         mirror = g["nmos_mirror"]
         m_count = int(mirror["fingers"])
         order = mirror_order(m_count)
@@ -230,7 +245,13 @@ class Builder(floorplan.Floorplan):
 
         y_h = self.up_y(vdd_well[3] + ROUTE_GAP)
         m_params = row_params(mirror, m_gates, ["VM", "SN", "VSS"])
-        t_params = row_params(tail, t_gates, ["IBP", "SP", "VDD"])
+        t_params = row_params(tail, t_gates, t_straps)
+        c_params = row_params(cascode, c_gates, c_straps)
+        t_frame = templates.row_frame(t_params)
+        c_frame = templates.row_frame(c_params)
+        for net in ("ST", "VDD"):
+            if t_frame["straps"][net][1::2] != c_frame["straps"][net][1::2]:
+                raise ValueError(f"the tail and its cascode join their {net} straps in line, so they need one finger width")
         keep_bottom = min(templates.mos_row_bbox(m_params)[1], templates.mos_row_bbox(t_params)[1])
         ring_skirt = templates.TAP_WIDTH + templates.IMPLANT_TAP["p"]
         y_m = self.up_y(y_h + RING_ROUTE_GAP + ring_skirt + ROW_GAP_Y - keep_bottom)
@@ -240,11 +261,15 @@ class Builder(floorplan.Floorplan):
         x_vm = self.up_x(m_outer[2] + CHANNEL_GAP)
         x_ibp = x_vm + track
         x_t = self.up_x(x_ibp + CHANNEL_GAP + well_skirt + ROW_GAP_X)
+        x_c = self.up_x(x_t + t_frame["diff_length"] + CASCODE_GAP)
         t_inner = self.ring_inner(t_params, (x_t, y_m))
+        c_inner = self.ring_inner(c_params, (x_c, y_m))
+        t_inner = (t_inner[0], t_inner[1], c_inner[2], t_inner[3])
         t_well = rings.grow(t_inner, well_skirt)
 
-        print("layout: tail and bias row, switch mirror row")
-        t_row = self.row("pmos_tail", tail, t_gates, t_strips, ["IBP", "SP", "VDD"], (x_t, y_m))
+        print("layout: tail, bias and cascode row, switch mirror row")
+        t_row = self.row("pmos_tail", tail, t_gates, t_strips, t_straps, (x_t, y_m))
+        c_row = self.row("tail_cascode", cascode, c_gates, c_strips, c_straps, (x_c, y_m))
         m_row = self.row("nmos_mirror", mirror, m_gates, m_strips, ["VM", "SN", "VSS"], (x_m, y_m))
         m_ring = self.place("tap_ring", "ring_mirror", (0, 0), {"inner": m_inner, "kind": "p", "net": "VSS"})
         t_ring = self.place("tap_ring", "ring_tail", (0, 0), {"inner": t_inner, "kind": "n", "net": "VDD", "well": "fill"})
@@ -337,18 +362,23 @@ class Builder(floorplan.Floorplan):
         self.via(right["OPP"], y_opp)
         self.vertical(right["OPN"], y_bottom, p_bands[1], (False, False))
         self.via(right["OPN"], y_opn)
-        self.vertical(right["VREF"], ys["VREF"], y_bottom, (True, False))
         self.port("OPP", right["OPP"], y_bottom)
         self.port("OPN", right["OPN"], y_bottom)
         self.port("VREF", right["VREF"], y_bottom)
 
-        # Tail row: SP and VDD to the right channel, IBP to the middle channel
-        y_tail_sp = self.exit(box(t_row, "strap_SP"), right["SP"])
+        # Tail and cascode rows: ST between them, SP, VREF and VDD to the right channel, IBP to the middle channel
+        tail_st = box(t_row, "strap_ST")
+        cascode_st = box(c_row, "strap_ST")
+        self.free.add("met2", (tail_st[2], tail_st[1], cascode_st[0], tail_st[3]))
+        y_cascode_sp = self.exit(box(c_row, "strap_SP"), right["SP"])
+        y_cascode_gate = self.exit(box(c_row, "gate_bottom"), right["VREF"])
         y_tail_vdd = self.exit(box(t_row, "strap_VDD"), right["VDD"])
         tail_vdd = box(t_row, "strap_VDD")
         self.join((tail_vdd[2], tail_vdd[1], right["VDD"], tail_vdd[3]), box(t_ring, "ring_right"))
-        self.vertical(right["SP"], ys["SP"], y_tail_sp, (True, True))
+        self.vertical(right["SP"], ys["SP"], y_cascode_sp, (True, True))
         self.via(right["SP"], y_p_sp)
+        self.vertical(right["VREF"], y_cascode_gate, y_bottom, (True, False))
+        self.via(right["VREF"], ys["VREF"])
         y_ibp_strap = self.exit(box(t_row, "strap_IBP"), x_ibp)
         y_ibp_gate = self.exit(box(t_row, "gate_bottom"), x_ibp)
         self.vertical(x_ibp, min(y_ibp_gate, y_ibp_strap), y_top, (True, False))
@@ -392,7 +422,7 @@ def finger_counts(design):
     prefixes = {
         "XMNA": "nmos_pair", "XMNB": "nmos_pair", "XMND": "nmos_pair_dummy",
         "XMPA": "pmos_pair", "XMPB": "pmos_pair", "XMPD": "pmos_pair_dummy",
-        "XMT": "pmos_tail", "XMB": "pmos_bias", "XMS": "current_switch",
+        "XMT": "pmos_tail", "XMB": "pmos_bias", "XMC": "tail_cascode", "XMS": "current_switch",
         "XMMD": "nmos_mirror", "XMMO": "nmos_mirror",
     }
     return floorplan.count_gates(design, prefixes)
