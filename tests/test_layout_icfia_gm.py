@@ -182,12 +182,45 @@ def test_each_pair_of_nets_leaves_on_tracks_of_one_length(either):
 @pytest.mark.parametrize("case,message", [
     ("layout_pair_six_fingers.yaml", "in fours"),
     ("layout_pair_four_dummies.yaml", "dummies must be 2"),
+    ("layout_cascode_three_fingers.yaml", "even finger count, not 3"),
+    ("layout_cascode_narrow.yaml", "join their ST straps in line"),
+    ("layout_no_cascode.yaml", "group tail_cascode is missing"),
     ("layout_garbled.yaml", "cannot read"),
 ])
 def test_unsupported_or_garbled_design_is_refused(case, message):
     print(f"building {case}")
     with pytest.raises(ValueError, match=message):
         icfia_gm.build(CASES / case)
+
+
+# Tail and its cascode
+
+def test_tail_cascode_sits_beside_the_tail_inside_the_tail_ring():
+    dsn = icfia_gm.build(DESIGN)
+    tail, cascode, ring = (dsn.virtual_instances[name] for name in ("pmos_tail", "tail_cascode", "ring_tail"))
+    strap = {}
+    for row in (tail, cascode):
+        for key in ("strap_ST", "strap_VDD"):
+            xy = sorted(tuple(int(v) for v in point) for point in row.pins[key].xy)
+            strap[row.name, key] = (xy[0][0], xy[0][1], xy[1][0], xy[1][1])
+    print(f"tail ST strap {strap['pmos_tail', 'strap_ST']}, cascode ST strap {strap['tail_cascode', 'strap_ST']}, ring {ring.params['inner']}")
+    for key in ("strap_ST", "strap_VDD"):
+        assert strap["pmos_tail", key][1::2] == strap["tail_cascode", key][1::2]
+    assert strap["pmos_tail", "strap_ST"][2] < strap["tail_cascode", "strap_ST"][0]
+    x0, y0, x1, y1 = ring.params["inner"]
+    assert (ring.params["kind"], ring.params["net"]) == ("n", "VDD")
+    assert x0 < strap["pmos_tail", "strap_ST"][0] and strap["tail_cascode", "strap_ST"][2] < x1
+    assert y0 < strap["pmos_tail", "strap_ST"][1] and strap["pmos_tail", "strap_VDD"][3] < y1
+
+
+def test_tail_drains_into_st_and_the_cascode_keeps_st_at_its_ends():
+    dsn = icfia_gm.build(DESIGN)
+    tail = dsn.virtual_instances["pmos_tail"].params
+    cascode = dsn.virtual_instances["tail_cascode"].params
+    print(f"tail strips {tail['strips']}, cascode strips {cascode['strips']}")
+    assert set(tail["strips"]) == {"IBP", "VDD", "ST"}
+    assert cascode["strips"] == ["ST", "SP"] * (len(cascode["gates"]) // 2) + ["ST"]
+    assert {gate.net for gate in cascode["gates"]} == {"VREF"}
 
 
 @pytest.mark.parametrize("case,message", [
