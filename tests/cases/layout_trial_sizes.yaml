@@ -21,6 +21,7 @@ groups:
     length_um: 4.0
     fingers: 24
     dummies: 2
+    body: source
   pmos_pair:
     device: pfet_g5v0d10v5
     width_um: 20.0
