@@ -3,10 +3,11 @@ icfia_gm white noise, flicker corner, supply current, offset and large-signal Gm
 {% set bench = design.bench %}
 {# Noise sweep: 10 points a decade from 10 Hz, so index 10 k is 10^(k+1) Hz #}
 {% set noise_start_hz = 10 %}
-{% set noise_stop_hz = 1e7 %}
+{% set noise_stop_hz = 1e6 %}
 {% set per_decade = 10 %}
-{% set low_index = 5 * per_decade %}
-{% set high_index = 6 * per_decade %}
+{% set low_index = 4 * per_decade %}
+{% set high_index = 4 * per_decade + 5 %}
+{% set last_index = 5 * per_decade %}
 
 * Supply, bias and switch reference
 VDD vdd 0 {vdd}
@@ -108,16 +109,17 @@ noise v(out) vd dec {{ per_decade }} {{ noise_start_hz }} {{ "%g" | format(noise
 let density = noise1.inoise_spectrum * noise1.inoise_spectrum
 let frequency = real(noise1.frequency)
 destroy all
-if length(density) ne {{ high_index + 1 }}
+if length(density) ne {{ last_index + 1 }}
   echo noise sweep has the wrong number of points
   quit 1
 end
 
-* White density from 1 MHz and 10 MHz with a 1/f correction
-* The correction assumes an exponent of 1, while the kit's devices fall as
-* about 1/f^0.9. That leaves 3% of the flicker density at 1 MHz in the
-* figure, about +0.7% of the white density for a corner near 200 kHz and
-* less for lower corners. The density itself falls by about 0.3% at 10 MHz.
+* White density from 100 kHz and 316 kHz with a 1/f correction
+* Stay below 1 MHz, because the 4 um pairs reach their transit frequency
+* near 5 MHz, where the input-referred density already falls 2.6% at 1 MHz
+* and 70% at 10 MHz. The correction assumes an exponent of 1, while the
+* kit's devices fall as about 1/f^0.9, which leaves about +0.4% of the white
+* density in the figure for a corner near 5 kHz and less for lower corners.
 let white = (frequency[{{ high_index }}] * density[{{ high_index }}] - frequency[{{ low_index }}] * density[{{ low_index }}]) / (frequency[{{ high_index }}] - frequency[{{ low_index }}])
 if white le 0
   echo white noise estimate is not positive
@@ -126,10 +128,10 @@ end
 let white = 1e18 * white
 echo noise_nv2 = $&white
 
-* Flicker corner, the highest frequency up to 1 MHz where the density is twice white
+* Flicker corner, the highest frequency up to 100 kHz where the density is twice white
 let twice = 2e-18 * white
 if density[{{ low_index }}] ge twice
-  echo flicker corner lies above the 1 MHz end of the sweep
+  echo flicker corner lies above the 100 kHz of the white estimate
   quit 1
 end
 if density[0] lt twice

@@ -119,7 +119,7 @@ def test_large_signal_gm_falls_with_a_stronger_law(deck, tmp_path):
 
 # Edges of the flicker corner search
 
-@pytest.mark.parametrize("corner_hz", [12.0, 8e5])
+@pytest.mark.parametrize("corner_hz", [12.0, 8e4])
 def test_corner_just_inside_the_sweep_is_found(deck, tmp_path, corner_hz):
     found, _ = figures_of(deck, tmp_path, corner_hz=corner_hz)
     assert found["flicker_corner_hz"] == pytest.approx(corner_hz, rel=0.01)
@@ -127,7 +127,7 @@ def test_corner_just_inside_the_sweep_is_found(deck, tmp_path, corner_hz):
 
 @pytest.mark.parametrize(
     "corner_hz, message",
-    [(9.0, "flicker corner lies below the 10 Hz start of the sweep"), (1.1e6, "flicker corner lies above the 1 MHz end of the sweep")],
+    [(9.0, "flicker corner lies below the 10 Hz start of the sweep"), (1.1e5, "flicker corner lies above the 100 kHz of the white estimate")],
 )
 def test_corner_just_outside_the_sweep_fails(deck, tmp_path, corner_hz, message):
     (code, output, _), _ = run_bench(deck, tmp_path, corner_hz=corner_hz)
@@ -155,9 +155,9 @@ def test_offset_that_the_chord_steps_cannot_settle_fails(deck, tmp_path):
 
 
 def test_noise_falling_faster_than_one_over_f_fails(deck, tmp_path):
-    # A series inductor puts a pole at 100 kHz on the noise currents, which leaves a hundredth of the
-    # 1 MHz density at 10 MHz, so the 1/f correction goes negative
-    (code, output, _), _ = run_bench(deck, tmp_path, filter_henry=BASE["resistance"] / (2 * math.pi * 100e3))
+    # A series inductor puts a pole at 30 kHz on the noise currents, which leaves a tenth of the
+    # 100 kHz density at 316 kHz, so the 1/f correction goes negative
+    (code, output, _), _ = run_bench(deck, tmp_path, filter_henry=BASE["resistance"] / (2 * math.pi * 30e3))
     print(output[-300:])
     assert code != 0
     assert "white noise estimate is not positive" in output

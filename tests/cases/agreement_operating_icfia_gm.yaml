@@ -1,4 +1,5 @@
-# icfia_gm as hand-sized for the first cell, a fixed case of the agreement tests
+# icfia_gm with the hand sizes of the first cell and the tail cascode, a fixed
+# case of the agreement tests
 cell: icfia_gm
 ports: [VDD, VSS, INP, INN, ONP, ONN, OPP, OPN, IBP, VREF]
 
@@ -17,6 +18,7 @@ groups:
     length_um: 1.0
     fingers: 8
     dummies: 2
+    body: source
   pmos_pair:
     device: pfet_g5v0d10v5
     width_um: 5.0
@@ -28,6 +30,11 @@ groups:
     width_um: 5.0
     length_um: 4.0
     fingers: 9
+  tail_cascode:
+    device: pfet_g5v0d10v5
+    width_um: 5.0
+    length_um: 1.0
+    fingers: 4
   pmos_bias:
     device: pfet_g5v0d10v5
     width_um: 5.0
