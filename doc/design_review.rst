@@ -210,42 +210,42 @@ The first-cell review measured the extracted icfia_gm with decks of its own, rea
      - At ss_hot and 3.3 V common mode, the NMOS pair has its 1/f corner at 199 kHz (248 kHz at tt), so two cells chopped at 25 kHz leave about 83 nV/rtHz in the baseband. The static noise row leaves flicker out and cannot see it.
      - high
      - f_chop = 50 kHz with a port swap in every state, every device before the demodulator with its 1/f corner below f_chop/10 = 5 kHz, and a binding row of the project's own on noise.chopped_nv.
-     - Not built yet. The resized cell gets rows on white noise and 1/f corner, and the noise bench comes later.
+     - The sizing tool holds each pair's 1/f corner to 90% of 5 kHz at every corner, which takes both pairs to 24 fingers a side of 20 x 4 um (6b33dd9). The cell row gm_flicker_corner of sign-off holds it at every corner and common mode: ``signoff run signoff/icfia.toml`` at 8c124e1 reads at most 4449 Hz, at ff_cold and 3.3 V, against the tool's 4473 Hz. The chopped estimate noise.chopped_nv waits for the noise bench, and its pending row stays.
    * - Q2
      - One transconductor gives 533 nV^2/Hz at ss_hot and 3.3 V against the 460 budgeted. The source-tied NMOS device stays at a gm/ID of 15.1 /V to 15.4 /V from W/L = 40/1 to 3200/8, so the noise table adds to 38.7 to 40.6 nV/rtHz, and tails alone would need about 76 uA to close it.
      - high
      - The sizing tool closes the noise table with the levers of the plan (bodies at VSS, lower R1' with the output common mode moved, tails, degeneration) with 10% margin inside the supply budget, or shows with analysis and three recorded attempts that no point does.
-     - Not built yet. The sizing tool now sizes the NMOS pair to the share of 510 nV^2/Hz that the noise row leaves a cell beside the plan's other lines, without margin, which took it from 8 to 12 fingers a side. ``make prediction`` at 92540af reads 487 nV^2/Hz on the extracted cell at ss_hot and 3.3 V, and the tool predicted 487.
+     - whitefloor.icfia.amplifier models the whole noise and supply table and the sizing tool weighs the levers with it (6b33dd9). No point reaches 36 nV/rtHz. The chosen point gives 39.16 nV/rtHz at 57.78 uA, and the note Sizing of icfia_gm gives the analysis and the three nearest attempts, so noise_floor stays pending with that figure. The cell row gm_noise holds each transconductor to its 480 nV^2/Hz allocation, and sign-off at 8c124e1 reads 471.6 nV^2/Hz at ss_hot and 3.3 V, against the tool's 471.8. tests/test_icfia_amplifier.py checks every line against a hand calculation.
    * - Q3
      - At ss_hot and 3.3 V common mode, Gm falls 1% once the NMOS-pair drains go below 2.72 V, which limits the degeneration of the folding sources.
      - medium
      - The pairs grow in L rather than W, and the cell bench prints both headroom limits at every corner for the summing stage to be sized against.
-     - Not built yet.
+     - The pairs are now 4 um long (6b33dd9). The gmcell bench prints headroom_top_v and headroom_bottom_v at every corner under stretch rows (d0676a6), and the table model predicts them. Sign-off at 8c124e1 reads 2.566 V to 2.753 V at the top and 0.819 V to 0.991 V at the bottom, within 4 mV of the tool. tests/test_gm_cell_rules.py checks the model's limits 10 mV either side.
    * - Q4
      - The offset of one cell before chopping is 1.7 mV to 2.3 mV one sigma (60 samples, tt), which gives a triangle ripple of about 150 mV peak to peak one sigma at the OTA1 output with 40 pF at 25 kHz.
      - high
      - Pairs sized to at most 0.5 mV one sigma. The ripple formula uses sigma(Vos_A - Vos_B) with the folding sources, and the datasheet reports the ripple of the worst sample.
-     - Not built yet. A cell row of the project's own holds the offset over 20 samples.
+     - The sizing tool holds each pair to 0.5 mV one sigma from C_os at its gm/ID, and predicts 0.264 mV for the NMOS pair and 0.395 mV for the PMOS pair. The cell row gm_offset holds every one of 20 mismatch samples to 1.5 mV at 0 V, 1.65 V and 3.3 V, and sign-off at 8c124e1 reads at most 0.531 mV. The ripple formula and the datasheet's worst sample stay open under P5. The offset Monte Carlo of make agreement is stale for the resized pairs, as its pending row says.
    * - Q5
      - Gm is 1% low at 9 mV to 14 mV of differential input, 5% to 11% low at 29 mV and 50% low at 75 mV to 116 mV, so the gain-5 input range and the loop gain at full scale were undefined.
      - medium
      - The port table states +/-25 mV at gain 100 and +/-100 mV at gain 5, the gain benches sweep the whole range, and the cell bench prints Gm at both ends.
-     - Not built yet.
+     - The cell bench prints the chord Gm, (I(+V) - I(-V)) / 2V against the small-signal Gm, at 25 mV and 100 mV under stretch rows (18e8d3d), with a test against a .dc sweep. Sign-off at 8c124e1 reads 97.1% to 98.8% at 25 mV and 69.6% to 83.8% at 100 mV, lowest at ff_cold and 3.3 V. The gain benches come later.
    * - Q6
      - The source of the idle pair floats, and single .dc points with tight tolerances converge to wrong solutions that show as Gm steps of 0.4% to 20% (extracted, tt, 1.09 V). A loose reltol hides them.
      - medium
      - Gm from .ac at each common mode, with default tolerances.
-     - Not built yet. The cell bench still takes Gm from a .dc central difference at reltol = 1e-4, and ``make gm`` at 7aad59a compares it with .ac only at 0.5 V and 3.0 V, where the two agree within 0.001%.
+     - The gmcell bench and ``make gm`` take Gm from .ac at every 10 mV of common mode with default tolerances (d0676a6, 8885424), and the prediction bench runs at default tolerances too, because at reltol = 1e-4 the cascoded cell's first operating point converged to a false state. tests/test_icfia_gm_gm.py runs the extracted cell from 1.05 V to 1.13 V at tt, where the largest step is 0.023% against a 0.1% bar, and .ac and .dc agree at 1.09 V. The same sweep with tight .dc tolerances reproduced false steps of 26.7%.
    * - Q7
      - The hand Gm leaves out the bin terms of the PMOS model and reads the PMOS pair 18% to 20% high. The mean of both pairs passes the 15% bar only because the NMOS error is 4%.
      - medium
      - Each pair is compared alone, with bin terms from the library that ngspice loads.
-     - Not built yet. ``make gm`` at 7aad59a puts the simulated Gm at 1.65 V 11.9% below the mean hand value at tt and 10.7% below at ss_hot. On the resized cell ``make gm`` at 92540af puts it 15.25% below at tt, past the 15% of the cell test, which keeps that case as a listed miss, and 13.9% below at ss_hot. The table model of the tool, which the agreement test checks, reads the same Gm within 0.12% at every corner.
+     - whitefloor/model_cards.py reads each pair's bin from the library that ngspice loads and applies its bin terms, and ``make pairs`` compares each pair alone at its rail (d7bd7c3 to cd3f189). tests/test_model_cards.py checks the bin that ngspice picks for 14 geometries. On the 12-finger cell the PMOS error fell from 20.2% to 7.9% at tt. The remaining NMOS error of about 15% is not explained, and the NMOS case at ss_hot stays a listed miss, as its pending row says.
    * - Q8
      - INP carries 45.5 fF of wiring capacitance against 40.1 fF on INN, 13% more, and the A fingers take both row ends next to the dummies.
      - medium
      - A and B each take one row end, INP and INN and the drain pairs are routed as mirror images, and a measurement of the project's own holds their extracted capacitances within 2%.
-     - Not built yet. The routing tracks of Q12 moved wires but did not change the order of the pair rows.
+     - The pair rows put A at one end and B at the other, and the generator routes INP and INN and both drain pairs as mirror images (3964097). whitefloor/layout/wiring.py sums each net's extracted capacitance, with tests of a case just past 2%, both orders, a missing net and garbled netlists, and sign-off's wiring rows hold the pairs within 2%. Sign-off at 8c124e1 reads 0.063%, 0.008% and 0.021% on the resized cell, 482.5 fF against 482.2 fF on INP and INN.
    * - Q9
      - The switch noise study reads the kit's channel noise at 0.72, 0.63, 0.48 and 0.27 of 4kT x gds at 1.5, 1.8, 2.1 and 2.4 V of gate-source voltage, yet the rule for the noise bench replaced only fully-on switches. An input switch near mid-rail would be counted about 30% low.
      - high
@@ -270,27 +270,27 @@ The first-cell review measured the extracted icfia_gm with decks of its own, rea
      - The white-noise closure of Q2.
      - high
      - As Q2.
-     - Not built yet.
+     - As Q2: the closure is built, and its best point misses the 10% margin.
    * - P2
      - A pair 80 times wider lowers VGS by 118 mV and moves the headroom limit of Q3 to about 2.84 V, which leaves about 0.34 V of degeneration, so the folding line is at least 209 to 249 nV^2/Hz rather than 200.
      - medium
      - As Q3.
-     - Not built yet.
+     - As Q3. At 4 um the top limit is 2.753 V at ss_hot, and the model leaves 0.40 V of degeneration, which puts the folding line at 280 nV^2/Hz.
    * - P3
      - Each gain-5 feedback tap sees about 93 kOhm. With 6.6 pF of pair gate, 80 times the first pair at ff_cold, the tap pole sits near 260 kHz against an 83 kHz crossover and costs about 18 degrees.
      - medium
      - Pairs grown in L to about 16 times the area at f_chop = 50 kHz give about 1.3 pF and about 4 degrees, and the tool's loop model carries the tap pole.
-     - Not built yet. The loop bench at gain 5 with 10 pF loads covers it.
+     - The tool's model carries the tap pole and puts it at 20.5 degrees at ff_cold, past the 5 degrees, because one input now carries 9.2 pF to 9.6 pF, of which the idle PMOS pair in accumulation takes about 6 pF. The 1/f and offset rules set the area, so no size meets all three. The loop bench at gain 5 with 10 pF loads will measure the phase margin, and the pending row stays.
    * - P4
      - Every finger is its own instance, and each added instance costs about 0.15 s of every chopped run. Pairs of 80 times the area would add about 100 s to each of the 75 chopped runs, about 127 minutes of CI on two cores.
      - medium
      - The smaller area that f_chop = 50 kHz allows, wider template fingers where the model bins allow, and a re-timed chopped line whenever the instance count grows.
-     - Not built yet. The two-core timing of R5 covers it.
+     - The pairs use 20 um fingers, and the cell has 124 instances against 72 before. The chopped runs are not built, so the two-core timing of R5 will cover it.
    * - P5
      - The ripple of Q4.
      - medium
      - As Q4.
-     - Not built yet.
+     - The pairs meet the 0.5 mV of Q4. The ripple formula and the datasheet's worst sample are not built yet.
 
 Review of the gm/ID tables
 --------------------------
