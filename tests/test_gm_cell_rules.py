@@ -108,3 +108,35 @@ def test_unknown_body_fails(built_tables, sized):
     broken["groups"]["nmos_pair"]["body"] = "well"
     with pytest.raises(gm_cell.ModelError, match="body 'well' is not one of source, vss"):
         gm_cell.GmCell(broken, built_tables, "tt")
+
+
+# Folding nodes at the sized rail limit
+
+def test_folding_nodes_lie_where_the_rail_changes_reach_their_limit(built_tables, sized):
+    model = gm_cell.GmCell(sized, built_tables, "ss_hot")
+    limit = 0.07
+    top = model.folding_top(limit)
+    inside = model.with_folding(folding_n=top + 0.005)
+    outside = model.with_folding(folding_n=top - 0.005)
+    inside_change = gm_cell.change_pct(inside.operating_point(3.25), inside.operating_point(3.3))
+    outside_change = gm_cell.change_pct(outside.operating_point(3.25), outside.operating_point(3.3))
+    print(f"top folding node {top:.4f} V: rail change {inside_change:.4f}% 5 mV above, {outside_change:.4f}% 5 mV below")
+    assert inside_change < limit < outside_change
+    assert model.headroom_top() < top
+
+    bottom = model.folding_bottom(limit)
+    inside = model.with_folding(folding_p=bottom - 0.005)
+    outside = model.with_folding(folding_p=bottom + 0.005)
+    inside_change = gm_cell.change_pct(inside.operating_point(0.05), inside.operating_point(0.0))
+    outside_change = gm_cell.change_pct(outside.operating_point(0.05), outside.operating_point(0.0))
+    print(f"bottom folding node {bottom:.4f} V: rail change {inside_change:.4f}% inside, {outside_change:.4f}% outside")
+    assert inside_change < limit < outside_change
+    assert bottom < model.headroom_bottom()
+
+
+def test_rail_limit_that_no_folding_node_meets_fails(built_tables, sized):
+    model = gm_cell.GmCell(sized, built_tables, "ff_cold")
+    with pytest.raises(gm_cell.ModelError, match="top rail change exceeds 0.001%"):
+        model.folding_top(0.001)
+    with pytest.raises(gm_cell.ModelError, match="bottom rail change exceeds 0.001%"):
+        model.folding_bottom(0.001)

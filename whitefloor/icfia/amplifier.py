@@ -5,6 +5,7 @@ import math
 import pathlib
 
 import yaml
+from scipy.optimize import brentq
 
 from whitefloor import corners as corner_file
 from whitefloor import devices, equations, spice, templating
@@ -15,6 +16,9 @@ UNIT_DECK = spice.ROOT / "benches" / "divider_unit.spice.j2"
 RESISTOR = "res_high_po"
 DRIVE_V = 1.0
 CORNERS = ("tt", "ss_hot", "ff_cold", "sf", "fs")
+
+# Folding nodes are set in 10 mV steps, rounded toward more headroom
+FOLDING_STEP = 0.01
 
 # Resistor libraries of the kit
 #
@@ -141,6 +145,9 @@ class CellFigures:
     offset_mv: dict
     rails: dict
     vdd: float
+    folding_n_v: float = None
+    folding_p_v: float = None
+    saturation_v: tuple = None
 
 
 def pair_offset_mv(design, tables, mismatch, group, common_mode, corner):
@@ -155,8 +162,13 @@ def pair_offset_mv(design, tables, mismatch, group, common_mode, corner):
     return float(equations.offset_sigma(constant, entry["width_um"], entry["length_um"], entry["fingers"])) * 1e3
 
 
-def cell_figures(design, tables, mismatch, inputs, corners=CORNERS, rails=None):
-    """Solve a sized cell at every corner and common mode."""
+def cell_figures(design, tables, mismatch, inputs, corners=CORNERS, rails=None, rail_limit_pct=None):
+    """Solve a sized cell at every corner and common mode.
+
+    With a rail limit, the folding nodes go where the rail changes reach it
+    at the worst corner, and the degeneration follows from there. Without
+    one, the folding nodes stay where the cell bench holds them.
+    """
     noise_corner = inputs["noise_corner"]
     common_modes = [float(value) for value in inputs["common_modes_v"]]
     figures = {key: {} for key in ("noise", "gm", "top", "bottom", "supply", "capacitance", "corner")}
@@ -179,6 +191,12 @@ def cell_figures(design, tables, mismatch, inputs, corners=CORNERS, rails=None):
     if not figures["noise"] or tail is None:
         raise ModelError("the cell figures need the noise corner and the supply corner")
     worst = gm_cell.GmCell(design, tables, noise_corner)
+    folding_n, folding_p = worst.folding_n, worst.folding_p
+    if rail_limit_pct is not None:
+        models = [gm_cell.GmCell(design, tables, corner) for corner in corners]
+        folding_n = math.ceil(max(model.folding_top(rail_limit_pct) for model in models) / FOLDING_STEP - 1e-9) * FOLDING_STEP
+        folding_p = math.floor(min(model.folding_bottom(rail_limit_pct) for model in models) / FOLDING_STEP + 1e-9) * FOLDING_STEP
+    saturation = tuple(saturation_voltage(tables, inputs["summing_stage"], device, noise_corner) for device in ("top_device", "bottom_device"))
     offsets = {group: pair_offset_mv(design, tables, mismatch, group, vcm, "tt") for group, vcm in (("nmos_pair", common_modes[-1]), ("pmos_pair", common_modes[0]))}
     return CellFigures(
         design=design,
@@ -195,28 +213,56 @@ def cell_figures(design, tables, mismatch, inputs, corners=CORNERS, rails=None):
         offset_mv=offsets,
         rails=rails,
         vdd=worst.vdd,
+        folding_n_v=folding_n,
+        folding_p_v=folding_p,
+        saturation_v=saturation,
     )
 
 
 # Lines
 
-def folding_source_noise(current, degeneration_v, stage, kelvin):
-    """Return the drain current noise of one degenerated folding source, in A^2/Hz.
+def saturation_voltage(tables, stage, device_key, corner):
+    """Return the drain-source voltage from which a folding device's gds stays below its share of gm.
 
-    The resistor gives 4 k T / R, and the device's own channel noise is
-    divided by (gm R)^2 once the degeneration is strong.
+    The device is biased at the stage's gm/ID with 1 V across it, and the
+    voltage is where gds/gm falls to the stage's ratio.
     """
-    if degeneration_v <= 0:
-        raise ModelError(f"folding degeneration of {degeneration_v:.3f} V leaves no room for the source")
-    conductance = current / degeneration_v
-    device = float(stage["device_gamma"]) / (float(stage["device_gm_id"]) * degeneration_v)
-    return 4 * equations.BOLTZMANN * kelvin * conductance * (1 + device)
+    device = stage[device_key]
+    width, length = float(stage["device_width_um"]), float(stage["device_length_um"])
+    target, ratio = float(stage["device_gm_id"]), float(stage["saturation_gds_ratio"])
+
+    def point(vgs, vds):
+        return tables.lookup(device, corner, length, width, vgs, vds, 0.0)
+
+    def efficiency(vgs):
+        found = point(vgs, 1.0)
+        return float(found.gm / found.id) - target
+
+    try:
+        vgs = brentq(efficiency, 0.2, 3.3, xtol=1e-4)
+        return float(brentq(lambda vds: float(point(vgs, vds).gds / point(vgs, vds).gm) - ratio, 0.02, 1.0, xtol=1e-4))
+    except ValueError as error:
+        raise ModelError(f"{device} {width:g} x {length:g} um at {corner}: no bias at gm/ID {target:g} /V with gds/gm down to {ratio:g} ({error})") from error
 
 
-def degeneration(cell, stage):
-    """Return the degeneration of the top and bottom folding sources that the headroom limits allow."""
-    saturation = float(stage["saturation_v"])
-    return cell.vdd - cell.headroom_top_v - saturation, cell.headroom_bottom_v - saturation
+def folding_source_noise(current, resistance, stage, kelvin):
+    """Return the drain current noise of one folding source with a fixed degeneration resistor, in A^2/Hz.
+
+    The resistor gives 4 k T / R at any current, and the device's channel
+    noise 4 k T gamma gm is divided by (1 + gm R)^2, with gm at the stage's
+    gm/ID and the source's present current.
+    """
+    if resistance <= 0:
+        raise ModelError("a folding source without degeneration leaves no room for its resistor")
+    device = float(stage["device_gm_id"]) * current
+    channel = float(stage["device_gamma"]) * device / (1 + device * resistance) ** 2
+    return 4 * equations.BOLTZMANN * kelvin * (1 / resistance + channel)
+
+
+def degeneration(cell):
+    """Return the degeneration of the top and bottom folding sources at the cell's folding nodes."""
+    top, bottom = cell.saturation_v
+    return cell.vdd - cell.folding_n_v - top, cell.folding_p_v - bottom
 
 
 def divider_ohm(resistance, units):
@@ -257,7 +303,16 @@ def evaluate(cell, inputs, resistances, scale, shift, levers):
     supply_corner = inputs["supply_corner"]
     cascode = float(stage["cascode_current_ua"]) * 1e-6
     kelvin = equations.kelvin(float(corner_file.load_corners(corner_file.LIMITS, [noise_corner])[0]["temp"]))
-    top_v, bottom_v = degeneration(cell, stage)
+    top_v, bottom_v = degeneration(cell)
+    if top_v <= 0 or bottom_v <= 0:
+        raise ModelError(f"the folding nodes at {cell.folding_n_v:.3f} V and {cell.folding_p_v:.3f} V leave no degeneration")
+
+    # Size the resistors for each source's largest current. The top sources
+    # are fixed at the tail and the cascode current, so the bottom ones carry
+    # the cascode current and the PMOS pairs' tail at 0 V besides.
+    tail = max(cell.top_current_ua[(noise_corner, vcm)] + cell.bottom_current_ua[(noise_corner, vcm)] for vcm in cell.noise_nv2) * 1e-6
+    top_resistance = top_v / (tail + cascode)
+    bottom_resistance = bottom_v / (2 * tail + cascode)
 
     # Noise at the noise corner, at the common mode where the total is worst
     unit = resistances[noise_corner][scale]
@@ -268,9 +323,9 @@ def evaluate(cell, inputs, resistances, scale, shift, levers):
     worst = None
     for vcm, cell_noise in cell.noise_nv2.items():
         gm = cell.gm_us[(noise_corner, vcm)] * 1e-6
-        top = cascode + cell.top_current_ua[(noise_corner, vcm)] * 1e-6
-        bottom = cascode + cell.bottom_current_ua[(noise_corner, vcm)] * 1e-6
-        folding = 2 * (folding_source_noise(top, top_v, stage, kelvin) + folding_source_noise(bottom, bottom_v, stage, kelvin)) / gm**2 * 1e18
+        top = tail + cascode
+        bottom = top - cell.top_current_ua[(noise_corner, vcm)] * 1e-6 + cell.bottom_current_ua[(noise_corner, vcm)] * 1e-6
+        folding = 2 * (folding_source_noise(top, top_resistance, stage, kelvin) + folding_source_noise(bottom, bottom_resistance, stage, kelvin)) / gm**2 * 1e18
         lines = {
             "gm_input": cell_noise,
             "gm_feedback": cell_noise,
@@ -285,7 +340,8 @@ def evaluate(cell, inputs, resistances, scale, shift, levers):
     common_modes = list(cell.noise_nv2)
     transconductors = 2 * max(cell.supply_ua[(supply_corner, vcm)] for vcm in common_modes)
     summing = 2 * max(cascode * 1e6 + cell.top_current_ua[(supply_corner, vcm)] for vcm in common_modes)
-    half = divider_ohm(resistances[supply_corner][scale], float(divider["r2_units"]) + 1)
+    # Move the feedback taps, which sit R2 from the outputs, by the shift
+    half = divider_ohm(resistances[supply_corner][scale], float(divider["r2_units"]))
     shift_voltage = cell.vdd / 2 - shift
     supply = {"transconductors": transconductors, "summing_stage": summing}
     supply.update({key: float(value) for key, value in inputs["supply_bookings_ua"].items()})
@@ -317,6 +373,16 @@ def evaluate(cell, inputs, resistances, scale, shift, levers):
     )
 
 
+def shortfalls(point, inputs):
+    """Return the targets that a point misses, each with its figure."""
+    missed = []
+    if point.noise_nv > float(inputs["noise_target_nv"]):
+        missed.append(f"noise target of {float(inputs['noise_target_nv']):g} nV/rtHz, at {point.noise_nv:.2f}")
+    if point.tap_phase_deg > float(inputs["tap_phase_limit_deg"]):
+        missed.append(f"tap pole limit of {float(inputs['tap_phase_limit_deg']):g} degrees, at {point.tap_phase_deg:.1f} at {point.tap_corner}")
+    return missed
+
+
 def largest_shift(inputs, vdd):
     """Return the largest output common-mode shift that keeps the full-scale swing."""
     swing = float(inputs["gain"]) * float(inputs["full_scale_mv"]) * 1e-3 / 2
@@ -326,7 +392,7 @@ def largest_shift(inputs, vdd):
 def least_supply(inputs, resistances, cell_supply_ua, top_current_ua, vdd):
     """Return the least total supply that any unit length and output shift allows for a cell, in uA."""
     stage = inputs["summing_stage"]
-    half_units = float(inputs["divider"]["r2_units"]) + 1
+    half_units = float(inputs["divider"]["r2_units"])
     shift = min(largest_shift(inputs, vdd), max(float(value) for value in inputs["levers"]["output_shift_v"]))
     longest = max(float(value) for value in inputs["levers"]["unit_length_scale"])
     cmda = 2 * (vdd / 2 - shift) / (half_units * resistances[inputs["supply_corner"]][longest]) * 1e6
@@ -403,4 +469,6 @@ def record(point):
         "tap_phase_deg": point.tap_phase_deg,
         "tap_corner": point.tap_corner,
         "degeneration_v": {"top": point.degeneration_v[0], "bottom": point.degeneration_v[1]},
+        "folding_v": {"top": point.cell.folding_n_v, "bottom": point.cell.folding_p_v},
+        "saturation_v": {"top": point.cell.saturation_v[0], "bottom": point.cell.saturation_v[1]},
     }

@@ -28,6 +28,10 @@ BODIES = ("source", "vss")
 HEADROOM_DROP = 0.01
 HEADROOM_REFERENCE = 0.1
 
+# Folding nodes are placed to 2 mV, which moves a rail change by far less
+# than its sized limit.
+FOLDING_TOLERANCE = 2e-3
+
 
 class ModelError(ValueError):
     """A bias point that the model cannot solve."""
@@ -324,6 +328,34 @@ class GmCell:
             return self.with_folding(folding_n=drain_v).operating_point(self.vdd).gm - (1 - HEADROOM_DROP) * reference
 
         return self.solve(shortfall, self.vdd / 2, self.vdd - HEADROOM_REFERENCE, "top headroom")
+
+    def folding_top(self, limit_pct, gap=0.05):
+        """Return the lowest NMOS-pair drain voltage at which the top rail change stays within a limit."""
+
+        def excess(drain_v):
+            cell = self.with_folding(folding_n=drain_v)
+            return change_pct(cell.operating_point(self.vdd - gap), cell.operating_point(self.vdd)) - limit_pct
+
+        low, high = self.headroom_top(), self.vdd - HEADROOM_REFERENCE
+        if excess(high) > 0:
+            raise ModelError(f"icfia_gm at {self.corner}: the top rail change exceeds {limit_pct:g}% at any NMOS-pair drain voltage")
+        if excess(low) <= 0:
+            return low
+        return brentq(excess, low, high, xtol=FOLDING_TOLERANCE)
+
+    def folding_bottom(self, limit_pct, gap=0.05):
+        """Return the highest PMOS-pair drain voltage at which the bottom rail change stays within a limit."""
+
+        def excess(drain_v):
+            cell = self.with_folding(folding_p=drain_v)
+            return change_pct(cell.operating_point(gap), cell.operating_point(0.0)) - limit_pct
+
+        low, high = HEADROOM_REFERENCE, self.headroom_bottom()
+        if excess(low) > 0:
+            raise ModelError(f"icfia_gm at {self.corner}: the bottom rail change exceeds {limit_pct:g}% at any PMOS-pair drain voltage")
+        if excess(high) <= 0:
+            return high
+        return brentq(excess, low, high, xtol=FOLDING_TOLERANCE)
 
     def headroom_bottom(self):
         """Return the highest PMOS-pair drain voltage at the bottom rail that keeps Gm within its drop."""

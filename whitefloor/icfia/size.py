@@ -320,6 +320,16 @@ def size_cell(inputs, tables, mismatch, rules, body, pair_length_um, booking_ua,
     return None, {"reason": "; ".join(reasons)}
 
 
+def instance_count(design):
+    """Return the transistor instances of the cell, every finger one instance."""
+    groups = design["groups"]
+    count = 0
+    for name, group in groups.items():
+        sides = 2 if name in ("nmos_pair", "pmos_pair", "nmos_mirror") else 1
+        count += sides * int(group["fingers"]) + int(group.get("dummies", 0))
+    return count
+
+
 def design_vdd(design, tables):
     return gm_cell.GmCell(design, tables, "tt").vdd
 
@@ -356,7 +366,8 @@ def size(inputs, tables, model_inputs, mismatch, resistances, say=print, corners
                     say(f"  rejected: {found['reason']}")
                     attempts.append(tried)
                     continue
-                cell = amplifier.cell_figures(design, tables, mismatch, model_inputs, corners)
+                sized_limit = min(limits.values()) * float(inputs["targets"]["rail_margin"])
+                cell = amplifier.cell_figures(design, tables, mismatch, model_inputs, corners, rail_limit_pct=sized_limit)
                 point, _ = amplifier.best_point(cell, model_inputs, resistances, {"body": body, "pair_length_um": float(pair_length), "cell_supply_ua": float(booking)})
                 if point is None:
                     tried["reason"] = f"no unit length and output shift keeps the supply within {float(model_inputs['supply_target_ua']):g} uA"
@@ -371,13 +382,23 @@ def size(inputs, tables, model_inputs, mismatch, resistances, say=print, corners
     if best is None:
         raise SizingError("no set of levers sizes icfia_gm within the rules and the supply target: " + json.dumps(attempts))
     design, point = best
+
+    # Hold the cell's benches where the summing stage will hold the folding nodes
+    design["bench"]["folding_n_v"] = round(point.cell.folding_n_v, 3)
+    design["bench"]["folding_p_v"] = round(point.cell.folding_p_v, 3)
+    say(f"folding nodes at {design['bench']['folding_n_v']:.3f} V and {design['bench']['folding_p_v']:.3f} V, where the rail changes reach their sized limit")
     design["sizing"] = {
         "rail_limits_pct": limits,
         "rail_margin": float(inputs["targets"]["rail_margin"]),
         "flicker_margin": float(inputs["targets"]["flicker_margin"]),
         "amplifier": amplifier.record(point),
         "attempts": attempts,
+        "instances": instance_count(design),
+        "shortfalls": amplifier.shortfalls(point, model_inputs),
     }
+    say(f"icfia_gm has {design['sizing']['instances']} instances")
+    for missed in design["sizing"]["shortfalls"]:
+        say(f"  not met: {missed}")
     return design
 
 
