@@ -16,7 +16,7 @@ TABLES := build/tables/index.json
 DESIGN := build/icfia/design.json
 KIT_MODELS := $(wildcard $(PDK_ROOT)/sky130A/libs.tech/combined/*.spice $(PDK_ROOT)/sky130A/libs.tech/combined/continuous/*.spice)
 
-.PHONY: all setup tables benchmark mismatch size netlist benches layout extract gm pairs prediction agreement agreement-operating offset-monte-carlo signoff test clean
+.PHONY: all setup tables benchmark mismatch size netlist benches layout extract gm pairs prediction agreement offset-monte-carlo signoff test clean
 
 all: tables signoff
 
@@ -95,10 +95,6 @@ prediction: build/extracted/icfia_gm.spice $(DESIGN)
 # WORKERS sets the ngspice runs at a time, which default to the cores that taskset leaves.
 agreement: build/netlist/icfia_gm.spice $(DESIGN) $(TABLES)
 	$(PYTHON) -m whitefloor.agreement.check --design $(DESIGN) --netlist build/netlist/icfia_gm.spice $(if $(WORKERS),--workers $(WORKERS))
-
-# Operating points of the agreement alone, while the offset Monte Carlo is rebuilt
-agreement-operating: build/netlist/icfia_gm.spice $(DESIGN) $(TABLES)
-	$(PYTHON) -m whitefloor.agreement.check --design $(DESIGN) --netlist build/netlist/icfia_gm.spice --operating-points-only $(if $(WORKERS),--workers $(WORKERS))
 
 # Offset Monte Carlo of the matched pairs, committed in data/ because a whole rebuild takes about four CPU hours
 # Only the blocks that are stale or missing run again.

@@ -1,6 +1,5 @@
 """Matched pairs of make agreement"""
 
-import copy
 import pathlib
 
 import pytest
@@ -122,13 +121,6 @@ def test_spot_check_of_the_last_block_at_its_rounding(monkeypatch, ratio, passes
     assert (message is None) is passes
 
 
-STALE_FILE_MISS = pytest.mark.xfail(
-    strict=True,
-    reason="listed miss: the committed offset Monte Carlo predates the resize to 24 fingers a side, so every block is stale, not only the one whose digest the test garbles",
-)
-
-
-@STALE_FILE_MISS
 def test_stale_offset_file_fails_the_whole_check_naming_its_block(tmp_path, capsys, monkeypatch, sized_operating_points):
     monkeypatch.setattr(operating, "run", lambda *args, **kwargs: sized_operating_points)
     text = offset.DEFAULT_FILE.read_text()
@@ -149,23 +141,3 @@ def test_stale_offset_file_fails_the_whole_check_naming_its_block(tmp_path, caps
     assert "  nmos_pair at tt, first set, block 1: its deck renders to another digest now" in output
     assert output.rstrip().endswith("agreement: FAIL on icfia_gm")
 
-
-# Operating points alone
-
-@pytest.mark.parametrize("passed, code", [(True, 0), (False, 1)])
-def test_operating_points_only_leave_the_offset_file_unread(tmp_path, capsys, monkeypatch, sized_operating_points, passed, code):
-    result = copy.copy(sized_operating_points)
-    monkeypatch.setattr(type(result), "passed", property(lambda self: passed))
-    monkeypatch.setattr(operating, "run", lambda *args, **kwargs: result)
-    arguments = [
-        "--design", str(ROOT / "build" / "icfia" / "design.json"),
-        "--netlist", str(ROOT / "build" / "netlist" / "icfia_gm.spice"),
-        "--out", str(tmp_path / "out"),
-        "--offset-file", str(tmp_path / "missing.toml"),
-        "--operating-points-only",
-    ]
-    assert check.main(arguments) == code
-    output = capsys.readouterr().out
-    print(output[-400:])
-    assert "agreement offset sigma: not compared, operating points only" in output
-    assert output.rstrip().endswith(f"agreement operating points only: {'PASS' if passed else 'FAIL'} on icfia_gm")

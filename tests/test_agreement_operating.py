@@ -240,7 +240,7 @@ def test_icfia_gm_agrees_with_the_tables_at_tt(built_tables, tmp_path):
     result = operating.run(DESIGN, netlist, ["tt"], [1.65], tmp_path / "run", tables=built_tables)
     operating.report(result)
     compared = [item for item in result.comparisons if item.verdict != "excluded"]
-    assert len(result.comparisons) == 64 and len(compared) == 60
+    assert len(result.comparisons) == 68 and len(compared) == 64
     assert all(item.verdict == "pass" for item in compared)
     assert result.passed
 

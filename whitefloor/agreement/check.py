@@ -126,7 +126,6 @@ def main(argv=None):
     parser.add_argument("--offset-file", default=offset.DEFAULT_FILE, help="offset Monte Carlo file")
     parser.add_argument("--generate", action="store_true", help="run the offset Monte Carlo and write the offset file in place of comparing with it")
     parser.add_argument("--workers", type=int, help="ngspice runs at a time")
-    parser.add_argument("--operating-points-only", action="store_true", help="compare the operating points alone, while the offset Monte Carlo of a resized cell is rebuilt")
     parser.add_argument("--allow-uncommitted", action="store_true", help="generate although the files that make the offset decks have uncommitted changes, and say so in the file")
     args = parser.parse_args(argv)
     out = pathlib.Path(args.out)
@@ -152,11 +151,6 @@ def main(argv=None):
     except (operating.AgreementError, PairError, spice.SpiceError, corner_file.CornerError, TableError, ValueError, OSError) as error:
         print(f"agreement: error: {error}", file=sys.stderr)
         return 2
-
-    if args.operating_points_only:
-        print("agreement offset sigma: not compared, operating points only", flush=True)
-        print(f"agreement operating points only: {'PASS' if result.passed else 'FAIL'} on {args.cell}", flush=True)
-        return 0 if result.passed else 1
 
     # Judge the offsets even where the operating points failed, and count an
     # offset part that cannot run as failed.
