@@ -215,7 +215,7 @@ The first-cell review measured the extracted icfia_gm with decks of its own, rea
      - One transconductor gives 533 nV^2/Hz at ss_hot and 3.3 V against the 460 budgeted. The source-tied NMOS device stays at a gm/ID of 15.1 /V to 15.4 /V from W/L = 40/1 to 3200/8, so the noise table adds to 38.7 to 40.6 nV/rtHz, and tails alone would need about 76 uA to close it.
      - high
      - The sizing tool closes the noise table with the levers of the plan (bodies at VSS, lower R1' with the output common mode moved, tails, degeneration) with 10% margin inside the supply budget, or shows with analysis and three recorded attempts that no point does.
-     - whitefloor.icfia.amplifier models the whole noise and supply table and the sizing tool weighs the levers with it (6b33dd9). No point reaches 36 nV/rtHz. The chosen point gives 39.16 nV/rtHz at 57.78 uA, and the note Sizing of icfia_gm gives the analysis and the three nearest attempts, so noise_floor stays pending with that figure. The cell row gm_noise holds each transconductor to its 480 nV^2/Hz allocation, and sign-off at 8c124e1 reads 471.6 nV^2/Hz at ss_hot and 3.3 V, against the tool's 471.8. tests/test_icfia_amplifier.py checks every line against a hand calculation.
+     - whitefloor.icfia.amplifier models the whole noise and supply table and the sizing tool weighs the levers with it (6b33dd9). No point reaches 36 nV/rtHz, nor the row's 40. After the fixes of P6 to P8 (5277f22) the chosen point gives 46.35 nV/rtHz at 57.85 uA, and the note Sizing of icfia_gm gives the analysis and the three nearest attempts, so noise_floor stays pending with that figure. The cell row gm_noise holds each transconductor to its 480 nV^2/Hz allocation, and sign-off at 8c124e1 reads 471.6 nV^2/Hz at ss_hot and 3.3 V, against the tool's 471.8. tests/test_icfia_amplifier.py checks every line against a hand calculation.
    * - Q3
      - At ss_hot and 3.3 V common mode, Gm falls 1% once the NMOS-pair drains go below 2.72 V, which limits the degeneration of the folding sources.
      - medium
@@ -652,3 +652,83 @@ The built tables, read back with every other node of one axis dropped. The study
    VDS in 0.4 V steps above 1.3 V: worst id 1.45% at nfet_03v3_nvt 1 x 0.9 um at sf, VGS 3.300 V, VDS 1.5000 V, VSB 0.0 V
    VDS in 0.4 V steps above 1.3 V: worst gm 5.25% at nfet_03v3_nvt 1 x 0.9 um at sf, VGS 2.925 V, VDS 1.5000 V, VSB 0.0 V
    table_steps: 5 of 5 candidates read a dropped node beyond 3%
+
+Review of the resize
+--------------------
+
+The resize of icfia_gm and the amplifier's noise and supply model changed the plan's cell, so a separate review, which had no part in building them, read the sizing tool, its inputs and design.json at cd46b39 and ran about 40 decks of its own on the schematic. Those decks are not in the project, so the failing cases below quote the review's figures. It found the tail cascode sound: it stays saturated wherever the PMOS pair carries the tail, the bottom rail change falls from about 0.1% to 0.019% to 0.028%, and Gm, white noise and the 3.3 V capacitance agree with the model within 0.1%, 0.3% and 3%.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 30 32
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P6
+     - The model took the folding degeneration from the drain voltage where Gm falls 1% (2.752 V and 0.829 V at ss_hot), where the 50 mV port gap moves Gm by 0.69% to 1.33%.
+     - high
+     - The folding nodes go where the rail changes reach their sized 0.07% at the worst corner, and the tool holds every bench of the cell there (5277f22).
+     - tests/test_gm_cell_rules.py checks the nodes 5 mV either side. Sign-off at 5277f22 reads the rail changes at 2.84 V and 0.73 V at most 0.066% and 0.055%.
+   * - P7
+     - The idle rail's folding sources were modelled as 4kT I/V_deg at 1 uA, although a fixed resistor gives 4kT/R at any current, and one common-mode loop cannot set both rails.
+     - high
+     - Each source is a fixed resistor sized for its largest current, with the top sources fixed and the bottom ones carrying up to twice the tail, and its device noise at its present gm (5277f22).
+     - tests/test_icfia_amplifier.py checks the line at 3.3 V and at 0 V against hand calculations. The folding line is now 895 nV^2/Hz, and the noise_floor row stays pending.
+   * - P8
+     - A saturation voltage of 0.15 V does not fit a folding device at gm/ID 10 /V, whose gds/gm stays at or below 0.025 only from about 0.25 V.
+     - high
+     - The saturation voltage comes from the tables where gds falls to 2.5% of gm (5277f22).
+     - tests/test_icfia_amplifier.py checks gds/gm 10 mV either side of it.
+   * - P9
+     - The noise target and the tap-pole limit were read but never enforced or reported.
+     - medium
+     - make size prints every missed target and writes it into design.json.
+     - tests/test_icfia_amplifier.py checks the shortfalls just past each target. Both stay missed, and P3 stays pending.
+   * - P10
+     - The pair finger count is not a lever; 32 and 48 NMOS fingers lower the noise slightly at more tap phase and instances.
+     - medium
+     - None yet.
+     - Its pending row.
+   * - P11
+     - The body at VSS is closed only by the project's own rail rows at 70% margin.
+     - medium
+     - None yet; the gain bench can weigh the gap inside the gain-error row.
+     - Its pending row.
+   * - P12
+     - Both pairs at 24 fingers a side add about 14 minutes of chopped runs on two cores.
+     - medium
+     - make size reports the instance count, 124.
+     - Its pending row, with P4.
+   * - P13
+     - The model reads the idle NMOS pair's gate capacitance at the table's lowest VGS, 31% to 37% low at 0 V.
+     - low
+     - None yet; the worst tap phase stays at 3.3 V.
+     - Its pending row.
+   * - P14
+     - The shift current was divided by 100 units, while the feedback taps sit R2, 99 units, from the outputs.
+     - low
+     - The model divides by R2 (5277f22).
+     - tests/test_icfia_amplifier.py.
+   * - P15
+     - The summing stage's bias branches have no supply line.
+     - low
+     - None yet.
+     - Its pending row.
+   * - P16
+     - The cascode gate follows VREF, referred to VSS, so Gm at 0 V falls 4.2% at 3.1 V of supply at sf.
+     - low
+     - None yet; the rows hold at 3.3 V.
+     - Its pending row, for the crossing study.
+   * - P17
+     - With a 2qI floor the cell reads 616 nV^2/Hz at ss_hot, not 472.
+     - low
+     - Stated beside the noise figures.
+     - Its pending row.
+   * - P18
+     - The design.json that the review first read predated the last commit of the search.
+     - low
+     - design.json is written again by every make size.
+     - The review's own rerun gave the same point.

@@ -44,12 +44,12 @@ whitefloor/equations.py holds the equations that the tool and its checks share, 
 | Line | How the model takes it |
 | --- | --- |
 | Transconductors, noise | the cell's white noise, once for the input port and once for the feedback port |
-| Folding sources, noise | 4 k T (I / V_deg)(1 + gamma / (gm/ID x V_deg)) for each of the four sources, over the cell's Gm squared. The sources on the working pair's rail carry the tail and a 1 uA cascode current, the others the cascode current. V_deg is what the cell's headroom limit leaves after 0.15 V for the source's device |
+| Folding sources, noise | 4 k T (1/R + gamma gm / (1 + gm R)^2) for each of the four sources, over the cell's Gm squared, with gm at gm/ID 10 /V and the source's present current. The top sources are fixed at the tail and a 1 uA cascode current, and the bottom ones carry the rest, up to twice the tail and the cascode current at 0 V. Each resistor R is sized for its source's largest current and drops what the folding node leaves after the device's saturation voltage, read from the tables where gds falls to 2.5% of gm |
 | Divider, noise | 4 k T R1' (1 - beta) with R1' of two units and each R2 of 99 units, the unit's resistance from an ngspice run of res_high_po at the corner |
 | OTA1, CMDA injector, switches | booked at 100 nV^2/Hz |
 | Transconductors, supply | the cell's supply current at ff_cold, twice |
 | Summing stage, supply | twice the top folding source's current |
-| CMDA shift current | 2 (VDD/2 - shift) / R_half, with R_half of 100 units at ff_cold and the shift of the output common mode toward the input common mode |
+| CMDA shift current | 2 (VDD/2 - shift) / R2, with R2 of 99 units at ff_cold, because the current must move the feedback taps, and the shift of the output common mode toward the input common mode |
 | OTA1, output stage, CMFB, CMDA amplifier, bias, clock | booked as the plan books them |
 
 The output common mode may move at most 0.2 V toward the input common mode, because each output swings 1.25 V at the gain-100 full scale and must stay 0.2 V from a rail. The model also gives the phase that the gain-5 feedback tap's pole costs at the loop crossover. The tap sees R2 beside half of R1', 80 units beside 20, and the cell's input capacitance at its worst common mode. C_M sets the gain-100 bandwidth to 4 kHz at tt, so the gain-5 loop crosses over at 80 kHz scaled by the corner's Gm.
@@ -66,20 +66,20 @@ The tool weighs the plan's levers together. It sizes a cell for each body connec
 | Unit length | 0.5 to 1.2 times 43 um | divider noise falls with R1' | shift current rises as 1/R1' |
 | Output shift | 0 V to 0.2 V | shift current falls | output swing, within the full scale |
 
-Folding degeneration is taken as large as the headroom limits allow, because more of it only lowers the folding line.
+The folding nodes sit where the cell's rail changes reach their sized limit of 0.07% at the worst corner, rounded 10 mV toward more headroom, and the tool then holds every bench of the cell there. For the chosen cell that is 2.84 V at the top and 0.73 V at the bottom.
 
 ### Chosen point
 
-The point with the most noise margin within 58 uA has the NMOS pair's body at its source, 4 um pairs, a 10.2 uA booking and so a tail of 9 fingers, a unit of 0.9 times 43 um and the output common mode 0.2 V toward the input. These are its lines from `make size` at cd46b39.
+The point with the most noise margin within 58 uA has the NMOS pair's body at its source, 4 um pairs, a 10.2 uA booking and so a tail of 9 fingers, a unit of 0.9 times 43 um and the output common mode 0.2 V toward the input. These are its lines from `make size` at 5277f22. The transconductor lines were taken with the cell at the input folding nodes of 2.9 V and 0.4 V; at 2.84 V the cell reads 461 nV^2/Hz.
 
 | Source at ss_hot, 3.3 V | nV^2/Hz |
 | --- | --- |
 | Transconductor on the input port | 472 |
 | Transconductor on the feedback port | 472 |
-| Summing-stage folding sources, referred to the input, with 0.40 V of degeneration | 280 |
+| Summing-stage folding sources, referred to the input, with 0.21 V and 0.45 V of degeneration | 895 |
 | Divider, R1' | 209 |
 | OTA1, CMDA injector, switches (booked) | 100 |
-| Total | 1533, so 39.16 nV/rtHz |
+| Total | 2149, so 46.35 nV/rtHz |
 
 | Part at ff_cold | uA |
 | --- | --- |
@@ -89,22 +89,22 @@ The point with the most noise margin within 58 uA has the NMOS pair's body at it
 | Class-AB Miller output stage (booked) | 4.00 |
 | CMFB (booked) | 1.50 |
 | CMDA amplifier (booked) | 1.50 |
-| CMDA shift current | 7.68 |
+| CMDA shift current | 7.76 |
 | Bias (booked) | 1.50 |
 | Clock block (booked) | 0.50 |
-| Total | 57.78 |
+| Total | 57.85 |
 
-No point reaches the 36 nV/rtHz of the 10% margin. These are the three attempts that came nearest, from the same run.
+No point reaches the noise row of 40 nV/rtHz, let alone the 36 nV/rtHz of the 10% margin. These are the three attempts that came nearest, from the same run.
 
 | Attempt | Levers | Result |
 | --- | --- | --- |
-| 1, chosen | body at source, 4 um pairs, 10.2 uA, unit 0.9, shift 0.2 V | 39.16 nV/rtHz at 57.78 uA |
-| 2 | body at source, 4 um pairs, 9.2 uA (tail of 8), unit 0.6, shift 0.15 V | 40.13 nV/rtHz at 57.94 uA |
-| 3 | body at VSS, 4 um pairs, 9.2 uA | refused, the top rail change at 322% of its sized limit |
+| 1, chosen | body at source, 4 um pairs, 10.2 uA, unit 0.9, shift 0.2 V | 46.35 nV/rtHz at 57.85 uA |
+| 2 | body at source, 4 um pairs, 9.2 uA (tail of 8), unit 0.6, shift 0.2 V | 48.08 nV/rtHz at 57.66 uA |
+| 3 | body at VSS, 4 um pairs, 10.2 uA | refused, the top rail change at 309% of its sized limit |
 
-The 11.2 uA booking already draws at least 59.8 uA at any unit length, so more tail is out of reach. The two transconductors give 62% of the total. With the bodies tied, the NMOS pair stays at gm/ID of about 15.4 /V, and the kit's channel noise of the 4 um fingers is close to 2qI. The folding line is held by the 0.40 V of degeneration that the top headroom limit of 2.75 V leaves at ss_hot. To reach 36 nV/rtHz the total must fall by 237 nV^2/Hz, which a tail of 11 uA would give only at about 4 uA more supply. The row noise_floor therefore stays in signoff/pending with this figure.
+The 11.2 uA booking already draws at least 59.8 uA at any unit length, so more tail is out of reach. The folding sources give 42% of the total. At 3.3 V the top folding node can sit no lower than 2.84 V before the top rail change passes its sized limit, and the source's device needs 0.25 V, which leaves 0.21 V across a resistor that carries 10.2 uA. Its 4kT/R is fixed whatever the current, and the bottom resistors, sized for twice the tail at 0 V, add theirs at every common mode. The two transconductors give 44%, with the NMOS pair at gm/ID of about 15.4 /V and the kit's channel noise of the 4 um fingers close to 2qI. The row noise_floor therefore stays in signoff/pending with this figure, and the summing stage needs another scheme, for example folding sources switched with the pairs, before the noise table can close. The first form of the model, which gave the folding sources 4kT I/V_deg at the headroom limits and a fixed 0.15 V of saturation, read 39.16 nV/rtHz at the same point; the review of the resize showed why that was too low (findings P6 to P8 of the project's review table).
 
-The gate capacitance of one input is 9.2 pF to 9.6 pF at 3.3 V, of which the idle PMOS pair in accumulation takes about 6 pF. The tap pole then costs 20.5 degrees at ff_cold against the 5 degrees that the plan allows. The offset rule sets the PMOS pair's area and the 1/f rule the NMOS pair's, so no size meets all three. The loop bench measures the phase margin that results.
+The gate capacitance of one input is 9.2 pF to 9.6 pF at 3.3 V, of which the idle PMOS pair in accumulation takes about 6 pF. The tap pole then costs 20.5 degrees at ff_cold against the 5 degrees that the plan allows. The offset rule sets the PMOS pair's area and the 1/f rule the NMOS pair's, so no size meets all three. `make size` prints both shortfalls and writes them into design.json. The loop bench measures the phase margin that results.
 
 ## Rules and targets
 
@@ -126,7 +126,7 @@ For each body connection, pair length and supply booking, the tool tries the len
 2. The NMOS pair takes the fewest fingers, in steps of eight, that keep its 1/f corner at 3.3 V within the rule at every corner and its offset within 0.5 mV. The top rail change is checked here, because the idle PMOS pair cannot move it.
 3. The PMOS pair takes the same rules at 0 V for its least size. Above that it takes the width whose Gm at 0 V matches the NMOS pair's at 3.3 V, the nearer multiple of eight that keeps both rail targets at every corner, and smaller pairs after it.
 
-The first length at which both pairs keep every rule and target is taken, and the amplifier model then picks the unit length and output shift. At 4 um the pairs take 24 fingers a side: the NMOS pair for its 1/f corner of 4.47 kHz at ff_cold, and the PMOS pair for the Gm match, above the 16 fingers of its offset rule. `make size` takes 3 min 51 s on two cores.
+The first length at which both pairs keep every rule and target is taken, and the amplifier model then picks the unit length and output shift. At 4 um the pairs take 24 fingers a side: the NMOS pair for its 1/f corner of 4.47 kHz at ff_cold, and the PMOS pair for the Gm match, above the 16 fingers of its offset rule. `make size` took 6 min 43 s on two cores at 5277f22.
 
 ## Devices
 
@@ -154,17 +154,17 @@ The cell has 124 instances, against 72 before the resize. The table model gives 
 
 ## Prediction against ngspice
 
-`make prediction` simulates the extracted cell at every corner with benches/icfia_gm_prediction.spice.j2. Gm comes from .ac at each common mode, the supply current from the operating point, and the white noise from .noise at 1 kHz with every device's flicker part left out. It compares each figure with what the tool wrote into design.json. The figures below come from its run at 92540af. A rail change is given in percent, and its error in percentage points.
+Sign-off's cell benches measure the extracted cell at every corner, and the table below puts the tool's prediction in design.json beside them. The figures come from `signoff run signoff/icfia.toml` at 8c124e1, with the folding nodes at 2.9 V and 0.4 V. At 2.84 V and 0.73 V (5277f22) sign-off reads at most 460.2 nV^2/Hz, 4469 Hz and 9.832 uA, and top and bottom rail changes of at most 0.066% and 0.055%. Noise and 1/f corner are at 3.3 V, where both are largest, and the supply current is the largest of the three common modes.
 
-| Corner | Gm at 1.65 V, tool and ngspice (uS) | Supply, tool and ngspice (uA) | Noise at 3.3 V, tool and ngspice (nV^2/Hz) | Top rail change, tool and ngspice | Bottom rail change, tool and ngspice |
+| Corner | White noise, tool and sign-off (nV^2/Hz) | 1/f corner, tool and sign-off (Hz) | Supply, tool and sign-off (uA) | Top headroom, tool and sign-off (V) | Bottom headroom, tool and sign-off (V) |
 | --- | --- | --- | --- | --- | --- |
-| tt | 80.93, 81.02 | 10.192, 10.192 | 344.1, 343.9 | 0.021%, 0.027% | 0.037%, 0.043% |
-| ss_hot | 69.50, 69.48 | 10.197, 10.198 | 487.1, 487.2 | 0.005%, 0.001% | 0.036%, 0.031% |
-| ff_cold | 99.51, 99.62 | 10.188, 10.189 | 210.1, 209.5 | 0.050%, 0.048% | 0.053%, 0.057% |
-| sf | 80.54, 80.54 | 10.159, 10.160 | 340.3, 339.1 | 0.008%, 0.005% | 0.064%, 0.053% |
-| fs | 81.52, 81.49 | 10.225, 10.226 | 348.0, 346.9 | 0.030%, 0.035% | 0.037%, 0.028% |
+| tt | 339.2, 339.0 | 3441, 3470 | 9.785, 9.787 | 2.666, 2.666 | 0.900, 0.903 |
+| ss_hot | 471.8, 471.6 | 2865, 2894 | 9.803, 9.806 | 2.752, 2.753 | 0.829, 0.831 |
+| ff_cold | 208.3, 209.7 | 4473, 4449 | 9.743, 9.744 | 2.570, 2.566 | 0.989, 0.991 |
+| sf | 336.7, 336.1 | 3439, 3475 | 9.731, 9.732 | 2.714, 2.712 | 0.984, 0.984 |
+| fs | 341.4, 341.3 | 3440, 3464 | 9.831, 9.832 | 2.618, 2.619 | 0.822, 0.819 |
 
-Gm agrees within 0.12%, the supply current within 0.01% and the noise within 0.4%, against bars of 3%, 2% and 10%. The rail changes agree within 0.011 points against a bar of 0.02 points. Every target holds on the extracted cell: the noise at ss_hot is 487 nV^2/Hz against the share of 510, the supply current at ff_cold is 10.19 uA against 10.2, and the largest rail change is 0.057%, against the 0.07% that the tool sized to and the 0.1% of the rows. The supply current at fs, 10.23 uA, lies above the booking, which the plan sets at ff_cold only. tests/test_icfia_size.py repeats the comparison on the schematic at tt.
+The noise agrees within 0.7%, the 1/f corner within 1.1%, the supply current within 0.03% and the headroom limits within 4 mV. `make prediction` compares the same cell's Gm, supply, rail changes and white noise with the tool. It was not run on the resized extracted cell. tests/test_icfia_size.py runs it on the schematic at every corner, where the top rail change at ss_hot reads 0.005% in the tool and 0.033% in ngspice, 0.028 points apart against the 0.02 bar, a listed miss.
 
 ## Agreement with ngspice
 
@@ -187,27 +187,27 @@ Gm agrees within 0.12%, the supply current within 0.01% and the noise within 0.4
 | Switch mirror | 3 diode and 3 output fingers of 5 x 4 um | 3.3 V | 1.498 to 1.505 | 1.500 to 1.529 | -1.8% |
 | Tail mirror | 1 diode and 9 tail fingers of 5 x 4 um | 0 V | 2.911 to 2.929 | 2.876 to 2.976 | -1.6% |
 
-All 40 comparisons agree within 3.0% against the bar of 10%, and each Monte Carlo figure has a standard error of about 1.1%. The input pairs work at gm/ID 15.5 /V to 23.7 /V, above the 15 /V top of the offset constants, where the prediction holds C_os at its 15 /V value. The mirrors show a systematic offset of -0.7 mV to -1.1 mV and +1.9 mV to +2.7 mV, because their two sides sit at different drain voltages, which the sigma does not include.
+These figures are of the cell before the resize. The file was written again for the resized cell at 5277f22 with `taskset -c 0-6 make offset-monte-carlo WORKERS=7`, 2290 blocks in 61 min on seven cores. There the NMOS pair reads 0.2622 mV to 0.2682 mV against a predicted 0.2642 mV and the PMOS pair 0.3830 mV to 0.3969 mV against 0.3953 mV, and all 40 comparisons pass. All 40 comparisons of the earlier cell agree within 3.0% against the bar of 10%, and each Monte Carlo figure has a standard error of about 1.1%. The input pairs work at gm/ID 15.5 /V to 23.7 /V, above the 15 /V top of the offset constants, where the prediction holds C_os at its 15 /V value. The mirrors show a systematic offset of -0.7 mV to -1.1 mV and +1.9 mV to +2.7 mV, because their two sides sit at different drain voltages, which the sigma does not include.
 
 ## Hand calculation of Gm
 
-The transconductance of the cell is the differential output current per differential input voltage, which for one pair alone equals the gm of one of its devices. The hand calculation uses the EKV interpolation
+The transconductance of one pair alone equals the gm of one of its devices. The hand calculation uses the EKV interpolation
 
 gm/ID = 2 / (n UT (1 + sqrt(1 + 4 IC))), with IC = ID / Ispec and Ispec = 2 n (mu Cox) UT^2 W/L,
 
-at ID = 4.5 uA, half the tail. The slope factor comes from the body-effect coefficient, n = 1 + gamma / (2 sqrt(2 phiF)), at VSB = 0 because the bodies are tied to the sources. The kit's model cards for the 5 um by 1 um bin give gamma (k1), the oxide thickness (toxe), the low-field mobility (u0) and the channel doping (ndep), and the mobility falls with temperature as (T/300 K)^-1.5. The calculation ignores the process shift of mobility at the ss corner, mobility degradation and short-channel effects, so it is expected to read high. `python3 -m whitefloor.hand build/icfia/design.json` prints it, and the sizing step writes the two results into design.json.
+with n = 1 + gamma / (2 sqrt(2 phiF)) at VSB = 0, because the bodies are tied to the sources. whitefloor/model_cards.py reads the parameters from the library that ngspice loads for the corner. It picks the bin that the finger's W and L select, applies the bin terms P0 + LP/Leff + WP/Weff + PP/(Leff Weff) with the card's own length and width offsets, and scales the mobility by (T/Tnom)^ute. The calculation ignores mobility degradation and short-channel effects, so it is expected to read high. `python3 -m whitefloor.hand build/icfia/design.json --corner tt` prints it, and the sizing step writes each pair's figures into design.json.
 
-| Quantity | NMOS tt | PMOS tt | NMOS ss_hot | PMOS ss_hot |
+`make pairs` compares each pair alone at its rail, the NMOS pair at 3.3 V and the PMOS pair at 0 V, at half the simulated tail, against the cell's .ac Gm at that common mode, with a bar of 15%. The figures below come from `make pairs` at cd3f189 on the cell before the resize, 12 fingers of 5 x 1 um a side. On the resized cell the cell test reads the NMOS pair 21.5% and the PMOS pair 20.8% below the hand figure at tt, and 21.6% and 19.3% at ss_hot, all listed misses.
+
+| Corner | NMOS pair at 3.3 V, simulated and hand (uS) | Error | PMOS pair at 0 V, simulated and hand (uS) | Error |
 | --- | --- | --- | --- | --- |
-| n | 1.48 | 1.30 | 1.50 | 1.31 |
-| mu Cox (uA/V^2) | 111 | 88 | 85 | 67 |
-| W/L per side | 60 | 60 | 60 | 60 |
-| Ispec (uA) | 13.2 | 9.2 | 14.6 | 10.1 |
-| IC | 0.34 | 0.49 | 0.31 | 0.45 |
-| gm/ID (1/V) | 20.6 | 21.8 | 17.4 | 18.5 |
-| gm at 4.5 uA (uS) | 92.9 | 98.3 | 78.2 | 83.2 |
+| tt | 82.37, 96.83 | -14.93% | 83.13, 90.30 | -7.94% |
+| ss_hot | 69.18, 81.55 | -15.17% | 71.41, 76.64 | -6.82% |
+| ff_cold | 105.45, 122.62 | -14.00% | 101.80, 113.49 | -10.31% |
+| sf | 81.98, 96.44 | -15.00% | 82.73, 90.06 | -8.13% |
+| fs | 82.70, 97.18 | -14.89% | 83.51, 90.54 | -7.76% |
 
-At 1.65 V common mode the current switch is handing the tail from one pair to the other. The hand value there is the mean of the two pairs' gm, 95.6 uS at tt and 80.7 uS at ss_hot. The cell test compares the extracted netlist against them within 15%. On the resized cell the simulated Gm lies 15.25% below the hand value at tt, so that case is a listed miss, and 13.9% below at ss_hot. The mean of two pairs at half the tail each is a poor model of the handover, where the table model puts 3.8 uA in the PMOS side and 0.6 uA in the NMOS side. The per-pair comparison that replaces it is still open in signoff/pending.
+With the bin terms the PMOS error fell from 20.2% to 7.9% at tt. The NMOS pair reads about 15% high whether or not its drains have headroom, and the cause is not found. The EKV slope from k1 leaves out the kit's nfactor and interface terms, which the weakly inverted 20 x 4 um pairs feel most. The mean of both pairs at 1.65 V stays as a looser check, and reads 22.8% high at tt on the resized cell, also a listed miss.
 
 ## Operating range
 
@@ -225,18 +225,29 @@ The characterisation benches and the sign-off bench of icfia_gm hold the cell at
 | VREF | 1.65 V | the switch reference |
 | INP, INN | common mode plus and minus 0.25 mV | a 0.5 mV differential step either side of zero |
 
+Sign-off runs two benches of the cell on the extracted netlist. The gmcell bench, benches/icfia_gm_ports.sp.j2, sweeps the common mode at each corner. The cell bench, benches/icfia_gm_cell.sp.j2, runs at each corner and at 0 V, 1.65 V and 3.3 V, and with 20 mismatch samples at tt for the offset row.
+
+| Row | Figure | Limit | Where it comes from |
+| --- | --- | --- | --- |
+| gm_noise | white noise, from .noise at 100 kHz and 316 kHz with a 1/f correction | at most 480 nV^2/Hz | each transconductor's line in the amplifier model |
+| gm_flicker_corner | frequency where the noise is twice the white figure | at most 5000 Hz | f_chop/10 |
+| gm_supply | current from VDD with the IBP branch | at most 9.9 uA | each transconductor's supply line in the amplifier model, at every corner |
+| gm_offset | input offset, found by chord steps with the small-signal Gm, every sample | at most 1.5 mV | three times the 0.5 mV one sigma of the offset rule |
+| gm_headroom_top, gm_headroom_bottom (stretch) | the headroom limits of the table model | at most 2.9 V, at least 0.4 V | the folding nodes where the benches hold the drains |
+| gm_large_signal_25mv, gm_large_signal_100mv (stretch) | chord Gm at the end of each gain's input range, against the small-signal Gm | at least 90%, at least 50% | the input ranges of the port table |
+
+Sign-off at 8c124e1 meets every row. The largest offset of the 20 samples is 0.531 mV, at 0 V. The chord Gm is 97.1% to 98.8% of the small-signal Gm at 25 mV and 69.6% to 83.8% at 100 mV, lowest at ff_cold and 3.3 V. A tenth tail finger, planted as the fault tail_finger, raises the supply current past the gm_supply row at every corner.
+
 ## Gm against common mode
 
-`make gm` simulates the netlist that `signoff extract` writes from the layout, at all five corners of the specification, and writes doc/icfia_gm_gm.png. The figures below and the plot come from `make gm` at 92540af. A rail change is the change of Gm when the common mode moves from the inner point to the rail, and the handover step is the largest change of Gm over one 10 mV step of common mode between 0 V and 3.3 V.
+The gmcell bench takes Gm from .ac at every 10 mV of common mode from 0 V to 3.3 V, at ngspice's default tolerances, because the idle pair's common source floats and single .dc points at tight tolerances can converge to false values. Its rows gm_rail_gap_top and gm_rail_gap_bottom hold the Gm change for a 50 mV gap between the port common modes at either rail below the 0.1% that the gain budget gives that term. Its stretch rows print the change for the 0.33 V gap of gain 5 and the largest 10 mV step. The figures below come from `signoff run signoff/icfia.toml` at 8c124e1 on the extracted resized cell.
 
-| Corner | Gm at 1.65 V (uS) | Hand (uS) | 3.0 V to 3.3 V | 2.97 V to 3.3 V | 0.33 V to 0 V | Handover step |
-| --- | --- | --- | --- | --- | --- | --- |
-| tt | 81.0 | 95.6 | +0.22% | +0.24% | +0.39% | 0.18% at 1.70 V |
-| ss_hot | 69.5 | 80.7 | +0.13% | +0.15% | +0.32% | 0.10% at 1.86 V |
-| ff_cold | 99.6 | none | +0.31% | +0.35% | +0.48% | 0.47% at 1.70 V |
-| sf | 80.6 | none | +0.17% | +0.20% | +0.44% | 0.19% at 1.70 V |
-| fs | 81.5 | none | +0.24% | +0.27% | +0.33% | 0.17% at 1.70 V |
+| Corner | Top rail, 50 mV | Bottom rail, 50 mV | Top rail, 0.33 V | Handover step |
+| --- | --- | --- | --- | --- |
+| tt | 0.021% | 0.023% | 0.177% | 0.060% |
+| ss_hot | 0.004% | 0.019% | 0.113% | 0.098% |
+| ff_cold | 0.033% | 0.028% | 0.221% | 0.337% |
+| sf | 0.016% | 0.025% | 0.166% | 0.063% |
+| fs | 0.026% | 0.022% | 0.182% | 0.057% |
 
-A .ac run at 0.5 V and 3.0 V gives the same Gm as the .dc central difference within 0.001% at every corner. Against the hand-sized cell at 7aad59a, the wider NMOS pair raised the change from 3.0 V to 3.3 V at tt from 0.15% to 0.22% and lowered the handover step at tt from 0.21% to 0.18%.
-
-Sign-off runs the bench that make renders from benches/icfia_gm_ports.sp.j2 on the same extracted netlist at every corner. Its rows gm_rail_gap_top and gm_rail_gap_bottom hold the Gm change for a 50 mV gap between the port common modes at either rail below the 0.1% that the gain budget gives that term. Its stretch rows print the change for the 0.33 V gap of gain 5 and the largest 10 mV step. `make signoff` at b0f4d5a read at most 0.048% at the top rail and 0.058% at the bottom rail, both at ff_cold. Its stretch rows read at most 0.35% and 0.48% for the gain-5 gaps at the top and bottom rail and 0.47% for the handover step, all at ff_cold and all below their 0.5%.
+The tail cascode brought the bottom rail change from 0.053% at ff_cold on the earlier cell to 0.028%. `make gm`, which draws doc/icfia_gm_gm.png, takes its Gm the same way and checks it against a .dc central difference at 0.5 V and 3.0 V. Its plot was drawn on the cell before the resize and was not drawn again.
