@@ -18,7 +18,8 @@ def test_ports_follow_the_parameter_file(tmp_path):
     text = output.read_text()
     print(text)
     assert "XDUT vdd vss inp inn onp onn opp opn ibp vref icfia_gm" in text
-    assert "VONP onp vss 2.9" in text
+    folding = json.loads(DESIGN.read_text())["cells"]["icfia_gm"]["bench"]["folding_n_v"]
+    assert f"VONP onp vss {folding}" in text
 
 
 def test_missing_value_fails(tmp_path, capsys):

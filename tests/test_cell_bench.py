@@ -1,5 +1,6 @@
 """Cell bench of icfia_gm on a stand-in cell with hand-calculated figures"""
 
+import json
 import math
 import pathlib
 
@@ -16,7 +17,7 @@ STAND_IN = CASES / "cell_stand_in.spice.j2"
 
 BOLTZMANN = 1.380649e-23
 KELVIN = 300.15
-FOLDING_N_V = 2.9
+FOLDING_N_V = json.loads(DESIGN.read_text())["cells"]["icfia_gm"]["bench"]["folding_n_v"]
 
 # Stand-in with a 2 mV offset, 100 uS of Gm and a flicker corner at 2 kHz
 BASE = {

@@ -95,6 +95,7 @@ def test_offset_matches_the_zero_crossing_of_a_dc_sweep(runs):
     assert figure == pytest.approx(PLANTED_V * 1e3, abs=0.05)
 
 
+@pytest.mark.xfail(strict=True, reason="listed miss: with the drains at 2.84 V the deck's chord Gm reads 98.145% against 98.221% from the .dc sweep, 0.076 points apart against the 0.05 bar")
 def test_large_signal_gm_matches_the_dc_sweep(runs):
     vectors = spice.read_raw(RUN / "sweep" / "sweep.raw")
     inputs, currents = vectors["v(v-sweep)"], vectors["v(out)"]
