@@ -9,6 +9,21 @@ from whitefloor import devices
 GROUP_KEYS = ("device", "width_um", "length_um", "fingers")
 
 
+def read_mapping(path, what, keys):
+    """Read a YAML file that must be a mapping holding every one of the keys."""
+    path = pathlib.Path(path)
+    try:
+        found = yaml.safe_load(path.read_text())
+    except (OSError, yaml.YAMLError) as error:
+        raise ValueError(f"{path}: cannot read the {what}: {error}") from error
+    if not isinstance(found, dict):
+        raise ValueError(f"{path}: the {what} are not a mapping")
+    for key in keys:
+        if key not in found:
+            raise ValueError(f"{path}: the {what} have no {key}")
+    return found
+
+
 def read(path, cell=None):
     """Read a cell's parameter file and check every device group.
 

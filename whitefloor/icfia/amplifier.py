@@ -4,10 +4,10 @@ import dataclasses
 import math
 import pathlib
 
-import yaml
 from scipy.optimize import brentq
 
 from whitefloor import corners as corner_file
+from whitefloor import design as parameters
 from whitefloor import devices, equations, spice, templating
 from whitefloor.icfia import gm_cell
 from whitefloor.mismatch import constants as mismatch_constants
@@ -46,14 +46,9 @@ def read_inputs(path):
     """Read the model's inputs and check that every key is there."""
     path = pathlib.Path(path)
     try:
-        inputs = yaml.safe_load(path.read_text())
-    except (OSError, yaml.YAMLError) as error:
-        raise ModelError(f"{path}: cannot read the amplifier inputs: {error}") from error
-    if not isinstance(inputs, dict):
-        raise ModelError(f"{path}: the amplifier inputs are not a mapping")
-    for key in INPUT_KEYS:
-        if key not in inputs:
-            raise ModelError(f"{path}: the amplifier inputs have no {key}")
+        inputs = parameters.read_mapping(path, "amplifier inputs", INPUT_KEYS)
+    except ValueError as error:
+        raise ModelError(str(error)) from error
     for key in LEVER_KEYS:
         if not inputs["levers"].get(key):
             raise ModelError(f"{path}: lever {key} has no values")

@@ -8,9 +8,9 @@ import pathlib
 import sys
 import tomllib
 
-import yaml
 from scipy.optimize import brentq
 
+from whitefloor import design as parameters
 from whitefloor import devices, hand, spice
 from whitefloor import corners as corner_file
 from whitefloor.icfia import amplifier, gm_cell
@@ -44,15 +44,11 @@ class SizingError(ValueError):
 def read_inputs(path):
     """Read the sizing inputs of icfia_gm."""
     path = pathlib.Path(path)
+    keys = ("cell", "ports", "bias_current_ua", "switch_reference_v", "bench", "targets", "bias_lengths_um", "groups", "pair_finger_step", "matched_pairs")
     try:
-        inputs = yaml.safe_load(path.read_text())
-    except (OSError, yaml.YAMLError) as error:
-        raise SizingError(f"{path}: cannot read the sizing inputs: {error}") from error
-    if not isinstance(inputs, dict):
-        raise SizingError(f"{path}: the sizing inputs are not a mapping")
-    for key in ("cell", "ports", "bias_current_ua", "switch_reference_v", "bench", "targets", "bias_lengths_um", "groups", "pair_finger_step", "matched_pairs"):
-        if key not in inputs:
-            raise SizingError(f"{path}: the sizing inputs have no {key}")
+        inputs = parameters.read_mapping(path, "sizing inputs", keys)
+    except ValueError as error:
+        raise SizingError(str(error)) from error
     for name in gm_cell_groups():
         if name not in inputs["groups"]:
             raise SizingError(f"{path}: group {name} is missing")
