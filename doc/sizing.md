@@ -66,7 +66,7 @@ The tool weighs the plan's levers together. It sizes a cell for each body connec
 | Unit length | 0.5 to 1.2 times 43 um | divider noise falls with R1' | shift current rises as 1/R1' |
 | Output shift | 0 V to 0.2 V | shift current falls | output swing, within the full scale |
 
-The folding nodes sit where the cell's rail changes reach their sized limit of 0.07% at the worst corner, rounded 10 mV toward more headroom, and the tool then holds every bench of the cell there. For the chosen cell that is 2.84 V at the top and 0.73 V at the bottom.
+The folding nodes sit where the cell's rail changes reach their sized limit of 0.07% at the worst of the five sign-off corners, rounded 10 mV toward more headroom, and the tool then holds every bench of the cell there. For the chosen cell that is 2.84 V at the top and 0.73 V at the bottom. Those corners pair ff devices with -40 C only. At ff and 85 C, with 3.3 V and the passives low, both rail rows fail at these folding nodes. There the extracted cell's Gm changes by 0.14% at the top rail and 0.46% at the bottom rail against the 0.1% of gm_rail_gap_top and gm_rail_gap_bottom, and the schematic's by 0.22% and 0.46%. The input pairs' |VGS| is smallest at that crossing, so each pair nears the edge of saturation at its rail. The bottom headroom limit falls there to 0.747 V, 17 mV above the 0.73 V folding node, against 0.991 V at ff_cold. These figures come from `signoff sim signoff/icfia.toml gmcell --corner ff_cold --at temp=85`, with and without `--schematic`, at 9ee2493.
 
 ### Chosen point
 
@@ -211,16 +211,16 @@ With the bin terms the PMOS error fell from 20.2% to 7.9% at tt. The NMOS pair r
 
 ## Operating range
 
-The PMOS pair works while its source, one |VGS| above the input, stays at least the tail's saturation voltage below VDD, which holds up to about 2.0 V of common mode. The NMOS pair works from about 1.1 V, where its source is high enough for the mirror to stay saturated. The switch reference of 1.65 V places the handover inside that overlap, so one pair always carries the full tail. At 3.3 V the NMOS pair's drains sit about 0.35 V above its source, near the edge of saturation, which the table model carries.
+The PMOS pair works while its source, one |VGS| above the input, stays at least the tail's saturation voltage below VDD, which holds up to about 2.0 V of common mode. The NMOS pair works from about 1.1 V, where its source is high enough for the mirror to stay saturated. The switch reference of 1.65 V places the handover inside that overlap, so one pair always carries the full tail. With the folding nodes at 2.84 V and 0.73 V, the NMOS pair at 3.3 V and the PMOS pair at 0 V work near the edge of saturation, which the table model carries.
 
 ## Cell bench
 
-The characterisation benches and the sign-off bench of icfia_gm hold the cell at one operating point, written once under `bench` in design/icfia_gm.yaml and passed through design.json. Every deck is rendered from it and from the port list of the same file.
+The characterisation benches and the sign-off bench of icfia_gm hold the cell at one operating point, written under `bench` in design/icfia_gm.yaml and passed through design.json. The file's folding nodes of 2.9 V and 0.4 V are starting values only, and `make size` writes the sized folding nodes into design.json in their place. Every deck is rendered from design.json and from the port list of the cell.
 
 | Node | Held at | Stands for |
 | --- | --- | --- |
-| ONP, ONN | 2.9 V | the PMOS folding nodes of the summing stage |
-| OPP, OPN | 0.4 V | the NMOS folding nodes of the summing stage |
+| ONP, ONN | 2.84 V | the PMOS folding nodes of the summing stage |
+| OPP, OPN | 0.73 V | the NMOS folding nodes of the summing stage |
 | IBP | 1 uA drawn out of the pin | the bias block |
 | VREF | 1.65 V | the switch reference |
 | INP, INN | common mode plus and minus 0.25 mV | a 0.5 mV differential step either side of zero |
