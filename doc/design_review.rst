@@ -674,7 +674,7 @@ The resize of icfia_gm and the amplifier's noise and supply model changed the pl
      - The model took the folding degeneration from the drain voltage where Gm falls 1% (2.752 V and 0.829 V at ss_hot), where the 50 mV port gap moves Gm by 0.69% to 1.33%.
      - high
      - The folding nodes go where the rail changes reach their sized 0.07% at the worst of the five sign-off corners, and the tool holds every bench of the cell there (5277f22).
-     - tests/test_gm_cell_rules.py checks the nodes 5 mV either side. Sign-off at 5277f22 reads the rail changes at 2.84 V and 0.73 V at most 0.066% and 0.055%. At ff, 85 C and 3.3 V both rail rows fail there, with 0.14% and 0.46% on the extracted cell, a case of the crossing study that stays pending.
+     - tests/test_gm_cell_rules.py checks the nodes 5 mV either side. Sign-off at 5277f22 reads the rail changes at 2.84 V and 0.73 V at most 0.066% and 0.055%. At ff, 85 C and 3.3 V both rail rows fail there, a case of the crossing study that stays pending.
    * - P7
      - The idle rail's folding sources were modelled as 4kT I/V_deg at 1 uA, although a fixed resistor gives 4kT/R at any current, and one common-mode loop cannot set both rails.
      - high
